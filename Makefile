@@ -1,0 +1,45 @@
+# Kascal: every view of every cell, and its sign-off.
+#   make        GDS of every signed-off cell, then signoff on every configuration and variant
+#   make test   the tests CI runs (.ci/run): pytest, GDS, signoff, own checks, the pending list
+PYTHON ?= python3
+CELLS := cap_cc8 cap_cc4
+GDS := $(CELLS:%=build/gds/%.gds)
+SOURCES := $(shell find kascal -name '*.py')
+
+.PHONY: all gds signoff checks test pytest lock fixtures clean
+
+all: gds signoff
+
+gds: $(GDS)
+
+build/gds/%.gds: $(SOURCES)
+	$(PYTHON) -m kascal.gds build/gds $*
+
+# primitives must end SIGNOFF PASS (or OPEN on its pending rows); a FAIL stops make.
+signoff: gds
+	signoff run signoff/primitives.toml
+	signoff run signoff/mismatch_amp.toml
+	signoff run signoff/mismatch_amp.toml -D view=schematic
+
+# own checks that signoff does not make; cap_hand reads the cap_ratio run of `make signoff`
+checks:
+	$(PYTHON) -m kascal.checks.cap_hand build/signoff/primitives/spec/cap_ratio/tt_1v20/run.log
+	$(PYTHON) -m kascal.checks.cell_files .
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: pytest signoff checks
+	@echo "== signoff/pending =="
+	@cat signoff/pending
+
+# Copies the locked specification into the project; CI never calls this (signoff compares the lock).
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# Table 1 fixture, cut out of the reference text (tests/fixtures/cut_table1.sh says how).
+fixtures:
+	sh tests/fixtures/cut_table1.sh ../shared/references/tiew-geiger-capacitor-matching-iterative-sc.txt
+
+clean:
+	rm -rf build

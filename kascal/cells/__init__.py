@@ -1,0 +1,10 @@
+"""Signed-off cells, one file each; each module has build(layout) -> klayout.db.Cell."""
+import importlib
+
+CELLS = ["cap_cc8", "cap_cc4"]
+
+
+def build(name, layout):
+    if name not in CELLS:
+        raise KeyError("no cell %r in kascal.cells (cells: %s)" % (name, ", ".join(CELLS)))
+    return importlib.import_module("kascal.cells." + name).build(layout)

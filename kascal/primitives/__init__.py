@@ -1,0 +1,1 @@
+"""Layout primitives: generators that take parameters and return a klayout.db.Cell."""

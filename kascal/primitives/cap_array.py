@@ -1,0 +1,247 @@
+"""Common-centroid arrays of unit cap_cmim (SG13_dev cmim PCell) for switched-capacitor blocks.
+
+Drawn in one cell:
+- a core of matched units, two or three capacitors, placed point-symmetrically about the core's
+  centre, so that every capacitor has the core's centre as its centroid (a linear gradient
+  cancels); two equal capacitors come out as a checkerboard;
+- a full ring of dummy units around the core, both plates on the shield net;
+- every matched top plate (TopMetal1 over MIM) joined by TopMetal1 bridges into one net, which
+  leaves the array on Metal4 from a bridge that joins units of two capacitors (its wiring
+  loads both alike);
+- the shield: the dummy ring, a Metal5 and TopMetal1 ring around it, and TopMetal2 strips over
+  the whole array (narrower than Slt.c.TM2, so no slit is needed), all on one net;
+- bottom plates (Metal5) taken down by Via4 in their 0.6 um margin to Metal4 stubs and Metal3
+  lines that run under the unit rows, shielded from the top plates by the Metal5 plates;
+  each capacitor's lines are joined by a Metal4 riser under the left dummy column;
+- ports labelled on metal in the top cell: the bottom plates and the top plate on Metal4 at the
+  lower edge, the shield on Metal5.
+
+Every unit sees the same neighbours up to the dummy ring, and every top-plate bridge end lands
+on a unit: in a checkerboard both capacitors carry the same count of bridge ends.
+"""
+import math
+
+from kascal import kit, route
+
+MIN_UNIT_AREA_UM2 = 144.0   # design review R3: units of >= 144 um2 for sigma(C2/C1) = 0.042 %
+GAP_UM = 3.0                # MIM to MIM between neighbours: holds the top-plate exit island
+RING_UM = 3.6               # from the outer dummies' MIM edge to the cell edge
+
+# Offsets inside a unit, from its MIM's lower-left corner (um).
+STUB_X = (0.65, 1.45)       # Metal4 stub from the bottom plate's Via4 pair to its Metal3 line
+LINE_Y0, LINE_STEP, LINE_W = 1.5, 1.5, 0.6   # Metal3 line of capacitor k under each core row
+BRIDGE_W = 1.64             # TM1.a
+
+
+class PlacementError(ValueError):
+    """A split of units that this generator cannot place point-symmetrically."""
+
+
+def core_shape(total):
+    """Rows and columns of the core: columns even (the top-plate exit takes the centre gap),
+    rows <= columns, as square as that allows."""
+    shapes = [(total // c, c) for c in range(2, total + 1, 2) if total % c == 0 and total // c <= c]
+    if not shapes:
+        raise PlacementError("%d units cannot fill a core with an even number of columns" % total)
+    return min(shapes, key=lambda rc: rc[1] - rc[0])
+
+
+def core_placement(counts):
+    """Grid [row][col] of capacitor indices, point-symmetric about the core's centre.
+
+    Units are placed in pairs (r, c) and (R-1-r, C-1-c); half of the core is walked in snake
+    order and each pair goes to the capacitor furthest behind its share, so two equal
+    capacitors make a checkerboard. Each count must be even and positive.
+    """
+    if not 2 <= len(counts) <= 3:
+        raise PlacementError("a common-centroid array holds two or three capacitors, not %d" % len(counts))
+    for n in counts:
+        if not isinstance(n, int) or n <= 0:
+            raise PlacementError("unit counts must be positive integers: %r" % (counts,))
+        if n % 2:
+            raise PlacementError(
+                "split %r cannot be placed symmetrically: every capacitor needs an even number of units" % (counts,))
+    rows, cols = core_shape(sum(counts))
+    half = []
+    for r in range(rows // 2):
+        order = range(cols) if r % 2 == 0 else range(cols - 1, -1, -1)
+        half += [(r, c) for c in order]
+    if rows % 2:
+        r = rows // 2
+        order = range(cols // 2) if r % 2 == 0 else range(cols - 1, cols // 2 - 1, -1)
+        half += [(r, c) for c in order]
+    pairs = [n // 2 for n in counts]
+    total_pairs = len(half)
+    given = [0] * len(counts)
+    grid = [[None] * cols for _ in range(rows)]
+    for k, (r, c) in enumerate(half):
+        behind = [pairs[i] * (k + 1) / total_pairs - given[i] for i in range(len(counts))]
+        cap = max(range(len(counts)), key=lambda i: (behind[i], -i))
+        given[cap] += 1
+        grid[r][c] = cap
+        grid[rows - 1 - r][cols - 1 - c] = cap
+    _check_centroids(grid, counts)
+    return grid
+
+
+def _check_centroids(grid, counts):
+    rows, cols = len(grid), len(grid[0])
+    for cap, n in enumerate(counts):
+        cells = [(r, c) for r in range(rows) for c in range(cols) if grid[r][c] == cap]
+        if len(cells) != n:
+            raise PlacementError("capacitor %d got %d units, not %d" % (cap, len(cells), n))
+        cy = sum(r for r, _ in cells) / n
+        cx = sum(c for _, c in cells) / n
+        if abs(cy - (rows - 1) / 2) > 1e-9 or abs(cx - (cols - 1) / 2) > 1e-9:
+            raise PlacementError("capacitor %d is off the common centroid" % cap)
+
+
+def cap_array(layout, name, counts, unit_um=12.0, pitch_um=None, bottom_names=None,
+              top_name="top", shield_name="VSS"):
+    """Draw the array into a new cell of `layout` and return the cell.
+
+    counts: units of each capacitor (2 or 3 entries, each even); unit_um: side of the square
+    MIM of one unit; pitch_um: unit to unit (default unit + 3 um).
+    """
+    if not unit_um > 0:
+        raise ValueError("unit side must be positive, not %r um" % unit_um)
+    if unit_um * unit_um < MIN_UNIT_AREA_UM2:
+        raise ValueError("unit of %.1f um2 is under %.0f um2 (design review R3)" % (unit_um * unit_um, MIN_UNIT_AREA_UM2))
+    if unit_um * unit_um > kit.RULES["MIM.g"]:
+        raise ValueError("unit of %.0f um2 is over MIM.g (%.0f um2)" % (unit_um * unit_um, kit.RULES["MIM.g"]))
+    a = unit_um
+    p = a + GAP_UM if pitch_um is None else pitch_um
+    if p < a + GAP_UM:
+        raise ValueError("pitch %.2f um leaves under %.1f um between units" % (p, GAP_UM))
+    kit.um(a)
+    kit.um(p)
+    grid = core_placement(list(counts))
+    rows, cols = len(grid), len(grid[0])
+    if bottom_names is None:
+        bottom_names = ["c%db" % (i + 1) for i in range(len(counts))]
+    if len(bottom_names) != len(counts):
+        raise ValueError("%d bottom-plate names for %d capacitors" % (len(bottom_names), len(counts)))
+
+    kit.load_pcells()
+    cell = layout.create_cell(name)
+    unit = layout.create_cell("cmim", "SG13_dev", {"w": "%gu" % a, "l": "%gu" % a})
+    if unit is None:
+        raise kit.KitError("the SG13_dev cmim PCell did not build")
+
+    import klayout.db as db
+
+    n_rows, n_cols = rows + 2, cols + 2        # with the dummy ring
+    for i in range(n_rows):
+        for j in range(n_cols):
+            cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(kit.um(j * p), kit.um(i * p))))
+
+    def core(i, j):
+        return 1 <= i <= rows and 1 <= j <= cols
+
+    # Top plates: TopMetal1 bridges between neighbouring core units, on the units' centre lines.
+    inset = 0.33 + 0.5          # the PCell's TopMetal1 lies 0.33 um inside the MIM; overlap 0.5 um more
+    hw = BRIDGE_W / 2
+    for i in range(1, rows + 1):
+        for j in range(1, cols + 1):
+            x0, y0 = j * p, i * p
+            if j < cols:
+                route.rect(cell, "TopMetal1", x0 + a - inset, y0 + a / 2 - hw, x0 + p + inset, y0 + a / 2 + hw)
+            if i < rows:
+                route.rect(cell, "TopMetal1", x0 + a / 2 - hw, y0 + a - inset, x0 + a / 2 + hw, y0 + p + inset)
+
+    # Bottom plates: Via4 pair in the lower Metal5 margin, Metal4 stub, Via3 onto the line.
+    for i in range(1, rows + 1):
+        for j in range(1, cols + 1):
+            k = grid[i - 1][j - 1]
+            x0, y0 = j * p, i * p
+            line_y = y0 + LINE_Y0 + k * LINE_STEP
+            route.rect(cell, "Metal4", x0 + STUB_X[0], y0 - 0.5, x0 + STUB_X[1], line_y + LINE_W)
+            route.via_array(cell, "Via4", x0 + STUB_X[0] + 0.1, y0 - 0.395, x0 + STUB_X[1] - 0.1, y0 - 0.205,
+                            kit.RULES["V4.a"], kit.RULES["V4.b"])
+            route.via_array(cell, "Via3", x0 + STUB_X[0] + 0.1, line_y + 0.205, x0 + STUB_X[1] - 0.1, line_y + 0.395,
+                            kit.RULES["V3.a"], kit.RULES["V3.b"])
+
+    # Metal3 lines under each core row, Metal4 risers under the left dummy column.
+    y_edge = -RING_UM
+    risers = []
+    for k in range(len(counts)):
+        rx = LINE_Y0 + k * LINE_STEP          # riser k inside the left dummy column
+        top_line = rows * p + LINE_Y0 + k * LINE_STEP
+        route.rect(cell, "Metal4", rx, y_edge, rx + LINE_W, top_line + LINE_W)
+        risers.append(rx)
+        for i in range(1, rows + 1):
+            ly = i * p + LINE_Y0 + k * LINE_STEP
+            route.rect(cell, "Metal3", rx, ly, cols * p + a, ly + LINE_W)
+            route.via_array(cell, "Via3", rx + 0.05, ly + 0.05, rx + LINE_W - 0.05, ly + LINE_W - 0.05,
+                            kit.RULES["V3.a"], kit.RULES["V3.b"])
+
+    # Top-plate exit: the bridge in the lowest core row across the centre gap drops through
+    # TopVia1, a Metal5 island and Via4 to a Metal4 wire to the lower edge.
+    xg = (cols // 2) * p + a + (p - a) / 2
+    yc = p + a / 2
+    route.rect(cell, "Metal5", xg - 0.5, yc - 0.5, xg + 0.5, yc + 0.5)
+    route.rect(cell, "TopVia1", xg - 0.21, yc - 0.21, xg + 0.21, yc + 0.21)
+    route.rect(cell, "Via4", xg - 0.095, yc - 0.095, xg + 0.095, yc + 0.095)
+    route.rect(cell, "Metal4", xg - 0.5, yc - 0.5, xg + 0.5, yc + 0.5)
+    route.rect(cell, "Metal4", xg - LINE_W / 2, y_edge, xg + LINE_W / 2, yc)
+
+    # Shield ring: Metal5 from the edge to the dummies' plates, TopMetal1 over it, TopVia1 on
+    # the left and right sides, TopVia2 up to the TopMetal2 strips on the lower and upper sides.
+    x_hi = (n_cols - 1) * p + a
+    y_hi = (n_rows - 1) * p + a
+    e = RING_UM
+    for (x1, y1, x2, y2) in _frame(-e, -e, x_hi + e, y_hi + e, e - 0.5):
+        route.rect(cell, "Metal5", x1, y1, x2, y2)
+    for (x1, y1, x2, y2) in _frame(-e + 0.2, -e + 0.2, x_hi + e - 0.2, y_hi + e - 0.2, 2.0):
+        route.rect(cell, "TopMetal1", x1, y1, x2, y2)
+    tv1 = (kit.RULES["TV1.a"], kit.RULES["TV1.b"])
+    for xv in (-2.4, x_hi + 2.4):
+        route.via_array(cell, "TopVia1", xv - 0.21, 0.0, xv + 0.21, y_hi, *tv1)
+
+    tv2 = (kit.RULES["TV2.a"], kit.RULES["TV2.b"])
+    strip_w = p - kit.RULES["Slt.a.TM2"]
+    for j in range(n_cols):
+        x1 = j * p + a / 2 - strip_w / 2
+        x2 = j * p + a / 2 + strip_w / 2
+        if j == 0:
+            x1 = -e + 0.2
+        if j == n_cols - 1:
+            x2 = x_hi + e - 0.2
+        if x2 - x1 > kit.RULES["Slt.c.TM2"]:
+            raise ValueError("TopMetal2 strip of %.2f um is over Slt.c.TM2" % (x2 - x1))
+        route.rect(cell, "TopMetal2", x1, -e + 0.2, x2, y_hi + e - 0.2)
+        for yv in (-2.4, y_hi + 2.4):
+            route.via_array(cell, "TopVia2", x1 + 0.5, yv - 0.45, x2 - 0.5, yv + 0.45, *tv2)
+        for i in range(n_rows):
+            if not core(i, j):
+                cx, cy = j * p + a / 2, i * p + a / 2
+                route.via_array(cell, "TopVia2", cx - 2.0, cy - 2.0, cx + 2.0, cy + 2.0, *tv2)
+
+    # Ports, at the lower edge.
+    for k, rx in enumerate(risers):
+        route.pin(cell, "Metal4", bottom_names[k], rx, y_edge, rx + LINE_W, y_edge + 0.6)
+    route.pin(cell, "Metal4", top_name, xg - LINE_W / 2, y_edge, xg + LINE_W / 2, y_edge + 0.6)
+    route.pin(cell, "Metal5", shield_name, -e, -e, -e + 1.0, -e + 1.0)
+    return cell
+
+
+def _frame(x1, y1, x2, y2, width):
+    """Four rectangles of a closed frame of the given width inside the box."""
+    return [
+        (x1, y1, x2, y1 + width),
+        (x1, y2 - width, x2, y2),
+        (x1, y1, x1 + width, y2),
+        (x2 - width, y1, x2, y2),
+    ]
+
+
+def unit_capacitance_f(unit_um, cap_f_per_um2=kit.CMIM_F_PER_UM2, cap_f_per_um=kit.CMIM_F_PER_UM):
+    """One unit's capacitance by the kit's model: area plus perimeter term (no wiring)."""
+    return cap_f_per_um2 * unit_um * unit_um + cap_f_per_um * 4 * unit_um
+
+
+def sigma_ratio_pct(unit_um, units_each, sigma_pct_um=1.0):
+    """sigma(C2/C1) in % for two capacitors of `units_each` units, from the kit's mismatch
+    model sigma(C)/C = 1 %/sqrt(A/um2) a unit (capacitors_mod_mismatch.lib)."""
+    per_unit = sigma_pct_um / unit_um
+    return per_unit * math.sqrt(2.0 / units_each)

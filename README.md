@@ -1,0 +1,53 @@
+# Kascal
+
+Kascal is a Python library of layout primitives for IHP SG13G2 (1.2 V core devices), and the
+switched-capacitor blocks built from them. Release 1 is the library plus the iterative SC
+mismatch amplifier of *An Alternative Method for Characterizing Capacitor Matching* (Tiew and
+Geiger), laid out and signed off. The specification is `signoff/*.limits.toml`.
+
+Layout is drawn with `klayout.db` and the kit's SG13_dev PCells (`kascal/kit.py` loads them);
+schematics are written apart from the layout (`schematics/`); benches are ngspice decks
+(`benches/`).
+
+## What it needs
+
+- The IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`): `$PDK_ROOT/ihp-sg13g2`.
+- Python 3.9 or newer with the `klayout` module; `pytest` for the tests.
+- ngspice, Magic, Netgen and KLayout on PATH (signoff runs them).
+- The `signoff` command, the project's sign-off. Its last line decides:
+  only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is on
+  `signoff/pending`; `SIGNOFF FAIL` is a failure.
+
+## Set-up on a fresh machine
+
+    make          # the main job: GDS of every cell (build/gds/CELL.gds) and signoff on every configuration
+    make test     # the tests: pytest, GDS, signoff, own checks; prints signoff/pending
+
+`.ci/run` installs what these use (apt: make, patch; pip: pytest, klayout, this package with
+`pip install -e .`) and calls `make test`.
+
+## Layout of the project
+
+| path | what |
+|---|---|
+| `kascal/kit.py` | layers, rule values cited by rule name, PCell loading |
+| `kascal/route.py` | rectangles, via arrays, pins and labels |
+| `kascal/primitives/cap_array.py` | common-centroid cap_cmim arrays |
+| `kascal/cells/` | signed-off cells, one file each (`cap_cc8`, `cap_cc4`) |
+| `kascal/theory.py` | dV_k = (1 - theta^k) V_IN and its recurrence |
+| `kascal/checks/` | own checks signoff does not make (`cap_hand`, `cell_files`) |
+| `schematics/` | SPICE schematics of the cells |
+| `benches/` | ngspice decks run by signoff |
+| `signoff/` | configurations, locked limits (copies), `pending` |
+| `tests/` | pytest; `tests/faults/*.patch` planted by signoff on a copy |
+| `docs/` | design review table, reports |
+
+## Sign-off
+
+    signoff run signoff/primitives.toml                         # cap_cc8, cap_cc4
+    signoff run signoff/mismatch_amp.toml                       # the block, extracted layout
+    signoff run signoff/mismatch_amp.toml -D view=schematic     # the block, schematic
+
+`signoff/pending` is the one list of what is not met yet, with the project's own rows
+(`kascal:...`) for every part of the plan not built yet. `make lock` copies the locked
+specification into the project; CI never calls it.
