@@ -1,0 +1,83 @@
+# cap_array: common-centroid cap_cmim arrays (cap_cc8, cap_cc4)
+
+Generator `kascal/primitives/cap_array.py`; cells `kascal/cells/cap_cc8.py` (8 + 8) and
+`kascal/cells/cap_cc4.py` (4 + 4); schematics `schematics/cap_cc8.spice`, `cap_cc4.spice`,
+written apart from the layout. Bench `benches/cap_ratio.sp`.
+
+## Layout
+
+| item | cap_cc8 | cap_cc4 |
+|---|---|---|
+| matched units | C1 8, C2 8 | C1 4, C2 4 |
+| core | 4 x 4 checkerboard | 2 x 4 checkerboard |
+| dummy units (both plates on VSS) | 20 | 16 |
+| unit MIM | 12 x 12 um (144 um2, design review R3) | same |
+| pitch | 15 um (3 um MIM to MIM) | same |
+| cell | 94.2 x 94.2 um, 8873.6 um2 | 6047.6 um2 |
+
+- Placement: point-symmetric pairs about the core centre, so every capacitor's centroid is the core centre; an equal two-way split gives a checkerboard.
+- Top plates (net `top`, the summing-node side): TopMetal1 bridges between neighbouring core units; one exit from the bridge across the centre gap of the lowest core row, down TopVia1, a Metal5 island, Via4 to a Metal4 wire to the lower edge.
+- Bottom plates: a Via4 pair in each unit's lower Metal5 margin, a Metal4 stub and Via3 onto a Metal3 line of its capacitor under the row; Metal4 risers under the left dummy column to the ports.
+- Shield (net `VSS`): Metal5 and TopMetal1 ring around the array, TopMetal2 strips over every column (each under Slt.c.TM2), tied down by TopVia2 on the ring and on every dummy's top plate.
+- Ports on Metal4 at the lower edge (`c1b`, `c2b`, `top`), `VSS` on Metal5; pins on datatype 2, labels on 25.
+
+## Rules that shape it (IHP SG13G2 DRC, rule deck `sg13g2_maximal.drc`)
+
+| rule | value | where it binds |
+|---|---|---|
+| MIM.b | 0.60 um MIM space | unit gap (3 um drawn) |
+| MIM.c | 0.60 um Metal5 encloses MIM | bottom-plate margin holding the Via4 pair |
+| MIM.e | 0.60 um TopMetal1 to MIM | bridge and island placement |
+| MIM.g | 5625 um2 a device | largest unit the generator accepts |
+| TM1.a, TM1.b | 1.64 um | bridge width, shield spacing |
+| Slt.c.TM2 | 30 um | widest TopMetal2 strip without a slit |
+| Slt.a.TM2 | 2.8 um | gap between TopMetal2 strips |
+
+## Hand calculation against the bench
+
+The kit's cap_cmim at cap_typ: 1.5 fF/um2 of area and 40 aF/um of perimeter (`kascal/kit.py`).
+One 12 x 12 um unit: 144 x 1.5 + 48 x 0.040 = 217.92 fF.
+
+| figure | hand (units only) | bench, extracted, tt_1v20 | difference |
+|---|---|---|---|
+| C1 of cap_cc8 | 1743.36 fF | 1753.78 fF | +0.60 % |
+| C2 of cap_cc8 | 1743.36 fF | 1753.77 fF | +0.60 % |
+| C1 of cap_cc4 | 871.68 fF | 876.82 fF | +0.59 % |
+| C2 of cap_cc4 | 871.68 fF | 876.80 fF | +0.59 % |
+
+The difference is the extracted wiring from each bottom-plate net to `top` (about 10.4 fF in
+cap_cc8). `python3 -m kascal.checks.cap_hand` holds the bench within 3 % of the hand figure at
+every `make test`, enough to catch a unit count, a unit size or a bench scale off by a factor of 2.
+
+Random mismatch by the kit's model (sigma(C)/C = 1 %/sqrt(A/um2) a unit): sigma(C2/C1) of
+cap_cc8 = 0.0417 % (`kascal.primitives.cap_array.sigma_ratio_pct`); not simulated by signoff
+("mismatch was not simulated").
+
+## Results
+
+Run: commit c649f0a, `signoff run signoff/primitives.toml`, 2026-12-22, signoff 1.6c; SIGNOFF PASS.
+
+| row | limit | worst | corner of the worst | tt_1v20 |
+|---|---|---|---|---|
+| cc8_ratio | +-0.05 % | -0.00097 % | ss_bcs_1v08 (the same value at all eight *_bcs_* corners) | -0.00087 % |
+| cc4_ratio (own row) | +-0.05 % | -0.0026 % | ss_bcs_1v08 (the same value at all eight *_bcs_* corners) | -0.0023 % |
+
+| check | cap_cc8 | cap_cc4 |
+|---|---|---|
+| drc | clean | clean |
+| lvs | match (3 devices, 4 ports) | match |
+| pex (`parasitics = "c"`) | wiring 259.4 fF | wiring 156.9 fF |
+
+C1 at the capacitor corners: 1580.98 fF (cap_bcs), 1753.78 fF (tt), 1926.58 fF (cap_wcs);
+the MOS corner and the supply do not move it (no MOS in the cell).
+
+Faults planted by signoff on a copy (same run), both caught:
+
+| fault | patch | caught by |
+|---|---|---|
+| cap_spacing_cut | `tests/faults/cap_spacing_cut.patch` (unit gap 0.5 um) | drc:cap_cc8, MIM.b, 60 markers |
+| c2_unit_removed | `tests/faults/c2_unit_removed.patch` (one C2 unit left out) | lvs:cap_cc8, XC2 area 1152 against 1008 um2 |
+
+Run time of the whole configuration (drc, lvs, pex, 17 AC corners, two faults), commit
+c649f0a, `time signoff run signoff/primitives.toml`, 2026-12-22: 13.6 s wall (31.2 s user) on
+8 cores; 20.9 s wall with `taskset -c 0,1` (2 cores); both SIGNOFF PASS.

@@ -1,0 +1,19 @@
+# Design review table
+
+One row for each finding of the design review of release 1 (`design-review.md` beside the
+plan, findings R1 to R8), and for the cases brought in by issue 6 (S1 to S3): the test or run
+that must show it closed, and its status. Status as of commit c649f0a, 2026-12-22.
+
+| id | finding | shown closed by | status |
+|---|---|---|---|
+| R1 | theta editor misses C2's pieces `c2b__N` on extracted netlists | unit tests of `kascal.bench.theta` (split net, hierarchical netlist, 7 units fails, garbled netlist fails); ideal parallel capacitor cross-check on the R and C extracted 8+8 array | open: editor not written (pending kascal:check:theta_editor, kascal:check:theta_parallel) |
+| R2 | A1's auto-zero loop has a pole in it | loop bench pm_az_deg at every corner (row az_pm); TG R_on table at ss_*_1v08 in the datasheet | open: no loop bench, no TG cell (pending mismatch_amp:spec:az_pm, kascal:cell:tgate) |
+| R3 | error budget leaves no room for mismatch | unit size: units of 144 um2; first mc run of the block with its pass count and sigma(dV10) against 1.25 mV | unit size closed: cap_cc8 units are 12 x 12 um, refused under 144 um2 by `tests/test_cap_array.py::test_unit_just_under_144_um2_fails`; hand sigma(C2/C1) 0.0417 % (`test_sigma_of_the_ratio_matches_the_plan`). The mc part is open (pending mismatch_amp:spec:mc_yield) |
+| R4 | VCM = VDD/2 starves the switches at 1.08 V | sizing report: tail V_DS - V_DSAT and every switch R_on at ss_*_1v08; ota_ac biased at the block's VCM | open: no sizing study (pending kascal:study:ota_sizing) |
+| R5 | Verilog-A model has no charge injection | row va_model; unit test of the feed-through fit on a synthetic dV_k sequence | open (pending mismatch_amp:spec:va_model, kascal:check:va_fit) |
+| R6 | CI cannot finish on 2 cores | measured T and a whole `.ci/run` timed with the core count named; projection for 2 cores | open: T needs the extracted block (pending kascal:study:runtime_budget). Today's `.ci/run` is timed in the closing note of issue 2 |
+| R7 | A2's summing-node injection missing from the budget | charge-injection bench on the TG cell, per switch, at every corner | open (pending kascal:bench:charge_injection) |
+| R8 | the yield flag cannot form one sample's verdict | unit tests of the yield flag: missing figure, garbled figure, each figure just past its limit on both sides, rows in both orders | open (pending kascal:check:yield_flag) |
+| S1 | startup passes with a dead bias: a bench that only waits for a settled supply current passes when the bias never starts | startup bench fails when its final current is more than 5 % from the operating-point current at the same corner with the clock held, and when the start falls after the run ends; a planted dead-bias case | open: no startup bench (pending kascal:case:startup_dead_bias) |
+| S2 | an OTA bench with an ideal bias hides the rppd corner: 20.5 MHz x 0.91 = 18.7 MHz < 20 MHz | ota_ac, loop, psrr and mc bias A1 and A2 from bias_gen, extracted in the layout view; a test that no bench deck holds an ideal bias source | open: no OTA bench (pending kascal:case:ota_bench_bias) |
+| S3 | az_pm run in one phase only misses the worse one: RST loads A1 with C3 and A2 (about 5.2 pF), P2 about 3.5 pF; output pole 22.6 against 33.6 MHz at gm2 = 740 uS, 9 to 11 deg lost at a 13 to 20 MHz crossing | loop bench runs RST and P2 apart and prints the smaller margin as pm_az_deg | open: no loop bench (pending kascal:case:az_pm_rst_p2) |
