@@ -11,13 +11,25 @@ KIT = "ihp-sg13g2"
 
 # GDS layer numbers (libs.tech/klayout/tech/drc/rule_decks/layers_def.drc).
 # Each metal has its drawing (0), pin (2) and text (25) datatypes.
-METAL_NUMBERS = {"Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
-VIA_NUMBERS = {"Via3": 49, "Via4": 66, "TopVia1": 125, "TopVia2": 133, "Vmim": 129}
+METAL_NUMBERS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67,
+                 "TopMetal1": 126, "TopMetal2": 134}
+VIA_NUMBERS = {"Cont": 6, "Via1": 19, "Via2": 29, "Via3": 49, "Via4": 66, "TopVia1": 125,
+               "TopVia2": 133, "Vmim": 129}
+FEOL_NUMBERS = {"Activ": 1, "GatPoly": 5, "nSD": 7, "pSD": 14, "NWell": 31, "nBuLay": 32,
+                "Substrate": 40, "ThickGateOx": 44}
 MIM_NUMBER = 36
 DRAWING, PIN, TEXT = 0, 2, 25
 
 # Rule values in um, keyed by rule name.
 RULES = {
+    "Act.a": 0.15, "Act.b": 0.21, "Gat.a": 0.13, "Gat.b": 0.18, "Gat.c": 0.18, "Gat.d": 0.07,
+    "Cnt.a": 0.16, "Cnt.b": 0.18, "Cnt.c": 0.07, "Cnt.d": 0.07, "Cnt.e": 0.14,
+    "Cnt.g1": 0.09, "Cnt.g2": 0.09, "pSD.c": 0.18, "pSD.c1": 0.03, "pSD.d": 0.18, "pSD.i": 0.30,
+    "NW.a": 0.62, "NW.b": 0.62, "NW.b1": 1.8, "NW.c": 0.31, "NW.d": 0.31, "NW.e": 0.24, "NW.f": 0.24,
+    "M1.a": 0.16, "M1.b": 0.18, "M1.c1": 0.05, "M1.d": 0.09, "M1.e": 0.22,
+    "V1.a": 0.19, "V1.b": 0.22, "V1.c": 0.01, "V1.c1": 0.05,
+    "M2.a": 0.20, "M2.b": 0.21, "M2.c": 0.005, "M2.c1": 0.05, "M2.e": 0.24,
+    "V2.a": 0.19, "V2.b": 0.22, "V2.c1": 0.05,
     "M3.a": 0.20, "M3.b": 0.21, "M3.e": 0.24,
     "M4.a": 0.20, "M4.b": 0.21, "M4.e": 0.24,
     "M5.a": 0.20, "M5.b": 0.21, "M5.e": 0.24,
@@ -87,11 +99,13 @@ def new_layout(kit=KIT):
 
 
 def layer(layout, name, purpose=DRAWING):
-    """Layer index of a metal, via or MIM by name; purpose is DRAWING, PIN or TEXT."""
+    """Layer index of a metal, via, front-end layer or MIM by name; purpose is DRAWING, PIN or TEXT."""
     if name in METAL_NUMBERS:
         number = METAL_NUMBERS[name]
     elif name in VIA_NUMBERS:
         number = VIA_NUMBERS[name]
+    elif name in FEOL_NUMBERS:
+        number = FEOL_NUMBERS[name]
     elif name == "MIM":
         number = MIM_NUMBER
     else:
