@@ -1,0 +1,230 @@
+"""Guard rings of a cell, from its GDS alone: closed, contacted all round, around every device, tied.
+
+R and C extraction cannot see a missing or broken guard ring, so signoff does not catch one.
+
+    python3 -m kascal.checks.guard_ring GDS CELL KIND:NET [KIND:NET ...]
+
+KIND   ring diffusion                     guards (gate = GatPoly & Activ)
+ptap   Activ & pSD, not in NWell          NMOS gates: not in NWell, not in pSD
+ntap   Activ & NWell, not in pSD          PMOS gates: in NWell and in pSD
+
+CELL is read flattened. For each KIND:NET one ring passes when all of these hold:
+
+1. loop: the ring diffusion, merged with corners that only touch kept apart, holds exactly
+   one polygon with exactly one hole (other tap pieces without a hole are ignored); and
+   Metal1 & that loop is itself exactly one polygon with one hole. A 5 nm cut anywhere
+   in either leaves no hole, so it fails.
+2. contacts: ring contacts are Cont lying wholly on the loop and wholly under its Metal1.
+   Rule: loop - (ring contacts sized by MAX_CONT_GAP_UM / 2) must hold no piece that
+   touches both the loop's outer edge and its hole's edge. Such a piece is a stretch across
+   the full ring width with no contact within MAX_CONT_GAP_UM / 2 on either side, i.e. a
+   stretch longer than MAX_CONT_GAP_UM between contacts (edge to edge, measured along x and
+   y; round a corner the path between two contacts may reach about twice that).
+3. devices: there is at least one gate of the kind guarded, and every one lies wholly
+   inside the loop's hole.
+4. net: the net of the loop's Metal1, traced through Metal1/Via1/Metal2/... up to
+   TopMetal2, carries a text NET on the text (25) or pin (2) datatype of one of its metals.
+   Only metals and vias are traced, not Activ or GatPoly through Cont.
+
+Exit 0 when every ring passes, 1 when one fails or the GDS or the cell cannot be read,
+2 on a usage error (argument count, KIND:NET that does not parse).
+"""
+import os
+import sys
+
+from kascal import kit
+
+# Tighter than the kit's latch-up rules LU.d/LU.d1 (tie Activ at most 6 um beyond a Cont,
+# so up to 12 um between contacts): a guard ring should sit at its net all round, so it gets
+# a contact at least every 2 um, about six contact pitches (Cnt.a + Cnt.b = 0.34 um).
+MAX_CONT_GAP_UM = 2.0
+
+KINDS = {"ptap": "NMOS", "ntap": "PMOS"}
+
+# metal and via stack the tie net is traced through, bottom up
+STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+         "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
+
+
+class Unreadable(Exception):
+    """The GDS or the cell named cannot be read."""
+
+
+def parse_rings(args):
+    """[(kind, net)] from KIND:NET arguments; ValueError on any that does not parse."""
+    rings = []
+    for arg in args:
+        kind, sep, net = arg.partition(":")
+        if not sep or kind not in KINDS or not net or any(c.isspace() or c == ":" for c in net):
+            raise ValueError("bad ring %r: KIND:NET expected, KIND one of %s" % (arg, ", ".join(KINDS)))
+        rings.append((kind, net))
+    return rings
+
+
+def read_cell(gds, name):
+    """(layout, cell) with the cell flattened; Unreadable where the file or the cell is not there."""
+    import klayout.db as db
+
+    if not os.path.isfile(gds):
+        raise Unreadable("no file %s" % gds)
+    layout = db.Layout()
+    try:
+        layout.read(gds)
+    except RuntimeError as err:
+        raise Unreadable("cannot read %s: %s" % (gds, str(err).splitlines()[0])) from None
+    cell = layout.cell(name) if layout.has_cell(name) else None
+    if cell is None:
+        raise Unreadable("no cell %r in %s" % (name, gds))
+    cell.flatten(True)
+    return layout, cell
+
+
+def region(layout, cell, name, purpose=kit.DRAWING):
+    import klayout.db as db
+
+    r = db.Region(cell.begin_shapes_rec(kit.layer(layout, name, purpose)))
+    r.min_coherence = True          # corners that only touch do not close a loop
+    return r.merged()
+
+
+def loops(r):
+    """Merged polygons of r with exactly one hole."""
+    return [p for p in r.each_merged() if p.holes() == 1]
+
+
+def single(polygon):
+    import klayout.db as db
+
+    r = db.Region(polygon)
+    r.min_coherence = True
+    return r
+
+
+class Ring:
+    """The figures of one KIND:NET ring, with the reasons it fails."""
+
+    def __init__(self, kind, net):
+        self.kind, self.net = kind, net
+        self.loops = self.m1_loops = self.contacts = self.bare = self.inside = self.gates = 0
+        self.labels = []
+        self.fails = []
+
+    def line(self):
+        figures = "ring %d loop%s" % (self.loops, "" if self.loops == 1 else "s")
+        if self.loops == 1:
+            figures += ", Metal1 %d loop%s, %d contacts, encloses %d of %d %s gates, %s" % (
+                self.m1_loops, "" if self.m1_loops == 1 else "s", self.contacts, self.inside,
+                self.gates, KINDS[self.kind],
+                "%s %s%s" % ("on" if self.net in self.labels else "not on", self.net,
+                             "" if self.labels == [self.net] else " (net labels: %s)" % (", ".join(self.labels) or "none")))
+        verdict = "FAIL: " + "; ".join(self.fails) if self.fails else "PASS"
+        return "%s:%s %s: %s" % (self.kind, self.net, figures, verdict)
+
+
+def check_ring(layout, cell, kind, net):
+    """Ring with its figures and failures for one KIND:NET."""
+    import klayout.db as db
+
+    ring = Ring(kind, net)
+    activ, gatpoly, psd, nwell = (region(layout, cell, n) for n in ("Activ", "GatPoly", "pSD", "NWell"))
+    gate = gatpoly & activ
+    if kind == "ptap":
+        diffusion, gates = (activ & psd) - nwell, (gate - nwell) - psd
+    else:
+        diffusion, gates = (activ & nwell) - psd, gate & nwell & psd
+    diffusion.min_coherence = True
+    found = loops(diffusion)
+    ring.loops = len(found)
+    if len(found) != 1:
+        ring.fails.append("%d closed loops of %s Activ, one expected" % (len(found), kind))
+        return ring
+    loop = single(found[0])
+    hull = single(db.Polygon(list(found[0].each_point_hull())))
+    hole = single(db.Polygon(list(found[0].each_point_hole(0))))
+
+    m1_over = region(layout, cell, "Metal1") & loop
+    m1_over.min_coherence = True
+    m1_found = loops(m1_over)
+    ring.m1_loops = len(m1_found)
+    if len(m1_found) != 1:
+        ring.fails.append("%d closed loops of Metal1 over the ring, one expected" % len(m1_found))
+    m1_loop = single(m1_found[0]) if len(m1_found) == 1 else m1_over
+
+    contacts = region(layout, cell, "Cont").inside(loop).inside(m1_loop)
+    ring.contacts = contacts.count()
+    half = round(MAX_CONT_GAP_UM / 2 / layout.dbu)
+    bare = loop - contacts.sized(half)
+    bare.min_coherence = True
+    outer_edge, inner_edge = hull - hull.sized(-1), hole.sized(1) - hole
+    ring.bare = bare.interacting(outer_edge).interacting(inner_edge).count()
+    if ring.bare:
+        ring.fails.append("%d stretches of more than %.2f um without a contact under Metal1"
+                          % (ring.bare, MAX_CONT_GAP_UM))
+
+    ring.gates = gates.count()
+    ring.inside = gates.inside(hole).count()
+    if not ring.gates:
+        ring.fails.append("no %s gate to guard" % KINDS[kind])
+    elif ring.inside < ring.gates:
+        ring.fails.append("%d %s gates outside the ring" % (ring.gates - ring.inside, KINDS[kind]))
+
+    if len(m1_found) == 1:
+        ring.labels = net_labels(layout, cell, m1_found[0])
+    if net not in ring.labels:
+        ring.fails.append("ring Metal1 not on a net labelled %s" % net)
+    return ring
+
+
+def net_labels(layout, cell, m1_polygon):
+    """Sorted texts found on the net of the Metal1 polygon, over the whole metal stack."""
+    import klayout.db as db
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: l2n.make_layer(kit.layer(layout, name), name) for name in STACK}
+    for name in STACK:
+        l2n.connect(layers[name])
+    for lower, upper in zip(STACK, STACK[1:]):
+        l2n.connect(layers[lower], layers[upper])
+    l2n.extract_netlist()
+    # any point of the polygon's first trapezoid lies on the ring's Metal1
+    piece = m1_polygon.decompose_trapezoids()[0]
+    points = list(piece.each_point())
+    centre = db.Point(sum(p.x for p in points) // len(points), sum(p.y for p in points) // len(points))
+    net = l2n.probe_net(layers["Metal1"], centre)
+    if net is None:
+        return []
+    labels = set()
+    for name in STACK[::2]:
+        shapes = l2n.shapes_of_net(net, layers[name])
+        for purpose in (kit.TEXT, kit.PIN):
+            texts = db.Texts(cell.begin_shapes_rec(kit.layer(layout, name, purpose)))
+            labels.update(t.string for t in texts.interacting(shapes).each())
+    return sorted(labels)
+
+
+def main(argv):
+    usage = "usage: python3 -m kascal.checks.guard_ring GDS CELL KIND:NET [KIND:NET ...]  (KIND: %s)" % ", ".join(KINDS)
+    if len(argv) < 3:
+        print(usage, file=sys.stderr)
+        return 2
+    try:
+        rings = parse_rings(argv[2:])
+    except ValueError as err:
+        print("guard_ring: %s\n%s" % (err, usage), file=sys.stderr)
+        return 2
+    try:
+        layout, cell = read_cell(argv[0], argv[1])
+    except Unreadable as err:
+        print("guard_ring: FAIL: %s" % err)
+        return 1
+    failed = False
+    for kind, net in rings:
+        ring = check_ring(layout, cell, kind, net)
+        print(ring.line())
+        failed = failed or bool(ring.fails)
+    print("guard_ring: %s" % ("FAIL" if failed else "PASS"))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

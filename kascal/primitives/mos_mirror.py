@@ -1,0 +1,43 @@
+"""Interdigitated current mirrors of sg13_lv_nmos or sg13_lv_pmos, ratio 1:N by fingers, with end
+dummies and a guard ring.
+
+Units of two fingers sharing their drain (S D S); the reference has `units_ref` units and the
+output N x units_ref, in a palindrome (mos_row.symmetric_units), so both centroids sit at the
+row's centre. The reference is diode-connected in the cell (its gate bus and drain bus joined
+by a Metal3 strap). Source, body, dummies and ring are on the rail: VSS for nmos, VDD for pmos.
+Ports: dref, dout and the rail.
+"""
+from kascal.primitives import mos_row
+from kascal.primitives.guard_ring import guard_ring, tie_left
+
+RING_CLEAR = 0.60       # from the row's buses and pads to the ring's opening
+
+
+def mirror_fingers(units_ref, ratio, rail):
+    """Gate nets of the fingers and diffusion nets of the contact columns, dummies included."""
+    order = mos_row.symmetric_units([units_ref, ratio * units_ref])
+    gates, diffs = [rail], [rail, rail]
+    for k in order:
+        gates += ["dref", "dref"]
+        diffs += [("dref", "dout")[k], rail]
+    gates.append(rail)
+    diffs.append(rail)
+    return gates, diffs
+
+
+def mos_mirror(layout, name, device, w_finger_um, l_um, units_ref, ratio):
+    """Draw the mirror into a new cell of `layout` and return it."""
+    if units_ref < 1 or ratio < 1:
+        raise ValueError("a mirror needs units_ref >= 1 and ratio >= 1, not %r, %r" % (units_ref, ratio))
+    rail = "VSS" if device == "nmos" else "VDD"
+    cell = layout.create_cell(name)
+    gates, diffs = mirror_fingers(units_ref, ratio, rail)
+    row = mos_row.draw_row(cell, device, w_finger_um, l_um, gates, diffs,
+                           gate_order=["dref", rail], diff_order=[rail, "dref", "dout"])
+    kind = "ptap" if device == "nmos" else "ntap"
+    x1, y1 = row.x_left - RING_CLEAR, row.y_bottom - RING_CLEAR
+    x2, y2 = row.x_right + RING_CLEAR, row.y_top + RING_CLEAR
+    guard_ring(cell, kind, x1, y1, x2, y2)
+    tie_left(cell, row.gate_buses[rail], row.x_left, x1)
+    mos_row.bus_pins(cell, row)
+    return cell

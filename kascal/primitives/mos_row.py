@@ -1,0 +1,176 @@
+"""One row of MOS fingers (SG13_dev nmos or pmos, ng = 1 each) on shared diffusion, routed to buses.
+
+The pair, the mirror and the transmission gate are all rows: a list of fingers, each with its
+gate net, and the list of diffusion nets between them (one more than fingers). Neighbouring
+fingers share a contact column, so a row is one strip of Activ.
+
+Routing, the same for every finger so that matched devices see the same wiring:
+- gates: each poly finger runs down to a contact pad below the Activ; a Metal1 stub goes on
+  down to the Metal2 bus of its net (buses below the row, one a gate net);
+- diffusions: each contact column's Metal1 runs up to the Metal2 bus of its net (buses above
+  the row, one a diffusion net);
+- a net with both a gate bus and a diffusion bus (a diode, a tied dummy) gets a Metal3 strap
+  at the row's right end, Via2 on both buses.
+Buses span the whole row, so every finger's Via1 sees the same bus. Ports: a Metal2 pin of
+each net at the left end of its bus.
+"""
+from dataclasses import dataclass, field
+
+from kascal import kit, route
+
+BUS_W = 0.30            # Metal2 bus width (M2.a 0.20; wide enough for a Via1 with M2.c1 endcap)
+BUS_SPACE = 0.30        # Metal2 bus to bus (M2.b 0.21, M2.e 0.24)
+STUB_W = 0.26           # Metal1 stub width: Cont 0.16 + 2 x M1.c1 (0.05)
+PAD_CONT_Y = (-0.40, -0.24)   # gate Cont below the Activ; its space to Activ 0.24 >= Cnt.e (0.14)
+BUS_GAP = 0.45          # first bus to the row's nearest Metal1 (pads below, Activ above)
+END_UM = 0.60           # buses run this far past the outer contact columns
+
+
+@dataclass
+class Row:
+    """What a drawn row offers to the cell that holds it (um, in the cell's frame)."""
+    x_left: float
+    x_right: float
+    y_bottom: float     # lowest Metal2 bus edge
+    y_top: float        # highest Metal2 bus edge
+    activ_top: float
+    gate_buses: dict = field(default_factory=dict)    # net -> (y1, y2)
+    diff_buses: dict = field(default_factory=dict)    # net -> (y1, y2)
+
+
+def _pcell_geometry(layout, device, w_um, l_um):
+    """The ng = 1 PCell, its finger pitch, poly x-range and contact-column x-range (um)."""
+    cell = layout.create_cell(device, "SG13_dev", {"w": "%gu" % w_um, "l": "%gu" % l_um, "ng": "1"})
+    if cell is None:
+        raise kit.KitError("the SG13_dev %s PCell did not build" % device)
+    dbu = layout.dbu
+    poly = [s.bbox() for s in cell.shapes(kit.layer(layout, "GatPoly")).each() if not s.is_text()]
+    m1 = sorted((s.bbox() for s in cell.shapes(kit.layer(layout, "Metal1")).each() if not s.is_text()),
+                key=lambda b: b.left)
+    if not poly or len(m1) < 2:
+        raise kit.KitError("the %s PCell has no poly finger or no two contact columns" % device)
+    col_l = (m1[0].left * dbu, m1[0].right * dbu)
+    pitch = round((m1[-1].left - m1[0].left) * dbu, 3)
+    p = poly[0]
+    return cell, pitch, (p.left * dbu, p.right * dbu), col_l
+
+
+def draw_row(cell, device, w_um, l_um, gates, diffusions, x0=0.0, y0=0.0, gate_order=None, diff_order=None):
+    """Draw the row into `cell` with its lower-left Activ corner at (x0, y0); return a Row.
+
+    device: "nmos" or "pmos"; w_um, l_um: one finger; gates: gate net of each finger;
+    diffusions: net of each contact column (len(gates) + 1); *_order: bus order from the row
+    outwards (default: first appearance).
+    """
+    import klayout.db as db
+
+    if device not in ("nmos", "pmos"):
+        raise ValueError("device must be nmos or pmos, not %r" % device)
+    if len(diffusions) != len(gates) + 1:
+        raise ValueError("%d fingers need %d diffusion nets, not %d" % (len(gates), len(gates) + 1, len(diffusions)))
+    if w_um < 0.3:
+        raise ValueError("finger of %.2f um: under 0.30 um the PCell draws a dog-bone contact" % w_um)
+    layout = cell.layout()
+    unit, pitch, (px1, px2), (cx1, cx2) = _pcell_geometry(layout, device, w_um, l_um)
+    gate_order = list(gate_order or dict.fromkeys(gates))
+    diff_order = list(diff_order or dict.fromkeys(diffusions))
+    if set(gate_order) != set(gates) or set(diff_order) != set(diffusions):
+        raise ValueError("bus order must name each net of the row once")
+
+    for i in range(len(gates)):
+        cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(kit.um(x0 + i * pitch), kit.um(y0))))
+
+    def col_x(j):                 # centre of contact column j
+        return x0 + j * pitch + (cx1 + cx2) / 2
+
+    def gate_x(i):
+        return x0 + i * pitch + (px1 + px2) / 2
+
+    x_left = col_x(0) - END_UM
+    x_right = col_x(len(gates)) + END_UM
+    row = Row(x_left, x_right, 0.0, 0.0, y0 + w_um)
+
+    # Gate buses below the row.
+    y = y0 + PAD_CONT_Y[0] - 0.05 - BUS_GAP
+    for net in gate_order:
+        row.gate_buses[net] = (y - BUS_W, y)
+        route.rect(cell, "Metal2", x_left, y - BUS_W, x_right, y)
+        y -= BUS_W + BUS_SPACE
+    row.y_bottom = y + BUS_SPACE
+    # Diffusion buses above the row.
+    y = y0 + w_um + BUS_GAP
+    for net in diff_order:
+        row.diff_buses[net] = (y, y + BUS_W)
+        route.rect(cell, "Metal2", x_left, y, x_right, y + BUS_W)
+        y += BUS_W + BUS_SPACE
+    row.y_top = y - BUS_SPACE
+
+    pad_half = max(l_um, 0.30) / 2          # poly pad: Cont + 2 x Cnt.d (0.07)
+    for i, net in enumerate(gates):
+        gx = gate_x(i)
+        c1, c2 = y0 + PAD_CONT_Y[0], y0 + PAD_CONT_Y[1]
+        route.rect(cell, "GatPoly", gx - l_um / 2, c1 - 0.07, gx + l_um / 2, y0 - 0.10)
+        route.rect(cell, "GatPoly", gx - pad_half, c1 - 0.07, gx + pad_half, c2 + 0.07)
+        route.rect(cell, "Cont", gx - 0.08, c1, gx + 0.08, c2)
+        b1, b2 = row.gate_buses[net]
+        route.rect(cell, "Metal1", gx - STUB_W / 2, b1, gx + STUB_W / 2, c2 + 0.05)
+        _via1(cell, gx, (b1 + b2) / 2)
+    for j, net in enumerate(diffusions):
+        cx = col_x(j)
+        b1, b2 = row.diff_buses[net]
+        route.rect(cell, "Metal1", cx - STUB_W / 2, y0 + w_um - 0.10, cx + STUB_W / 2, b2)
+        _via1(cell, cx, (b1 + b2) / 2)
+
+    # Nets with a bus on both sides: a Metal3 strap at the right end.
+    xs = x_right - 0.20
+    for net in gate_order:
+        if net in row.diff_buses:
+            gy = sum(row.gate_buses[net]) / 2
+            dy = sum(row.diff_buses[net]) / 2
+            route.rect(cell, "Metal3", xs - 0.15, gy - 0.15, xs + 0.15, dy + 0.15)
+            _via2(cell, xs, gy)
+            _via2(cell, xs, dy)
+            xs -= 0.80
+    return row
+
+
+def _via1(cell, x, y):
+    h = kit.RULES["V1.a"] / 2
+    route.rect(cell, "Via1", x - h, y - h, x + h, y + h)
+
+
+def _via2(cell, x, y):
+    h = kit.RULES["V2.a"] / 2
+    route.rect(cell, "Via2", x - h, y - h, x + h, y + h)
+
+
+def bus_pins(cell, row, names=None, x_pin=None):
+    """Metal2 pin and label of each bus net at the row's left end (names: net -> port name)."""
+    names = names or {}
+    done = set()
+    for buses in (row.gate_buses, row.diff_buses):
+        for net, (y1, y2) in buses.items():
+            if net in done:
+                continue
+            done.add(net)
+            x1 = row.x_left if x_pin is None else x_pin
+            route.pin(cell, "Metal2", names.get(net, net), x1, y1, x1 + BUS_W, y2)
+
+
+def symmetric_units(counts):
+    """A palindrome of unit labels 0..n-1 with each label `counts[k]` times: every device's
+    centroid is the row's centre. At most one count may be odd (it takes the middle)."""
+    odd = [k for k, c in enumerate(counts) if c % 2]
+    if len(odd) > 1 or any(c < 0 for c in counts) or sum(counts) == 0:
+        raise ValueError("counts %r: at most one odd count, none negative, not all zero" % (counts,))
+    half = [c // 2 for c in counts]
+    left = []
+    remaining = list(half)
+    # interleave: take from each device in turn, so that the devices are interdigitated
+    while any(remaining):
+        for k in range(len(remaining)):
+            if remaining[k]:
+                left.append(k)
+                remaining[k] -= 1
+    middle = odd[:1] if odd else []
+    return left + middle + left[::-1]
