@@ -6,7 +6,7 @@ CELLS := cap_cc8 cap_cc4 pair_n10 pair_n4 mirror_n_1to2 mirror_p_1to1 tg_4_10 tg
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find kascal -name '*.py')
 
-.PHONY: all gds signoff checks test pytest lock fixtures clean
+.PHONY: all gds signoff checks check-rings test pytest lock fixtures clean
 
 all: gds signoff
 
@@ -25,6 +25,14 @@ signoff: gds
 checks:
 	$(PYTHON) -m kascal.checks.cap_hand build/signoff/primitives/spec/cap_ratio/tt_1v20/run.log
 	$(PYTHON) -m kascal.checks.cell_files .
+	$(MAKE) --no-print-directory check-rings
+
+# Guard-ring continuity from the GDS, on every cell that names RINGS (signoff can't see a missing ring).
+RING_CELLS = $(shell $(PYTHON) -c "from kascal import cells; print(' '.join(cells.with_rings()))")
+check-rings: gds
+	@set -e; for c in $(RING_CELLS); do \
+	  $(PYTHON) -m kascal.checks.guard_ring build/gds/$$c.gds $$c $$($(PYTHON) -c "from kascal import cells; print(' '.join(cells.rings('$$c')))"); \
+	done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -79,7 +79,19 @@ def load_pcells(kit=KIT):
             raise KitError("kit %r has no PCell code at %s" % (kit, path))
         if str(path) not in sys.path:
             sys.path.append(str(path))
-    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    # The kit's library writes preprocessed modules to tempfile.gettempdir() under fixed names
+    # and deletes them after loading: processes that load it at once (make -j, signoff's
+    # faults) delete each other's files. A private temporary folder for the load avoids that.
+    import shutil
+    import tempfile
+
+    private = tempfile.mkdtemp(prefix="kascal_pcells_")
+    shared, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
 
     lib = db.Library.library_by_name("SG13_dev")
     if lib is None:

@@ -36,3 +36,15 @@ def test_grid():
     assert kit.um(12.0) == 12000
     with pytest.raises(ValueError, match="grid"):
         kit.um(12.001)
+
+
+def test_pcells_load_in_parallel_processes():
+    # the kit's PCell library shares fixed temporary file names between processes (kit.load_pcells)
+    import subprocess
+    import sys
+
+    code = "from kascal import kit; kit.new_layout(); print('ok')"
+    procs = [subprocess.Popen([sys.executable, "-c", code], stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+             for _ in range(8)]
+    outs = [p.communicate()[0].decode() for p in procs]
+    assert [p.returncode for p in procs] == [0] * 8, outs
