@@ -53,15 +53,24 @@ def centres(a, b, gap=None):
     return xs + [b]
 
 
-def tap_ring(layout, cell, ox, kind, net="VSS", activ_gap=False, m1_gap=False, no_psd=False,
-             label_on="ring", contacts="all", gap=None, corner=None):
+def tap_ring(layout, cell, ox, kind, net="VSS", activ_gap=False, m1_gap=False, activ_kiss=False,
+             m1_kiss=False, m1_outer=False, m1_slot=False, no_psd=False, label_on="ring", contacts="all", gap=None,
+             corner=None):
     x1, y1, x2, y2 = ox + INNER[0], INNER[1], ox + INNER[2], INNER[3]
-    ring = db.Region(box(x1 - WIDTH, y1 - WIDTH, x2 + WIDTH, y2 + WIDTH)) - db.Region(box(x1, y1, x2, y2))
+    outer = db.Region(box(x1 - WIDTH, y1 - WIDTH, x2 + WIDTH, y2 + WIDTH))
+    ring = outer - db.Region(box(x1, y1, x2, y2))
     slit = db.Region(box(ox + GAP_X, y1 - WIDTH - 0.1, ox + GAP_X + 0.005, y1 + 0.1))   # one grid wide
-    put(layout, cell, "Activ", ring - slit if activ_gap else ring)
+    # without its lower left corner square the ring's sides meet only at the inner corner point
+    kiss = db.Region(box(x1 - WIDTH, y1 - WIDTH, x1, y1))
+    put(layout, cell, "Activ", ring - (slit if activ_gap else db.Region()) - (kiss if activ_kiss else db.Region()))
     if kind == "ptap" and not no_psd:
         put(layout, cell, "pSD", ring.sized(kit.um(0.1)))
-    put(layout, cell, "Metal1", ring - slit if m1_gap else ring)
+    metal1 = ring - (slit if m1_gap else db.Region()) - (kiss if m1_kiss else db.Region())
+    if m1_slot:
+        metal1 -= db.Region(box(x2 + 0.35, y1 + 1, x2 + 0.45, y1 + 2))   # a hole, but not round the ring
+    if m1_outer:
+        metal1 = ring - outer.sized(kit.um(-0.1))        # a 0.1 um band along the outer edge, off the contacts
+    put(layout, cell, "Metal1", metal1)
     # centre line of the ring
     cx1, cy1, cx2, cy2 = x1 - WIDTH / 2, y1 - WIDTH / 2, x2 + WIDTH / 2, y2 + WIDTH / 2
     points = [(x, cy1) for x in centres(cx1, cx2, gap)] + [(x, cy2) for x in centres(cx1, cx2)]
@@ -75,10 +84,11 @@ def tap_ring(layout, cell, ox, kind, net="VSS", activ_gap=False, m1_gap=False, n
         points += [(cx1 + corner, cy1), (cx1, cy1 + corner)]
     for x, y in points:
         put(layout, cell, "Cont", box(x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2))
+    # near the outer edge, where the m1_outer band still has Metal1
     if label_on == "ring":
-        text(layout, cell, "Metal1", net, ox + LABEL_X, cy1)
+        text(layout, cell, "Metal1", net, ox + LABEL_X, y1 - WIDTH + 0.05)
     elif label_on == "pin":
-        text(layout, cell, "Metal1", net, ox + LABEL_X, cy1, kit.PIN)
+        text(layout, cell, "Metal1", net, ox + LABEL_X, y1 - WIDTH + 0.05, kit.PIN)
     elif label_on == "device":
         text(layout, cell, "Metal1", net, ox + 0.4, 0.5)      # on the transistor's source pad
     elif label_on == "metal2":
@@ -88,7 +98,7 @@ def tap_ring(layout, cell, ox, kind, net="VSS", activ_gap=False, m1_gap=False, n
         text(layout, cell, "Metal2", net, ox + LABEL_X, cy1 - 5)
 
 
-def draw(tmp_path, ptap=None, ntap=None, extra_nmos=False, hier=False, name="guarded.gds"):
+def draw(tmp_path, ptap=None, ntap=None, extra_nmos=False, extra_ptap=False, hier=False, name="guarded.gds"):
     """GDS of cell CELL: NMOS in a ptap ring (VSS), PMOS in an NWell in an ntap ring (VDD).
 
     ptap, ntap: dict of tap_ring faults, or False for no ring at all.
@@ -102,6 +112,8 @@ def draw(tmp_path, ptap=None, ntap=None, extra_nmos=False, hier=False, name="gua
     put(layout, top, "NWell", box(PMOS_X - 3, -3, PMOS_X + 5, 4))
     if extra_nmos:
         mos(layout, top, 6.0, pmos=False)
+    if extra_ptap:
+        tap_ring(layout, top, 2 * PMOS_X, "ptap")
     if ptap is not False:
         tap_ring(layout, cell, 0, "ptap", **dict({"net": "VSS"}, **(ptap or {})))
     if ntap is not False:
@@ -156,17 +168,25 @@ def test_command_line(tmp_path):
 # failing rings ---------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("kind, ring", [("ptap", "ptap:VSS"), ("ntap", "ntap:VDD")])
-@pytest.mark.parametrize("fault", [
-    {"activ_gap": True},               # one grid cut in the Activ loop
-    {"m1_gap": True},                  # one grid cut in the Metal1 loop
-    {"label_on": None},                # no label at all
-    {"label_on": "device"},            # label on the transistor's source, not on the ring
-    {"net": "GND"},                    # ring labelled with another net
-    {"contacts": "no_right"},          # no contacts along one side
+@pytest.mark.parametrize("fault, reason", [
+    ({"activ_gap": True}, "0 closed loops of %s Activ"),               # one grid cut in the Activ loop
+    ({"activ_kiss": True}, "0 closed loops of %s Activ"),              # sides meet at a point only
+    ({"m1_gap": True}, "0 closed loops of Metal1"),                   # one grid cut in the Metal1 loop
+    ({"m1_kiss": True}, "0 closed loops of Metal1"),
+    ({"m1_gap": True, "m1_slot": True}, "0 closed loops of Metal1"),
+    ({"m1_outer": True}, "without a contact under Metal1"),           # contacts not under the Metal1
+    ({"contacts": "no_right"}, "without a contact under Metal1"),     # no contacts along one side
+    ({"label_on": None}, "not on a net labelled"),                     # no label at all
+    ({"label_on": "device"}, "not on a net labelled"),                 # label on a transistor's source
+    ({"net": "GND"}, "not on a net labelled"),                         # ring labelled with another net
 ])
-def test_fault_fails(tmp_path, capsys, kind, ring, fault):
+def test_fault_fails(tmp_path, capsys, kind, ring, fault, reason):
     assert check(draw(tmp_path, **{kind: fault}), ring) == 1
-    assert capsys.readouterr().out.splitlines()[-1] == "guard_ring: FAIL"
+    out = capsys.readouterr().out.splitlines()
+    assert out[-1] == "guard_ring: FAIL"
+    assert out[0].startswith(ring + " ")
+    reasons = out[0].split(": FAIL: ")[1].split("; ")
+    assert len(reasons) == 1 and reason.replace("%s", kind) in reasons[0], out[0]
 
 
 @pytest.mark.parametrize("kind, ring", [("ptap", "ptap:VSS"), ("ntap", "ntap:VDD")])
@@ -182,6 +202,12 @@ def test_ptap_without_psd_is_no_ptap_ring(tmp_path):
 def test_nmos_outside_the_ring_fails(tmp_path, capsys):
     assert check(draw(tmp_path, extra_nmos=True), "ptap:VSS") == 1
     assert "encloses 1 of 2 NMOS gates" in capsys.readouterr().out
+
+
+def test_two_rings_of_one_kind_fail(tmp_path, capsys):
+    # which of two rings guards what is not decided here: one ring of a kind per cell
+    assert check(draw(tmp_path, extra_ptap=True), "ptap:VSS") == 1
+    assert "2 closed loops of ptap Activ, one expected" in capsys.readouterr().out
 
 
 def test_ring_with_nothing_to_guard_fails(tmp_path, capsys):
@@ -244,8 +270,8 @@ def test_too_few_arguments_is_a_usage_error(tmp_path):
 
 # known weakness ------------------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="the gap is measured along x and y, not along the ring: round a "
-                   "corner the nearest contacts may lie up to about 2.5 um apart on the centre line")
+@pytest.mark.xfail(strict=True, reason="round a corner the gap is held along the hole's edge: on the "
+                   "centre line of a 0.5 um ring contacts may lie up to 2.5 um apart")
 def test_bare_corner_longer_than_max_gap_fails(tmp_path):
     # nearest contacts 1.25 um from the corner on either side: 2.34 um apart along the centre line
     assert check(draw(tmp_path, ptap={"corner": 1.25}), "ptap:VSS") == 1

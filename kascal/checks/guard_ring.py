@@ -12,14 +12,15 @@ CELL is read flattened. For each KIND:NET one ring passes when all of these hold
 
 1. loop: the ring diffusion, merged with corners that only touch kept apart, holds exactly
    one polygon with exactly one hole (other tap pieces without a hole are ignored); and
-   Metal1 & that loop is itself exactly one polygon with one hole. A 5 nm cut anywhere
-   in either leaves no hole, so it fails.
+   Metal1 & that loop holds exactly one polygon that goes round the loop's hole. A 5 nm
+   cut anywhere in either leaves no such polygon, so it fails.
 2. contacts: ring contacts are Cont lying wholly on the loop and wholly under its Metal1.
    Rule: loop - (ring contacts sized by MAX_CONT_GAP_UM / 2) must hold no piece that
    touches both the loop's outer edge and its hole's edge. Such a piece is a stretch across
    the full ring width with no contact within MAX_CONT_GAP_UM / 2 on either side, i.e. a
-   stretch longer than MAX_CONT_GAP_UM between contacts (edge to edge, measured along x and
-   y; round a corner the path between two contacts may reach about twice that).
+   stretch longer than MAX_CONT_GAP_UM between contacts, edge to edge. Round a corner this
+   holds along the hole's edge; on the ring's centre line the stretch may reach just under
+   MAX_CONT_GAP_UM plus the ring width.
 3. devices: there is at least one gate of the kind guarded, and every one lies wholly
    inside the loop's hole.
 4. net: the net of the loop's Metal1, traced through Metal1/Via1/Metal2/... up to
@@ -82,22 +83,12 @@ def read_cell(gds, name):
 def region(layout, cell, name, purpose=kit.DRAWING):
     import klayout.db as db
 
-    r = db.Region(cell.begin_shapes_rec(kit.layer(layout, name, purpose)))
-    r.min_coherence = True          # corners that only touch do not close a loop
-    return r.merged()
+    return db.Region(cell.begin_shapes_rec(kit.layer(layout, name, purpose))).merged()
 
 
 def loops(r):
-    """Merged polygons of r with exactly one hole."""
-    return [p for p in r.each_merged() if p.holes() == 1]
-
-
-def single(polygon):
-    import klayout.db as db
-
-    r = db.Region(polygon)
-    r.min_coherence = True
-    return r
+    """Polygons of r with exactly one hole, merged so that corners which only touch stay apart."""
+    return [p for p in r.merged(True, 0).each() if p.holes() == 1]
 
 
 class Ring:
@@ -132,33 +123,32 @@ def check_ring(layout, cell, kind, net):
         diffusion, gates = (activ & psd) - nwell, (gate - nwell) - psd
     else:
         diffusion, gates = (activ & nwell) - psd, gate & nwell & psd
-    diffusion.min_coherence = True
     found = loops(diffusion)
     ring.loops = len(found)
     if len(found) != 1:
         ring.fails.append("%d closed loops of %s Activ, one expected" % (len(found), kind))
         return ring
-    loop = single(found[0])
-    hull = single(db.Polygon(list(found[0].each_point_hull())))
-    hole = single(db.Polygon(list(found[0].each_point_hole(0))))
+    loop = db.Region(found[0])
+    hull = db.Region(db.Polygon(list(found[0].each_point_hull())))
+    hole = db.Region(db.Polygon(list(found[0].each_point_hole(0))))
 
+    # a slot in a broken Metal1 would also leave a hole: its loop must go round the ring's hole
     m1_over = region(layout, cell, "Metal1") & loop
-    m1_over.min_coherence = True
-    m1_found = loops(m1_over)
+    m1_found = [p for p in m1_over.merged(True, 0).each()
+                if p.holes() and hole.inside(db.Region(db.Polygon(list(p.each_point_hull())))).count()]
     ring.m1_loops = len(m1_found)
     if len(m1_found) != 1:
         ring.fails.append("%d closed loops of Metal1 over the ring, one expected" % len(m1_found))
-    m1_loop = single(m1_found[0]) if len(m1_found) == 1 else m1_over
+    m1_loop = db.Region(m1_found[0]) if len(m1_found) == 1 else m1_over
 
     contacts = region(layout, cell, "Cont").inside(loop).inside(m1_loop)
     ring.contacts = contacts.count()
     half = round(MAX_CONT_GAP_UM / 2 / layout.dbu)
     bare = loop - contacts.sized(half)
-    bare.min_coherence = True
     outer_edge, inner_edge = hull - hull.sized(-1), hole.sized(1) - hole
     ring.bare = bare.interacting(outer_edge).interacting(inner_edge).count()
     if ring.bare:
-        ring.fails.append("%d stretches of more than %.2f um without a contact under Metal1"
+        ring.fails.append("%d stretch(es) longer than %.2f um without a contact under Metal1"
                           % (ring.bare, MAX_CONT_GAP_UM))
 
     ring.gates = gates.count()
@@ -168,8 +158,10 @@ def check_ring(layout, cell, kind, net):
     elif ring.inside < ring.gates:
         ring.fails.append("%d %s gates outside the ring" % (ring.gates - ring.inside, KINDS[kind]))
 
-    if len(m1_found) == 1:
-        ring.labels = net_labels(layout, cell, m1_found[0])
+    # a broken Metal1 loop still has a net: name it, so the line does not blame the label too
+    pieces = sorted(m1_loop.each(), key=lambda p: p.area(), reverse=True)
+    if pieces:
+        ring.labels = net_labels(layout, cell, pieces[0])
     if net not in ring.labels:
         ring.fails.append("ring Metal1 not on a net labelled %s" % net)
     return ring
@@ -186,7 +178,7 @@ def net_labels(layout, cell, m1_polygon):
     for lower, upper in zip(STACK, STACK[1:]):
         l2n.connect(layers[lower], layers[upper])
     l2n.extract_netlist()
-    # any point of the polygon's first trapezoid lies on the ring's Metal1
+    # the vertex mean of a convex piece lies inside it, so the probe cannot land on an edge
     piece = m1_polygon.decompose_trapezoids()[0]
     points = list(piece.each_point())
     centre = db.Point(sum(p.x for p in points) // len(points), sum(p.y for p in points) // len(points))
