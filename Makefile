@@ -2,7 +2,7 @@
 #   make        GDS of every signed-off cell, then signoff on every configuration and variant
 #   make test   the tests CI runs (.ci/run): pytest, GDS, signoff, own checks, the pending list
 PYTHON ?= python3
-CELLS := cap_cc8 cap_cc4 pair_n10 pair_n4 mirror_n_1to2 mirror_p_1to1 tg_4_10 tg_8_20 tg_min
+CELLS := cap_cc8 cap_cc4 pair_n10 pair_n4 mirror_n_1to2 mirror_p_1to1 tg_4_10 tg_12_30 tg_min
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find kascal -name '*.py')
 

@@ -1,7 +1,7 @@
 """Signed-off cells, one file each; each module has build(layout) -> klayout.db.Cell."""
 import importlib
 
-CELLS = ["cap_cc8", "cap_cc4", "pair_n10", "pair_n4", "mirror_n_1to2", "mirror_p_1to1", "tg_4_10", "tg_8_20", "tg_min"]
+CELLS = ["cap_cc8", "cap_cc4", "pair_n10", "pair_n4", "mirror_n_1to2", "mirror_p_1to1", "tg_4_10", "tg_12_30", "tg_min"]
 
 
 def build(name, layout):

@@ -25,9 +25,9 @@ def tg_fingers(main_fingers, gate, dummy_gate):
     """Gate nets of the fingers and diffusion nets of the contact columns of one half."""
     if main_fingers < 2 or main_fingers % 2:
         raise ValueError("a half needs an even number of main fingers (b on both ends), not %r" % main_fingers)
-    d = main_fingers // 2
-    gates = [dummy_gate] * d + [gate] * main_fingers
-    diffs = ["b"] * (d + 1) + ["a", "b"] * d
+    dummies = main_fingers // 2          # half the switch
+    gates = [dummy_gate] * dummies + [gate] * main_fingers
+    diffs = ["b"] * (dummies + 1) + ["a", "b"] * (main_fingers // 2)
     return gates, diffs
 
 
