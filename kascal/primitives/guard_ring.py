@@ -61,3 +61,14 @@ def tie_left(cell, bus, x_bus_left, x_opening_left, width=RING_W):
     route.rect(cell, "Metal2", xr - 0.15, y1, x_bus_left, y2)
     h = kit.RULES["V1.a"] / 2
     route.rect(cell, "Via1", xr - h, (y1 + y2) / 2 - h, xr + h, (y1 + y2) / 2 + h)
+
+
+def ring_row(cell, row, device, rail, clear=0.60):
+    """Ring a drawn mos_row.Row `clear` um outside its buses and pads (ptap for nmos, ntap for
+    pmos) and tie the rail's gate bus (the dummies' gates) to it; return the opening."""
+    kind = "ptap" if device == "nmos" else "ntap"
+    x1, y1 = row.x_left - clear, row.y_bottom - clear
+    x2, y2 = row.x_right + clear, row.y_top + clear
+    guard_ring(cell, kind, x1, y1, x2, y2)
+    tie_left(cell, row.gate_buses[rail], row.x_left, x1)
+    return (x1, y1, x2, y2)

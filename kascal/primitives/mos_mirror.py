@@ -8,7 +8,7 @@ by a Metal3 strap). Source, body, dummies and ring are on the rail: VSS for nmos
 Ports: dref, dout and the rail.
 """
 from kascal.primitives import mos_row
-from kascal.primitives.guard_ring import guard_ring, tie_left
+from kascal.primitives.guard_ring import ring_row
 
 RING_CLEAR = 0.60       # from the row's buses and pads to the ring's opening
 
@@ -34,10 +34,6 @@ def mos_mirror(layout, name, device, w_finger_um, l_um, units_ref, ratio):
     gates, diffs = mirror_fingers(units_ref, ratio, rail)
     row = mos_row.draw_row(cell, device, w_finger_um, l_um, gates, diffs,
                            gate_order=["dref", rail], diff_order=[rail, "dref", "dout"])
-    kind = "ptap" if device == "nmos" else "ntap"
-    x1, y1 = row.x_left - RING_CLEAR, row.y_bottom - RING_CLEAR
-    x2, y2 = row.x_right + RING_CLEAR, row.y_top + RING_CLEAR
-    guard_ring(cell, kind, x1, y1, x2, y2)
-    tie_left(cell, row.gate_buses[rail], row.x_left, x1)
+    ring_row(cell, row, device, rail, RING_CLEAR)
     mos_row.bus_pins(cell, row)
     return cell

@@ -7,7 +7,7 @@ the same as the inner ones'. Ports: da, db (drains), ga, gb (gates), s (common s
 the ring's net (VSS for nmos, VDD for pmos), which is also the body.
 """
 from kascal.primitives import mos_row
-from kascal.primitives.guard_ring import guard_ring, tie_left
+from kascal.primitives.guard_ring import ring_row
 
 RING_CLEAR = 0.60       # from the row's buses and pads to the ring's opening
 
@@ -28,8 +28,6 @@ def pair_fingers(units_per_side):
 def mos_pair(layout, name, device, w_finger_um, l_um, units_per_side):
     """Draw the pair into a new cell of `layout` and return it. Each side is
     2 x units_per_side fingers of w_finger_um, so W = 2 * units_per_side * w_finger_um."""
-    import klayout.db as db  # noqa: F401  (klayout must be there before the kit's PCells)
-
     if units_per_side < 1:
         raise ValueError("a pair needs at least one unit a side, not %r" % units_per_side)
     rail = "VSS" if device == "nmos" else "VDD"
@@ -38,10 +36,6 @@ def mos_pair(layout, name, device, w_finger_um, l_um, units_per_side):
     gates = [rail if g == "off" else g for g in gates]
     row = mos_row.draw_row(cell, device, w_finger_um, l_um, gates, diffs,
                            gate_order=["ga", "gb", rail], diff_order=["s", "da", "db"])
-    kind = "ptap" if device == "nmos" else "ntap"
-    x1, y1 = row.x_left - RING_CLEAR, row.y_bottom - RING_CLEAR
-    x2, y2 = row.x_right + RING_CLEAR, row.y_top + RING_CLEAR
-    guard_ring(cell, kind, x1, y1, x2, y2)
-    tie_left(cell, row.gate_buses[rail], row.x_left, x1)
+    ring_row(cell, row, device, rail, RING_CLEAR)
     mos_row.bus_pins(cell, row)
     return cell

@@ -33,9 +33,11 @@ schematics are written apart from the layout (`schematics/`); benches are ngspic
 | `kascal/kit.py` | layers, rule values cited by rule name, PCell loading |
 | `kascal/route.py` | rectangles, via arrays, pins and labels |
 | `kascal/primitives/cap_array.py` | common-centroid cap_cmim arrays |
-| `kascal/cells/` | signed-off cells, one file each (`cap_cc8`, `cap_cc4`) |
+| `kascal/primitives/mos_row.py` | one row of MOS fingers on shared diffusion, routed to Metal2 buses |
+| `kascal/primitives/mos_pair.py`, `mos_mirror.py`, `tgate.py`, `guard_ring.py` | interdigitated pairs and mirrors, switches with half-size dummies, guard rings |
+| `kascal/cells/` | signed-off cells, one file each: `cap_cc8`, `cap_cc4`, `pair_n10`, `pair_n4`, `mirror_n_1to2`, `mirror_p_1to1`, `tg_4_10`, `tg_12_30`, `tg_min` |
 | `kascal/theory.py` | dV_k = (1 - theta^k) V_IN and its recurrence |
-| `kascal/checks/` | own checks signoff does not make (`cap_hand`, `cell_files`) |
+| `kascal/checks/` | own checks signoff does not make (`cap_hand`, `cell_files`, `guard_ring`: `make check-rings`) |
 | `schematics/` | SPICE schematics of the cells |
 | `benches/` | ngspice decks run by signoff |
 | `signoff/` | configurations, locked limits (copies), `pending` |
@@ -44,7 +46,7 @@ schematics are written apart from the layout (`schematics/`); benches are ngspic
 
 ## Sign-off
 
-    signoff run signoff/primitives.toml                         # cap_cc8, cap_cc4
+    signoff run signoff/primitives.toml                         # the primitive cells, their rows and faults
     signoff run signoff/mismatch_amp.toml                       # the block, extracted layout
     signoff run signoff/mismatch_amp.toml -D view=schematic     # the block, schematic
 

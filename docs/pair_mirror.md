@@ -36,7 +36,7 @@ extracted deck rerun by hand with reltol 1e-6 and 0.2 uV steps gives vos_uv_n10 
 ## Results
 
 Runs: commit 178f084 (GDS of `make gds` equal, by klayout LayoutDiff, to those of that commit;
-the two benches are the working-tree files, not committed), 2026-12-22, signoff 1.6c, ngspice 45.
+the two benches were working-tree files then, committed unchanged in 486d1bc), 2026-12-22, signoff 1.6c, ngspice 45.
 - R1: `signoff sim signoff/primitives.toml pair_offset` (all 17 corners)
 - R2: `signoff sim signoff/primitives.toml mirror_ratio` (all 17 corners)
 - tt_1v20 alone (`--corner tt_1v20`) gave the same figures as R1 and R2 at tt_1v20.
@@ -132,7 +132,7 @@ The wiring term, as for the pair ((gm + gmb + gds)/ID of one finger: 15.5 /V for
 
 Hand / bench: 0.68 and 0.89; a ratio counted wrong (1:1 read as 1:2) would show as -50 % or +100 %.
 
-## Proposed rows (for signoff/primitives.toml; not written there)
+## Rows (in signoff/primitives.toml)
 
 The budget line they derive from (architecture 1.5): "A2 residual offset and gain error:
 <= 0.02 mV a cycle, A2 gain >= 60 dB", with A1 auto-zeroed (1.3). Both loops cancel the OTA's
@@ -149,6 +149,11 @@ the mean of the mc samples (1.5: mean + 2 sigma) by under 0.1 sigma.
 | mirror_n_ratio | mirror_ratio.ratio_err_pct_n | -0.3 | 0.3 | % | I(dout)/(2 I(dref)) - 1 of the extracted 1:2 mirror at 10 uA, dout at V(dref); scales the bias current it feeds; under sigma/10 of its random error (3.01 %) |
 
 Room at the worst corner: 9.3x, 39x, 6.3x and 3.7x.
+
+Sign-off run with these rows: commit 486d1bc, `signoff run signoff/primitives.toml`, 2026-12-22,
+SIGNOFF PASS: pair_n10_vos +21.44 uV at fs_wcs_1v08, pair_n4_vos +10.38 uV at fs_wcs_1v08,
+mirror_p_ratio -0.0316 % at ff_wcs_1v08, mirror_n_ratio +0.0809 % at ff_wcs_1v08 (benches and
+cells as in the runs R1 and R2 above, now committed).
 
 ## Weaknesses
 
