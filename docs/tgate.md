@@ -116,7 +116,7 @@ at 22.2 ns as in the bench (19.2 ns after a 1 ns edge). The 200 ps column repeat
 
 ### Skew held by rows (bench tg_inject_skew)
 
-Run H: commit of this page's change (bench benches/tg_inject_skew.sp), `signoff sim signoff/primitives.toml tg_inject_skew`,
+Run H: commit 07079e1 (bench benches/tg_inject_skew.sp, run on the same file before it was committed), `signoff sim signoff/primitives.toml tg_inject_skew`,
 2026-12-22, 17 corners, extracted, dummies driven, clkb 20 ps late and 20 ps early against clk.
 
 | row | bound | worst | corner |
