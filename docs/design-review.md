@@ -2,7 +2,7 @@
 
 One row for each finding of the design review of release 1 (`design-review.md` beside the
 plan, findings R1 to R8), and for the cases brought in by issue 6 (S1 to S3): the test or run
-that must show it closed, and its status. Status as of commit 486d1bc, 2026-12-22 (R3 as of c649f0a).
+that must show it closed, and its status. Status as of commit 0e4eceb, 2026-12-22 (R3 as of c649f0a).
 
 | id | finding | shown closed by | status |
 |---|---|---|---|
@@ -11,7 +11,7 @@ that must show it closed, and its status. Status as of commit 486d1bc, 2026-12-2
 | R3 | error budget leaves no room for mismatch | unit size: units of 144 um2; first mc run of the block with its pass count and sigma(dV10) against 1.25 mV | unit size closed: cap_cc8 units are 12 x 12 um, refused under 144 um2 by `tests/test_cap_array.py::test_unit_just_under_144_um2_fails`; hand sigma(C2/C1) 0.0417 % (`test_sigma_of_the_ratio_matches_the_plan`). The mc part is open (pending mismatch_amp:spec:mc_yield) |
 | R4 | VCM = VDD/2 starves the switches at 1.08 V | sizing report: tail V_DS - V_DSAT and every switch R_on at ss_*_1v08; ota_ac biased at the block's VCM | switch part measured: R_on of tg_4_10, tg_12_30, tg_min at VCM 0.65 V and over 0.35 to 1.0 V at every corner (docs/tgate.md; at 1.08 V the NMOS half is off at VCM on ss, the PMOS half carries it). Tail headroom open (pending kascal:study:ota_sizing) |
 | R5 | Verilog-A model has no charge injection | row va_model; unit test of the feed-through fit on a synthetic dV_k sequence | open (pending mismatch_amp:spec:va_model, kascal:check:va_fit) |
-| R6 | CI cannot finish on 2 cores | measured T and a whole `.ci/run` timed with the core count named; projection for 2 cores | open: T needs the extracted block (pending kascal:study:runtime_budget). Today's `.ci/run` is timed in the closing note of issue 2 |
+| R6 | CI cannot finish on 2 cores | measured T and a whole `.ci/run` timed with the core count named; projection for 2 cores | open: T needs the extracted block (pending kascal:study:runtime_budget). Whole `.ci/run` on a clean clone of 0e4eceb with an empty HOME, 2026-12-22: 2 min 1 s on 8 cores, 3 min 15 s under `taskset -c 0,1` (2 cores); no block transient in it yet |
 | R7 | A2's summing-node injection missing from the budget | charge-injection bench on the TG cell, per switch, at every corner | bench built: tg_inject at all 17 corners, rows tg_x_inject (0.70 fC) and tg_a2_inject (0.175 fC) met with aligned 200 ps edges (486d1bc); fault tg_dummy_full_size is caught by tg_x_inject. Clock skew between clk and clkb moves the charge far more than the edge time: rows tg_*_inject_*20 hold both switches with 20 ps either way; holding 20 ps at the switches is phase_drv's (pending kascal:cell:phase_drv) |
 | R8 | the yield flag cannot form one sample's verdict | unit tests of the yield flag: missing figure, garbled figure, each figure just past its limit on both sides, rows in both orders | open (pending kascal:check:yield_flag) |
 | S1 | startup passes with a dead bias: a bench that only waits for a settled supply current passes when the bias never starts | startup bench fails when its final current is more than 5 % from the operating-point current at the same corner with the clock held, and when the start falls after the run ends; a planted dead-bias case | open: no startup bench (pending kascal:case:startup_dead_bias) |
