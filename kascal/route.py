@@ -36,6 +36,12 @@ def via_array(cell, via_name, x1, y1, x2, y2, size, space):
     return nx * ny
 
 
+def via(cell, via_name, x, y, size):
+    """One square via of `size` um centred on (x, y)."""
+    h = size / 2
+    rect(cell, via_name, x - h, y - h, x + h, y + h)
+
+
 def _snap(value):
     return round(value * 200) / 200.0
 

@@ -180,8 +180,8 @@ def cap_array(layout, name, counts, unit_um=12.0, pitch_um=None, bottom_names=No
     xg = (cols // 2) * p + a + (p - a) / 2
     yc = p + a / 2
     route.rect(cell, "Metal5", xg - 0.5, yc - 0.5, xg + 0.5, yc + 0.5)
-    route.rect(cell, "TopVia1", xg - 0.21, yc - 0.21, xg + 0.21, yc + 0.21)
-    route.rect(cell, "Via4", xg - 0.095, yc - 0.095, xg + 0.095, yc + 0.095)
+    route.via(cell, "TopVia1", xg, yc, kit.RULES["TV1.a"])
+    route.via(cell, "Via4", xg, yc, kit.RULES["V4.a"])
     route.rect(cell, "Metal4", xg - 0.5, yc - 0.5, xg + 0.5, yc + 0.5)
     route.rect(cell, "Metal4", xg - LINE_W / 2, y_edge, xg + LINE_W / 2, yc)
 

@@ -59,8 +59,7 @@ def tie_left(cell, bus, x_bus_left, x_opening_left, width=RING_W):
     y1, y2 = bus
     xr = x_opening_left - width / 2
     route.rect(cell, "Metal2", xr - 0.15, y1, x_bus_left, y2)
-    h = kit.RULES["V1.a"] / 2
-    route.rect(cell, "Via1", xr - h, (y1 + y2) / 2 - h, xr + h, (y1 + y2) / 2 + h)
+    route.via(cell, "Via1", xr, (y1 + y2) / 2, kit.RULES["V1.a"])
 
 
 def ring_row(cell, row, device, rail, clear=0.60):

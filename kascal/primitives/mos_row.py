@@ -114,12 +114,12 @@ def draw_row(cell, device, w_um, l_um, gates, diffusions, x0=0.0, y0=0.0, gate_o
         route.rect(cell, "Cont", gx - 0.08, c1, gx + 0.08, c2)
         b1, b2 = row.gate_buses[net]
         route.rect(cell, "Metal1", gx - STUB_W / 2, b1, gx + STUB_W / 2, c2 + 0.05)
-        _via1(cell, gx, (b1 + b2) / 2)
+        route.via(cell, "Via1", gx, (b1 + b2) / 2, kit.RULES["V1.a"])
     for j, net in enumerate(diffusions):
         cx = col_x(j)
         b1, b2 = row.diff_buses[net]
         route.rect(cell, "Metal1", cx - STUB_W / 2, y0 + w_um - 0.10, cx + STUB_W / 2, b2)
-        _via1(cell, cx, (b1 + b2) / 2)
+        route.via(cell, "Via1", cx, (b1 + b2) / 2, kit.RULES["V1.a"])
 
     # Nets with a bus on both sides: a Metal3 strap at the right end.
     xs = x_right - 0.20
@@ -128,20 +128,10 @@ def draw_row(cell, device, w_um, l_um, gates, diffusions, x0=0.0, y0=0.0, gate_o
             gy = sum(row.gate_buses[net]) / 2
             dy = sum(row.diff_buses[net]) / 2
             route.rect(cell, "Metal3", xs - 0.15, gy - 0.15, xs + 0.15, dy + 0.15)
-            _via2(cell, xs, gy)
-            _via2(cell, xs, dy)
+            route.via(cell, "Via2", xs, gy, kit.RULES["V2.a"])
+            route.via(cell, "Via2", xs, dy, kit.RULES["V2.a"])
             xs -= 0.80
     return row
-
-
-def _via1(cell, x, y):
-    h = kit.RULES["V1.a"] / 2
-    route.rect(cell, "Via1", x - h, y - h, x + h, y + h)
-
-
-def _via2(cell, x, y):
-    h = kit.RULES["V2.a"] / 2
-    route.rect(cell, "Via2", x - h, y - h, x + h, y + h)
 
 
 def bus_pins(cell, row, names=None, x_pin=None):

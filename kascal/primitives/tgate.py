@@ -69,9 +69,7 @@ def tgate(layout, name, wn_finger_um, wp_finger_um, l_um, main_fingers):
         route.rect(top, "Metal2", xs - 0.10, py[0], xl, py[1])
         route.rect(top, "Metal3", xs - STRAP_W / 2, ny[0], xs + STRAP_W / 2, py[1])
         for (y1, y2) in (ny, py):
-            h = kit.RULES["V2.a"] / 2
-            ym = (y1 + y2) / 2
-            route.rect(top, "Via2", xs - h, ym - h, xs + h, ym + h)
+            route.via(top, "Via2", xs, (y1 + y2) / 2, kit.RULES["V2.a"])
         route.pin(top, "Metal3", net, xs - STRAP_W / 2, ny[1] + 0.2, xs + STRAP_W / 2, ny[1] + 0.5)
         x_strap -= 0.80
 
