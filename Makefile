@@ -25,6 +25,7 @@ signoff: gds
 checks:
 	$(PYTHON) -m kascal.checks.cap_hand build/signoff/primitives/spec/cap_ratio/tt_1v20/run.log
 	$(PYTHON) -m kascal.checks.cell_files .
+	$(PYTHON) -m kascal.checks.cap_units schematics/*.spice
 	$(MAKE) --no-print-directory check-rings
 
 # Guard-ring continuity from the GDS, on every cell that names RINGS (signoff can't see a missing ring).
