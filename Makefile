@@ -6,7 +6,7 @@ CELLS := cap_cc8 cap_cc4 pair_n10 pair_n4 mirror_n_1to2 mirror_p_1to1 tg_4_10 tg
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find kascal -name '*.py')
 
-.PHONY: all gds signoff checks check-rings test pytest lock fixtures clean
+.PHONY: all gds signoff checks check-rings test pytest studies lock fixtures clean
 
 all: gds signoff
 
@@ -34,6 +34,13 @@ check-rings: gds
 	@set -e; for c in $(RING_CELLS); do \
 	  $(PYTHON) -m kascal.checks.guard_ring build/gds/$$c.gds $$c $$($(PYTHON) -c "from kascal import cells; print(' '.join(cells.rings('$$c')))"); \
 	done
+
+# Studies behind the figures of docs/tgate.md (runs D to G); outside CI, output under build/studies/tg/.
+studies: gds
+	$(PYTHON) benches/studies/tg_studies.py hand
+	$(PYTHON) benches/studies/tg_studies.py sens
+	$(PYTHON) benches/studies/tg_studies.py fine
+	$(PYTHON) benches/studies/tg_studies.py fault
 
 pytest:
 	$(PYTHON) -m pytest -q tests
