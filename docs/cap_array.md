@@ -49,9 +49,38 @@ The difference is the extracted wiring from each bottom-plate net to `top` (abou
 cap_cc8). `python3 -m kascal.checks.cap_hand` holds the bench within 3 % of the hand figure at
 every `make test`, enough to catch a unit count, a unit size or a bench scale off by a factor of 2.
 
-Random mismatch by the kit's model (sigma(C)/C = 1 %/sqrt(A/um2) a unit): sigma(C2/C1) of
-cap_cc8 = 0.0417 % (`kascal.primitives.cap_array.sigma_ratio_pct`); not simulated by signoff
-("mismatch was not simulated").
+## Random mismatch: schematic against extracted array (design review R9)
+
+The kit's cap_cmim (`capacitors_mod_mismatch.lib`) draws one mismatch an instance, with
+sigma(C)/C = 1 %/sqrt(w l / um2) from that instance's own w and l; `m` multiplies the
+capacitance and not the draws. Hand figures for 12 x 12 um units (0.0833 % a unit):
+
+| schematic form | sigma(C2/C1), 8 + 8 | 4 + 4 |
+|---|---|---|
+| each unit its own m=1 instance: 0.0833 % x sqrt(2/N) | 0.0417 % | 0.0589 % |
+| one `m=N` line a capacitor: 0.0833 % x sqrt(2) | 0.118 % | 0.118 % |
+
+Each matched unit is its own m=1 instance in `schematics/cap_cc8.spice` and `cap_cc4.spice`
+(the dummies stay one line); LVS merges them (`signoff run`, lvs: "17 devices and 4 ports match"
+for cap_cc8). `python3 -m kascal.checks.cap_units schematics/*.spice` (in `make checks`) refuses
+m > 1 on a cap_cmim whose plates are on two nets; `tests/test_cap_units.py` holds it, with an
+m=8 copy of cap_cc8 that must fail.
+
+Runs, 2026-12-22, tt_1v20, 300 samples each (signoff's seeds):
+- M1: commit 89d827f, `signoff sim signoff/primitives.toml cap_ratio --corner tt_1v20 --samples 300 --schematic --out build/studies/cap_sigma/schematic`
+- M2: commit 89d827f, the same without `--schematic`, `--out build/studies/cap_sigma/layout` (extracted array)
+- M0: commit b382777 (one `m=8` and `m=4` line a capacitor), M1's command in a `git worktree` of b382777, `--out build/studies/cap_sigma/schematic_m8`
+
+| figure | kit model (hand) | schematic, m=1 units (M1) | extracted (M2) | schematic, m=N lines (M0) |
+|---|---|---|---|---|
+| sigma(C2/C1) cap_cc8 | 0.0417 % | 0.0452 % | 0.0419 % | 0.121 % |
+| sigma(C2/C1) cap_cc4 | 0.0589 % | 0.0638 % | 0.0593 % | 0.114 % |
+
+- cap_cc8: schematic / extracted 1.079, schematic / kit model 1.084, extracted / kit model 1.005: within 10 %.
+- cap_cc4: 1.076, 1.083 and 1.007.
+- A sigma from 300 samples carries a standard error of 1/sqrt(2 x 299) = 4.1 %; the schematic's +8 % is about two of those.
+- The views are not paired sample by sample (sample 1: -0.0042 % on the schematic, +0.0031 % extracted), so the two sigmas are two draws.
+- Before R9 (M0) the schematic read 2.9 times the extracted array, as the one-draw hand figure says.
 
 ## Results
 
@@ -65,7 +94,7 @@ Run: commit c649f0a, `signoff run signoff/primitives.toml`, 2026-12-22, signoff 
 | check | cap_cc8 | cap_cc4 |
 |---|---|---|
 | drc | clean | clean |
-| lvs | match (3 devices, 4 ports) | match |
+| lvs | match (3 devices, 4 ports; at 89d827f, with each unit its own instance: 17 devices) | match (9 devices at 89d827f) |
 | pex (`parasitics = "c"`) | wiring 259.4 fF | wiring 156.9 fF |
 
 C1 at the capacitor corners: 1580.98 fF (cap_bcs), 1753.78 fF (tt), 1926.58 fF (cap_wcs);
@@ -76,7 +105,7 @@ Faults planted by signoff on a copy (same run), both caught:
 | fault | patch | caught by |
 |---|---|---|
 | cap_spacing_cut | `tests/faults/cap_spacing_cut.patch` (unit gap 0.5 um) | drc:cap_cc8, MIM.b, 60 markers |
-| c2_unit_removed | `tests/faults/c2_unit_removed.patch` (one C2 unit left out) | lvs:cap_cc8, XC2 area 1152 against 1008 um2 |
+| c2_unit_removed | `tests/faults/c2_unit_removed.patch` (one C2 unit left out) | lvs:cap_cc8, XC2 area 1152 against 1008 um2 (at 89d827f, with the units as instances: "XC2_1 is cap_cmim area=1152 in the schematic and area=1008 in the layout") |
 
 Run time of the whole configuration (drc, lvs, pex, 17 AC corners, two faults), commit
 c649f0a, `time signoff run signoff/primitives.toml`, 2026-12-22: 13.6 s wall (31.2 s user) on

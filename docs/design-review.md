@@ -1,8 +1,9 @@
 # Design review table
 
 One row for each finding of the design review of release 1 (`design-review.md` beside the
-plan, findings R1 to R8), and for the cases brought in by issue 6 (S1 to S3): the test or run
-that must show it closed, and its status. Status as of commit 0e4eceb, 2026-12-22 (R3 as of c649f0a).
+plan, findings R1 to R8 and, from its second round, R9 to R13), and for the cases brought in by
+issue 6 (S1 to S3): the test or run that must show it closed, and its status. Status as of commit
+0e4eceb, 2026-12-22 (R3 as of c649f0a; R7 and R9 to R13 as of eda2994).
 
 | id | finding | shown closed by | status |
 |---|---|---|---|
@@ -12,8 +13,13 @@ that must show it closed, and its status. Status as of commit 0e4eceb, 2026-12-2
 | R4 | VCM = VDD/2 starves the switches at 1.08 V | sizing report: tail V_DS - V_DSAT and every switch R_on at ss_*_1v08; ota_ac biased at the block's VCM | switch part measured: R_on of tg_4_10, tg_12_30, tg_min at VCM 0.65 V and over 0.35 to 1.0 V at every corner (docs/tgate.md; at 1.08 V the NMOS half is off at VCM on ss, the PMOS half carries it). Tail headroom open (pending kascal:study:ota_sizing) |
 | R5 | Verilog-A model has no charge injection | row va_model; unit test of the feed-through fit on a synthetic dV_k sequence | open (pending mismatch_amp:spec:va_model, kascal:check:va_fit) |
 | R6 | CI cannot finish on 2 cores | measured T and a whole `.ci/run` timed with the core count named; projection for 2 cores | open: T needs the extracted block (pending kascal:study:runtime_budget). Whole `.ci/run` on a clean clone of 0e4eceb with an empty HOME, 2026-12-22: 2 min 1 s on 8 cores, 3 min 15 s under `taskset -c 0,1` (2 cores); no block transient in it yet |
-| R7 | A2's summing-node injection missing from the budget | charge-injection bench on the TG cell, per switch, at every corner | bench built: tg_inject at all 17 corners, rows tg_x_inject (0.70 fC) and tg_a2_inject (0.175 fC) met with aligned 200 ps edges (486d1bc); fault tg_dummy_full_size is caught by tg_x_inject. Clock skew between clk and clkb moves the charge far more than the edge time: rows tg_*_inject_*20 hold both switches with 20 ps either way; holding 20 ps at the switches is phase_drv's (pending kascal:cell:phase_drv) |
+| R7 | A2's summing-node injection missing from the budget | charge-injection bench on the TG cell, per switch, at every corner | bench built: tg_inject at all 17 corners, rows tg_x_inject and tg_a2_inject met with aligned 200 ps edges (486d1bc at 0.70 and 0.175 fC; eda2994 at 0.31 and 0.157 fC after R12); fault tg_dummy_full_size is caught by tg_x_inject. Clock skew between clk and clkb moves the charge far more than the edge time: rows tg_*_inject_*20 hold both switches with 20 ps either way; holding 20 ps at the switches is phase_drv's (pending kascal:cell:phase_drv) |
 | R8 | the yield flag cannot form one sample's verdict | unit tests of the yield flag: missing figure, garbled figure, each figure just past its limit on both sides, rows in both orders | open (pending kascal:check:yield_flag) |
+| R9 | a capacitor written as one `m=8` cap_cmim draws one mismatch for all its units | a test that refuses `m` > 1 on a matched cap_cmim; schematic and extracted sigma(C2/C1) within 10 % of each other and of the kit model | closed: every matched unit of cap_cc8 and cap_cc4 is its own m=1 instance, LVS passes (`signoff run signoff/primitives.toml`, eda2994, SIGNOFF PASS); `kascal.checks.cap_units` in `make checks`, `tests/test_cap_units.py` (an m=8 copy of cap_cc8 fails); sigma(C2/C1) of cap_cc8, 300 samples at tt_1v20: schematic 0.0452 %, extracted 0.0419 %, kit model 0.0417 % (89d827f; 0.121 % on the schematic at b382777), docs/cap_array.md |
+| R10 | the start-up figure is not the row's figure (last exit from the +-5 % band, not first entry) | a planted slow start (overshoot) and a planted dead bias, each failing the row; the live start's settle_us at the slowest corner | open: no startup bench, bias_gen not drawn (pending mismatch_amp:spec:startup, kascal:case:startup_dead_bias) |
+| R11 | one command bench for ratio and theta breaks names, a fault and units | the C2 fault caught by spec:ratio_error in the layout variant; a unit test of the printed unit (V/V) | open: no ratio or theta bench (pending mismatch_amp:spec:ratio_error, sense_*, kascal:fault:c2_unit_removed_ratio, kascal:check:theta_editor) |
+| R12 | injection on X lands on C1, not on C_X, so the X switch's rows allowed twice the budget | rows tg_x_inject and tg_x_inject_late20/early20 at 0.31 fC, tg_a2_inject and its skew rows at 0.1 mV x C3 (bcs), all met at 17 corners | rows closed: tightened to 0.31 fC (0.2 mV x C1 at cap bcs, 1570.6 fF) and 0.157 fC (C3 = C1) in 89d827f; all six met at 17 corners in `signoff run signoff/primitives.toml` at eda2994 (SIGNOFF PASS); worst -0.280 fC (tg_x_inject_early20, ff_wcs_1v32: 1.1x room) and -0.046 fC (tg_a2_inject_early20); conversion corrected in docs/tgate.md. The skew the rows assume (20 ps) is phase_drv's to hold (pending kascal:cell:phase_drv) |
+| R13 | the theta editor's cross-check cannot pass as written (w scaled by theta leaves the perimeter and the wiring) | the cross-check on the schematic at 0.995 and 1.005 within 0.5 %; on the extracted block once it exists | open: editor not written (pending kascal:check:theta_editor, kascal:check:theta_parallel) |
 | S1 | startup passes with a dead bias: a bench that only waits for a settled supply current passes when the bias never starts | startup bench fails when its final current is more than 5 % from the operating-point current at the same corner with the clock held, and when the start falls after the run ends; a planted dead-bias case | open: no startup bench (pending kascal:case:startup_dead_bias) |
 | S2 | an OTA bench with an ideal bias hides the rppd corner: 20.5 MHz x 0.91 = 18.7 MHz < 20 MHz | ota_ac, loop, psrr and mc bias A1 and A2 from bias_gen, extracted in the layout view; a test that no bench deck holds an ideal bias source | open: no OTA bench (pending kascal:case:ota_bench_bias) |
 | S3 | az_pm run in one phase only misses the worse one: RST loads A1 with C3 and A2 (about 5.2 pF), P2 about 3.5 pF; output pole 22.6 against 33.6 MHz at gm2 = 740 uS, 9 to 11 deg lost at a 13 to 20 MHz crossing | loop bench runs RST and P2 apart and prints the smaller margin as pm_az_deg | open: no loop bench (pending kascal:case:az_pm_rst_p2) |

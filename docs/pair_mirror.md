@@ -64,8 +64,9 @@ Every *_wcs_* corner equals its *_bcs_* twin: the wiring R is extracted once, at
 typical values (see Weaknesses).
 
 For scale, random mismatch of the same benches on the schematic, 40 samples at tt_1v20
-(`signoff sim signoff/primitives.toml pair_offset --schematic --samples 40 --out /tmp/pm/pair_mc`,
-and the same for mirror_ratio into /tmp/pm/mirror_mc; commit 178f084, 2026-12-22):
+(`signoff sim signoff/primitives.toml pair_offset --schematic --samples 40 --out build/studies/pair_mc`,
+and the same for mirror_ratio with `--out build/studies/mirror_mc`; first made at commit 178f084 into a
+scratch folder, made again from the project at commit 89d827f, 2026-12-22, with the same four sigmas):
 sigma(vos) 2.38 mV (pair_n10), 4.08 mV (pair_n4); sigma(ratio error) 3.01 % (mirror_n_1to2),
 2.31 % (mirror_p_1to1). The layout's systematic parts are 1/110, 1/400, 1/37 and 1/73 of these.
 

@@ -29,12 +29,12 @@ are `signoff sim` runs (the tool prints "Not a sign-off"), on the Magic R and C 
 |---|---|---|---|
 | A | 486d1bc | `make gds && signoff sim signoff/primitives.toml tg_ron` (17 corners), 21:52 | build/signoff/primitives.sim.tg_ron/spec/tg_ron/CORNER/run.sp, run.log |
 | B | 486d1bc | `signoff sim signoff/primitives.toml tg_inject` (17 corners), after A finished, 21:53 | build/signoff/primitives.sim.tg_inject/spec/tg_inject/CORNER/run.sp, run.log |
-| C | 486d1bc | `signoff sim ... tg_ron --corner tt_1v20 --schematic` then the same for tg_inject, 22:03, in a `git archive` export of 486d1bc after its own `make gds` (so A and B's folders stay) | /tmp/tg1230/copy/build/signoff/primitives.sim.tg_*/ (scratch); schematic netlists: no wiring, pre_layout=1 overlaps |
-| D | 486d1bc | scratch: run B's decks at five corners with the edge time or the clkb skew edited (`/tmp/tg1230/skew/sens.py`, not in the project), 21:57 to 21:58 | /tmp/tg1230/skew/CORNER/*.sp, *.log |
-| D0 | 178f084 | the same study for tg_8_20 (`/tmp/tginj/sens.py`), 21:44 to 21:45 | /tmp/tginj/CORNER/*.sp |
-| E | none (models only) | scratch hand-calculation operating points, single sg13_lv_nmos/pmos: mos_tt (`/tmp/tgop/h_tt_1.2.sp`, from run 178f084; run again unchanged at 22:05 in /tmp/tg1230/hand_tt: the same kp, V_T and g_ds) and mos_ss at VDD 1.08 V with tg_12_30's finger count (`/tmp/tg1230/hand/h_ss_1v08.sp`, 21:56) | /tmp/tgop, /tmp/tg1230/hand |
-| F | 486d1bc | scratch: run A's ss_wcs_1v08 deck with 0.5 mV steps in Vc, 22:05 | /tmp/tg1230/fine/fine.sp, fine.log |
-| G | 486d1bc | `signoff sim signoff/primitives.toml tg_inject` (17 corners), 22:04, in a `git archive` export of 486d1bc with tests/faults/tg_dummy_full_size.patch applied and its own `make gds` | /tmp/tg1230/fault/build/signoff/primitives.sim.tg_inject/ (scratch) |
+| C | 486d1bc; again at 89d827f | `signoff sim signoff/primitives.toml tg_ron tg_inject --corner tt_1v20 --schematic --out build/studies/tg_schematic` (first made in a scratch export of 486d1bc, 22:03; made again at 89d827f, 23:11, with the same figures) | build/studies/tg_schematic/spec/tg_*/tt_1v20/; schematic netlists: no wiring, pre_layout=1 overlaps |
+| D | 486d1bc; again at eda2994 | `python3 benches/studies/tg_studies.py sens` (eda2994, 23:13, in `make studies`): `signoff sim ... tg_inject` at five corners, then each deck run again with the edge time or clkb's edge edited; the unedited deck must give signoff's figures again (first made by a scratch script at 486d1bc, 21:57; the same figures to the 3 or 4 digits printed) | build/studies/tg/sens/spec/tg_inject/CORNER/VARIANT/run.sp, run.log |
+| D0 | 178f084 | the same study for tg_8_20, by a scratch script, 21:44 | can no longer be made from the project: tg_8_20 and that script are not in it; its one figure below is marked so |
+| E | none (models only); scripts at eda2994 | `python3 benches/studies/tg_studies.py hand` (eda2994, 23:13, in `make studies`): `benches/studies/tg_hand_tt_1v20.sp` (mos_tt, tg_4_10's fingers) and `tg_hand_ss_1v08.sp` (mos_ss at VDD 1.08 V, tg_12_30's fingers), both including `tg_hand_op.inc`, with the kit's .spiceinit (first made by scratch decks; kp, V_T and V_OV the same; the R from the devices' g_ds 0.7 and 1.0 % lower, see the hand tables) | build/studies/tg/hand/*.log |
+| F | 486d1bc; again at eda2994 | `python3 benches/studies/tg_studies.py fine` (eda2994, 23:14, in `make studies`): run A's ss_wcs_1v08 deck with 0.5 mV steps in Vc (same figures as the first, scratch, run) | build/studies/tg/fine/spec/tg_ron/ss_wcs_1v08/fine/ |
+| G | 486d1bc; again at eda2994 | `python3 benches/studies/tg_studies.py fault` (eda2994, 23:14, in `make studies`; the same figures as the first, scratch, run): `signoff sim ... tg_inject` (17 corners) in a `git archive` copy of HEAD with tests/faults/tg_dummy_full_size.patch applied and its own `make gds` | build/studies/tg/fault/copy/build/sim/spec/tg_inject/ |
 
 Each wcs corner printed exactly the figures of its bcs twin (runs A and B, every figure, compared
 line by line): the cells hold no rppd or cmim, and the extracted wiring does not follow the res/cap
@@ -108,11 +108,10 @@ at 22.2 ns as in the bench (19.2 ns after a 1 ns edge). The 200 ps column repeat
 
 - Edge time from 100 ps to 1 ns moves the figure by at most 0.063 fC (tg_12_30, ff_wcs_1v32); tg_4_10 by at most 0.008 fC.
 - The split parameter B = V_OV sqrt(beta / (U C)) (U the gate slew, C = 1.2 pF) is 0.14 at 200 ps and 0.31 at 1 ns for tg_4_10's PMOS at tt (beta 6.95 mA/V2, V_OV 0.141 V, run E), and 0.24 and 0.54 for tg_12_30's (beta 20.9 mA/V2): below 1, so the channel charge splits about evenly, the case the half-size dummy is drawn for. 200 ps stands for an inverter of the clock driver into these gate loads.
-- Skew between clk and clkb moves tg_12_30's figure by up to 0.76 fC (ff_wcs_1v32, clkb 50 ps early: -0.762 fC; +0.706 fC with clkb 50 ps late): past row tg_x_inject's 0.70 fC at that corner. With 20 ps it stays within 0.235 fC at the five corners.
-- tg_4_10 moves by up to 0.112 fC (ff_wcs_1v32, clkb 50 ps early), inside row tg_a2_inject's 0.175 fC.
+- Skew between clk and clkb moves tg_12_30's figure by up to 0.76 fC (ff_wcs_1v32, clkb 50 ps early: -0.762 fC; +0.706 fC with clkb 50 ps late): past row tg_x_inject's 0.31 fC (design review R12) at ff, fs and sf_wcs_1v32 and at tt_1v20 (+0.403 fC late). With 20 ps late it stays within 0.235 fC at the five corners; 20 ps early is row tg_x_inject_early20 (-0.280 fC, below).
+- tg_4_10 moves by up to 0.112 fC (ff_wcs_1v32, clkb 50 ps early), inside row tg_a2_inject's 0.157 fC (design review R12).
 - The dummy cancels only when it switches with the main device; the bench's aligned edges are close to the best case.
-- tg_4_10's rows repeat those of run D0 (178f084) within 0.0003 fC; the deck's other switch changed from tg_8_20 to tg_12_30, which probably moves the shared time steps.
-- Run D0 (tg_8_20, 178f084) read up to 0.376 fC at the same point (ff_wcs_1v32, clkb 50 ps early); tg_12_30 reads twice that.
+- Run D0 (tg_8_20, 178f084; can no longer be made from the project) read up to 0.376 fC at the same point (ff_wcs_1v32, clkb 50 ps early), and tg_4_10 within 0.0003 fC of run D; tg_12_30 reads twice tg_8_20's figure.
 
 ### Skew held by rows (bench tg_inject_skew)
 
@@ -121,13 +120,17 @@ Run H: commit 07079e1 (bench benches/tg_inject_skew.sp, run on the same file bef
 
 | row | bound | worst | corner |
 |---|---|---|---|
-| tg_x_inject_late20 (tg_12_30) | +-0.70 fC | +0.235 fC | ff_wcs_1v32 |
-| tg_x_inject_early20 (tg_12_30) | +-0.70 fC | -0.280 fC | ff_wcs_1v32 |
-| tg_a2_inject_late20 (tg_4_10) | +-0.175 fC | +0.026 fC | ff_wcs_1v08 |
-| tg_a2_inject_early20 (tg_4_10) | +-0.175 fC | -0.046 fC | ff_wcs_1v32 |
+| row | bound until 89d827f | bound from 89d827f (R12) | worst | corner |
+|---|---|---|---|---|
+| tg_x_inject_late20 (tg_12_30) | +-0.70 fC | +-0.31 fC | +0.235 fC | ff_wcs_1v32 |
+| tg_x_inject_early20 (tg_12_30) | +-0.70 fC | +-0.31 fC | -0.280 fC | ff_wcs_1v32 |
+| tg_a2_inject_late20 (tg_4_10) | +-0.175 fC | +-0.157 fC | +0.026 fC | ff_wcs_1v08 |
+| tg_a2_inject_early20 (tg_4_10) | +-0.175 fC | +-0.157 fC | -0.046 fC | ff_wcs_1v32 |
 
 - These rows state what phase_drv must hold at each switch: clk/clkb skew within 20 ps.
-- Run D's 50 ps case breaks tg_x_inject's bound; 20 ps leaves 2.5x room on X.
+- The worst figures are run H's; run P (`signoff run`, eda2994, below) gives the same four at the same corners.
+- Run D's 50 ps case breaks tg_x_inject's bound; 20 ps leaves 1.1x room on X (0.280 of 0.31 fC, clkb early at ff_wcs_1v32), 2.5x under the old 0.70 fC.
+- On A2's summing node 20 ps leaves 3.4x room (0.046 of 0.157 fC).
 
 ## Hand calculations (run E)
 
@@ -155,43 +158,47 @@ tg_12_30, mos_ss, VDD 1.08 V (ss_wcs_1v08), 6 fingers each:
 | kp (|V_GS| = 0.8 V, V_SB = 0) | 228 uA/V2 | 83.6 uA/V2 |
 | V_T at VCM, VDD 1.08 V | 0.561 V | 0.559 V |
 | V_OV = V_GS - V_T at VCM | -0.131 V (off) | 0.091 V |
-| g_ds at the switch's bias | 6.3 uS | 1.598 mS |
+| g_ds at the switch's bias | 6.29 uS | 1.616 mS |
 
 | figure | hand | bench (run) | hand / bench |
 |---|---|---|---|
 | R_on tg_4_10 at VCM, tt_1v20 | 805 ohm (3.78k // 1.02k) | 977 ohm (A) | 0.82 |
-| same, the two devices' own g_ds at that bias (run E) | 959 ohm | 977 ohm (A) | 0.98 |
+| same, the two devices' own g_ds at that bias (run E) | 952 ohm | 977 ohm (A) | 0.97 |
 | R_on tg_12_30 at VCM, ss_wcs_1v08: 1 / (kp_P W/L V_OV,P), W/L = 30/0.13, kp_P 83.6 uA/V2, V_OV,P 0.091 V, NMOS off | 570 ohm | 647 ohm (A) | 0.88 |
-| same, the two devices' own g_ds at that bias (run E) | 623 ohm | 647 ohm (A) | 0.96 |
+| same, the two devices' own g_ds at that bias (run E) | 617 ohm | 647 ohm (A) | 0.95 |
 | q tg_4_10 without dummy, channel only | +1.46 fC | +2.04 fC (B) | 0.72 |
 | q tg_4_10 without dummy, channel + overlap, extracted overlaps | +3.04 fC | +2.04 fC (B) | 1.49 |
 | q tg_4_10 without dummy, channel + overlap, pre_layout=1 overlaps (LOV 29.4 / 25.3 nm) | +4.04 fC | +3.20 fC (C) | 1.26 |
 | q tg_4_10 with dummy | 0 (half-size dummy, even split) | -0.008 fC (B) | |
 
-- The same hand formula gave tg_8_20 856 ohm against its 957 ohm (run 178f084), 0.89.
-- Of tg_12_30's 77 ohm between hand and bench, 53 ohm lie between the formula (kp taken at |V_GS| = 0.8 V) and the devices' own g_ds at the switch's bias, 24 ohm between that and the extracted cell; at tt the schematic reads 21 ohm less than the extracted tg_12_30 (run C).
+- The same hand formula gave tg_8_20 856 ohm against its 957 ohm (run 178f084; can no longer be made from the project), 0.89.
+- Of tg_12_30's 77 ohm between hand and bench, 47 ohm lie between the formula (kp taken at |V_GS| = 0.8 V) and the devices' own g_ds at the switch's bias, 30 ohm between that and the extracted cell; at tt the schematic reads 21 ohm less than the extracted tg_12_30 (run C).
 - Charge: hand and bench agree within a factor 1.5 and in sign: PMOS charge and clkb's feed-through dominate at VCM = 0.65 V, because the NMOS half is within 36 mV of its threshold there (tt).
 
 ## Rows (signoff/primitives.toml), runs A and B, 17 corners
 
+Run P: commit eda2994 (working tree differing only in docs/), `signoff run signoff/primitives.toml`, 2026-12-22 23:15, SIGNOFF PASS: the same worst figures at the same corners as runs A, B and H, under the bounds of design review R12.
+
+
 - tg_x_ron: ron_vcm_12_30 <= 758 ohm; worst 646.67 ohm at ss_wcs_1v08 (ss_bcs_1v08 the same); met, 15 % margin.
 - tg_plate_ron: ron_max_4_10 <= 21000 ohm; worst 6649.6 ohm at ss_wcs_1v08 (Vc 0.535 V; ss_bcs_1v08 the same); met.
-- tg_x_inject: inj_fc_12_30 within +-0.70 fC; worst -0.0317 fC at fs_wcs_1v32 (fs_bcs_1v32 the same); met.
-- tg_a2_inject: inj_fc_4_10 within +-0.175 fC; worst -0.0147 fC at fs_wcs_1v32 (fs_bcs_1v32 the same); met.
+- tg_x_inject: inj_fc_12_30 within +-0.31 fC (+-0.70 fC until 89d827f); worst -0.0317 fC at fs_wcs_1v32 (fs_bcs_1v32 the same); met.
+- tg_a2_inject: inj_fc_4_10 within +-0.157 fC (+-0.175 fC until 89d827f); worst -0.0147 fC at fs_wcs_1v32 (fs_bcs_1v32 the same); met.
 - Fault tg_dummy_full_size (run G): inj_fc_12_30 -5.11 to -6.27 fC, worst at sf_wcs_1v32, outside tg_x_inject at all 17 corners (tg_a2_inject also missed: -2.22 fC); run G is `signoff sim` on a patched copy, not the fault check of `signoff run`.
 
 ## Against the budget
 
 | need (architecture) | as charge | cell | measured, worst corner | meets |
 |---|---|---|---|---|
-| injection on X <= 0.2 mV a cycle, C_X about 3.5 pF (1.5, first line) | abs(q) <= 0.70 fC | tg_12_30, dummy driven | 0.032 fC, fs_*_1v32 (B) | yes, aligned edges; no with 50 ps skew at ff_wcs_1v32 (0.76 fC, run D); 20 ps: 0.235 fC |
+| injection on X <= 0.2 mV a cycle (1.5, first line): the charge left on X comes out at OUT as q/C1 in phase 1 (design review R12), C1 at cap bcs 1570.6 fF | abs(q) <= 0.31 fC | tg_12_30, dummy driven | 0.032 fC, fs_*_1v32 (B) | yes, aligned edges; no with 50 ps skew (0.76 fC at ff_wcs_1v32, run D); 20 ps: 0.235 fC late, 0.280 fC early (H) |
 | same | | tg_12_30, dummy idle | 6.47 fC, sf_*_1v32 (B) | no |
-| injection on A2's summing node <= 0.1 mV a cycle (1.5, second line; design review R7) | abs(q) <= 0.175 fC if C3 = C1 = 1.75 pF (C3 >= C1; C3 not drawn yet) | tg_4_10, dummy driven | 0.015 fC, fs_*_1v32 (B) | yes, aligned edges; up to 0.11 fC with 50 ps skew (run D) |
+| injection on A2's summing node <= 0.1 mV a cycle (1.5, second line; design review R7): q/C3 (R12) | abs(q) <= 0.157 fC with C3 = C1 at cap bcs, 1570.6 fF (C3 >= C1; C3 not drawn yet) | tg_4_10, dummy driven | 0.015 fC, fs_*_1v32 (B) | yes, aligned edges; up to 0.11 fC with 50 ps skew (run D) |
 | same | | tg_12_30, dummy driven | 0.032 fC (B) | yes aligned; no with 50 ps skew (0.76 fC, run D) |
 | R_on of the switch on X about 1 kOhm at ss_wcs_1v08 (design review R2) | | tg_12_30 at VCM | 647 ohm (A) | yes |
 | same, from 1.3: R_on <= 1/(2 pi 3 f_u C_X), f_u 20 MHz, C_X 3.5 pF | 758 ohm | tg_12_30 at VCM | 647 ohm (A) | yes (tg_8_20: 957 ohm, run 178f084, no) |
 | incomplete settling >= 12 tau a phase (1.5), 450 ns (1.2), C1 about 1.75 pF | R_on <= 21 kOhm, switch alone | tg_4_10 max over 0.35 to 1.0 V | 6650 ohm (A) | yes |
 | same | | tg_min max | 133841 ohm (A) | no: not a switch for C1 |
 
+- The conversion (design review R12): until 89d827f this table set q against C_X = C1 + C2 (0.2 mV x 3.5 pF = 0.70 fC). When the switch on X opens at the start of phase 1, C2's bottom plate moves to VIN and C1's to OUT, and A1 drives OUT until X returns to VCM: the charge q on X is held by C1 alone, so OUT moves by q/C1. At cap bcs, C1 = 8 x (144 um2 x 1.35 fF/um2 + 48 um x 40 aF/um) = 1570.6 fF (kit cornerCAP.lib, cap_bcs scales the area term), and 0.2 mV x C1 = 0.314 fC, written 0.31 fC. The old 0.70 fC was 0.44 to 0.45 mV a cycle on C1 at cap bcs (extracted 1581 fF, units alone 1570.6 fF).
 - tg_12_30 holds tg_x_inject's bound with 20 ps of clk/clkb skew and not with 50 ps (ff_wcs_1v32, run D); phase_drv (not drawn) sets that skew in the block.
 - Not measured here: mismatch between dummy and main device (one sample, no seeds), the block's own clock skew (phase_drv not drawn), temperatures other than 27 C, and A1's output impedance in place of the ideal source on a.
