@@ -20,6 +20,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+# the project's own kascal, whichever copy pip installed
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from kascal.figures import read as read_figures  # noqa: E402
+
 OUT = Path("build/studies/tg")
 CONFIG = "signoff/primitives.toml"
 SENS_CORNERS = ["tt_1v20", "ss_wcs_1v08", "ff_wcs_1v32", "fs_wcs_1v32", "sf_wcs_1v32"]
@@ -41,7 +45,6 @@ HAND_FIGURES = ["kp_n_ua", "kp_p_ua", "vth_n", "vth_p", "vov_n", "vov_p", "gds_n
                 "r_gds_ohm", "r_hand_n_ohm", "r_hand_p_ohm"]
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                    r"unknown model type|could not find a valid modelname|no such variable|is not available", re.I | re.M)
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 
 
 class StudyError(RuntimeError):
@@ -57,17 +60,11 @@ def edit(text, old, new):
 
 
 def figures(text, names):
-    """The named figures a log printed, as floats; a missing or unparsed one raises."""
-    found = {}
-    for name, value in VALUE.findall(text):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            pass
-    missing = [n for n in names if n not in found or found[n] != found[n] or abs(found[n]) == float("inf")]
-    if missing:
-        raise StudyError("figures missing or unparsed: %s" % ", ".join(missing))
-    return {n: found[n] for n in names}
+    """The named figures a log printed, as floats; a missing, doubled or unparsed one raises."""
+    try:
+        return read_figures(text, names)
+    except ValueError as err:
+        raise StudyError(str(err)) from None
 
 
 def ngspice(deck, init_dir):

@@ -6,9 +6,9 @@ TOLERANCE_PCT of it. This catches a unit count, a unit size or a bench scale tha
 
     python3 -m kascal.checks.cap_hand build/signoff/primitives/spec/cap_ratio/tt_1v20/run.log
 """
-import re
 import sys
 
+from kascal import figures
 from kascal.cells import cap_cc4, cap_cc8
 from kascal.primitives.cap_array import unit_capacitance_f
 
@@ -22,25 +22,9 @@ FIGURES = {
     "c2_cc4_ff": (cap_cc4.COUNTS[1], cap_cc4.UNIT_UM),
 }
 
-_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
-
-
 def read_figures(text):
-    """The 'name = number' lines of a run log; a listed figure missing, unreadable or twice is an error."""
-    found = {}
-    for line in text.splitlines():
-        m = _LINE.match(line.strip())
-        if m and m.group(1) in FIGURES:
-            if m.group(1) in found:
-                raise ValueError("figure printed twice: %r" % line)
-            try:
-                found[m.group(1)] = float(m.group(2))
-            except ValueError:
-                raise ValueError("unreadable figure: %r" % line) from None
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise ValueError("figures missing from the log: %s" % ", ".join(missing))
-    return found
+    """The bench's C1 and C2 figures; one missing, unreadable, not finite or printed twice is an error."""
+    return figures.read(text, list(FIGURES))
 
 
 def compare(found):

@@ -36,6 +36,7 @@ schematics are written apart from the layout (`schematics/`); benches are ngspic
 | `kascal/primitives/mos_row.py` | one row of MOS fingers on shared diffusion, routed to Metal2 buses |
 | `kascal/primitives/mos_pair.py`, `mos_mirror.py`, `tgate.py`, `guard_ring.py` | interdigitated pairs and mirrors, switches with half-size dummies, guard rings |
 | `kascal/cells/` | signed-off cells, one file each: `cap_cc8`, `cap_cc4`, `pair_n10`, `pair_n4`, `mirror_n_1to2`, `mirror_p_1to1`, `tg_4_10`, `tg_12_30`, `tg_min` |
+| `kascal/figures.py` | reads the `name = number` lines of bench logs for own checks and studies |
 | `kascal/theory.py` | dV_k = (1 - theta^k) V_IN and its recurrence |
 | `kascal/checks/` | own checks signoff does not make (`cap_hand`, `cap_units`, `cell_files`, `guard_ring`: `make check-rings`) |
 | `schematics/` | SPICE schematics of the cells |
