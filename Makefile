@@ -6,9 +6,9 @@ CELLS := cap_cc8 cap_cc4 pair_n10 pair_n4 mirror_n_1to2 mirror_p_1to1 tg_4_10 tg
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find kascal -name '*.py')
 
-.PHONY: all gds signoff checks check-rings test pytest studies lock fixtures clean
+.PHONY: all gds signoff checks check-rings test pytest studies sizing sizing-smoke sizing-report lock fixtures clean
 
-all: gds signoff
+all: gds netlist signoff
 
 gds: $(GDS)
 
@@ -16,16 +16,16 @@ build/gds/%.gds: $(SOURCES)
 	$(PYTHON) -m kascal.gds build/gds $*
 
 # primitives must end SIGNOFF PASS (or OPEN on its pending rows); a FAIL stops make.
-signoff: gds
+signoff: gds netlist
 	signoff run signoff/primitives.toml
 	signoff run signoff/mismatch_amp.toml
 	signoff run signoff/mismatch_amp.toml -D view=schematic
 
 # own checks that signoff does not make; cap_hand reads the cap_ratio run of `make signoff`
-checks:
+checks: netlist
 	$(PYTHON) -m kascal.checks.cap_hand build/signoff/primitives/spec/cap_ratio/tt_1v20/run.log
 	$(PYTHON) -m kascal.checks.cell_files .
-	$(PYTHON) -m kascal.checks.cap_units schematics/*.spice
+	$(PYTHON) -m kascal.checks.cap_units schematics/*.spice build/netlist/*.spice
 	$(MAKE) --no-print-directory check-rings
 
 # Guard-ring continuity from the GDS, on every cell that names RINGS (signoff can't see a missing ring).
@@ -42,10 +42,28 @@ studies: gds
 	$(PYTHON) benches/studies/tg_studies.py fine
 	$(PYTHON) benches/studies/tg_studies.py fault
 
+# Optuna sizing of the OTA (architecture 4, docs/ota_sizing.md): outside CI. It rewrites
+# design/ota_miller.yaml, writes the sizes into the schematics, netlists them again and writes
+# docs/ota_sizing_figures.md from the new point.
+SIZING_TRIALS ?= 150
+sizing: netlist
+	$(PYTHON) -m kascal.sizing.ota --trials $(SIZING_TRIALS) --seed 1 --out build/sizing
+	$(PYTHON) -m kascal.sizing.annotate design/ota_miller.yaml schematics/
+	$(MAKE) --no-print-directory netlist
+	$(MAKE) --no-print-directory sizing-report
+
+sizing-report: netlist
+	$(PYTHON) -m kascal.sizing.report --out build/sizing_report
+
+# CI's smoke run of the same code: three trials, the first of them the design file's own point,
+# which must still be feasible; the design file is left alone.
+sizing-smoke: netlist
+	$(PYTHON) -m kascal.sizing.ota --trials 3 --seed 1 --out build/sizing_smoke --no-write
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: pytest signoff checks
+test: pytest signoff checks sizing-smoke
 	@echo "== signoff/pending =="
 	@cat signoff/pending
 
@@ -59,3 +77,22 @@ fixtures:
 
 clean:
 	rm -rf build
+
+# Netlists of the xschem schematics (schematics/CELL.sch with its pin order from CELL.sym): xschem in
+# batch mode writes the top level as `.subckt CELL ... .ends` (top_is_subckt; lvs_netlist would also
+# swap to the kit's lvs_format, MM1 in place of XM1). xschem exits 0 on some errors (a missing
+# symbol) and still writes a file, so the netlist and its log are checked too; a bad one is removed.
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+.PHONY: netlist
+netlist: build/netlist/ota_miller.spice build/netlist/bias_gen.spice
+
+build/netlist/%.spice: schematics/%.sch schematics/%.sym
+	@mkdir -p build/netlist
+	@rm -f $@ build/netlist/$*.log
+	PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 xschem -q -x -n -s --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
+	  -o build/netlist -N $*.spice -l build/netlist/$*.log $< || { rm -f $@; exit 1; }
+	@test -s $@ || { echo "$@: xschem wrote no netlist"; exit 1; }
+	@if grep -n -i 'IS MISSING\|error\|not found' $@ build/netlist/$*.log; then rm -f $@; exit 1; fi
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "$@: no .subckt $* ... .ends"; rm -f $@; exit 1; }

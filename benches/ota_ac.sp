@@ -1,0 +1,62 @@
+* ota_ac: open-loop gain, unity-gain frequency and phase margin of ota_miller into 2 pF
+* (rows ota_gain, ota_ugf, ota_pm). The OTA is biased from bias_gen, as A1 and A2 are in the block,
+* never from an ideal source (case ota_bench_bias: the constant-gm bias loses about 9 % of gm at
+* rppd wcs, which an ideal source would hide). Both inputs sit at VCM = 0.65 V (architecture 1.2);
+* the output is held at its operating point by a 1 MH inductor from out to inn, which is a
+* short at DC and open above 1 Hz, while 1 F holds inn at AC ground.
+* Prints gain_db (at 1 Hz), ugf_hz, pm_deg = 180 + phase of v(out)/v(inp) at ugf, and the
+* supply currents idd_ota_ua and idd_bias_ua (each from its own source, for the sizing study)
+* and vos_mv = v(inp) - v(inn) at the operating point (the OTA's systematic offset, and in a
+* Monte Carlo run its random offset).
+
+.param vcm = 0.65
+.param cload = 2p
+
+Vdd vdd 0 dc {vdd}
+Vddb vddb 0 dc {vdd}
+Vcm cm 0 dc {vcm}
+Vin inp cm dc 0 ac 1
+
+Xbias nbias vcas vddb 0 bias_gen
+Xota inp inn out nbias vcas vdd 0 ota_miller
+Lfb out inn 1e6
+Cin inn 0 1
+Cload out 0 {cload}
+
+.control
+set wr_singlescale
+op
+let idd_ota_ua = -1e6*i(Vdd)
+let idd_bias_ua = -1e6*i(Vddb)
+let vos_mv = 1e3*(v(inp) - v(inn))
+echo "idd_ota_ua = $&idd_ota_ua"
+echo "idd_bias_ua = $&idd_bias_ua"
+echo "vos_mv = $&vos_mv"
+ac dec 50 1 1e9
+* The crossing is found on the vectors (the first fall of |A| through 1, interpolated in log f),
+* not by meas, so that each figure is printed once under its own name.
+let f = frequency
+let g = db(v(out))
+let ph = 180/pi*cph(v(out))
+let gain_db = g[0]
+let n = length(f)
+let k = 1
+let ugf_hz = -1
+let pm_deg = -1
+while k < n
+  if g[k] <= 0
+    if g[k-1] > 0
+      let a = g[k-1]/(g[k-1] - g[k])
+      let ugf_hz = exp(ln(real(f[k-1])) + a*(ln(real(f[k])) - ln(real(f[k-1]))))
+      let pm_deg = 180 + ph[k-1] + a*(ph[k] - ph[k-1])
+      let k = n
+    end
+  end
+  let k = k + 1
+end
+* no crossing leaves ugf_hz at -1, which fails the row rather than passing it
+echo "gain_db = $&gain_db"
+echo "ugf_hz = $&ugf_hz"
+echo "pm_deg = $&pm_deg"
+.endc
+.end

@@ -1,0 +1,42 @@
+* ota_op: operating point of ota_miller biased from bias_gen as in ota_ac, for the sizing report
+* (design review R4): V_DS - V_DSAT of the tail and of the devices that set the gain, and the
+* bias voltages. Device probes need the schematic (signoff renumbers extracted devices), so this
+* deck is run by kascal.sizing.ota on the schematic only, never by signoff.
+* Prints, in mV: tail_headroom_mv (XM5), pair_headroom_mv (XM2), sink_headroom_mv (XM7),
+* cascode_headroom_mv (XM8), load_headroom_mv (XM4, V_SD - V_DSAT), stage2_headroom_mv (XM6),
+* and nbias_v, vcas_v, tail_v, out_v in volts.
+
+.param vcm = 0.65
+
+Vdd vdd 0 dc {vdd}
+Vcm cm 0 dc {vcm}
+Xbias nbias vcas vdd 0 bias_gen
+Xota cm inn out nbias vcas vdd 0 ota_miller
+Lfb out inn 1e6
+Cin inn 0 1
+
+.control
+set wr_singlescale
+op
+let tail_headroom_mv = 1e3*(@n.xota.xm5.nsg13_lv_nmos[vds] - @n.xota.xm5.nsg13_lv_nmos[vdss])
+let pair_headroom_mv = 1e3*(@n.xota.xm2.nsg13_lv_nmos[vds] - @n.xota.xm2.nsg13_lv_nmos[vdss])
+let sink_headroom_mv = 1e3*(@n.xota.xm7.nsg13_lv_nmos[vds] - @n.xota.xm7.nsg13_lv_nmos[vdss])
+let cascode_headroom_mv = 1e3*(@n.xota.xm8.nsg13_lv_nmos[vds] - @n.xota.xm8.nsg13_lv_nmos[vdss])
+let load_headroom_mv = 1e3*(abs(@n.xota.xm4.nsg13_lv_pmos[vds]) - abs(@n.xota.xm4.nsg13_lv_pmos[vdss]))
+let stage2_headroom_mv = 1e3*(abs(@n.xota.xm6.nsg13_lv_pmos[vds]) - abs(@n.xota.xm6.nsg13_lv_pmos[vdss]))
+let nbias_v = v(nbias)
+let vcas_v = v(vcas)
+let tail_v = v(xota.tail)
+let out_v = v(out)
+echo "tail_headroom_mv = $&tail_headroom_mv"
+echo "pair_headroom_mv = $&pair_headroom_mv"
+echo "sink_headroom_mv = $&sink_headroom_mv"
+echo "cascode_headroom_mv = $&cascode_headroom_mv"
+echo "load_headroom_mv = $&load_headroom_mv"
+echo "stage2_headroom_mv = $&stage2_headroom_mv"
+echo "nbias_v = $&nbias_v"
+echo "vcas_v = $&vcas_v"
+echo "tail_v = $&tail_v"
+echo "out_v = $&out_v"
+.endc
+.end

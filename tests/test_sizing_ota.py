@@ -1,0 +1,212 @@
+"""kascal.sizing.ota and kascal.sizing.design: a failed, garbled or missing figure makes a trial
+infeasible; constraints just past each limit; worst corner and Monte Carlo yield in both orders."""
+import os
+import shutil
+
+import pytest
+
+from kascal.sizing import design, ota
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DESIGN = os.path.join(ROOT, "design", "ota_miller.yaml")
+GOOD_LOG = "\n".join(["gain_db = 63.1", "ugf_hz = 3.3e7", "pm_deg = 76.8", "idd_ota_ua = 95.9",
+                      "idd_bias_ua = 29.3", "vos_mv = -0.66"]) + "\n"
+NAMES = ota.BENCH_NAMES["ota_ac"]
+
+
+def figs(gain=65.0, ugf=30e6, pm=70.0, az=60.0):
+    return {"ota_ac": {"gain_db": gain, "ugf_hz": ugf, "pm_deg": pm, "idd_ota_ua": 90.0,
+                       "idd_bias_ua": 30.0, "vos_mv": 1.0},
+            "loop": {"pm_rst_deg": az, "pm_p2_deg": az + 5, "pm_az_deg": az, "pm_p1_deg": 80.0}}
+
+
+# ---- a run's figures ----------------------------------------------------------------------------
+
+def test_good_log_reads():
+    assert ota.parse_run(0, GOOD_LOG, NAMES)["gain_db"] == 63.1
+
+
+def test_nonzero_exit_fails():
+    with pytest.raises(ValueError, match="exited"):
+        ota.parse_run(1, GOOD_LOG, NAMES)
+
+
+def test_error_line_fails():
+    with pytest.raises(ValueError, match="error"):
+        ota.parse_run(0, GOOD_LOG + "Error: no such vector ugf\n", NAMES)
+
+
+def test_missing_figure_fails():
+    with pytest.raises(ValueError, match="missing"):
+        ota.parse_run(0, GOOD_LOG.replace("pm_deg = 76.8\n", ""), NAMES)
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(ValueError, match="unreadable"):
+        ota.parse_run(0, GOOD_LOG.replace("pm_deg = 76.8", "pm_deg = 76.8.1"), NAMES)
+
+
+def test_empty_figure_fails():
+    # ngspice echoes an empty value when a vector was never made
+    with pytest.raises(ValueError):
+        ota.parse_run(0, GOOD_LOG.replace("pm_deg = 76.8", "pm_deg = "), NAMES)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is on every machine of this project")
+def test_real_ngspice_error_fails(tmp_path):
+    deck = "* broken\nX1 a 0 no_such_cell\n.control\nop\necho \"gain_db = 1\"\n.endc\n.end\n"
+    with pytest.raises(ValueError):
+        ota.run_deck(str(tmp_path / "run"), deck, ["gain_db"], "set num_threads=1\n")
+
+
+def test_ngspice_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(OSError):
+        ota.run_deck(str(tmp_path / "run"), "* t\n.end\n", ["gain_db"], "")
+
+
+# ---- constraints ---------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("row,key,limit", [("ota_gain", "gain", 60.0), ("ota_ugf", "ugf", 20e6),
+                                           ("ota_pm", "pm", 55.0), ("az_pm", "az", 45.0)])
+def test_just_past_each_limit(row, key, limit):
+    below = ota.violations({"c": figs(**{key: limit * (1 - 1e-6)})}, margin=False)
+    at = ota.violations({"c": figs(**{key: limit})}, margin=False)
+    assert below[row] > 0 and at[row] <= 0
+
+
+@pytest.mark.parametrize("row,key", [("ota_gain", "gain"), ("ota_ugf", "ugf"), ("ota_pm", "pm"),
+                                     ("az_pm", "az")])
+def test_margin_is_above_the_limit(row, key):
+    goal = ota.target(row)
+    assert ota.violations({"c": figs(**{key: goal * (1 - 1e-6)})})[row] > 0
+    assert ota.violations({"c": figs(**{key: goal})})[row] <= 0
+
+
+def test_worst_corner_in_both_orders():
+    a, b = figs(gain=59.0), figs(gain=70.0)
+    assert ota.violations({"x": a, "y": b})["ota_gain"] == ota.violations({"x": b, "y": a})["ota_gain"] > 0
+
+
+def test_failed_corner_is_violated():
+    assert ota.violations({"x": figs(), "y": None})["ota_pm"] > 0
+
+
+def test_no_corners_is_violated():
+    assert all(v > 0 for v in ota.violations({}).values())
+
+
+# ---- Monte Carlo yield ---------------------------------------------------------------------------
+
+def test_yield_counts_passes_both_orders():
+    good, bad = figs(), figs(pm=54.9)
+    assert ota.mc_yield([good, bad, good, good]) == ota.mc_yield([bad, good, good, good]) == 0.75
+
+
+def test_missing_sample_counts_as_fail():
+    assert ota.mc_yield([figs(), None]) == 0.5
+
+
+def test_sample_missing_a_bench_fails():
+    f = figs()
+    del f["loop"]
+    assert not ota.sample_passes(f)
+
+
+def test_no_samples_fails():
+    with pytest.raises(ValueError):
+        ota.mc_yield([])
+
+
+def test_sample_just_past_limits():
+    assert ota.sample_passes(figs(gain=60.0, ugf=20e6, pm=55.0, az=45.0))
+    assert not ota.sample_passes(figs(az=44.999))
+
+
+def test_offset_error_hand_value():
+    # 1 mV at 60 dB (A = 1000): 1 uV a cycle each OTA, ten cycles, two OTAs: 0.02 mV
+    f = figs(gain=60.0)
+    assert ota.offset_error_mv(f) == pytest.approx(0.02)
+
+
+# ---- decks ---------------------------------------------------------------------------------------
+
+def test_bench_body_sets_vcm_once():
+    pt = ota.point_of(ota.params_of(design.load(DESIGN)))
+    pt["vcm"] = 0.6
+    body = ota.bench_body(os.path.join(ROOT, "benches", "ota_ac.sp"), pt)
+    assert ".param vcm = 0.6\n" in body and ".param vcm = 0.65" not in body
+
+
+def test_bench_without_vcm_fails(tmp_path):
+    p = tmp_path / "b.sp"
+    p.write_text("* title\nV1 a 0 1\n.end\n")
+    with pytest.raises(ValueError, match="expected one"):
+        ota.bench_body(str(p), ota.point_of(ota.params_of(design.load(DESIGN))))
+
+
+def test_loop_switch_swapped_on_all_three():
+    pt = ota.point_of(ota.params_of(design.load(DESIGN)))
+    pt["switch_x"] = "tg_4_10"
+    body = ota.bench_body(os.path.join(ROOT, "benches", "loop.sp"), pt)
+    lines = [ln for ln in body.splitlines() if ln.startswith("Xsx_")]
+    assert len(lines) == 3 and all(ln.endswith(" tg_4_10") for ln in lines)
+
+
+def test_header_mismatch_libraries():
+    c = {"process": "ss", "res": "wcs", "cap": "wcs", "temp": 27, "vdd": 1.08}
+    h = ota.header(c, seed=7)
+    assert "mos_ss_mismatch" in h and "cap_wcs_mismatch" in h and "seed=7" in h
+    assert "mismatch" not in ota.header(c)
+
+
+def test_design_point_round_trip():
+    data = design.load(DESIGN)
+    pt = ota.point_of(ota.params_of(data))
+    assert pt["cells"] == data["cells"]
+
+
+def test_best_feasible_picks_least_in_both_orders():
+    class T:
+        def __init__(self, n, v, ok):
+            self.number, self.value, self.constraints = n, v, {"a": -1.0 if ok else 1.0}
+    ts = [T(0, 200.0, True), T(1, 150.0, True), T(2, 100.0, False)]
+    assert ota.best_feasible(ts).number == 1
+    assert ota.best_feasible(list(reversed(ts))).number == 1
+    assert ota.best_feasible([T(3, 1.0, False)]) is None
+
+
+# ---- the design file and the netlist -------------------------------------------------------------
+
+NET = """.subckt ota_miller inp inn out nbias vcas VDD VSS
+XM1 o1n inn tail VSS sg13_lv_nmos w=5u l=1u ng=1 m=4
+XRZ o1 cz VSS rppd w=0.5u l=12u m=1 b=0
+.ends
+"""
+
+
+def test_apply_sets_sizes():
+    out = design.apply(NET, "ota_miller", {"XM1": {"w": 2.5, "l": 0.5, "m": 6}})
+    assert design.sizes_of(out, "ota_miller")["XM1"] == {"w": 2.5, "l": 0.5, "m": 6}
+
+
+def test_apply_unknown_instance_fails():
+    with pytest.raises(ValueError, match="not in"):
+        design.apply(NET, "ota_miller", {"XM9": {"w": 1}})
+
+
+def test_apply_missing_key_fails():
+    with pytest.raises(ValueError, match="no b="):
+        design.apply(NET, "ota_miller", {"XM1": {"b": 0}})
+
+
+def test_differences_name_each_change():
+    a = {"XM1": {"w": 5.0, "l": 1.0, "m": 4}}
+    assert design.differences(a, {"XM1": {"w": 5.0, "l": 1.0, "m": 4}}) == []
+    assert design.differences(a, {"XM1": {"w": 5.0, "l": 2.0, "m": 4}}) == ["XM1 l: design 1.0, netlist 2.0"]
+    assert design.differences(a, {}) == ["XM1: not in the netlist"]
+
+
+def test_no_subckt_fails():
+    with pytest.raises(ValueError, match="no .subckt"):
+        design.sizes_of(NET, "bias_gen")
