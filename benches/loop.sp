@@ -21,7 +21,7 @@
 * Prints pm_rst_deg, pm_p2_deg, pm_az_deg (the smaller), pm_p1_deg and each crossing fc_CASE_hz.
 
 .param vcm = 0.65
-.param vin = 0.95
+.param vin = {vcm + 0.3}
 
 Vdd vdd 0 dc {vdd}
 Vcm vcm 0 dc {vcm}

@@ -4,7 +4,8 @@
 * deck is run by kascal.sizing.ota on the schematic only, never by signoff.
 * Prints, in mV: tail_headroom_mv (XM5), pair_headroom_mv (XM2), sink_headroom_mv (XM7),
 * cascode_headroom_mv (XM8), load_headroom_mv (XM4, V_SD - V_DSAT), stage2_headroom_mv (XM6),
-* and nbias_v, vcas_v, tail_v, out_v in volts.
+* and nbias_v, vcas_v, tail_v, out_v in volts; gm_pair_us (XM2) and gm_stage2_us (XM6) in uS for
+* the hand unity-gain frequency gm1 / (2 pi Cc) of docs/ota_sizing_figures.md.
 
 .param vcm = 0.65
 
@@ -28,6 +29,8 @@ let nbias_v = v(nbias)
 let vcas_v = v(vcas)
 let tail_v = v(xota.tail)
 let out_v = v(out)
+let gm_pair_us = 1e6*@n.xota.xm2.nsg13_lv_nmos[gm]
+let gm_stage2_us = 1e6*@n.xota.xm6.nsg13_lv_pmos[gm]
 echo "tail_headroom_mv = $&tail_headroom_mv"
 echo "pair_headroom_mv = $&pair_headroom_mv"
 echo "sink_headroom_mv = $&sink_headroom_mv"
@@ -38,5 +41,7 @@ echo "nbias_v = $&nbias_v"
 echo "vcas_v = $&vcas_v"
 echo "tail_v = $&tail_v"
 echo "out_v = $&out_v"
+echo "gm_pair_us = $&gm_pair_us"
+echo "gm_stage2_us = $&gm_stage2_us"
 .endc
 .end

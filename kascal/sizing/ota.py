@@ -20,6 +20,7 @@ import datetime
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -170,7 +171,9 @@ def bench_body_plain(path):
 def bench_body(path, pt):
     """A bench deck without its title line, at the point's VCM and switch on X."""
     body = bench_body_plain(path)
-    body = _replace_once(body, ".param vcm = 0.65\n", ".param vcm = %g\n" % pt["vcm"], path)
+    body, n = re.subn(r"^\.param vcm = [0-9.]+$", ".param vcm = %g" % pt["vcm"], body, flags=re.M)
+    if n != 1:
+        raise ValueError("%s: expected one '.param vcm = ...', found %d" % (path, n))
     if os.path.basename(path) == "loop.sp" and pt["switch_x"] != "tg_12_30":
         lines = body.split("\n")
         hits = [k for k, ln in enumerate(lines) if ln.startswith("Xsx_")]

@@ -10,13 +10,15 @@ tt_1v20. Any run that fails stops the report (no table is written with a hole in
 """
 import argparse
 import datetime
+import math
 import os
 import sys
 
 from kascal.sizing import design, ota
 
 OP_NAMES = ["tail_headroom_mv", "pair_headroom_mv", "sink_headroom_mv", "cascode_headroom_mv",
-            "load_headroom_mv", "stage2_headroom_mv", "nbias_v", "vcas_v", "tail_v", "out_v"]
+            "load_headroom_mv", "stage2_headroom_mv", "nbias_v", "vcas_v", "tail_v", "out_v", "gm_pair_us",
+            "gm_stage2_us"]
 RON_NAMES = ["ron_vcm_4_10", "ron_vcm_12_30", "ron_vcm_min", "ron_max_4_10", "ron_max_12_30", "ron_max_min"]
 SS_1V08 = ["ss_wcs_1v08", "ss_bcs_1v08"]
 
@@ -58,7 +60,7 @@ def main(argv=None):
         return 1
     samples = [mres["s%02d" % s] for s in ota.MC_SEEDS]
     op = {c: run_extra(runner, "ota_op", pt, c, ota.bench_body(os.path.join(ota.ROOT, "benches/studies/ota_op.sp"), pt), OP_NAMES)
-          for c in SS_1V08}
+          for c in SS_1V08 + ["tt_1v20"]}
     ron = {c: run_extra(runner, "tg_ron", pt, c, ron_body(pt), RON_NAMES) for c in SS_1V08}
 
     study = data.get("study", {})
@@ -93,6 +95,15 @@ def main(argv=None):
     w("")
     w("Total current at tt_1v20 (two OTAs and the bias; the clock driver is not drawn yet): %.1f uA." %
       ota.total_current_ua(res["tt_1v20"]))
+    # Hand check of the unity-gain frequency (a second source for the figure): gm1 / (2 pi Cc), Cc
+    # from the kit's cap_cmim terms (1.5 fF/um2 and 0.04 fF/um at cap typ), four units.
+    side = pt["cells"]["ota_miller"]["XCC1"]["w"]
+    cc = 4 * (1.5e-15 * side * side + 0.04e-15 * 4 * side)
+    hand = op["tt_1v20"]["gm_pair_us"] * 1e-6 / (2 * math.pi * cc)
+    w("Hand check at tt_1v20: gm1 = %.1f uS, Cc = %.0f fF (four %.2f um units), gm1 / (2 pi Cc) = %.2f MHz "
+      "against ugf %.2f MHz from ota_ac (%+.1f %%; the nulling resistor and the second pole are not split out here)." % (
+          op["tt_1v20"]["gm_pair_us"], cc * 1e15, side, hand / 1e6, res["tt_1v20"]["ota_ac"]["ugf_hz"] / 1e6,
+          100 * (res["tt_1v20"]["ota_ac"]["ugf_hz"] / hand - 1)))
     w("")
     w("## Monte Carlo, ss_wcs_1v08, seeds 1 to 40")
     w("")
