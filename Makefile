@@ -35,12 +35,15 @@ check-rings: gds
 	  $(PYTHON) -m kascal.checks.guard_ring build/gds/$$c.gds $$c $$($(PYTHON) -c "from kascal import cells; print(' '.join(cells.rings('$$c')))"); \
 	done
 
-# Studies behind the figures of docs/tgate.md (runs D to G); outside CI, output under build/studies/tg/.
+# Studies behind the figures of docs/tgate.md (runs D to G) and of docs/ota_sizing.md (run H2); outside CI,
+# output under build/studies/.
 studies: gds
 	$(PYTHON) benches/studies/tg_studies.py hand
 	$(PYTHON) benches/studies/tg_studies.py sens
 	$(PYTHON) benches/studies/tg_studies.py fine
 	$(PYTHON) benches/studies/tg_studies.py fault
+	mkdir -p build/studies/gds && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/gds/
+	cd build/studies/gds && PDK=ihp-sg13g2 ngspice -b ../../../benches/studies/nmos_gds.sp | grep ' = '
 
 # Optuna sizing of the OTA (architecture 4, docs/ota_sizing.md): outside CI. It rewrites
 # design/ota_miller.yaml, writes the sizes into the schematics, netlists them again and writes

@@ -121,14 +121,16 @@ def test_annotate_of_unchanged_sizes_leaves_the_schematics_byte_for_byte(copy):
 def test_annotate_changes_only_the_value_it_writes(copy):
     sch = copy / "schematics" / "ota_miller.sch"
     before = sch.read_text().splitlines()
-    edit_design(copy / "design.yaml", lambda cells: cells["ota_miller"]["XM6"].update(m=8))
+    m = design.load(copy / "design.yaml")["cells"]["ota_miller"]["XM6"]["m"]
+    edit_design(copy / "design.yaml", lambda cells: cells["ota_miller"]["XM6"].update(m=m + 2))
     annotate.main([str(copy / "design.yaml"), str(copy / "schematics")])
     changed = [l for l in difflib.ndiff(before, sch.read_text().splitlines()) if l[:1] in "+-"]
-    assert changed == ["- m=6", "+ m=8"]
+    assert changed == ["- m=%d" % m, "+ m=%d" % (m + 2)]
 
 
 def test_annotated_size_reaches_the_netlist(copy, tmp_path_factory):
-    edit_design(copy / "design.yaml", lambda cells: cells["ota_miller"]["XM6"].update(w=6.5, m=8))
+    w = design.load(copy / "design.yaml")["cells"]["ota_miller"]["XM6"]["w"]
+    edit_design(copy / "design.yaml", lambda cells: cells["ota_miller"]["XM6"].update(w=w + 0.5, m=3))
     assert annotate.main([str(copy / "design.yaml"), str(copy / "schematics")]) == 0
     make("build/netlist/ota_miller.spice", copy, tmp_path_factory.mktemp("home"))
     text = (copy / "build" / "netlist" / "ota_miller.spice").read_text()
@@ -154,7 +156,9 @@ def test_annotate_fails_on_a_garbled_attribute(copy, garbled):
     sch = copy / "schematics" / "ota_miller.sch"
     text = sch.read_text()
     start = text.index("{name=M6\n")
-    sch.write_text(text[:start] + text[start:].replace("w=5u\n", garbled, 1))
+    now = "w=%gu\n" % design.load(copy / "design.yaml")["cells"]["ota_miller"]["XM6"]["w"]
+    assert now in text[start:]
+    sch.write_text(text[:start] + text[start:].replace(now, garbled, 1))
     assert annotate.main([str(copy / "design.yaml"), str(copy / "schematics")]) == 1
 
 

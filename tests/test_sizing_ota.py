@@ -210,3 +210,27 @@ def test_differences_name_each_change():
 def test_no_subckt_fails():
     with pytest.raises(ValueError, match="no .subckt"):
         design.sizes_of(NET, "bias_gen")
+
+
+# ---- headroom ------------------------------------------------------------------------------------
+
+def op(least):
+    f = figs()
+    f["ota_op"] = {name: 200.0 for name in ota.HEADROOM}
+    f["ota_op"]["cascode_headroom_mv"] = least
+    return f
+
+
+def test_headroom_just_past_50_mv():
+    assert ota.headroom_violation({"c": op(49.99)}) > 0
+    assert ota.headroom_violation({"c": op(50.0)}) <= 0
+
+
+def test_headroom_worst_corner_both_orders():
+    a, b = op(20.0), op(150.0)
+    assert ota.headroom_violation({"x": a, "y": b}) == ota.headroom_violation({"x": b, "y": a}) == 0.6
+
+
+def test_headroom_missing_op_is_violated():
+    assert ota.headroom_violation({"x": op(150.0), "y": figs()}) > 0
+    assert ota.headroom_violation({}) > 0

@@ -55,10 +55,18 @@ MC_CORNER = "ss_wcs_1v08"
 MC_SEEDS = list(range(1, 41))
 YIELD_MIN = 0.95          # 38 of 40: the OTA's share of the block's 0.9 (row mc_yield)
 YIELD_WEIGHT_UA = 500.0   # each of the 40 samples that fails costs 12.5 uA in the objective
+HEADROOM = ["tail_headroom_mv", "pair_headroom_mv", "sink_headroom_mv", "cascode_headroom_mv",
+            "load_headroom_mv", "stage2_headroom_mv"]
+# Every device that sets the gain or the tail current keeps V_DS - V_DSAT >= 50 mV at the hard
+# corners and at tt_1v20 (study S1 met every row with the sink's cascode at 0 mV at tt_1v20).
+HEADROOM_MIN_MV = 50.0
 BENCH_NAMES = {
     "ota_ac": ["gain_db", "ugf_hz", "pm_deg", "idd_ota_ua", "idd_bias_ua", "vos_mv"],
     "loop": ["pm_rst_deg", "pm_p2_deg", "pm_az_deg", "pm_p1_deg"],
+    "ota_op": HEADROOM + ["nbias_v", "vcas_v", "tail_v", "out_v", "gm_pair_us", "gm_stage2_us"],
 }
+BENCH_PATHS = {"ota_ac": "benches/ota_ac.sp", "loop": "benches/loop.sp", "ota_op": "benches/studies/ota_op.sp"}
+ROW_BENCHES = ["ota_ac", "loop"]
 PRIMITIVES = ["tg_4_10", "tg_12_30", "cap_cc8"]
 SWITCHES = ["tg_12_30", "tg_4_10"]
 
@@ -246,6 +254,19 @@ def violations(per_corner, margin=True):
     return out
 
 
+def headroom_violation(per_corner):
+    """(50 mV - the least V_DS - V_DSAT over the devices and corners) / 50 mV; > 0 is violated.
+    A corner with no operating point counts as violated by 1."""
+    worst = -math.inf
+    for figs in per_corner.values():
+        if figs is None or "ota_op" not in figs:
+            worst = max(worst, 1.0)
+            continue
+        least = min(figs["ota_op"][name] for name in HEADROOM)
+        worst = max(worst, (HEADROOM_MIN_MV - least) / HEADROOM_MIN_MV)
+    return worst if per_corner else 1.0
+
+
 def sample_passes(figs):
     """One Monte Carlo sample: every row at its limit (no margin). A sample with no figures fails."""
     if figs is None:
@@ -296,7 +317,7 @@ class Runner:
     def evaluate(self, tag, pt, jobs):
         """jobs: [(key, bench, corner, seed)] -> {key: {bench: figures} or None}. One folder a job."""
         cells = cells_text(pt, self.netlist_dir, self.schematic_dir)
-        bodies = {b: bench_body(os.path.join(ROOT, "benches", b + ".sp"), pt) for b in BENCH_NAMES}
+        bodies = {b: bench_body(os.path.join(ROOT, BENCH_PATHS[b]), pt) for b in BENCH_NAMES}
         futs = {}
         for key, bench, corner, seed in jobs:
             folder = os.path.join(self.out, "runs", tag, "%s_%s" % (bench, key))
@@ -317,6 +338,7 @@ class Runner:
 
 def objective_factory(runner, log):
     def objective(trial):
+        started = datetime.datetime.now(datetime.timezone.utc)
         pt = suggest(trial)
         tag = "t%04d" % trial.number
         record = {"trial": trial.number, "params": trial.params}
@@ -324,12 +346,13 @@ def objective_factory(runner, log):
         res, errors = runner.evaluate(tag, pt, jobs)
         hard = {c: res.get(c) for c in HARD_CORNERS}
         cons = violations(hard)
+        cons["headroom"] = headroom_violation({c: res.get(c) for c in HARD_CORNERS + ["tt_1v20"]})
         record.update(errors=errors, corners=res, constraints=cons)
         tt = res.get("tt_1v20")
         current = total_current_ua(tt) if tt else None
         yld = 0.0
         if current is not None and max(cons.values()) <= 0:
-            mjobs = [("s%02d" % s, b, MC_CORNER, s) for s in MC_SEEDS for b in BENCH_NAMES]
+            mjobs = [("s%02d" % s, b, MC_CORNER, s) for s in MC_SEEDS for b in ROW_BENCHES]
             mres, merrors = runner.evaluate(tag + "_mc", pt, mjobs)
             samples = [mres.get("s%02d" % s) for s in MC_SEEDS]
             yld = mc_yield(samples)
@@ -340,7 +363,8 @@ def objective_factory(runner, log):
         for key in sorted(cons):
             trial.set_constraint(key, cons[key])
         value = (current if current is not None else 1e4) + YIELD_WEIGHT_UA * (1.0 - yld)
-        record.update(current_ua=current, value=value)
+        seconds = (datetime.datetime.now(datetime.timezone.utc) - started).total_seconds()
+        record.update(current_ua=current, value=value, seconds=round(seconds, 2))
         log.write(json.dumps(record) + "\n")
         log.flush()
         return value

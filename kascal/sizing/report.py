@@ -16,16 +16,27 @@ import sys
 
 from kascal.sizing import design, ota
 
-OP_NAMES = ["tail_headroom_mv", "pair_headroom_mv", "sink_headroom_mv", "cascode_headroom_mv",
-            "load_headroom_mv", "stage2_headroom_mv", "nbias_v", "vcas_v", "tail_v", "out_v", "gm_pair_us",
-            "gm_stage2_us"]
+OP_NAMES = ota.BENCH_NAMES["ota_op"]
 RON_NAMES = ["ron_vcm_4_10", "ron_vcm_12_30", "ron_vcm_min", "ron_max_4_10", "ron_max_12_30", "ron_max_min"]
 SS_1V08 = ["ss_wcs_1v08", "ss_bcs_1v08"]
+LC_CORNERS = ["tt_1v20", "ff_bcs_1v32", "ss_wcs_1v08"]
 
 
 def ron_body(pt):
     body = ota.bench_body_plain(os.path.join(ota.ROOT, "benches", "tg_ron.sp"))
     body = ota._replace_once(body, "dc Vc 0.65 0.65 0.01", "dc Vc %g %g 0.01" % (pt["vcm"], pt["vcm"]), "tg_ron.sp")
+    return body
+
+
+def loop_lc_body(pt):
+    """loop.sp with each series probe replaced by a break of another kind: the gate fed at DC from X
+    through 1 MH and driven at AC through 1 F, T = -v(x)/v(g) with X no longer loaded by the gate.
+    A second way to read the same loop gain (docs/ota_sizing.md)."""
+    body = ota.bench_body(os.path.join(ota.ROOT, "benches", "loop.sp"), pt)
+    for case in ("rst", "p2", "p1"):
+        body = ota._replace_once(
+            body, "Vp_%s g_%s x_%s dc 0 ac 1\n" % (case, case, case),
+            "Lb_%s x_%s g_%s 1e6\nCb_%s g_%s ga_%s 1\nVs_%s ga_%s 0 dc 0 ac 1\n" % ((case,) * 8), "loop.sp")
     return body
 
 
@@ -52,15 +63,16 @@ def main(argv=None):
     pt = ota.point_of(ota.params_of(data))
     runner = ota.Runner(args.out, args.workers, args.netlists, "schematics", "signoff/mismatch_amp.limits.toml")
     names = list(runner.corners)
-    res, errors = runner.evaluate("corners", pt, [(c, b, c, None) for c in names for b in ota.BENCH_NAMES])
+    res, errors = runner.evaluate("corners", pt, [(c, b, c, None) for c in names for b in ota.ROW_BENCHES])
     mres, merrors = runner.evaluate("mc", pt, [("s%02d" % s, b, ota.MC_CORNER, s)
-                                               for s in ota.MC_SEEDS for b in ota.BENCH_NAMES])
+                                               for s in ota.MC_SEEDS for b in ota.ROW_BENCHES])
     if errors or merrors:
         print("\n".join(errors + merrors), file=sys.stderr)
         return 1
     samples = [mres["s%02d" % s] for s in ota.MC_SEEDS]
     op = {c: run_extra(runner, "ota_op", pt, c, ota.bench_body(os.path.join(ota.ROOT, "benches/studies/ota_op.sp"), pt), OP_NAMES)
           for c in SS_1V08 + ["tt_1v20"]}
+    lc = {c: run_extra(runner, "loop_lc", pt, c, loop_lc_body(pt), ota.BENCH_NAMES["loop"]) for c in LC_CORNERS}
     ron = {c: run_extra(runner, "tg_ron", pt, c, ron_body(pt), RON_NAMES) for c in SS_1V08}
 
     study = data.get("study", {})
@@ -96,14 +108,30 @@ def main(argv=None):
     w("Total current at tt_1v20 (two OTAs and the bias; the clock driver is not drawn yet): %.1f uA." %
       ota.total_current_ua(res["tt_1v20"]))
     # Hand check of the unity-gain frequency (a second source for the figure): gm1 / (2 pi Cc), Cc
-    # from the kit's cap_cmim terms (1.5 fF/um2 and 0.04 fF/um at cap typ), four units.
+    # from the kit's cap_cmim terms (1.5 fF/um2 and 0.04 fF/um at cap typ), four units; and the
+    # nulling zero fz = 1 / (2 pi Cc (Rz - 1/gm2)), Rz from the kit's typical 260 ohm/sq (heads left out).
     side = pt["cells"]["ota_miller"]["XCC1"]["w"]
     cc = 4 * (1.5e-15 * side * side + 0.04e-15 * 4 * side)
-    hand = op["tt_1v20"]["gm_pair_us"] * 1e-6 / (2 * math.pi * cc)
-    w("Hand check at tt_1v20: gm1 = %.1f uS, Cc = %.0f fF (four %.2f um units), gm1 / (2 pi Cc) = %.2f MHz "
-      "against ugf %.2f MHz from ota_ac (%+.1f %%; the nulling resistor and the second pole are not split out here)." % (
-          op["tt_1v20"]["gm_pair_us"], cc * 1e15, side, hand / 1e6, res["tt_1v20"]["ota_ac"]["ugf_hz"] / 1e6,
-          100 * (res["tt_1v20"]["ota_ac"]["ugf_hz"] / hand - 1)))
+    o = op["tt_1v20"]
+    hand = o["gm_pair_us"] * 1e-6 / (2 * math.pi * cc)
+    rz = 260.0 * pt["cells"]["ota_miller"]["XRZ"]["l"] / pt["cells"]["ota_miller"]["XRZ"]["w"]
+    fz = 1 / (2 * math.pi * cc * (rz - 1 / (o["gm_stage2_us"] * 1e-6)))
+    w("Hand check at tt_1v20: gm1 = %.1f uS, Cc = %.0f fF (four %.2f um units), gm1 / (2 pi Cc) = %.2f MHz; "
+      "ota_ac gives %.2f MHz (%+.1f %%). The nulling zero, with Rz = %.0f ohm and gm2 = %.0f uS, lies at "
+      "%.1f MHz, %s." % (
+          o["gm_pair_us"], cc * 1e15, side, hand / 1e6, res["tt_1v20"]["ota_ac"]["ugf_hz"] / 1e6,
+          100 * (res["tt_1v20"]["ota_ac"]["ugf_hz"] / hand - 1), rz, o["gm_stage2_us"], fz / 1e6,
+          "below the crossing, so it lifts |A| above the one-pole line there" if fz < res["tt_1v20"]["ota_ac"]["ugf_hz"]
+          else "above the crossing"))
+    w("")
+    w("Loop-gain probe against a second break (the gate fed from X through 1 MH, driven through 1 F):")
+    w("")
+    w("| corner | case | series probe (loop.sp) deg | L-C break deg | difference deg |")
+    w("|---|---|---|---|---|")
+    for c in LC_CORNERS:
+        for case in ("rst", "p2", "p1"):
+            a, b = res[c]["loop"]["pm_%s_deg" % case], lc[c]["pm_%s_deg" % case]
+            w("| %s | %s | %.2f | %.2f | %+.2f |" % (c, case, a, b, b - a))
     w("")
     w("## Monte Carlo, ss_wcs_1v08, seeds 1 to 40")
     w("")
@@ -124,11 +152,11 @@ def main(argv=None):
     w("OTA offset: mean %.3f mV, sigma %.3f mV. Carried into the block's error model (architecture 1.5," % (mean, sd))
     w("line 'A2 residual offset and gain error', 0.2 mV after ten cycles): 10 x 2 x |Vos| / A is at most %.4f mV." % max(offs))
     w("")
-    w("## Headroom and switches at ss_*_1v08 (design review R4)")
+    w("## Headroom at ss_*_1v08 and tt_1v20, switches at ss_*_1v08 (design review R4)")
     w("")
     w("| corner | tail V_DS-V_DSAT mV | pair | sink | cascode | load | stage 2 | tail V |")
     w("|---|---|---|---|---|---|---|---|")
-    for c in SS_1V08:
+    for c in SS_1V08 + ["tt_1v20"]:
         o = op[c]
         w("| %s | %.0f | %.0f | %.0f | %.0f | %.0f | %.0f | %.3f |" % (
             c, o["tail_headroom_mv"], o["pair_headroom_mv"], o["sink_headroom_mv"], o["cascode_headroom_mv"],

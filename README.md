@@ -20,11 +20,17 @@ schematics are written apart from the layout (`schematics/`); benches are ngspic
 
 ## Set-up on a fresh machine
 
-    make          # the main job: GDS of every cell (build/gds/CELL.gds) and signoff on every configuration
-    make test     # the tests: pytest, GDS, signoff, own checks; prints signoff/pending
+    make          # the main job: GDS of every cell, netlists of the xschem schematics, signoff on every configuration
+    make test     # the tests: pytest, GDS, netlists, signoff, own checks, a three-trial sizing smoke run; prints signoff/pending
 
-`.ci/run` installs what these use (apt: make, patch; pip: pytest, klayout, this package with
-`pip install -e .`) and calls `make test`.
+`.ci/run` installs what these use (apt: make, patch; pip: pytest, klayout, optuna, pyyaml, this
+package with `pip install -e .`) and calls `make test`. xschem (batch netlisting) is on PATH.
+
+Outside CI:
+
+    make sizing   # Optuna sizing of the OTA (docs/ota_sizing.md): rewrites design/ota_miller.yaml,
+                  # writes its sizes into schematics/*.sch, netlists again, writes docs/ota_sizing_figures.md
+    make studies  # the transmission-gate studies of docs/tgate.md
 
 ## Layout of the project
 
@@ -39,8 +45,10 @@ schematics are written apart from the layout (`schematics/`); benches are ngspic
 | `kascal/figures.py` | reads the `name = number` lines of bench logs for own checks and studies |
 | `kascal/theory.py` | dV_k = (1 - theta^k) V_IN and its recurrence |
 | `kascal/checks/` | own checks signoff does not make (`cap_hand`, `cap_units`, `cell_files`, `guard_ring`: `make check-rings`) |
-| `schematics/` | SPICE schematics of the cells |
-| `benches/` | ngspice decks run by signoff |
+| `schematics/` | SPICE schematics of the primitive cells; xschem schematics and symbols of `ota_miller` and `bias_gen`, netlisted by `make netlist` to `build/netlist/CELL.spice` |
+| `design/ota_miller.yaml` | sizes of `ota_miller` and `bias_gen`, VCM and the switch on X: written by the sizing study, read by the schematics (`kascal.sizing.annotate`), the benches and the study |
+| `kascal/sizing/` | `design.py` (the design file and netlist sizes), `ota.py` (the Optuna study), `annotate.py` (sizes into the .sch), `report.py` (figures of the design point) |
+| `benches/` | ngspice decks run by signoff: primitives (cap_ratio, pair_offset, mirror_ratio, tg_*), the OTA (ota_ac, loop, psrr) and the bias (bias_startup) |
 | `benches/studies/` | scripts and decks behind the figures of the reports (`make studies`, outside CI; output under `build/studies/`) |
 | `signoff/` | configurations, locked limits (copies), `pending` |
 | `tests/` | pytest; `tests/faults/*.patch` planted by signoff on a copy |
