@@ -234,3 +234,42 @@ def test_headroom_worst_corner_both_orders():
 def test_headroom_missing_op_is_violated():
     assert ota.headroom_violation({"x": op(150.0), "y": figs()}) > 0
     assert ota.headroom_violation({}) > 0
+
+
+# ---- R_on of the switch on X ---------------------------------------------------------------------
+
+def ron(r12, r4):
+    return {"tg_ron": {"ron_vcm_12_30": r12, "ron_vcm_4_10": r4}}
+
+
+def test_ron_limit_is_the_row_of_the_primitives():
+    assert ota.ron_limit() == 758.0
+
+
+def test_ron_just_past_the_limit():
+    assert ota.ron_violation(ron(758.01, 100.0), "tg_12_30", 758.0) > 0
+    assert ota.ron_violation(ron(758.0, 9999.0), "tg_12_30", 758.0) <= 0
+
+
+def test_ron_reads_the_chosen_switch():
+    assert ota.ron_violation(ron(600.0, 2481.0), "tg_4_10", 758.0) > 0
+    assert ota.ron_violation(ron(600.0, 2481.0), "tg_12_30", 758.0) <= 0
+
+
+def test_ron_missing_is_violated():
+    assert ota.ron_violation(None, "tg_12_30", 758.0) > 0
+    assert ota.ron_violation(figs(), "tg_12_30", 758.0) > 0
+
+
+def test_ron_limit_missing_row_fails(tmp_path, monkeypatch):
+    (tmp_path / "p.toml").write_text('[[spec]]\nname = "other"\nmax = 1\n')
+    monkeypatch.setattr(ota, "ROOT", str(tmp_path))
+    with pytest.raises(ValueError):
+        ota.ron_limit("p.toml")
+
+
+def test_tg_ron_moved_to_vcm():
+    pt = ota.point_of(ota.params_of(design.load(DESIGN)))
+    pt["vcm"] = 0.7
+    body = ota.bench_body(os.path.join(ROOT, "benches", "tg_ron.sp"), pt)
+    assert "\nVc c 0 dc 0.7\n" in body and "\ndc Vc 0.7 0.7 0.01\n" in body

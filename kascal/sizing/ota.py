@@ -65,9 +65,17 @@ BENCH_NAMES = {
     "loop": ["pm_rst_deg", "pm_p2_deg", "pm_az_deg", "pm_p1_deg"],
     "ota_op": HEADROOM + ["nbias_v", "vcas_v", "tail_v", "out_v", "gm_pair_us", "gm_stage2_us"],
 }
-BENCH_PATHS = {"ota_ac": "benches/ota_ac.sp", "loop": "benches/loop.sp", "ota_op": "benches/studies/ota_op.sp"}
+BENCH_NAMES["tg_ron"] = ["ron_vcm_4_10", "ron_vcm_12_30", "ron_vcm_min", "ron_max_4_10", "ron_max_12_30", "ron_max_min"]
+BENCH_PATHS = {"ota_ac": "benches/ota_ac.sp", "loop": "benches/loop.sp", "ota_op": "benches/studies/ota_op.sp",
+               "tg_ron": "benches/tg_ron.sp"}
 ROW_BENCHES = ["ota_ac", "loop"]
-PRIMITIVES = ["tg_4_10", "tg_12_30", "cap_cc8"]
+PRIMITIVES = ["tg_4_10", "tg_12_30", "tg_min", "cap_cc8"]
+# The switch on X must also meet the project's row tg_x_ron (architecture 1.3: R_on <= 1/(2 pi 3 f_u
+# C_X)) at the point's VCM; study S2 met az_pm with tg_4_10 at VCM 0.625 V, 2481 ohm, which that
+# rule refuses. R_on is read at ss_wcs_1v08, where it is largest (docs/tgate.md; cap and res
+# corners do not touch it), from benches/tg_ron.sp moved to the point's VCM.
+RON_CORNER = "ss_wcs_1v08"
+RON_NAME = {"tg_12_30": "ron_vcm_12_30", "tg_4_10": "ron_vcm_4_10"}
 SWITCHES = ["tg_12_30", "tg_4_10"]
 
 
@@ -176,8 +184,21 @@ def bench_body_plain(path):
     return body
 
 
+def tg_ron_body(path, pt):
+    """benches/tg_ron.sp with its common level and its first sweep moved to the point's VCM."""
+    body = bench_body_plain(path)
+    for pattern, line in ((r"^Vc c 0 dc [0-9.]+$", "Vc c 0 dc %g" % pt["vcm"]),
+                          (r"^dc Vc ([0-9.]+) \1 0\.01$", "dc Vc %g %g 0.01" % (pt["vcm"], pt["vcm"]))):
+        body, n = re.subn(pattern, line, body, flags=re.M)
+        if n != 1:
+            raise ValueError("%s: expected one line matching %s, found %d" % (path, pattern, n))
+    return body
+
+
 def bench_body(path, pt):
     """A bench deck without its title line, at the point's VCM and switch on X."""
+    if os.path.basename(path) == "tg_ron.sp":
+        return tg_ron_body(path, pt)
     body = bench_body_plain(path)
     body, n = re.subn(r"^\.param vcm = [0-9.]+$", ".param vcm = %g" % pt["vcm"], body, flags=re.M)
     if n != 1:
@@ -267,6 +288,22 @@ def headroom_violation(per_corner):
     return worst if per_corner else 1.0
 
 
+def ron_limit(primitives="signoff/primitives.toml"):
+    """The bound of row tg_x_ron, read from the configuration that holds it."""
+    with open(os.path.join(ROOT, primitives), "rb") as f:
+        rows = [r for r in tomllib.load(f).get("spec", []) if r["name"] == "tg_x_ron"]
+    if len(rows) != 1 or "max" not in rows[0]:
+        raise ValueError("%s: no single row tg_x_ron with a max" % primitives)
+    return float(rows[0]["max"])
+
+
+def ron_violation(figs, switch, limit):
+    """(R_on of the switch on X at VCM - limit) / limit; > 0 is violated, no figures is violated by 1."""
+    if figs is None or "tg_ron" not in figs:
+        return 1.0
+    return (figs["tg_ron"][RON_NAME[switch]] - limit) / limit
+
+
 def sample_passes(figs):
     """One Monte Carlo sample: every row at its limit (no margin). A sample with no figures fails."""
     if figs is None:
@@ -307,6 +344,7 @@ class Runner:
         self.schematic_dir = schematic_dir
         self.corners = corners(limits)
         self.init = spiceinit()
+        self.ron_limit = ron_limit()
         self.pool = concurrent.futures.ThreadPoolExecutor(max_workers=workers)
 
     def _job(self, folder, bench, pt_cells, body, corner, seed):
@@ -342,12 +380,14 @@ def objective_factory(runner, log):
         pt = suggest(trial)
         tag = "t%04d" % trial.number
         record = {"trial": trial.number, "params": trial.params}
-        jobs = [(c, b, c, None) for c in HARD_CORNERS + ["tt_1v20"] for b in BENCH_NAMES]
+        jobs = [(c, b, c, None) for c in HARD_CORNERS + ["tt_1v20"] for b in ROW_BENCHES + ["ota_op"]]
+        jobs.append(("ron", "tg_ron", RON_CORNER, None))
         res, errors = runner.evaluate(tag, pt, jobs)
         hard = {c: res.get(c) for c in HARD_CORNERS}
         cons = violations(hard)
         cons["headroom"] = headroom_violation({c: res.get(c) for c in HARD_CORNERS + ["tt_1v20"]})
-        record.update(errors=errors, corners=res, constraints=cons)
+        cons["ron_x"] = ron_violation(res.get("ron"), pt["switch_x"], runner.ron_limit)
+        record.update(errors=errors, corners=res)
         tt = res.get("tt_1v20")
         current = total_current_ua(tt) if tt else None
         yld = 0.0
@@ -360,6 +400,7 @@ def objective_factory(runner, log):
             record.update(mc_yield=yld, mc_errors=merrors, mc=samples,
                           offset_error_mv_max=max(offs) if offs else None)
         cons["yield"] = YIELD_MIN - yld
+        record["constraints"] = cons
         for key in sorted(cons):
             trial.set_constraint(key, cons[key])
         value = (current if current is not None else 1e4) + YIELD_WEIGHT_UA * (1.0 - yld)

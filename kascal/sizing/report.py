@@ -22,12 +22,6 @@ SS_1V08 = ["ss_wcs_1v08", "ss_bcs_1v08"]
 LC_CORNERS = ["tt_1v20", "ff_bcs_1v32", "ss_wcs_1v08"]
 
 
-def ron_body(pt):
-    body = ota.bench_body_plain(os.path.join(ota.ROOT, "benches", "tg_ron.sp"))
-    body = ota._replace_once(body, "dc Vc 0.65 0.65 0.01", "dc Vc %g %g 0.01" % (pt["vcm"], pt["vcm"]), "tg_ron.sp")
-    return body
-
-
 def loop_lc_body(pt):
     """loop.sp with each series probe replaced by a break of another kind: the gate fed at DC from X
     through 1 MH and driven at AC through 1 F, T = -v(x)/v(g) with X no longer loaded by the gate.
@@ -41,7 +35,7 @@ def loop_lc_body(pt):
 
 
 def run_extra(runner, tag, pt, corner, deck_body, names):
-    cells = ota.cells_text(pt, runner.netlist_dir, runner.schematic_dir, ota.PRIMITIVES + ["tg_min"])
+    cells = ota.cells_text(pt, runner.netlist_dir, runner.schematic_dir)
     deck = "* %s %s\n" % (tag, corner) + ota.header(runner.corners[corner]) + cells + "\n" + deck_body
     return ota.run_deck(os.path.join(runner.out, "runs", tag, corner), deck, names, runner.init)
 
@@ -73,7 +67,8 @@ def main(argv=None):
     op = {c: run_extra(runner, "ota_op", pt, c, ota.bench_body(os.path.join(ota.ROOT, "benches/studies/ota_op.sp"), pt), OP_NAMES)
           for c in SS_1V08 + ["tt_1v20"]}
     lc = {c: run_extra(runner, "loop_lc", pt, c, loop_lc_body(pt), ota.BENCH_NAMES["loop"]) for c in LC_CORNERS}
-    ron = {c: run_extra(runner, "tg_ron", pt, c, ron_body(pt), RON_NAMES) for c in SS_1V08}
+    ron = {c: run_extra(runner, "tg_ron", pt, c, ota.bench_body(os.path.join(ota.ROOT, "benches", "tg_ron.sp"), pt),
+                        RON_NAMES) for c in SS_1V08}
 
     study = data.get("study", {})
     out = []
