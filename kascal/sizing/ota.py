@@ -76,7 +76,9 @@ PRIMITIVES = ["tg_4_10", "tg_12_30", "tg_min", "cap_cc8"]
 # corners do not touch it), from benches/tg_ron.sp moved to the point's VCM.
 RON_CORNER = "ss_wcs_1v08"
 RON_NAME = {"tg_12_30": "ron_vcm_12_30", "tg_4_10": "ron_vcm_4_10"}
-SWITCHES = ["tg_12_30", "tg_4_10"]
+# The drawn cells that can be the switch on X. tg_4_10 left the space after study S3: in 110 of its
+# first 116 trials it had the least R_on 815 ohm (VCM 0.75 V), never within row tg_x_ron (758 ohm).
+SWITCHES = ["tg_12_30"]
 
 
 # ---- the search space --------------------------------------------------------------------------
