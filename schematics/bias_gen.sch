@@ -109,7 +109,7 @@ C {lab_pin.sym} 0 -80 0 1 {name=l2 sig_type=std_logic lab=st}
 C {lab_pin.sym} -60 60 0 0 {name=l3 sig_type=std_logic lab=nbias}
 C {sg13g2_pr/rppd.sym} 260 220 0 0 {name=R1
 w=0.5u
-l=20u
+l=24u
 m=1
 b=0
 model=rppd

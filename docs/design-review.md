@@ -3,14 +3,14 @@
 One row for each finding of the design review of release 1 (`design-review.md` beside the
 plan, findings R1 to R8 and, from its second round, R9 to R13), and for the cases brought in by
 issue 6 (S1 to S3): the test or run that must show it closed, and its status. Status as of commit
-0e4eceb, 2026-12-22 (R3 as of c649f0a; R7 and R9 to R13 as of eda2994).
+0e4eceb, 2026-12-22 (R3 as of c649f0a; R7 and R9 to R13 as of eda2994; R2, R4, S2 and S3 as of the sizing commit of issue 4, 2026-12-23).
 
 | id | finding | shown closed by | status |
 |---|---|---|---|
 | R1 | theta editor misses C2's pieces `c2b__N` on extracted netlists | unit tests of `kascal.bench.theta` (split net, hierarchical netlist, 7 units fails, garbled netlist fails); ideal parallel capacitor cross-check on the R and C extracted 8+8 array | open: editor not written (pending kascal:check:theta_editor, kascal:check:theta_parallel) |
-| R2 | A1's auto-zero loop has a pole in it | loop bench pm_az_deg at every corner (row az_pm); TG R_on table at ss_*_1v08 in the datasheet | switch part closed: the switch on X is tg_12_30, row tg_x_ron holds R_on at VCM under 758 ohm (architecture 1.3 rule at 20 MHz, 3.5 pF) at all 17 corners (signoff run signoff/primitives.toml, 486d1bc; table in docs/tgate.md); tg_8_20 (957 ohm at ss_wcs_1v08, run 178f084) was dropped for it. The loop part is open: no loop bench (pending mismatch_amp:spec:az_pm) |
+| R2 | A1's auto-zero loop has a pole in it | loop bench pm_az_deg at every corner (row az_pm); TG R_on table at ss_*_1v08 in the datasheet | closed on the schematic: the switch on X is tg_12_30; row tg_x_ron holds R_on at VCM under 758 ohm at all 17 corners (signoff run signoff/primitives.toml, 486d1bc; docs/tgate.md), and 617 ohm at ss_*_1v08 at the sized point (docs/ota_sizing_figures.md). The loop bench `benches/loop.sp` gives az_pm (the smaller of RST and P2) 65.45 deg least, at sf_bcs_1v08, at all 17 corners as az_pm/schematic (`signoff run signoff/mismatch_amp.toml -D view=schematic`, see docs/ota_sizing.md). On the extracted layout: open (pending mismatch_amp-layout:spec:az_pm, issue 11) |
 | R3 | error budget leaves no room for mismatch | unit size: units of 144 um2; first mc run of the block with its pass count and sigma(dV10) against 1.25 mV | unit size closed: cap_cc8 units are 12 x 12 um, refused under 144 um2 by `tests/test_cap_array.py::test_unit_just_under_144_um2_fails`; hand sigma(C2/C1) 0.0417 % (`test_sigma_of_the_ratio_matches_the_plan`). The mc part is open (pending mismatch_amp:spec:mc_yield) |
-| R4 | VCM = VDD/2 starves the switches at 1.08 V | sizing report: tail V_DS - V_DSAT and every switch R_on at ss_*_1v08; ota_ac biased at the block's VCM | switch part measured: R_on of tg_4_10, tg_12_30, tg_min at VCM 0.65 V and over 0.35 to 1.0 V at every corner (docs/tgate.md; at 1.08 V the NMOS half is off at VCM on ss, the PMOS half carries it). Tail headroom open (pending kascal:study:ota_sizing) |
+| R4 | VCM = VDD/2 starves the switches at 1.08 V | sizing report: tail V_DS - V_DSAT and every switch R_on at ss_*_1v08; ota_ac biased at the block's VCM | closed on the schematic: the sizing study keeps V_DS - V_DSAT >= 50 mV on every gain device; at the chosen point, VCM 0.65 V, the tail has 159 mV (ss_wcs_1v08) and 137 mV (ss_bcs_1v08), with every switch's R_on at VCM in docs/ota_sizing_figures.md. ota_ac runs at the design file's VCM (tests/test_bench_vcm.py) |
 | R5 | Verilog-A model has no charge injection | row va_model; unit test of the feed-through fit on a synthetic dV_k sequence | open (pending mismatch_amp:spec:va_model, kascal:check:va_fit) |
 | R6 | CI cannot finish on 2 cores | measured T and a whole `.ci/run` timed with the core count named; projection for 2 cores | open: T needs the extracted block (pending kascal:study:runtime_budget). Whole `.ci/run` on a clean clone of 0e4eceb with an empty HOME, 2026-12-22: 2 min 1 s on 8 cores, 3 min 15 s under `taskset -c 0,1` (2 cores); no block transient in it yet |
 | R7 | A2's summing-node injection missing from the budget | charge-injection bench on the TG cell, per switch, at every corner | bench built: tg_inject at all 17 corners, rows tg_x_inject and tg_a2_inject met with aligned 200 ps edges (486d1bc at 0.70 and 0.175 fC; eda2994 at 0.31 and 0.157 fC after R12); fault tg_dummy_full_size is caught by tg_x_inject. Clock skew between clk and clkb moves the charge far more than the edge time: rows tg_*_inject_*20 hold both switches with 20 ps either way; holding 20 ps at the switches is phase_drv's (pending kascal:cell:phase_drv) |
@@ -21,5 +21,5 @@ issue 6 (S1 to S3): the test or run that must show it closed, and its status. St
 | R12 | injection on X lands on C1, not on C_X, so the X switch's rows allowed twice the budget | rows tg_x_inject and tg_x_inject_late20/early20 at 0.31 fC, tg_a2_inject and its skew rows at 0.1 mV x C3 (bcs), all met at 17 corners | rows closed: tightened to 0.31 fC (0.2 mV x C1 at cap bcs, 1570.6 fF) and 0.157 fC (C3 = C1) in 89d827f; all six met at 17 corners in `signoff run signoff/primitives.toml` at eda2994 (SIGNOFF PASS); worst -0.280 fC (tg_x_inject_early20, ff_wcs_1v32: 1.1x room) and -0.046 fC (tg_a2_inject_early20); conversion corrected in docs/tgate.md. The skew the rows assume (20 ps) is phase_drv's to hold (pending kascal:cell:phase_drv) |
 | R13 | the theta editor's cross-check cannot pass as written (w scaled by theta leaves the perimeter and the wiring) | the cross-check on the schematic at 0.995 and 1.005 within 0.5 %; on the extracted block once it exists | open: editor not written (pending kascal:check:theta_editor, kascal:check:theta_parallel) |
 | S1 | startup passes with a dead bias: a bench that only waits for a settled supply current passes when the bias never starts | startup bench fails when its final current is more than 5 % from the operating-point current at the same corner with the clock held, and when the start falls after the run ends; a planted dead-bias case | open: no startup bench (pending kascal:case:startup_dead_bias) |
-| S2 | an OTA bench with an ideal bias hides the rppd corner: 20.5 MHz x 0.91 = 18.7 MHz < 20 MHz | ota_ac, loop, psrr and mc bias A1 and A2 from bias_gen, extracted in the layout view; a test that no bench deck holds an ideal bias source | open: no OTA bench (pending kascal:case:ota_bench_bias) |
-| S3 | az_pm run in one phase only misses the worse one: RST loads A1 with C3 and A2 (about 5.2 pF), P2 about 3.5 pF; output pole 22.6 against 33.6 MHz at gm2 = 740 uS, 9 to 11 deg lost at a 13 to 20 MHz crossing | loop bench runs RST and P2 apart and prints the smaller margin as pm_az_deg | open: no loop bench (pending kascal:case:az_pm_rst_p2) |
+| S2 | an OTA bench with an ideal bias hides the rppd corner: 20.5 MHz x 0.91 = 18.7 MHz < 20 MHz | ota_ac, loop, psrr and mc bias A1 and A2 from bias_gen, extracted in the layout view; a test that no bench deck holds an ideal bias source | closed for ota_ac, loop and psrr: each biases every OTA from bias_gen (`tests/test_bench_decks.py::test_otas_biased_from_bias_gen`); ota_ugf least 24.69 MHz at ss_wcs_1v08 with rppd wcs. Open for mc (issue 10) and for the extracted bias (issue 11): pending kascal:case:ota_bench_bias |
+| S3 | az_pm run in one phase only misses the worse one: RST loads A1 with C3 and A2 (about 5.2 pF), P2 about 3.5 pF; output pole 22.6 against 33.6 MHz at gm2 = 740 uS, 9 to 11 deg lost at a 13 to 20 MHz crossing | loop bench runs RST and P2 apart and prints the smaller margin as pm_az_deg | closed: `benches/loop.sp` runs RST and P2 apart and prints the smaller as pm_az_deg; the pick is tested in both orders on a two-pole stand-in (`tests/test_bench_decks.py`). At the sized point RST loses 6.3 to 9.2 deg against P2 over the 17 corners (docs/ota_sizing_figures.md) |
