@@ -63,7 +63,7 @@ sizing-report: netlist
 sizing-smoke: netlist
 	$(PYTHON) -m kascal.sizing.ota --trials 3 --seed 1 --out build/sizing_smoke --no-write
 
-pytest:
+pytest: netlist
 	$(PYTHON) -m pytest -q tests
 
 test: pytest signoff checks sizing-smoke

@@ -59,8 +59,8 @@ The decks' measuring code is tested on stand-ins with known answers (`tests/test
 The series probe was also checked against a second kind of break: the gate fed from X through
 1 MH and driven through 1 F. This is a second simulation, run for every corner set in the
 generated report. At the chosen point:
-- RST and P2 agree within 0.9 deg.
-- P1 agrees within 2.2 deg; there X carries only C1, so the gate's own load counts more.
+- RST and P2 agree within 0.54 deg.
+- P1 agrees within 1.82 deg; there X carries only C1, so the gate's own load counts more.
 
 ## Study
 
@@ -126,7 +126,7 @@ headroom and the switches' R_on are in `docs/ota_sizing_figures.md`.
 | tail V_DS - V_DSAT at ss_*_1v08 | 159 mV (wcs), 137 mV (bcs) | report |
 | R_on of tg_12_30 on X at VCM 0.65 V, ss_*_1v08 | 617 ohm (row tg_x_ron: 758) | report |
 
-Signoff on the schematic ran at 2026-12-23, at bd2fc91 with S4's sizes: `signoff run signoff/mismatch_amp.toml -D view=schematic`
+Signoff on the schematic ran at cdbfb01 (2026-12-23), with S4's sizes: `signoff run signoff/mismatch_amp.toml -D view=schematic`
 gave SIGNOFF OPEN. Every OTA row is met as ROW/schematic at all 17 corners:
 
 | row | limit | least | corner |
@@ -142,7 +142,7 @@ gave SIGNOFF OPEN. Every OTA row is met as ROW/schematic at all 17 corners:
 - Open items: the extracted items of the same rows, which this variant has no layout for ('tool:' rows in `signoff/pending`).
 - Open items: the rows of cells not built yet (supply, ratio, mc, theta, startup, va).
 
-Second simulation: `python3 benches/studies/ota_vs_signoff.py` ran at 2026-12-23 on the same tree.
+Second simulation: `python3 benches/studies/ota_vs_signoff.py` ran at cdbfb01 (2026-12-23).
 - It runs `signoff sim ... --schematic` for ota_ac and loop at the five hard corners.
 - It also runs the 40 seeds at ss_wcs_1v08 (`--samples 40`).
 - It compares each figure with the study's `best` in the design file.
@@ -152,3 +152,15 @@ Second simulation: `python3 benches/studies/ota_vs_signoff.py` ran at 2026-12-23
 
 The az_pm case predicted RST to lose 9 to 11 deg against P2 (design review, case S3). At S4, RST
 loses 6.3 to 9.2 deg against P2 over the 17 corners (report).
+
+## Open and weak points
+
+- Start-up branch: the bench does not show it is needed.
+  - With XMS3 taken out, bias_gen still starts from the ramp at all 17 corners, settling in 0.17 to 0.39 us (`benches/studies/bias_nostart.py`, cdbfb01).
+  - The listed miss is `tests/test_bias_startup_miss.py` (pending kascal:case:startup_branch).
+- ota_ugf has the least room under mismatch: 20.11 MHz in the 40-seed Monte Carlo at ss_wcs_1v08.
+  - The block's mc row (issue 10) judges the deck's own ota_miller on the same seeds.
+- The 153.2 uA leaves out the clock driver (phase_drv not drawn). The row supply_current (250 uA) is the block's.
+- In the loop bench, C3 is eight kit cap_cmim units written in the deck (no C3 cell yet).
+  - tg_12_30, tg_4_10 and cap_cc8 are simulated from their schematics in this configuration.
+- The series probe reads P1's margin up to 1.82 deg above the L-C break. The binding RST and P2 cases agree within 0.54 deg.
