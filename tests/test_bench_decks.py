@@ -8,7 +8,6 @@ from an ideal source covers case ota_bench_bias."""
 import math
 import os
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -17,7 +16,6 @@ from kascal import figures
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is on every machine of this project")
 
 
 def control_of(deck):

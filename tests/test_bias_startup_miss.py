@@ -8,7 +8,6 @@ state through device capacitances, so a dead start is never offered to the branc
 expects the bench to withhold its figure without the branch; it fails, and stays in as a listed
 miss (xfail, strict) until the bench offers the dead state (issue 10, case startup_dead_bias)."""
 import os
-import shutil
 
 import pytest
 
@@ -17,8 +16,8 @@ from kascal.sizing import design, ota
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: bias_startup starts bias_gen without its start-up branch")
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is on every machine of this project")
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
+                   reason="listed miss: bias_startup starts bias_gen without its start-up branch")
 def test_bias_without_start_branch_gives_no_figure(tmp_path):
     netlists = os.path.join(ROOT, "build", "netlist")
     assert os.path.exists(os.path.join(netlists, "bias_gen.spice")), "run make netlist first"

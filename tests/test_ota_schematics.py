@@ -16,7 +16,8 @@ ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "ota_miller.yaml"
 CELLS = ("ota_miller", "bias_gen")
 
-# The reference netlists (build/proto/ref/, not committed), pin order included.
+# The reference netlists (build/proto/ref/, not committed), pin order included. Their sizes are the
+# hand point's; only instance names, models, nodes and pins are compared with them.
 REFERENCE = """\
 .subckt ota_miller inp inn out nbias vcas VDD VSS
 XM1 o1n inn tail VSS sg13_lv_nmos w=5u l=1u ng=1 m=4

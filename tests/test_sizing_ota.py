@@ -1,7 +1,6 @@
 """kascal.sizing.ota and kascal.sizing.design: a failed, garbled or missing figure makes a trial
 infeasible; constraints just past each limit; worst corner and Monte Carlo yield in both orders."""
 import os
-import shutil
 
 import pytest
 
@@ -52,7 +51,6 @@ def test_empty_figure_fails():
         ota.parse_run(0, GOOD_LOG.replace("pm_deg = 76.8", "pm_deg = "), NAMES)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is on every machine of this project")
 def test_real_ngspice_error_fails(tmp_path):
     deck = "* broken\nX1 a 0 no_such_cell\n.control\nop\necho \"gain_db = 1\"\n.endc\n.end\n"
     with pytest.raises(ValueError):
