@@ -9,6 +9,8 @@ import re
 
 import yaml
 
+from kascal.checks.cap_units import logical_lines
+
 KEYS = ("w", "l", "m", "b")
 _LINE = re.compile(r"^\s*(X\w+)\s+(.*)$", re.IGNORECASE)
 _PARAM = re.compile(r"\b(w|l|m|b|ng)\s*=\s*([^\s]+)", re.IGNORECASE)
@@ -37,20 +39,9 @@ def _fmt(key, value):
     return "%d" % int(value)
 
 
-def _joined(text):
-    """Netlist lines with '+' continuations joined."""
-    out = []
-    for line in text.splitlines():
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
-
-
 def cell_of(text, cell):
     """The body lines of `.subckt CELL` in a netlist. No such subckt raises."""
-    lines, inside, body = _joined(text), False, []
+    lines, inside, body = [line for _, line in logical_lines(text)], False, []
     for line in lines:
         low = line.strip().lower()
         if low.startswith(".subckt ") and low.split()[1] == cell.lower():
@@ -87,7 +78,7 @@ def sizes_of(text, cell):
 def apply(text, cell, sizes):
     """The netlist with the instances of `.subckt CELL` set to `sizes`. Every instance in
     `sizes` must be found exactly once and carry each of its keys already."""
-    lines = _joined(text)
+    lines = [line for _, line in logical_lines(text)]
     seen, inside = set(), False
     for i, line in enumerate(lines):
         low = line.strip().lower()

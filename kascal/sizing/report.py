@@ -16,8 +16,6 @@ import sys
 
 from kascal.sizing import design, ota
 
-OP_NAMES = ota.BENCH_NAMES["ota_op"]
-RON_NAMES = ["ron_vcm_4_10", "ron_vcm_12_30", "ron_vcm_min", "ron_max_4_10", "ron_max_12_30", "ron_max_min"]
 SS_1V08 = ["ss_wcs_1v08", "ss_bcs_1v08"]
 LC_CORNERS = ["tt_1v20", "ff_bcs_1v32", "ss_wcs_1v08"]
 
@@ -64,11 +62,14 @@ def main(argv=None):
         print("\n".join(errors + merrors), file=sys.stderr)
         return 1
     samples = [mres["s%02d" % s] for s in ota.MC_SEEDS]
-    op = {c: run_extra(runner, "ota_op", pt, c, ota.bench_body(os.path.join(ota.ROOT, "benches/studies/ota_op.sp"), pt), OP_NAMES)
-          for c in SS_1V08 + ["tt_1v20"]}
+    extra, xerrors = runner.evaluate("extra", pt, [(c, "ota_op", c, None) for c in SS_1V08 + ["tt_1v20"]] +
+                                     [("ron_" + c, "tg_ron", c, None) for c in SS_1V08])
+    if xerrors:
+        print("\n".join(xerrors), file=sys.stderr)
+        return 1
+    op = {c: extra[c]["ota_op"] for c in SS_1V08 + ["tt_1v20"]}
+    ron = {c: extra["ron_" + c]["tg_ron"] for c in SS_1V08}
     lc = {c: run_extra(runner, "loop_lc", pt, c, loop_lc_body(pt), ota.BENCH_NAMES["loop"]) for c in LC_CORNERS}
-    ron = {c: run_extra(runner, "tg_ron", pt, c, ota.bench_body(os.path.join(ota.ROOT, "benches", "tg_ron.sp"), pt),
-                        RON_NAMES) for c in SS_1V08}
 
     study = data.get("study", {})
     out = []

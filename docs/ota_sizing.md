@@ -25,8 +25,8 @@ both OTAs by voltage (nbias, vcas).
 
 ## H2: why the sink is cascoded
 
-The plan's two stages with plain current sources miss 60 dB: the hand point before the cascode
-read 48.7 to 53 dB. The lv NMOS has a low output resistance at any length (`benches/studies/nmos_gds.sp`,
+The plan's two stages with plain current sources miss 60 dB: the lv NMOS has a low output
+resistance at any length (`benches/studies/nmos_gds.sp`,
 `make studies`, at 456f06b, 2026-12-23; W/L = 4, V_GS 0.45 V, V_DS 0.6 V, tt):
 
 | L (um) | I_D (uA) | g_ds / I_D (1/V) | g_m / g_ds |
@@ -36,7 +36,7 @@ read 48.7 to 53 dB. The lv NMOS has a low output resistance at any length (`benc
 | 2 | 42.6 | 0.197 | 38.9 |
 | 4 | 54.9 | 0.148 | 47.1 |
 
-- Two plain stages give about (g_m/g_ds / 2)^2, so 50 to 55 dB.
+- Two plain stages give about (g_m/g_ds / 2)^2: from this table 44.7 dB at L = 0.5 um to 54.9 dB at 4 um.
 - A cascode on the input pair would need about 0.1 V more headroom than ss at 1.08 V leaves at VCM 0.65 V.
 - OUT stays within tens of mV of VCM in the block (architecture 1.3), so the sink can give up swing for a cascode.
 - With the cascode, the second stage's gain is set by the PMOS XM6.
