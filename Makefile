@@ -3,8 +3,9 @@
 #   make test   the tests CI runs (.ci/run): pytest, GDS, signoff, own checks, the pending list
 PYTHON ?= python3
 CELLS := cap_cc8 cap_cc4 pair_n10 pair_n4 mirror_n_1to2 mirror_p_1to1 tg_4_10 tg_12_30 tg_min
-GDS := $(CELLS:%=build/gds/%.gds)
-SOURCES := $(shell find kascal -name '*.py')
+BLOCKS := ota_miller bias_gen
+GDS := $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
+SOURCES := $(shell find kascal -name '*.py' 2>/dev/null)
 
 .PHONY: all gds signoff checks check-rings test pytest studies sizing sizing-smoke sizing-report lock fixtures clean
 
@@ -12,14 +13,14 @@ all: gds netlist signoff
 
 gds: $(GDS)
 
-build/gds/%.gds: $(SOURCES)
+build/gds/%.gds: $(SOURCES) design/ota_miller.yaml
 	$(PYTHON) -m kascal.gds build/gds $*
 
 # primitives must end SIGNOFF PASS (or OPEN on its pending rows); a FAIL stops make.
 signoff: gds netlist
 	signoff run signoff/primitives.toml
 	signoff run signoff/mismatch_amp.toml
-	signoff run signoff/mismatch_amp.toml -D view=schematic
+	signoff run signoff/mismatch_amp.toml -D view=schematic -D gds=
 
 # own checks that signoff does not make; cap_hand reads the cap_ratio run of `make signoff`
 checks: netlist
@@ -91,11 +92,21 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 .PHONY: netlist
 netlist: build/netlist/ota_miller.spice build/netlist/bias_gen.spice
 
-build/netlist/%.spice: schematics/%.sch schematics/%.sym
+# The schematics are netlisted from copies annotated with design/ota_miller.yaml, so that the
+# design file is the one place that the schematic and the layout both read (a fault that edits it
+# reaches both views). On committed files the annotation changes nothing (tests check that).
+SCH_CELLS := ota_miller bias_gen
+build/sch/annotated: $(SCH_CELLS:%=schematics/%.sch) $(SCH_CELLS:%=schematics/%.sym) design/ota_miller.yaml
+	@rm -rf build/sch && mkdir -p build/sch
+	cp $(SCH_CELLS:%=schematics/%.sch) $(SCH_CELLS:%=schematics/%.sym) build/sch/
+	$(PYTHON) -m kascal.sizing.annotate design/ota_miller.yaml build/sch
+	@touch $@
+
+build/netlist/%.spice: build/sch/annotated
 	@mkdir -p build/netlist
 	@rm -f $@ build/netlist/$*.log
 	PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 xschem -q -x -n -s --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
-	  -o build/netlist -N $*.spice -l build/netlist/$*.log $< || { rm -f $@; exit 1; }
+	  -o build/netlist -N $*.spice -l build/netlist/$*.log build/sch/$*.sch || { rm -f $@; exit 1; }
 	@test -s $@ || { echo "$@: xschem wrote no netlist"; exit 1; }
 	@if grep -n -i 'IS MISSING\|error\|not found' $@ build/netlist/$*.log; then rm -f $@; exit 1; fi
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "$@: no .subckt $* ... .ends"; rm -f $@; exit 1; }

@@ -193,3 +193,16 @@ C {opin.sym} 1200 20 0 0 {name=p7 lab=out}
 C {lab_pin.sym} 1040 160 0 0 {name=l8 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1120 230 0 0 {name=l9 sig_type=std_logic lab=d7}
 C {lab_pin.sym} 1040 300 0 0 {name=l10 sig_type=std_logic lab=nbias}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=DUM
+w=5u
+l=1.25u
+ng=1
+m=2
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 170 0 1 {name=l11 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 620 230 0 1 {name=l12 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 580 200 0 0 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 200 0 1 {name=l14 sig_type=std_logic lab=VSS}
+T {end dummies of the input pair (mos_pair): off, drain and source on tail} 520 260 0 0 0.3 0.3 {}

@@ -1,4 +1,5 @@
-"""kascal.checks.guard_ring on hand-drawn layouts: an NMOS in a ptap ring, a PMOS in an NWell in an ntap ring."""
+"""kascal.checks.guard_ring on hand-drawn layouts: an NMOS in a ptap ring, a PMOS in an NWell in an ntap ring,
+two NMOS in nested ptap rings."""
 import subprocess
 import sys
 
@@ -11,6 +12,7 @@ from kascal.checks import guard_ring
 CELL = "guarded"
 PMOS_X = 12.0                       # the PMOS block sits to the right of the NMOS block
 INNER = (-2.0, -2.0, 4.0, 3.0)      # ring hole, um, relative to the block
+OUTER = (-4.0, -4.0, 10.0, 5.0)     # hole of a ring round INNER's ring and a second NMOS at x = 6
 WIDTH = 0.5                         # ring width, um; contacts on its centre line
 CONT = 0.16                         # Cnt.a
 PITCH = 0.5
@@ -55,8 +57,8 @@ def centres(a, b, gap=None):
 
 def tap_ring(layout, cell, ox, kind, net="VSS", activ_gap=False, m1_gap=False, activ_kiss=False,
              m1_kiss=False, m1_outer=False, m1_slot=False, no_psd=False, label_on="ring", contacts="all", gap=None,
-             corner=None):
-    x1, y1, x2, y2 = ox + INNER[0], INNER[1], ox + INNER[2], INNER[3]
+             corner=None, hole=INNER):
+    x1, y1, x2, y2 = ox + hole[0], hole[1], ox + hole[2], hole[3]
     outer = db.Region(box(x1 - WIDTH, y1 - WIDTH, x2 + WIDTH, y2 + WIDTH))
     ring = outer - db.Region(box(x1, y1, x2, y2))
     slit = db.Region(box(ox + GAP_X, y1 - WIDTH - 0.1, ox + GAP_X + 0.005, y1 + 0.1))   # one grid wide
@@ -120,6 +122,25 @@ def draw(tmp_path, ptap=None, ntap=None, extra_nmos=False, extra_ptap=False, hie
         tap_ring(layout, cell, PMOS_X, "ntap", **dict({"net": "VDD"}, **(ntap or {})))
     if hier:
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    path = tmp_path / name
+    layout.write(str(path))
+    return str(path)
+
+
+def draw_nested(tmp_path, inner=None, outer=None, outer_first=False, nmos=(0, 6), name="nested.gds"):
+    """GDS of cell CELL: a ptap ring (VSS) round the NMOS at 0 inside one round both NMOS.
+
+    inner, outer: dict of tap_ring faults, or False for no ring; outer_first: insert the outer ring's shapes first.
+    """
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(CELL)
+    for ox in nmos:
+        mos(layout, top, ox, pmos=False)
+    rings = [(inner, INNER), (outer, OUTER)]
+    for faults, hole in rings[::-1] if outer_first else rings:
+        if faults is not False:
+            tap_ring(layout, top, 0, "ptap", hole=hole, **(faults or {}))
     path = tmp_path / name
     layout.write(str(path))
     return str(path)
@@ -205,9 +226,11 @@ def test_nmos_outside_the_ring_fails(tmp_path, capsys):
 
 
 def test_two_rings_of_one_kind_fail(tmp_path, capsys):
-    # which of two rings guards what is not decided here: one ring of a kind per cell
+    # which of two rings side by side guards what is not decided here: only nested rings share a kind
     assert check(draw(tmp_path, extra_ptap=True), "ptap:VSS") == 1
     assert "2 closed loops of ptap Activ, one expected" in capsys.readouterr().out
+    assert check(draw(tmp_path, extra_ptap=True), "ptap:VSS:2") == 1
+    assert "not nested" in capsys.readouterr().out
 
 
 def test_ring_with_nothing_to_guard_fails(tmp_path, capsys):
@@ -231,6 +254,63 @@ def test_one_bad_ring_fails_in_either_order(tmp_path, order):
     assert check(path, *order) == 1
     path = draw(tmp_path, ptap={"contacts": "no_right"}, name="other.gds")
     assert check(path, *order) == 1
+
+
+# nested rings ----------------------------------------------------------------------------------
+
+@pytest.fixture(params=[False, True], ids=["inner_first", "outer_first"])
+def outer_first(request):
+    return request.param
+
+
+def test_nested_rings_pass(tmp_path, capsys, outer_first):
+    assert check(draw_nested(tmp_path, outer_first=outer_first), "ptap:VSS:2") == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "ptap:VSS:2 ring 2 loops (outer: Metal1 1 loop, 96 contacts, 2 of 2 NMOS gates, on VSS; "
+        "inner: Metal1 1 loop, 48 contacts, 1 of 2 NMOS gates, on VSS): PASS", "guard_ring: PASS"]
+
+
+@pytest.mark.parametrize("ring", ["ptap:VSS", "ptap:VSS:1"])
+def test_nested_rings_are_not_one_ring(tmp_path, capsys, outer_first, ring):
+    assert check(draw_nested(tmp_path, outer_first=outer_first), ring) == 1
+    assert capsys.readouterr().out.splitlines()[0] == (
+        "ptap:VSS ring 2 loops: FAIL: 2 closed loops of ptap Activ, one expected")
+
+
+@pytest.mark.parametrize("faults, ring, reason", [
+    ({"outer": {"activ_gap": True}}, "ptap:VSS:2", "1 closed loop of ptap Activ, 2 expected"),
+    ({"inner": {"activ_gap": True}}, "ptap:VSS:2", "1 closed loop of ptap Activ, 2 expected"),
+    ({"outer": False}, "ptap:VSS:2", "1 closed loop of ptap Activ, 2 expected"),
+    ({"outer": False}, "ptap:VSS", "1 NMOS gates outside the ring"),
+    ({"nmos": (6,)}, "ptap:VSS:2", "inner: no NMOS gate inside the ring"),              # inner ring round nothing
+    ({"inner": {"label_on": None}}, "ptap:VSS:2", "inner: ring Metal1 not on a net labelled VSS"),
+    ({"inner": {"net": "GND"}}, "ptap:VSS:2", "inner: ring Metal1 not on a net labelled VSS"),
+    ({"outer": {"m1_gap": True}}, "ptap:VSS:2", "outer: 0 closed loops of Metal1"),
+    ({"inner": {"contacts": "no_right"}}, "ptap:VSS:2", "inner: 1 stretch(es)"),
+])
+def test_nested_fault_fails(tmp_path, capsys, outer_first, faults, ring, reason):
+    assert check(draw_nested(tmp_path, outer_first=outer_first, **faults), ring) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert out[-1] == "guard_ring: FAIL"
+    reasons = out[0].split(": FAIL: ")[1].split("; ")
+    assert len(reasons) == 1 and reasons[0].startswith(reason), out[0]
+
+
+@pytest.mark.parametrize("faults", [{}, {"outer": {"m1_gap": True}}, {"inner": {"net": "GND"}}, {"nmos": (6,)}])
+def test_nested_lines_do_not_depend_on_drawing_order(tmp_path, capsys, faults):
+    lines = []
+    for outer_first in (False, True):
+        check(draw_nested(tmp_path, outer_first=outer_first, **faults), "ptap:VSS:2")
+        lines.append(capsys.readouterr().out)
+    assert lines[0] == lines[1]
+
+
+@pytest.mark.parametrize("ring", ["ptap:VSS:0", "ptap:VSS:x", "ptap:VSS:2:3", "ptap:VSS:", "ptap:VSS:-1",
+                                  "ptap:VSS: 2"])
+def test_bad_count_is_a_usage_error(tmp_path, ring):
+    run = subprocess.run([sys.executable, "-m", "kascal.checks.guard_ring", draw_nested(tmp_path), CELL, ring],
+                         capture_output=True, text=True)
+    assert run.returncode == 2 and "COUNT a positive integer" in run.stderr and not run.stdout, run.stderr
 
 
 # unreadable input and usage ----------------------------------------------------------------------

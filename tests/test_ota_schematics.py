@@ -17,11 +17,13 @@ DESIGN = ROOT / "design" / "ota_miller.yaml"
 CELLS = ("ota_miller", "bias_gen")
 
 # The reference netlists (build/proto/ref/, not committed), pin order included. Their sizes are the
-# hand point's; only instance names, models, nodes and pins are compared with them.
+# hand point's; only instance names, models, nodes and pins are compared with them. XDUM, the input
+# pair's end dummies as mos_pair draws them, came in with the layout (issue 11).
 REFERENCE = """\
 .subckt ota_miller inp inn out nbias vcas VDD VSS
 XM1 o1n inn tail VSS sg13_lv_nmos w=5u l=1u ng=1 m=4
 XM2 o1 inp tail VSS sg13_lv_nmos w=5u l=1u ng=1 m=4
+XDUM tail VSS tail VSS sg13_lv_nmos w=5u l=1u ng=1 m=2
 XM3 o1n o1n VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1 m=4
 XM4 o1 o1n VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1 m=4
 XM5 tail nbias VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=2
@@ -85,10 +87,11 @@ def netlists(tmp_path_factory):
 
 @pytest.fixture
 def copy(tmp_path):
-    """The schematics and the design file copied under tmp_path."""
+    """The schematics and the design file copied under tmp_path, in the project's layout."""
     shutil.copytree(ROOT / "schematics", tmp_path / "schematics",
                     ignore=lambda d, names: [n for n in names if not n.endswith((".sch", ".sym"))])
-    shutil.copy(DESIGN, tmp_path / "design.yaml")
+    (tmp_path / "design").mkdir()
+    shutil.copy(DESIGN, tmp_path / "design" / "ota_miller.yaml")
     return tmp_path
 
 
@@ -115,40 +118,52 @@ def test_netlist_has_the_reference_pin_order(netlists, cell):
 
 def test_annotate_of_unchanged_sizes_leaves_the_schematics_byte_for_byte(copy):
     before = {p.name: p.read_bytes() for p in (copy / "schematics").iterdir()}
-    assert annotate.main([str(copy / "design.yaml"), str(copy / "schematics")]) == 0
+    assert annotate.main([str(copy / "design" / "ota_miller.yaml"), str(copy / "schematics")]) == 0
     assert {p.name: p.read_bytes() for p in (copy / "schematics").iterdir()} == before
 
 
 def test_annotate_changes_only_the_value_it_writes(copy):
     sch = copy / "schematics" / "ota_miller.sch"
     before = sch.read_text().splitlines()
-    m = design.load(copy / "design.yaml")["cells"]["ota_miller"]["XM6"]["m"]
-    edit_design(copy / "design.yaml", lambda cells: cells["ota_miller"]["XM6"].update(m=m + 2))
-    annotate.main([str(copy / "design.yaml"), str(copy / "schematics")])
+    m = design.load(copy / "design" / "ota_miller.yaml")["cells"]["ota_miller"]["XM6"]["m"]
+    edit_design(copy / "design" / "ota_miller.yaml", lambda cells: cells["ota_miller"]["XM6"].update(m=m + 2))
+    annotate.main([str(copy / "design" / "ota_miller.yaml"), str(copy / "schematics")])
     changed = [l for l in difflib.ndiff(before, sch.read_text().splitlines()) if l[:1] in "+-"]
     assert changed == ["- m=%d" % m, "+ m=%d" % (m + 2)]
 
 
 def test_annotated_size_reaches_the_netlist(copy, tmp_path_factory):
-    w = design.load(copy / "design.yaml")["cells"]["ota_miller"]["XM6"]["w"]
-    edit_design(copy / "design.yaml", lambda cells: cells["ota_miller"]["XM6"].update(w=w + 0.5, m=3))
-    assert annotate.main([str(copy / "design.yaml"), str(copy / "schematics")]) == 0
+    w = design.load(copy / "design" / "ota_miller.yaml")["cells"]["ota_miller"]["XM6"]["w"]
+    edit_design(copy / "design" / "ota_miller.yaml", lambda cells: cells["ota_miller"]["XM6"].update(w=w + 0.5, m=3))
+    assert annotate.main([str(copy / "design" / "ota_miller.yaml"), str(copy / "schematics")]) == 0
     make("build/netlist/ota_miller.spice", copy, tmp_path_factory.mktemp("home"))
     text = (copy / "build" / "netlist" / "ota_miller.spice").read_text()
-    sizes = design.load(copy / "design.yaml")["cells"]["ota_miller"]
+    sizes = design.load(copy / "design" / "ota_miller.yaml")["cells"]["ota_miller"]
     assert design.differences(sizes, design.sizes_of(text, "ota_miller")) == []
 
 
+def test_design_file_alone_reaches_the_netlist(copy, tmp_path_factory):
+    # make netlists copies annotated from the design file: an edit there (as the fault cc_quarter
+    # makes) reaches the netlist with the committed schematics untouched
+    before = {p.name: p.read_bytes() for p in (copy / "schematics").iterdir()}
+    edit_design(copy / "design" / "ota_miller.yaml",
+                lambda cells: [cells["ota_miller"]["XCC%d" % k].update(w=7.0, l=7.0) for k in range(1, 5)])
+    make("build/netlist/ota_miller.spice", copy, tmp_path_factory.mktemp("home"))
+    text = (copy / "build" / "netlist" / "ota_miller.spice").read_text()
+    assert design.sizes_of(text, "ota_miller")["XCC3"] == {"w": 7.0, "l": 7.0, "m": 1}
+    assert {p.name: p.read_bytes() for p in (copy / "schematics").iterdir()} == before
+
+
 def test_annotate_fails_on_an_instance_the_schematic_lacks(copy):
-    edit_design(copy / "design.yaml", lambda cells: cells["ota_miller"].update(XM9={"w": 1, "l": 1, "m": 1}))
-    assert annotate.main([str(copy / "design.yaml"), str(copy / "schematics")]) == 1
+    edit_design(copy / "design" / "ota_miller.yaml", lambda cells: cells["ota_miller"].update(XM9={"w": 1, "l": 1, "m": 1}))
+    assert annotate.main([str(copy / "design" / "ota_miller.yaml"), str(copy / "schematics")]) == 1
 
 
 def test_failed_annotate_writes_no_schematic(copy):
     before = {p.name: p.read_bytes() for p in (copy / "schematics").iterdir()}
-    edit_design(copy / "design.yaml", lambda cells: (cells["ota_miller"]["XM1"].update(w=7),
+    edit_design(copy / "design" / "ota_miller.yaml", lambda cells: (cells["ota_miller"]["XM1"].update(w=7),
                                                      cells["bias_gen"].update(XMN9={"w": 1, "l": 1, "m": 1})))
-    annotate.main([str(copy / "design.yaml"), str(copy / "schematics")])
+    annotate.main([str(copy / "design" / "ota_miller.yaml"), str(copy / "schematics")])
     assert {p.name: p.read_bytes() for p in (copy / "schematics").iterdir()} == before
 
 
@@ -157,15 +172,15 @@ def test_annotate_fails_on_a_garbled_attribute(copy, garbled):
     sch = copy / "schematics" / "ota_miller.sch"
     text = sch.read_text()
     start = text.index("{name=M6\n")
-    now = "w=%gu\n" % design.load(copy / "design.yaml")["cells"]["ota_miller"]["XM6"]["w"]
+    now = "w=%gu\n" % design.load(copy / "design" / "ota_miller.yaml")["cells"]["ota_miller"]["XM6"]["w"]
     assert now in text[start:]
     sch.write_text(text[:start] + text[start:].replace(now, garbled, 1))
-    assert annotate.main([str(copy / "design.yaml"), str(copy / "schematics")]) == 1
+    assert annotate.main([str(copy / "design" / "ota_miller.yaml"), str(copy / "schematics")]) == 1
 
 
 def test_annotate_fails_on_an_instance_drawn_twice(copy):
     sch = copy / "schematics" / "bias_gen.sch"
     text = sch.read_text()
     sch.write_text(text.replace("{name=MS3\n", "{name=MS2\n"))
-    edit_design(copy / "design.yaml", lambda cells: cells["bias_gen"].pop("XMS3"))
-    assert annotate.main([str(copy / "design.yaml"), str(copy / "schematics")]) == 1
+    edit_design(copy / "design" / "ota_miller.yaml", lambda cells: cells["bias_gen"].pop("XMS3"))
+    assert annotate.main([str(copy / "design" / "ota_miller.yaml"), str(copy / "schematics")]) == 1

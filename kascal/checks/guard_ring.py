@@ -2,7 +2,7 @@
 
 R and C extraction cannot see a missing or broken guard ring, so signoff does not catch one.
 
-    python3 -m kascal.checks.guard_ring GDS CELL KIND:NET [KIND:NET ...]
+    python3 -m kascal.checks.guard_ring GDS CELL KIND:NET[:COUNT] [KIND:NET[:COUNT] ...]
 
 KIND   ring diffusion                     guards (gate = GatPoly & Activ)
 ptap   Activ & pSD, not in NWell          NMOS gates: not in NWell, not in pSD
@@ -27,10 +27,19 @@ CELL is read flattened. For each KIND:NET one ring passes when all of these hold
    TopMetal2, carries a text NET on the text (25) or pin (2) datatype of one of its metals.
    Only metals and vias are traced, not Activ or GatPoly through Cont.
 
+KIND:NET:COUNT asks for COUNT nested rings of one kind on one net; KIND:NET is COUNT 1. The
+ring diffusion must then hold exactly COUNT loops as in 1, and the hole of one of them, the
+outermost, must hold the holes of all the others, or the rings are not nested and fail. Each
+loop passes the Metal1 part of 1, and 2 and 4, on its own; the outermost passes 3; every other
+loop must hold at least one gate of the kind in its hole, since a ring round nothing guards
+nothing. Nested rings whose diffusions touch merge into one polygon with two holes: no loop.
+
 Exit 0 when every ring passes, 1 when one fails or the GDS or the cell cannot be read,
-2 on a usage error (argument count, KIND:NET that does not parse).
+2 on a usage error (argument count, KIND:NET[:COUNT] that does not parse, COUNT not a
+positive integer).
 """
 import os
+import re
 import sys
 
 from kascal import kit
@@ -52,13 +61,16 @@ class Unreadable(Exception):
 
 
 def parse_rings(args):
-    """[(kind, net)] from KIND:NET arguments; ValueError on any that does not parse."""
+    """[(kind, net, count)] from KIND:NET[:COUNT] arguments; ValueError on any that does not parse."""
     rings = []
     for arg in args:
-        kind, sep, net = arg.partition(":")
-        if not sep or kind not in KINDS or not net or any(c.isspace() or c == ":" for c in net):
-            raise ValueError("bad ring %r: KIND:NET expected, KIND one of %s" % (arg, ", ".join(KINDS)))
-        rings.append((kind, net))
+        kind, sep, rest = arg.partition(":")
+        net, has_count, count = rest.partition(":")
+        if (not sep or kind not in KINDS or not net or any(c.isspace() for c in net)
+                or has_count and not (re.fullmatch("[0-9]+", count) and int(count) > 0)):
+            raise ValueError("bad ring %r: KIND:NET[:COUNT] expected, KIND one of %s, COUNT a positive integer"
+                             % (arg, ", ".join(KINDS)))
+        rings.append((kind, net, int(count) if has_count else 1))
     return rings
 
 
@@ -91,32 +103,52 @@ def loops(r):
     return [p for p in r.merged(True, 0).each() if p.holes() == 1]
 
 
-class Ring:
-    """The figures of one KIND:NET ring, with the reasons it fails."""
+class Loop:
+    """The figures of one closed loop of a ring, with the reasons it fails."""
 
-    def __init__(self, kind, net):
-        self.kind, self.net = kind, net
-        self.loops = self.m1_loops = self.contacts = self.bare = self.inside = self.gates = 0
+    def __init__(self):
+        self.m1_loops = self.contacts = self.bare = self.inside = self.gates = 0
         self.labels = []
+        self.fails = []
+
+    def figures(self, kind, net, short=False):
+        return "Metal1 %d loop%s, %d contacts, %s%d of %d %s gates, %s" % (
+            self.m1_loops, "" if self.m1_loops == 1 else "s", self.contacts, "" if short else "encloses ", self.inside,
+            self.gates, KINDS[kind],
+            "%s %s%s" % ("on" if net in self.labels else "not on", net,
+                         "" if self.labels == [net] else " (net labels: %s)" % (", ".join(self.labels) or "none")))
+
+
+class Ring:
+    """The figures of one KIND:NET[:COUNT] ring, its loops outermost first, with the reasons it fails."""
+
+    def __init__(self, kind, net, count=1):
+        self.kind, self.net, self.count = kind, net, count
+        self.loops = 0
+        self.parts = []     # (name, Loop)
         self.fails = []
 
     def line(self):
         figures = "ring %d loop%s" % (self.loops, "" if self.loops == 1 else "s")
-        if self.loops == 1:
-            figures += ", Metal1 %d loop%s, %d contacts, encloses %d of %d %s gates, %s" % (
-                self.m1_loops, "" if self.m1_loops == 1 else "s", self.contacts, self.inside,
-                self.gates, KINDS[self.kind],
-                "%s %s%s" % ("on" if self.net in self.labels else "not on", self.net,
-                             "" if self.labels == [self.net] else " (net labels: %s)" % (", ".join(self.labels) or "none")))
+        if self.count == 1 and self.parts:
+            figures += ", " + self.parts[0][1].figures(self.kind, self.net)
+        elif self.parts:
+            figures += " (%s)" % "; ".join("%s: %s" % (name, loop.figures(self.kind, self.net, short=True))
+                                           for name, loop in self.parts)
         verdict = "FAIL: " + "; ".join(self.fails) if self.fails else "PASS"
-        return "%s:%s %s: %s" % (self.kind, self.net, figures, verdict)
+        name = "%s:%s" % (self.kind, self.net) + ("" if self.count == 1 else ":%d" % self.count)
+        return "%s %s: %s" % (name, figures, verdict)
 
 
-def check_ring(layout, cell, kind, net):
-    """Ring with its figures and failures for one KIND:NET."""
+def hole_of(polygon):
     import klayout.db as db
 
-    ring = Ring(kind, net)
+    return db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+
+
+def check_ring(layout, cell, kind, net, count=1):
+    """Ring with its figures and failures for one KIND:NET[:COUNT]."""
+    ring = Ring(kind, net, count)
     activ, gatpoly, psd, nwell = (region(layout, cell, n) for n in ("Activ", "GatPoly", "pSD", "NWell"))
     gate = gatpoly & activ
     if kind == "ptap":
@@ -125,46 +157,69 @@ def check_ring(layout, cell, kind, net):
         diffusion, gates = (activ & nwell) - psd, gate & nwell & psd
     found = loops(diffusion)
     ring.loops = len(found)
-    if len(found) != 1:
-        ring.fails.append("%d closed loops of %s Activ, one expected" % (len(found), kind))
+    if len(found) != count:
+        ring.fails.append("%d closed loop%s of %s Activ, %s expected" % (
+            len(found), "" if len(found) == 1 else "s", kind, "one" if count == 1 else count))
         return ring
-    loop = db.Region(found[0])
-    hull = db.Region(db.Polygon(list(found[0].each_point_hull())))
-    hole = db.Region(db.Polygon(list(found[0].each_point_hole(0))))
+    holes = [hole_of(p) for p in found]
+    outer = [k for k, hole in enumerate(holes) if all((other - hole).is_empty() for other in holes)]
+    if not outer:
+        ring.fails.append("%d closed loops of %s Activ not nested: no loop's hole holds the others" % (count, kind))
+        return ring
+    # inner loops named by place, so that the line does not depend on the order shapes were drawn in
+    inner = sorted((p for k, p in enumerate(found) if k != outer[0]), key=lambda p: (p.bbox().left, p.bbox().bottom))
+    names = ["outer"] + (["inner"] if count == 2 else ["inner %d" % (k + 1) for k in range(len(inner))])
+    for name, polygon in zip(names, [found[outer[0]]] + inner):
+        loop = check_loop(layout, cell, polygon, gates, kind, net, outermost=name == "outer")
+        ring.parts.append((name, loop))
+        ring.fails += loop.fails if count == 1 else ["%s: %s" % (name, fail) for fail in loop.fails]
+    return ring
+
+
+def check_loop(layout, cell, polygon, gates, kind, net, outermost):
+    """Loop with its figures and failures for one closed loop of ring diffusion."""
+    import klayout.db as db
+
+    part = Loop()
+    loop = db.Region(polygon)
+    hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
+    hole = hole_of(polygon)
 
     # a slot in a broken Metal1 would also leave a hole: its loop must go round the ring's hole
     m1_over = region(layout, cell, "Metal1") & loop
     m1_found = [p for p in m1_over.merged(True, 0).each()
                 if p.holes() and hole.inside(db.Region(db.Polygon(list(p.each_point_hull())))).count()]
-    ring.m1_loops = len(m1_found)
+    part.m1_loops = len(m1_found)
     if len(m1_found) != 1:
-        ring.fails.append("%d closed loops of Metal1 over the ring, one expected" % len(m1_found))
+        part.fails.append("%d closed loops of Metal1 over the ring, one expected" % len(m1_found))
     m1_loop = db.Region(m1_found[0]) if len(m1_found) == 1 else m1_over
 
     contacts = region(layout, cell, "Cont").inside(loop).inside(m1_loop)
-    ring.contacts = contacts.count()
+    part.contacts = contacts.count()
     half = round(MAX_CONT_GAP_UM / 2 / layout.dbu)
     bare = loop - contacts.sized(half)
     outer_edge, inner_edge = hull - hull.sized(-1), hole.sized(1) - hole
-    ring.bare = bare.interacting(outer_edge).interacting(inner_edge).count()
-    if ring.bare:
-        ring.fails.append("%d stretch(es) longer than %.2f um without a contact under Metal1"
-                          % (ring.bare, MAX_CONT_GAP_UM))
+    part.bare = bare.interacting(outer_edge).interacting(inner_edge).count()
+    if part.bare:
+        part.fails.append("%d stretch(es) longer than %.2f um without a contact under Metal1"
+                           % (part.bare, MAX_CONT_GAP_UM))
 
-    ring.gates = gates.count()
-    ring.inside = gates.inside(hole).count()
-    if not ring.gates:
-        ring.fails.append("no %s gate to guard" % KINDS[kind])
-    elif ring.inside < ring.gates:
-        ring.fails.append("%d %s gates outside the ring" % (ring.gates - ring.inside, KINDS[kind]))
+    part.gates = gates.count()
+    part.inside = gates.inside(hole).count()
+    if not part.gates:
+        part.fails.append("no %s gate to guard" % KINDS[kind])
+    elif outermost and part.inside < part.gates:
+        part.fails.append("%d %s gates outside the ring" % (part.gates - part.inside, KINDS[kind]))
+    elif not part.inside:
+        part.fails.append("no %s gate inside the ring" % KINDS[kind])
 
     # a broken Metal1 loop still has a net: name it, so the line does not blame the label too
     pieces = sorted(m1_loop.each(), key=lambda p: p.area(), reverse=True)
     if pieces:
-        ring.labels = net_labels(layout, cell, pieces[0])
-    if net not in ring.labels:
-        ring.fails.append("ring Metal1 not on a net labelled %s" % net)
-    return ring
+        part.labels = net_labels(layout, cell, pieces[0])
+    if net not in part.labels:
+        part.fails.append("ring Metal1 not on a net labelled %s" % net)
+    return part
 
 
 def net_labels(layout, cell, m1_polygon):
@@ -195,7 +250,8 @@ def net_labels(layout, cell, m1_polygon):
 
 
 def main(argv):
-    usage = "usage: python3 -m kascal.checks.guard_ring GDS CELL KIND:NET [KIND:NET ...]  (KIND: %s)" % ", ".join(KINDS)
+    usage = ("usage: python3 -m kascal.checks.guard_ring GDS CELL KIND:NET[:COUNT] [KIND:NET[:COUNT] ...]"
+             "  (KIND: %s; COUNT: nested rings, 1 if left out)" % ", ".join(KINDS))
     if len(argv) < 3:
         print(usage, file=sys.stderr)
         return 2
@@ -210,8 +266,8 @@ def main(argv):
         print("guard_ring: FAIL: %s" % err)
         return 1
     failed = False
-    for kind, net in rings:
-        ring = check_ring(layout, cell, kind, net)
+    for kind, net, count in rings:
+        ring = check_ring(layout, cell, kind, net, count)
         print(ring.line())
         failed = failed or bool(ring.fails)
     print("guard_ring: %s" % ("FAIL" if failed else "PASS"))

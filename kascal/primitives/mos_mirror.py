@@ -25,15 +25,25 @@ def mirror_fingers(units_ref, ratio, rail):
     return gates, diffs
 
 
+def draw_mirror(cell, device, w_finger_um, l_um, units_ref, ratio, ring=True):
+    """Draw the mirror into `cell` (no pins); return its mos_row.Row. ring=False leaves the
+    ring to the block that holds the mirror."""
+    if units_ref < 1 or ratio < 1:
+        raise ValueError("a mirror needs units_ref >= 1 and ratio >= 1, not %r, %r" % (units_ref, ratio))
+    rail = "VSS" if device == "nmos" else "VDD"
+    gates, diffs = mirror_fingers(units_ref, ratio, rail)
+    row = mos_row.draw_row(cell, device, w_finger_um, l_um, gates, diffs,
+                           gate_order=["dref", rail], diff_order=[rail, "dref", "dout"])
+    if ring:
+        ring_row(cell, row, device, rail, RING_CLEAR)
+    return row
+
+
 def mos_mirror(layout, name, device, w_finger_um, l_um, units_ref, ratio):
     """Draw the mirror into a new cell of `layout` and return it."""
     if units_ref < 1 or ratio < 1:
         raise ValueError("a mirror needs units_ref >= 1 and ratio >= 1, not %r, %r" % (units_ref, ratio))
-    rail = "VSS" if device == "nmos" else "VDD"
     cell = layout.create_cell(name)
-    gates, diffs = mirror_fingers(units_ref, ratio, rail)
-    row = mos_row.draw_row(cell, device, w_finger_um, l_um, gates, diffs,
-                           gate_order=["dref", rail], diff_order=[rail, "dref", "dout"])
-    ring_row(cell, row, device, rail, RING_CLEAR)
+    row = draw_mirror(cell, device, w_finger_um, l_um, units_ref, ratio)
     mos_row.bus_pins(cell, row)
     return cell

@@ -25,17 +25,27 @@ def pair_fingers(units_per_side):
     return gates, diffs
 
 
+def draw_pair(cell, device, w_finger_um, l_um, units_per_side, ring=True):
+    """Draw the pair into `cell` (no pins); return its mos_row.Row. ring=False leaves the ring
+    to the block that holds the pair (a block's own ring around several rows)."""
+    if units_per_side < 1:
+        raise ValueError("a pair needs at least one unit a side, not %r" % units_per_side)
+    rail = "VSS" if device == "nmos" else "VDD"
+    gates, diffs = pair_fingers(units_per_side)
+    gates = [rail if g == "off" else g for g in gates]
+    row = mos_row.draw_row(cell, device, w_finger_um, l_um, gates, diffs,
+                           gate_order=["ga", "gb", rail], diff_order=["s", "da", "db"])
+    if ring:
+        ring_row(cell, row, device, rail, RING_CLEAR)
+    return row
+
+
 def mos_pair(layout, name, device, w_finger_um, l_um, units_per_side):
     """Draw the pair into a new cell of `layout` and return it. Each side is
     2 x units_per_side fingers of w_finger_um, so W = 2 * units_per_side * w_finger_um."""
     if units_per_side < 1:
         raise ValueError("a pair needs at least one unit a side, not %r" % units_per_side)
-    rail = "VSS" if device == "nmos" else "VDD"
     cell = layout.create_cell(name)
-    gates, diffs = pair_fingers(units_per_side)
-    gates = [rail if g == "off" else g for g in gates]
-    row = mos_row.draw_row(cell, device, w_finger_um, l_um, gates, diffs,
-                           gate_order=["ga", "gb", rail], diff_order=["s", "da", "db"])
-    ring_row(cell, row, device, rail, RING_CLEAR)
+    row = draw_pair(cell, device, w_finger_um, l_um, units_per_side)
     mos_row.bus_pins(cell, row)
     return cell

@@ -164,3 +164,45 @@ def symmetric_units(counts):
                 remaining[k] -= 1
     middle = odd[:1] if odd else []
     return left + middle + left[::-1]
+
+
+def device_fingers(devices, source, dummy_gate=None):
+    """Gate and diffusion nets of a row of devices that share one source net.
+
+    devices: (drain, gate, m) of each device, m fingers of it side by side. A device with an
+    even m runs S D S .. S; every contact column between two devices is then the source. A
+    drain column holds two fingers of one device, so an odd m ends on a drain: at most one
+    device may have it, and it goes first, its lone drain column at the row's left end.
+    dummy_gate: a dummy finger, gate on that net, at each end that is a source column, both its
+    sides on the source: with the source and dummy_gate on one rail the dummy lies wholly on
+    it, and LVS drops it. A drain end gets none (a dummy there would be a device on the drain).
+    """
+    odd = [d for d in devices if d[2] % 2]
+    if len(odd) > 1:
+        raise ValueError("%d devices with an odd finger count in one row; one at most" % len(odd))
+    if any(m < 1 for _, _, m in devices):
+        raise ValueError("every device needs at least one finger: %r" % (devices,))
+    ordered = odd + [d for d in devices if not d[2] % 2]
+    gates, diffs = [], []
+    for k, (drain, gate, m) in enumerate(ordered):
+        if k == 0 and m % 2:
+            cols = [drain if j % 2 == 0 else source for j in range(m + 1)]
+        else:
+            cols = [source if j % 2 == 0 else drain for j in range(m + 1)]
+        gates += [gate] * m
+        diffs += cols if not diffs else cols[1:]
+    if dummy_gate is not None:
+        if diffs[0] == source:
+            gates, diffs = [dummy_gate] + gates, [source] + diffs
+        if diffs[-1] == source:
+            gates, diffs = gates + [dummy_gate], diffs + [source]
+    return gates, diffs
+
+
+def shifted(row, dx, dy):
+    """The same Row seen from a cell that places the row's cell at (dx, dy)."""
+    def move(buses):
+        return {net: (y1 + dy, y2 + dy) for net, (y1, y2) in buses.items()}
+
+    return Row(row.x_left + dx, row.x_right + dx, row.y_bottom + dy, row.y_top + dy, row.activ_top + dy,
+               move(row.gate_buses), move(row.diff_buses))

@@ -105,12 +105,14 @@ def suggest(trial):
 def point(w1, l1, m1, w3, l3, m3, m5, w6, l6, m6, l7, m7, l8, lrz, scc, lr1, wd, vcm, switch):
     """Design-file form of a point. Tail and sink mirror the bias's XMN1 (2/1 um a finger), so the
     tail carries m5 and the sink m7 (x l7 = 2: the same W/L) times the reference current.
+    XDUM: the input pair's two end dummies (mos_pair), off, on tail, as drawn.
     Lengths are rounded to 0.1 nm, so that float steps (0.3 + 7 x 0.1) print as drawn."""
     w1, l1, w3, l3, w6, l6, l7, l8, lrz, scc, lr1, wd, vcm = [
         round(float(v), 4) for v in (w1, l1, w3, l3, w6, l6, l7, l8, lrz, scc, lr1, wd, vcm)]
     cc = {"w": scc, "l": scc, "m": 1}
     ota = {
         "XM1": {"w": w1, "l": l1, "m": m1}, "XM2": {"w": w1, "l": l1, "m": m1},
+        "XDUM": {"w": w1, "l": l1, "m": 2},
         "XM3": {"w": w3, "l": l3, "m": m3}, "XM4": {"w": w3, "l": l3, "m": m3},
         "XM5": {"w": 2.0, "l": 1.0, "m": m5},
         "XM6": {"w": w6, "l": l6, "m": m6},
