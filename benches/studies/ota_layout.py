@@ -1,0 +1,118 @@
+"""Figures of docs/ota_layout.md (issue 11), from the project's root:
+
+    python3 benches/studies/ota_layout.py hand    # UGF = gm1 / (2 pi Cc) beside the extracted bench;
+                                                  # Cc extracted (wiring included) beside the drawn units
+    python3 benches/studies/ota_layout.py table   # every OTA row at every corner, extracted beside schematic,
+                                                  # from the spec/values.csv of the two sign-off variants
+
+`hand` runs `signoff extract` and `signoff sim` (tt_1v20, extracted and --schematic) and the
+sizing study's ota_op deck for gm1 at tt_1v20 on the schematic (extracted devices are renumbered,
+so no device probe reaches them). `table` reads build/signoff/mismatch_amp-layout/ and
+build/signoff/mismatch_amp-schematic/, which `make signoff` writes. Outputs go under build/studies/.
+"""
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from kascal import extracted  # noqa: E402
+from kascal.sizing import design  # noqa: E402
+
+CONFIG = "signoff/mismatch_amp.toml"
+OUT = ROOT / "build" / "studies" / "ota_layout"
+ROWS = [("ota_gain", "dB", 1.0, "%.2f"), ("ota_ugf", "MHz", 1e-6, "%.2f"), ("ota_pm", "deg", 1.0, "%.2f"),
+        ("az_pm", "deg", 1.0, "%.2f"), ("psrr", "dB", 1.0, "%.2f"), ("loop_pm", "deg", 1.0, "%.2f"),
+        ("bias_settle", "us", 1.0, "%.3f")]
+
+
+def run(cmd):
+    done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode:
+        raise SystemExit("%s failed (%d):\n%s%s" % (" ".join(cmd), done.returncode, done.stdout, done.stderr))
+    return done.stdout
+
+
+def sim_figure(out, bench, name, corner, schematic):
+    """One figure of `signoff sim`'s summary line ('BENCH CORNER: a=1, b=2')."""
+    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)] + (["--schematic"] if schematic else [])
+    text = run(cmd)
+    line = next((l for l in text.splitlines() if l.startswith("%s %s:" % (bench, corner))), None)
+    if line is None:
+        raise SystemExit("no summary line of %s at %s in:\n%s" % (bench, corner, text))
+    found = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", line))
+    if name not in found:
+        raise SystemExit("no %s in %r" % (name, line))
+    return float(found[name])
+
+
+def gm1_us(corner="tt_1v20"):
+    from kascal.sizing import ota
+
+    pt = ota.point_of(ota.params_of(design.load(ROOT / "design" / "ota_miller.yaml")))
+    runner = ota.Runner(str(OUT / "op"), 1, str(ROOT / "build" / "netlist"), "schematics",
+                        str(ROOT / "signoff" / "mismatch_amp.limits.toml"))
+    res, errors = runner.evaluate("hand", pt, [(corner, "ota_op", corner, None)])
+    if errors:
+        raise SystemExit("\n".join(errors))
+    return res[corner]["ota_op"]["gm_pair_us"]
+
+
+def hand():
+    run(["signoff", "extract", CONFIG, "ota_miller"])
+    text = (ROOT / "build" / "extracted" / "ota_miller.spice").read_text()
+    dev_f, wire_f = extracted.capacitance_between(text, "cz", "out")
+    sizes = design.load(ROOT / "design" / "ota_miller.yaml")["cells"]["ota_miller"]
+    units = [v for k, v in sizes.items() if k.startswith("XCC")]
+    drawn_f = sum(extracted.cmim_f(u["w"], u["l"]) * u["m"] for u in units)
+    gm = gm1_us()
+    cc_ext = dev_f + wire_f
+    figures = [
+        ("gm1_us", gm),
+        ("cc_drawn_ff", drawn_f * 1e15),
+        ("cc_devices_ff", dev_f * 1e15),
+        ("cc_wiring_ff", wire_f * 1e15),
+        ("cc_extracted_ff", cc_ext * 1e15),
+        ("ugf_hand_drawn_mhz", gm * 1e-6 / (2 * math.pi * drawn_f) * 1e-6),
+        ("ugf_hand_extracted_mhz", gm * 1e-6 / (2 * math.pi * cc_ext) * 1e-6),
+        ("ugf_extracted_mhz", sim_figure(OUT / "sim_layout", "ota_ac", "ugf_hz", "tt_1v20", False) * 1e-6),
+        ("ugf_schematic_mhz", sim_figure(OUT / "sim_schematic", "ota_ac", "ugf_hz", "tt_1v20", True) * 1e-6),
+    ]
+    for name, value in figures:
+        print("%s = %.4g" % (name, value))
+
+
+def values(path):
+    """{(row, corner): value} of signoff's spec/values.csv; a missing or garbled file raises."""
+    lines = Path(path).read_text().splitlines()
+    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
+        raise SystemExit("%s: not a signoff values.csv" % path)
+    out = {}
+    for line in lines[1:]:
+        row, where, value = line.split(",")[:3]
+        out[(row, where)] = float(value)
+    return out
+
+
+def table(layout="build/signoff/mismatch_amp-layout/spec/values.csv",
+          schematic="build/signoff/mismatch_amp-schematic/spec/values.csv"):
+    lay, sch = values(ROOT / layout), values(ROOT / schematic)
+    corners = [w for (r, w) in lay if r == "ota_gain"]
+    for row, unit, scale, fmt in ROWS:
+        print("\n| %s (%s) | extracted | schematic | change |" % (row, unit))
+        print("|---|---|---|---|")
+        for c in corners:
+            if (row, c) not in lay or (row, c) not in sch:
+                raise SystemExit("%s at %s missing from a variant" % (row, c))
+            a, b = lay[(row, c)] * scale, sch[(row, c)] * scale
+            print(("| %s | " + fmt + " | " + fmt + " | %+.2f %% |") % (c, a, b, 100 * (a - b) / b))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in ("hand", "table"):
+        print(__doc__)
+        sys.exit(2)
+    hand() if sys.argv[1] == "hand" else table()
