@@ -7,7 +7,7 @@ BLOCKS := ota_miller bias_gen
 GDS := $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 SOURCES := $(shell find kascal -name '*.py' 2>/dev/null)
 
-.PHONY: all gds signoff checks check-rings test pytest studies sizing sizing-smoke sizing-report lock fixtures clean
+.PHONY: all gds signoff checks check-rings test pytest studies ota-layout-study sizing sizing-smoke sizing-report lock fixtures clean
 
 all: gds netlist signoff
 
@@ -45,6 +45,13 @@ studies: gds
 	$(PYTHON) benches/studies/tg_studies.py fault
 	mkdir -p build/studies/gds && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/gds/
 	cd build/studies/gds && PDK=ihp-sg13g2 ngspice -b ../../../benches/studies/nmos_gds.sp | grep ' = '
+
+# Figures of docs/ota_layout.md: hand UGF and extracted Cc, the extracted-against-schematic table (from
+# the two mismatch_amp variants of `make signoff`), the layout pictures. Outside CI.
+ota-layout-study: gds netlist
+	$(PYTHON) benches/studies/ota_layout.py hand
+	$(PYTHON) benches/studies/ota_layout.py table
+	$(PYTHON) benches/studies/ota_layout.py picture
 
 # Optuna sizing of the OTA (architecture 4, docs/ota_sizing.md): outside CI. It rewrites
 # design/ota_miller.yaml, writes the sizes into the schematics, netlists them again and writes

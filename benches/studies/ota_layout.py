@@ -4,6 +4,7 @@
                                                   # Cc extracted (wiring included) beside the drawn units
     python3 benches/studies/ota_layout.py table   # every OTA row at every corner, extracted beside schematic,
                                                   # from the spec/values.csv of the two sign-off variants
+    python3 benches/studies/ota_layout.py picture # docs/img/ota_miller.png and bias_gen.png from build/gds/
 
 `hand` runs `signoff extract` and `signoff sim` (tt_1v20, extracted and --schematic) and the
 sizing study's ota_op deck for gm1 at tt_1v20 on the schematic (extracted devices are renumbered,
@@ -111,8 +112,35 @@ def table(layout="build/signoff/mismatch_amp-layout/spec/values.csv",
             print(("| %s | " + fmt + " | " + fmt + " | %+.2f %% |") % (c, a, b, 100 * (a - b) / b))
 
 
+def picture(cells=("ota_miller", "bias_gen"), side=800):
+    """A picture of each layout with the kit's layer colours, every level of hierarchy shown."""
+    import os
+
+    import klayout.db as db
+    import klayout.lay as lay
+
+    lyp = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+    for cell in cells:
+        gds = ROOT / "build" / "gds" / ("%s.gds" % cell)
+        box = db.Layout()
+        box.read(str(gds))
+        b = box.top_cell().dbbox()
+        view = lay.LayoutView()
+        view.load_layout(str(gds), True)
+        view.load_layer_props(str(lyp))
+        view.max_hier()
+        view.zoom_fit()
+        scale = side / max(b.width(), b.height())       # the longer side `side` pixels
+        width, height = round(b.width() * scale), round(b.height() * scale)
+        out = ROOT / "docs" / "img" / ("%s.png" % cell)
+        out.parent.mkdir(exist_ok=True)
+        view.save_image(str(out), width, height)
+        print("wrote %s (%.1f x %.1f um)" % (out.relative_to(ROOT), b.width(), b.height()))
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("hand", "table"):
+    verbs = {"hand": hand, "table": table, "picture": picture}
+    if len(sys.argv) != 2 or sys.argv[1] not in verbs:
         print(__doc__)
         sys.exit(2)
-    hand() if sys.argv[1] == "hand" else table()
+    verbs[sys.argv[1]]()

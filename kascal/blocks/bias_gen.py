@@ -12,7 +12,7 @@ Ports on metal in the top cell: nbias and vcas on their tracks, VSS on the outer
 the ntap ring.
 """
 from kascal import kit, route
-from kascal.blocks.floor import DESIGN, Placer, row_cell, sizes
+from kascal.floor import DESIGN, Placer, row_cell, sizes
 from kascal.primitives import mos_row
 from kascal.primitives.guard_ring import RING_W, guard_ring, tie_left
 from kascal.primitives.resistor import rppd

@@ -23,7 +23,7 @@ from kascal.primitives.guard_ring import RING_W, guard_ring, tie_left
 from kascal.primitives.mos_mirror import draw_mirror
 from kascal.primitives.mos_pair import draw_pair
 from kascal.primitives.resistor import rppd
-from kascal.blocks.floor import DESIGN, Placer, row_cell, sizes
+from kascal.floor import DESIGN, Placer, row_cell, sizes
 RINGS = ["ptap:VSS:2", "ntap:VDD"]      # the outer ring and the pair's; the PMOS well's ring
 TRACKS = ["inn", "inp", "tail", "o1n", "nbias", "d7", "vcas", "o1", "cz", "out"]
 

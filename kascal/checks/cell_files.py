@@ -1,7 +1,8 @@
 """One cell, one file, each under 50 KB (architecture 2).
 
 - every .py file under kascal/ is under MAX_BYTES;
-- every module under kascal/cells/ (but __init__) builds exactly one top cell, named as the file.
+- every module under kascal/cells/ and kascal/blocks/ (but __init__) builds exactly one top cell,
+  named as the file.
 
     python3 -m kascal.checks.cell_files [ROOT]
 """
@@ -33,7 +34,8 @@ def cells_built(path):
 
 def problems(root):
     found = ["%s: %d bytes, the limit is under %d" % (p, n, MAX_BYTES) for p, n in oversized(root)]
-    cell_files = [p for p in sorted(Path(root, "kascal", "cells").glob("*.py")) if p.name != "__init__.py"]
+    cell_files = [p for folder in ("cells", "blocks") for p in sorted(Path(root, "kascal", folder).glob("*.py"))
+                  if p.name != "__init__.py"]
     if not cell_files:
         found.append("no cell files under %s" % Path(root, "kascal", "cells"))
     for path in cell_files:

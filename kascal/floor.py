@@ -8,7 +8,7 @@ from kascal import kit
 from kascal.primitives import mos_row
 from kascal.sizing import design
 
-DESIGN = Path(__file__).resolve().parents[2] / "design" / "ota_miller.yaml"
+DESIGN = Path(__file__).resolve().parents[1] / "design" / "ota_miller.yaml"
 
 
 def sizes(cell, path=DESIGN):

@@ -31,21 +31,25 @@ Outside CI:
     make sizing   # Optuna sizing of the OTA (docs/ota_sizing.md): rewrites design/ota_miller.yaml,
                   # writes its sizes into schematics/*.sch, netlists again, writes docs/ota_sizing_figures.md
     make studies  # the transmission-gate studies of docs/tgate.md
+    make ota-layout-study   # the hand figures, table and pictures of docs/ota_layout.md (after make signoff)
 
 ## Layout of the project
 
 | path | what |
 |---|---|
 | `kascal/kit.py` | layers, rule values cited by rule name, PCell loading |
-| `kascal/route.py` | rectangles, via arrays, pins and labels |
+| `kascal/route.py` | rectangles, via arrays, the kit's via stacks, pins and labels, a channel of Metal3 tracks |
+| `kascal/floor.py` | what the blocks share: row cells placed by their bounding box, the design file |
 | `kascal/primitives/cap_array.py` | common-centroid cap_cmim arrays |
 | `kascal/primitives/mos_row.py` | one row of MOS fingers on shared diffusion, routed to Metal2 buses |
-| `kascal/primitives/mos_pair.py`, `mos_mirror.py`, `tgate.py`, `guard_ring.py` | interdigitated pairs and mirrors, switches with half-size dummies, guard rings |
+| `kascal/primitives/mos_pair.py`, `mos_mirror.py`, `tgate.py`, `guard_ring.py`, `resistor.py` | interdigitated pairs and mirrors, switches with half-size dummies, guard rings, the kit's rppd |
 | `kascal/cells/` | signed-off cells, one file each: `cap_cc8`, `cap_cc4`, `pair_n10`, `pair_n4`, `mirror_n_1to2`, `mirror_p_1to1`, `tg_4_10`, `tg_12_30`, `tg_min` |
+| `kascal/blocks/` | blocks drawn from `design/ota_miller.yaml`, one file each: `ota_miller`, `bias_gen` (docs/ota_layout.md) |
+| `kascal/extracted.py` | figures read from an R and C extracted netlist (capacitance between two nets) |
 | `kascal/figures.py` | reads the `name = number` lines of bench logs for own checks and studies |
 | `kascal/theory.py` | dV_k = (1 - theta^k) V_IN and its recurrence |
 | `kascal/checks/` | own checks signoff does not make (`cap_hand`, `cap_units`, `cell_files`, `guard_ring`: `make check-rings`) |
-| `schematics/` | SPICE schematics of the primitive cells; xschem schematics and symbols of `ota_miller` and `bias_gen`, netlisted by `make netlist` to `build/netlist/CELL.spice` |
+| `schematics/` | SPICE schematics of the primitive cells; xschem schematics and symbols of `ota_miller` and `bias_gen`, netlisted by `make netlist` to `build/netlist/CELL.spice` from copies annotated with the design file |
 | `design/ota_miller.yaml` | sizes of `ota_miller` and `bias_gen`, VCM and the switch on X: written by the sizing study, read by the schematics (`kascal.sizing.annotate`), the benches and the study |
 | `kascal/sizing/` | `design.py` (the design file and netlist sizes), `ota.py` (the Optuna study), `annotate.py` (sizes into the .sch), `report.py` (figures of the design point) |
 | `benches/` | ngspice decks run by signoff: primitives (cap_ratio, pair_offset, mirror_ratio, tg_*), the OTA (ota_ac, loop, psrr) and the bias (bias_startup) |
@@ -58,7 +62,10 @@ Outside CI:
 
     signoff run signoff/primitives.toml                         # the primitive cells, their rows and faults
     signoff run signoff/mismatch_amp.toml                       # the block, extracted layout
-    signoff run signoff/mismatch_amp.toml -D view=schematic     # the block, schematic
+    signoff run signoff/mismatch_amp.toml -D view=schematic -D gds=   # the block, schematic
+
+The schematic variant empties the drawn cells' layout path (`-D gds=`): signoff holds a row to
+the schematic only while its cells have no layout.
 
 `signoff/pending` is the one list of what is not met yet, with the project's own rows
 (`kascal:...`) for every part of the plan not built yet. `make lock` copies the locked
