@@ -98,18 +98,35 @@ def values(path):
     return out
 
 
+def worst(row, by_corner):
+    """The corner where a row has the least room: the longest settle, else the least figure."""
+    pick = max if row == "bias_settle" else min
+    return pick(sorted(by_corner), key=by_corner.get)
+
+
 def table(layout="build/signoff/mismatch_amp-layout/spec/values.csv",
           schematic="build/signoff/mismatch_amp-schematic/spec/values.csv"):
+    """Two tables, a line a corner: each row extracted (ext) beside the schematic (sch)."""
     lay, sch = values(ROOT / layout), values(ROOT / schematic)
     corners = [w for (r, w) in lay if r == "ota_gain"]
-    for row, unit, scale, fmt in ROWS:
-        print("\n| %s (%s) | extracted | schematic | change |" % (row, unit))
-        print("|---|---|---|---|")
+    for group in (ROWS[:4], ROWS[4:]):
+        print("\n| corner | " + " | ".join("%s ext | sch (%s)" % (row, unit) for row, unit, _, _ in group) + " |")
+        print("|---|" + "---|---|" * len(group))
         for c in corners:
-            if (row, c) not in lay or (row, c) not in sch:
-                raise SystemExit("%s at %s missing from a variant" % (row, c))
-            a, b = lay[(row, c)] * scale, sch[(row, c)] * scale
-            print(("| %s | " + fmt + " | " + fmt + " | %+.2f %% |") % (c, a, b, 100 * (a - b) / b))
+            cells = []
+            for row, unit, scale, fmt in group:
+                if (row, c) not in lay or (row, c) not in sch:
+                    raise SystemExit("%s at %s missing from a variant" % (row, c))
+                cells += [fmt % (lay[(row, c)] * scale), fmt % (sch[(row, c)] * scale)]
+            print("| %s | %s |" % (c, " | ".join(cells)))
+    print("\n| row | least extracted | where | least schematic | where | largest change |")
+    print("|---|---|---|---|---|---|")
+    for row, unit, scale, fmt in ROWS:
+        wl = worst(row, {c: lay[(row, c)] for c in corners})
+        ws = worst(row, {c: sch[(row, c)] for c in corners})
+        change = max((100 * (lay[(row, c)] - sch[(row, c)]) / sch[(row, c)] for c in corners), key=abs)
+        print(("| %s (%s) | " + fmt + " | %s | " + fmt + " | %s | %+.2f %% |") % (
+            row, unit, lay[(row, wl)] * scale, wl, sch[(row, ws)] * scale, ws, change))
 
 
 def picture(cells=("ota_miller", "bias_gen"), side=800):

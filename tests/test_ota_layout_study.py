@@ -1,0 +1,39 @@
+"""benches/studies/ota_layout.py: the worst-corner pick and the values.csv reader of docs/ota_layout.md."""
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+PATH = Path(__file__).resolve().parents[1] / "benches" / "studies" / "ota_layout.py"
+spec = importlib.util.spec_from_file_location("ota_layout_study", PATH)
+study = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(study)
+
+
+@pytest.mark.parametrize("by_corner", [{"tt": 63.2, "ss": 63.1}, {"ss": 63.1, "tt": 63.2}])
+def test_worst_is_the_least_figure_in_either_order(by_corner):
+    assert study.worst("ota_gain", by_corner) == "ss"
+
+
+@pytest.mark.parametrize("by_corner", [{"tt": 0.27, "ss": 0.39}, {"ss": 0.39, "tt": 0.27}])
+def test_worst_settle_is_the_longest_in_either_order(by_corner):
+    assert study.worst("bias_settle", by_corner) == "ss"
+
+
+def test_values_reads_signoffs_csv(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nota_gain,tt_1v20,66.03,dB,layout\n")
+    assert study.values(path) == {("ota_gain", "tt_1v20"): 66.03}
+
+
+@pytest.mark.parametrize("text", ["", "a,b,c\n", "row,where,value,unit\nota_gain,tt_1v20,x,dB\n"])
+def test_values_refuses_a_garbled_file(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises((SystemExit, ValueError)):
+        study.values(path)
+
+
+def test_values_refuses_a_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        study.values(tmp_path / "none.csv")

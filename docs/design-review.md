@@ -8,7 +8,7 @@ issue 6 (S1 to S3): the test or run that must show it closed, and its status. St
 | id | finding | shown closed by | status |
 |---|---|---|---|
 | R1 | theta editor misses C2's pieces `c2b__N` on extracted netlists | unit tests of `kascal.bench.theta` (split net, hierarchical netlist, 7 units fails, garbled netlist fails); ideal parallel capacitor cross-check on the R and C extracted 8+8 array | open: editor not written (pending kascal:check:theta_editor, kascal:check:theta_parallel) |
-| R2 | A1's auto-zero loop has a pole in it | loop bench pm_az_deg at every corner (row az_pm); TG R_on table at ss_*_1v08 in the datasheet | closed on the schematic: the switch on X is tg_12_30; row tg_x_ron holds R_on at VCM under 758 ohm at all 17 corners (signoff run signoff/primitives.toml, 486d1bc; docs/tgate.md), and 617 ohm at ss_*_1v08 at the sized point (docs/ota_sizing_figures.md). The loop bench `benches/loop.sp` gives az_pm (the smaller of RST and P2) 65.45 deg least, at sf_bcs_1v08, at all 17 corners as az_pm/schematic (`signoff run signoff/mismatch_amp.toml -D view=schematic`, see docs/ota_sizing.md). On the extracted layout: open (pending mismatch_amp-layout:spec:az_pm, issue 11) |
+| R2 | A1's auto-zero loop has a pole in it | loop bench pm_az_deg at every corner (row az_pm); TG R_on table at ss_*_1v08 in the datasheet | closed on the schematic: the switch on X is tg_12_30; row tg_x_ron holds R_on at VCM under 758 ohm at all 17 corners (signoff run signoff/primitives.toml, 486d1bc; docs/tgate.md), and 617 ohm at ss_*_1v08 at the sized point (docs/ota_sizing_figures.md). The loop bench `benches/loop.sp` gives az_pm (the smaller of RST and P2) 65.45 deg least, at sf_bcs_1v08, at all 17 corners as az_pm/schematic (`signoff run signoff/mismatch_amp.toml -D view=schematic`, see docs/ota_sizing.md). On the extracted layout (ota_miller, bias_gen, tg_12_30, tg_4_10 and cap_cc8 extracted with R and C): az_pm 65.81 deg least, at sf_bcs_1v08, met at all 17 corners (`signoff run signoff/mismatch_amp.toml` at 83845bb, 2026-12-23; docs/ota_layout.md) |
 | R3 | error budget leaves no room for mismatch | unit size: units of 144 um2; first mc run of the block with its pass count and sigma(dV10) against 1.25 mV | unit size closed: cap_cc8 units are 12 x 12 um, refused under 144 um2 by `tests/test_cap_array.py::test_unit_just_under_144_um2_fails`; hand sigma(C2/C1) 0.0417 % (`test_sigma_of_the_ratio_matches_the_plan`). The mc part is open (pending mismatch_amp:spec:mc_yield) |
 | R4 | VCM = VDD/2 starves the switches at 1.08 V | sizing report: tail V_DS - V_DSAT and every switch R_on at ss_*_1v08; ota_ac biased at the block's VCM | closed on the schematic: the sizing study keeps V_DS - V_DSAT >= 50 mV on every gain device; at the chosen point, VCM 0.65 V, the tail has 159 mV (ss_wcs_1v08) and 137 mV (ss_bcs_1v08), with every switch's R_on at VCM in docs/ota_sizing_figures.md. ota_ac runs at the design file's VCM (tests/test_bench_vcm.py) |
 | R5 | Verilog-A model has no charge injection | row va_model; unit test of the feed-through fit on a synthetic dV_k sequence | open (pending mismatch_amp:spec:va_model, kascal:check:va_fit) |
@@ -16,10 +16,10 @@ issue 6 (S1 to S3): the test or run that must show it closed, and its status. St
 | R7 | A2's summing-node injection missing from the budget | charge-injection bench on the TG cell, per switch, at every corner | bench built: tg_inject at all 17 corners, rows tg_x_inject and tg_a2_inject met with aligned 200 ps edges (486d1bc at 0.70 and 0.175 fC; eda2994 at 0.31 and 0.157 fC after R12); fault tg_dummy_full_size is caught by tg_x_inject. Clock skew between clk and clkb moves the charge far more than the edge time: rows tg_*_inject_*20 hold both switches with 20 ps either way; holding 20 ps at the switches is phase_drv's (pending kascal:cell:phase_drv) |
 | R8 | the yield flag cannot form one sample's verdict | unit tests of the yield flag: missing figure, garbled figure, each figure just past its limit on both sides, rows in both orders | open (pending kascal:check:yield_flag) |
 | R9 | a capacitor written as one `m=8` cap_cmim draws one mismatch for all its units | a test that refuses `m` > 1 on a matched cap_cmim; schematic and extracted sigma(C2/C1) within 10 % of each other and of the kit model | closed: every matched unit of cap_cc8 and cap_cc4 is its own m=1 instance, LVS passes (`signoff run signoff/primitives.toml`, eda2994, SIGNOFF PASS); `kascal.checks.cap_units` in `make checks`, `tests/test_cap_units.py` (an m=8 copy of cap_cc8 fails); sigma(C2/C1) of cap_cc8, 300 samples at tt_1v20: schematic 0.0452 %, extracted 0.0419 %, kit model 0.0417 % (89d827f; 0.121 % on the schematic at b382777), docs/cap_array.md |
-| R10 | the start-up figure is not the row's figure (last exit from the +-5 % band, not first entry) | a planted slow start (overshoot) and a planted dead bias, each failing the row; the live start's settle_us at the slowest corner | open: no startup bench, bias_gen not drawn (pending mismatch_amp:spec:startup, kascal:case:startup_dead_bias) |
+| R10 | the start-up figure is not the row's figure (last exit from the +-5 % band, not first entry) | a planted slow start (overshoot) and a planted dead bias, each failing the row; the live start's settle_us at the slowest corner | open: no startup bench; bias_gen is drawn (docs/ota_layout.md) (pending mismatch_amp:spec:startup, kascal:case:startup_dead_bias) |
 | R11 | one command bench for ratio and theta breaks names, a fault and units | the C2 fault caught by spec:ratio_error in the layout variant; a unit test of the printed unit (V/V) | open: no ratio or theta bench (pending mismatch_amp:spec:ratio_error, sense_*, kascal:fault:c2_unit_removed_ratio, kascal:check:theta_editor) |
 | R12 | injection on X lands on C1, not on C_X, so the X switch's rows allowed twice the budget | rows tg_x_inject and tg_x_inject_late20/early20 at 0.31 fC, tg_a2_inject and its skew rows at 0.1 mV x C3 (bcs), all met at 17 corners | rows closed: tightened to 0.31 fC (0.2 mV x C1 at cap bcs, 1570.6 fF) and 0.157 fC (C3 = C1) in 89d827f; all six met at 17 corners in `signoff run signoff/primitives.toml` at eda2994 (SIGNOFF PASS); worst -0.280 fC (tg_x_inject_early20, ff_wcs_1v32: 1.1x room) and -0.046 fC (tg_a2_inject_early20); conversion corrected in docs/tgate.md. The skew the rows assume (20 ps) is phase_drv's to hold (pending kascal:cell:phase_drv) |
 | R13 | the theta editor's cross-check cannot pass as written (w scaled by theta leaves the perimeter and the wiring) | the cross-check on the schematic at 0.995 and 1.005 within 0.5 %; on the extracted block once it exists | open: editor not written (pending kascal:check:theta_editor, kascal:check:theta_parallel) |
 | S1 | startup passes with a dead bias: a bench that only waits for a settled supply current passes when the bias never starts | startup bench fails when its final current is more than 5 % from the operating-point current at the same corner with the clock held, and when the start falls after the run ends; a planted dead-bias case | open: no startup bench (pending kascal:case:startup_dead_bias) |
-| S2 | an OTA bench with an ideal bias hides the rppd corner: 20.5 MHz x 0.91 = 18.7 MHz < 20 MHz | ota_ac, loop, psrr and mc bias A1 and A2 from bias_gen, extracted in the layout view; a test that no bench deck holds an ideal bias source | closed for ota_ac, loop and psrr: each biases every OTA from bias_gen (`tests/test_bench_decks.py::test_otas_biased_from_bias_gen`); ota_ugf least 24.69 MHz at ss_wcs_1v08 with rppd wcs. Open for mc (issue 10) and for the extracted bias (issue 11): pending kascal:case:ota_bench_bias |
+| S2 | an OTA bench with an ideal bias hides the rppd corner: 20.5 MHz x 0.91 = 18.7 MHz < 20 MHz | ota_ac, loop, psrr and mc bias A1 and A2 from bias_gen, extracted in the layout view; a test that no bench deck holds an ideal bias source | closed for ota_ac, loop and psrr: each biases every OTA from bias_gen (`tests/test_bench_decks.py::test_otas_biased_from_bias_gen`); ota_ugf least 24.69 MHz at ss_wcs_1v08 with rppd wcs. In the layout variant the OTAs are biased from the extracted bias_gen: ota_ugf least 24.43 MHz at ss_wcs_1v08 (`signoff run signoff/mismatch_amp.toml` at 83845bb, docs/ota_layout.md). Open for mc (issue 10): pending kascal:case:ota_bench_bias |
 | S3 | az_pm run in one phase only misses the worse one: RST loads A1 with C3 and A2 (about 5.2 pF), P2 about 3.5 pF; output pole 22.6 against 33.6 MHz at gm2 = 740 uS, 9 to 11 deg lost at a 13 to 20 MHz crossing | loop bench runs RST and P2 apart and prints the smaller margin as pm_az_deg | closed: `benches/loop.sp` runs RST and P2 apart and prints the smaller as pm_az_deg; the pick is tested in both orders on a two-pole stand-in (`tests/test_bench_decks.py`). At the sized point RST loses 6.3 to 9.2 deg against P2 over the 17 corners (docs/ota_sizing_figures.md) |
