@@ -72,8 +72,7 @@ def build(layout, path=DESIGN):
     guard_ring(top, "ntap", *well)
 
     # --- rails onto the rings
-    for row in (r_mp,):
-        tie_left(top, row.gate_buses["VDD"], row.x_left, well[0])
+    tie_left(top, r_mp.gate_buses["VDD"], r_mp.x_left, well[0])
     for row in (r_mp, r_ms1):
         tie_left(top, row.diff_buses["VDD"], row.x_left, well[0])
     for row in (r_md, r_mn1, r_ms2):

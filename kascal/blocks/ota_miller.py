@@ -10,7 +10,7 @@ Floor plan, bottom to top inside one ptap ring (VSS) around the whole OTA:
   net's track; right of the channel, Cc: its cap_cmim units in a square, bottom plates (out) on
   one Metal5 sheet, top plates (cz) joined by TopMetal1 bridges; Metal4 jogs join them to the
   tracks across the channel.
-Rows of one net's devices share one row only where W and L agree (one PCell a row). The
+Devices share a row only where their W and L agree (one PCell a row). The
 matched pairs are the input pair and the load mirror; XM5 and XM7 take their bias from bias_gen
 and are not matched to each other beyond sharing a row. Ports on metal in the top cell: the
 signal ports on their Metal3 tracks, VSS on the outer ring, VDD on the ntap ring.
@@ -46,7 +46,8 @@ def _even(s, name):
 
 
 def _cc(top, x0, y0, unit_um, count):
-    """Cc's units in a square with their lower-left MIM corner at (x0, y0); return its pieces."""
+    """Cc's units in a square with their lower-left MIM corner at (x0, y0); return the bottom
+    plates' Metal5 sheet (x1, y1, x2, y2)."""
     side = round(count ** 0.5)
     if side * side != count:
         raise ValueError("Cc of %d units: a square array is drawn" % count)
@@ -71,7 +72,7 @@ def _cc(top, x0, y0, unit_um, count):
                 route.rect(top, "TopMetal1", ux + unit_um - inset, uy + unit_um / 2 - hw, ux + p + inset, uy + unit_um / 2 + hw)
             if i < side - 1:
                 route.rect(top, "TopMetal1", ux + unit_um / 2 - hw, uy + unit_um - inset, ux + unit_um / 2 + hw, uy + p + inset)
-    return {"sheet": sheet, "pitch": p, "span": span}
+    return sheet
 
 
 def build(layout, path=DESIGN):
@@ -124,10 +125,9 @@ def build(layout, path=DESIGN):
     guard_ring(top, "ntap", *well)
 
     # --- rails: dummies' gates and sources onto the rings
-    for row, nets in ((r_load, ["VDD"]), (r_xm6, ["VDD"])):
-        for net in nets:
-            tie_left(top, row.gate_buses[net], row.x_left, well[0])
-            tie_left(top, row.diff_buses[net], row.x_left, well[0])
+    for row in (r_load, r_xm6):
+        tie_left(top, row.gate_buses["VDD"], row.x_left, well[0])
+        tie_left(top, row.diff_buses["VDD"], row.x_left, well[0])
     for bus in (r_src.gate_buses["VSS"], r_src.diff_buses["VSS"]):
         tie_left(top, bus, r_src.x_left, opening_left)
     # the pair's own ring to the outer ring: a Metal1 bar along the pair's middle
@@ -159,7 +159,7 @@ def build(layout, path=DESIGN):
         raise ValueError("Cc units must be equal squares: %r" % {k: s[k] for k in units})
     x_cc = round(res["outline"][2] + 3.0, 1)
     y_cc = 2.0
-    cc = _cc(top, x_cc, y_cc, cc_w, len(units))
+    sheet = _cc(top, x_cc, y_cc, cc_w, len(units))
     # out: Metal4 from its track into the gap between the lowest two rows of units, up to the sheet
     y_out = round(y_cc + cc_w + CC_GAP / 2, 2)
     route.via_stack(top, ch.x("out"), y_out, "Metal3", "Metal4")
@@ -169,7 +169,7 @@ def build(layout, path=DESIGN):
     # cz: a TopMetal1 tab from the lowest left unit out past the sheet to a Metal5 island,
     # TopVia1 and Via4 down to a Metal4 jog back to its track
     y_cz = round(y_cc + cc_w / 2, 2)
-    x_isl = round(cc["sheet"][0] - 0.3 - 0.5, 2)
+    x_isl = round(sheet[0] - 0.3 - 0.5, 2)
     route.rect(top, "TopMetal1", x_isl - 0.9, y_cz - 0.82, x_cc + 1.0, y_cz + 0.82)
     route.rect(top, "Metal5", x_isl - 0.5, y_cz - 0.5, x_isl + 0.5, y_cz + 0.5)
     route.via(top, "TopVia1", x_isl, y_cz, kit.RULES["TV1.a"])
@@ -186,9 +186,9 @@ def build(layout, path=DESIGN):
     ch.finish()
 
     # --- the outer ring around all of it
-    x_hi = max(cc["sheet"][2], ch.right) + CLEAR
-    y_hi = max(well[3] + RING_W + kit.RULES["NW.e"], cc["sheet"][3]) + CLEAR
-    y_lo = min(-CLEAR, res["outline"][1] - CLEAR, cc["sheet"][1] - CLEAR)
+    x_hi = max(sheet[2], ch.right) + CLEAR
+    y_hi = max(well[3] + RING_W + kit.RULES["NW.e"], sheet[3]) + CLEAR
+    y_lo = min(-CLEAR, res["outline"][1] - CLEAR, sheet[1] - CLEAR)
     outer = (opening_left, y_lo, x_hi, y_hi)
     guard_ring(top, "ptap", *outer)
     route.pin(top, "Metal1", "VSS", outer[0] - RING_W, outer[1] - RING_W, outer[0], outer[1] - RING_W + 0.6)

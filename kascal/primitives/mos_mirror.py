@@ -41,8 +41,6 @@ def draw_mirror(cell, device, w_finger_um, l_um, units_ref, ratio, ring=True):
 
 def mos_mirror(layout, name, device, w_finger_um, l_um, units_ref, ratio):
     """Draw the mirror into a new cell of `layout` and return it."""
-    if units_ref < 1 or ratio < 1:
-        raise ValueError("a mirror needs units_ref >= 1 and ratio >= 1, not %r, %r" % (units_ref, ratio))
     cell = layout.create_cell(name)
     row = draw_mirror(cell, device, w_finger_um, l_um, units_ref, ratio)
     mos_row.bus_pins(cell, row)

@@ -43,8 +43,6 @@ def draw_pair(cell, device, w_finger_um, l_um, units_per_side, ring=True):
 def mos_pair(layout, name, device, w_finger_um, l_um, units_per_side):
     """Draw the pair into a new cell of `layout` and return it. Each side is
     2 x units_per_side fingers of w_finger_um, so W = 2 * units_per_side * w_finger_um."""
-    if units_per_side < 1:
-        raise ValueError("a pair needs at least one unit a side, not %r" % units_per_side)
     cell = layout.create_cell(name)
     row = draw_pair(cell, device, w_finger_um, l_um, units_per_side)
     mos_row.bus_pins(cell, row)
