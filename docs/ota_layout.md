@@ -50,6 +50,8 @@ Pictures: `python3 benches/studies/ota_layout.py picture` at 83845bb (the kit's 
 | faults | PASS: cc_quarter caught by spec:ota_pm (25.99 deg at ff_bcs_1v08 extracted); ota_ring_deleted by make check-rings | PASS: cc_quarter by ota_pm/schematic (24.26 deg at ff_bcs_1v08) |
 | verdict | SIGNOFF OPEN | SIGNOFF OPEN |
 
+Whole `.ci/run` on a clean clone of 00f10d3 with an empty HOME (both variants, their faults and the primitives): 195.2 s on 8 cores, 439.2 s under `taskset -c 0,1`.
+
 The loop bench runs on the extracted tg_12_30, tg_4_10 and cap_cc8 in the layout variant (listed with their layouts in `signoff/mismatch_amp.toml`); the OTAs are biased from the extracted bias_gen.
 
 | variant | 8 cores | 2 cores (`taskset -c 0,1`, `-j 2`) |
