@@ -16,6 +16,17 @@ def sizes(cell, path=DESIGN):
     return design.load(path)["cells"][cell]
 
 
+def shared(s, names, keys=("w", "l")):
+    """The values of `keys` that the instances `names` share (one row holds one PCell); a
+    difference raises ValueError."""
+    first = [s[names[0]][k] for k in keys]
+    for n in names[1:]:
+        if [s[n][k] for k in keys] != first:
+            raise ValueError("%s share a row but differ in %s: %r" % (", ".join(names), "/".join(keys),
+                                                                     {k: s[k] for k in names}))
+    return first
+
+
 def row_cell(layout, name, device, w, l, gates, diffs, gate_order=None, diff_order=None):
     """A row of fingers (mos_row.draw_row) in a new cell of its own; (cell, row)."""
     cell = layout.create_cell(name)

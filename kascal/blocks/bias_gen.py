@@ -12,7 +12,7 @@ Ports on metal in the top cell: nbias and vcas on their tracks, VSS on the outer
 the ntap ring.
 """
 from kascal import kit, route
-from kascal.floor import DESIGN, Placer, row_cell, sizes
+from kascal.floor import DESIGN, Placer, row_cell, shared, sizes
 from kascal.primitives import mos_row
 from kascal.primitives.guard_ring import RING_W, guard_ring, tie_left
 from kascal.primitives.resistor import rppd
@@ -25,14 +25,6 @@ CLEAR = 1.0             # from rows or a ring to the next ring's opening (NW.c, 
 RING_CLEAR = 0.60       # a ring's opening around its rows (as in the primitives)
 
 
-def _wl(s, *names):
-    first = (s[names[0]]["w"], s[names[0]]["l"])
-    for n in names[1:]:
-        if (s[n]["w"], s[n]["l"]) != first:
-            raise ValueError("%s share a row but differ in W or L: %r" % (", ".join(names), {k: s[k] for k in names}))
-    return first
-
-
 def build(layout, path=DESIGN):
     s = sizes("bias_gen", path)
     kit.load_pcells()
@@ -40,12 +32,12 @@ def build(layout, path=DESIGN):
     place = Placer(top)
 
     # --- rows
-    w, l = _wl(s, "XMD1", "XMD2")
+    w, l = shared(s, ["XMD1", "XMD2"])
     if s["XMD1"]["m"] != 1 or s["XMD2"]["m"] != 1:
         raise ValueError("the diode stack is drawn as one finger each")
     md = row_cell(layout, "bias_gen_md", "nmos", w, l, ["dm", "vcas"], ["VSS", "dm", "vcas"],
                   ["dm", "vcas"], ["VSS", "dm", "vcas"])
-    w, l = _wl(s, "XMN1", "XMN2")
+    w, l = shared(s, ["XMN1", "XMN2"])
     g, d = mos_row.device_fingers([("nbias", "nbias", s["XMN1"]["m"])], "VSS", dummy_gate="VSS")
     mn1 = row_cell(layout, "bias_gen_mn1", "nmos", w, l, g, d, ["nbias", "VSS"], ["VSS", "nbias"])
     g, d = mos_row.device_fingers([("n2", "nbias", s["XMN2"]["m"])], "nr")
@@ -54,7 +46,7 @@ def build(layout, path=DESIGN):
     ms2 = row_cell(layout, "bias_gen_ms2", "nmos", s["XMS2"]["w"], s["XMS2"]["l"], g, d, ["nbias", "VSS"], ["VSS", "st"])
     g, d = mos_row.device_fingers([("n2", "st", s["XMS3"]["m"])], "nbias")
     ms3 = row_cell(layout, "bias_gen_ms3", "nmos", s["XMS3"]["w"], s["XMS3"]["l"], g, d, ["st"], ["nbias", "n2"])
-    w, l = _wl(s, "XMP1", "XMP2", "XMP3")
+    w, l = shared(s, ["XMP1", "XMP2", "XMP3"])
     g, d = mos_row.device_fingers([("nbias", "n2", s["XMP2"]["m"]), ("n2", "n2", s["XMP1"]["m"]),
                                    ("vcas", "n2", s["XMP3"]["m"])], "VDD", dummy_gate="VDD")
     mp = row_cell(layout, "bias_gen_mp", "pmos", w, l, g, d, ["n2", "VDD"], ["VDD", "nbias", "n2", "vcas"])

@@ -23,7 +23,7 @@ from kascal.primitives.guard_ring import RING_W, guard_ring, tie_left
 from kascal.primitives.mos_mirror import draw_mirror
 from kascal.primitives.mos_pair import draw_pair
 from kascal.primitives.resistor import rppd
-from kascal.floor import DESIGN, Placer, row_cell, sizes
+from kascal.floor import DESIGN, Placer, row_cell, shared, sizes
 RINGS = ["ptap:VSS:2", "ntap:VDD"]      # the outer ring and the pair's; the PMOS well's ring
 TRACKS = ["inn", "inp", "tail", "o1n", "nbias", "d7", "vcas", "o1", "cz", "out"]
 
@@ -32,11 +32,6 @@ CLEAR = 1.0             # from a row or a ring to the next ring's opening (NW.c,
 RING_CLEAR = 0.60       # a ring's opening around its rows' buses (as in the primitives)
 CC_GAP = 3.0            # MIM to MIM between Cc units (as in cap_array)
 M5_OVER = 0.60          # MIM.c: Metal5 around the MIM
-
-
-def _same_wl(s, a, b, keys=("w", "l")):
-    if [s[a][k] for k in keys] != [s[b][k] for k in keys]:
-        raise ValueError("%s and %s share a row but differ in %s: %r, %r" % (a, b, "/".join(keys), s[a], s[b]))
 
 
 def _even(s, name):
@@ -85,15 +80,15 @@ def build(layout, path=DESIGN):
     xm8 = s["XM8"]
     g, d = mos_row.device_fingers([("out", "vcas", xm8["m"])], "d7")
     c_xm8, r_xm8 = row_cell(layout, "ota_miller_xm8", "nmos", xm8["w"], xm8["l"], g, d, ["vcas"], ["d7", "out"])
-    _same_wl(s, "XM5", "XM7")
+    shared(s, ["XM5", "XM7"])
     g, d = mos_row.device_fingers([("tail", "nbias", s["XM5"]["m"]), ("d7", "nbias", s["XM7"]["m"])],
                                   "VSS", dummy_gate="VSS")
     c_src, r_src = row_cell(layout, "ota_miller_xm5_xm7", "nmos", s["XM5"]["w"], s["XM5"]["l"], g, d,
                              ["nbias", "VSS"], ["VSS", "tail", "d7"])
-    _same_wl(s, "XM1", "XM2", ("w", "l", "m"))
+    shared(s, ["XM1", "XM2"], ("w", "l", "m"))
     c_pair = layout.create_cell("ota_miller_pair")
     r_pair = draw_pair(c_pair, "nmos", s["XM1"]["w"], s["XM1"]["l"], _even(s, "XM1"))
-    _same_wl(s, "XM3", "XM4")
+    shared(s, ["XM3", "XM4"])
     c_load = layout.create_cell("ota_miller_load")
     r_load = draw_mirror(c_load, "pmos", s["XM3"]["w"], s["XM3"]["l"], _even(s, "XM3"),
                          s["XM4"]["m"] // s["XM3"]["m"], ring=False)
