@@ -104,6 +104,11 @@ class Channel:
         """Make the net's track run to y (a port pin, a via stack)."""
         self._reach(net, y)
 
+    def pin(self, net):
+        """A port: pin and label of the net on its track, at the track's lowest tap."""
+        lo, x = self.spans[net][0], self.x(net)
+        pin(self.cell, "Metal3", net, x - self.WIDTH / 2, lo - 0.15, x + self.WIDTH / 2, lo + 0.15)
+
     def finish(self):
         h = 0.15            # past the outermost Via2: its 0.095 half-width plus M3 endcap
         least = 0.50        # M3.d: 0.144 um2 of Metal3 at least, 0.48 um of a 0.30 um track

@@ -102,9 +102,7 @@ def build(layout, path=DESIGN):
     ch.reach("VSS", y_tie)
 
     for net in ("nbias", "vcas"):
-        lo = ch.spans[net][0]
-        x = ch.x(net)
-        route.pin(top, "Metal3", net, x - 0.15, lo - 0.15, x + 0.15, lo + 0.15)
+        ch.pin(net)
     ch.finish()
     route.pin(top, "Metal1", "VSS", outer[0] - RING_W, outer[1] - RING_W, outer[0], outer[1] - RING_W + 0.6)
     route.pin(top, "Metal1", "VDD", well[0] - RING_W, well[3], well[0], well[3] + RING_W)

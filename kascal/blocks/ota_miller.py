@@ -19,6 +19,7 @@ import klayout.db as db
 
 from kascal import kit, route
 from kascal.primitives import mos_row
+from kascal.primitives.cap_array import top_plate_bridges
 from kascal.primitives.guard_ring import RING_W, guard_ring, tie_left
 from kascal.primitives.mos_mirror import draw_mirror
 from kascal.primitives.mos_pair import draw_pair
@@ -58,15 +59,8 @@ def _cc(top, x0, y0, unit_um, count):
     # bottom plates: one Metal5 sheet (out)
     sheet = (x0 - M5_OVER, y0 - M5_OVER, x0 + span + M5_OVER, y0 + span + M5_OVER)
     route.rect(top, "Metal5", *sheet)
-    # top plates: TopMetal1 bridges on the units' centre lines (as in cap_array)
-    inset, hw = 0.33 + 0.5, 0.82
-    for i in range(side):
-        for j in range(side):
-            ux, uy = x0 + j * p, y0 + i * p
-            if j < side - 1:
-                route.rect(top, "TopMetal1", ux + unit_um - inset, uy + unit_um / 2 - hw, ux + p + inset, uy + unit_um / 2 + hw)
-            if i < side - 1:
-                route.rect(top, "TopMetal1", ux + unit_um / 2 - hw, uy + unit_um - inset, ux + unit_um / 2 + hw, uy + p + inset)
+    # top plates (cz): TopMetal1 bridges, as in cap_array
+    top_plate_bridges(top, x0, y0, unit_um, p, side, side)
     return sheet
 
 
@@ -175,9 +169,7 @@ def build(layout, path=DESIGN):
 
     # --- ports on the tracks, at their lowest point
     for net in ("inp", "inn", "nbias", "vcas", "out"):
-        lo = ch.spans[net][0]
-        x = ch.x(net)
-        route.pin(top, "Metal3", net, x - 0.15, lo - 0.15, x + 0.15, lo + 0.15)
+        ch.pin(net)
     ch.finish()
 
     # --- the outer ring around all of it

@@ -139,15 +139,7 @@ def cap_array(layout, name, counts, unit_um=12.0, pitch_um=None, bottom_names=No
         return 1 <= i <= rows and 1 <= j <= cols
 
     # Top plates: TopMetal1 bridges between neighbouring core units, on the units' centre lines.
-    inset = 0.33 + 0.5          # the PCell's TopMetal1 lies 0.33 um inside the MIM; overlap 0.5 um more
-    hw = BRIDGE_W / 2
-    for i in range(1, rows + 1):
-        for j in range(1, cols + 1):
-            x0, y0 = j * p, i * p
-            if j < cols:
-                route.rect(cell, "TopMetal1", x0 + a - inset, y0 + a / 2 - hw, x0 + p + inset, y0 + a / 2 + hw)
-            if i < rows:
-                route.rect(cell, "TopMetal1", x0 + a / 2 - hw, y0 + a - inset, x0 + a / 2 + hw, y0 + p + inset)
+    top_plate_bridges(cell, p, p, a, p, rows, cols)
 
     # Bottom plates: Via4 pair in the lower Metal5 margin, Metal4 stub, Via3 onto the line.
     for i in range(1, rows + 1):
@@ -223,6 +215,20 @@ def cap_array(layout, name, counts, unit_um=12.0, pitch_um=None, bottom_names=No
     route.pin(cell, "Metal4", top_name, xg - LINE_W / 2, y_edge, xg + LINE_W / 2, y_edge + 0.6)
     route.pin(cell, "Metal5", shield_name, -e, -e, -e + 1.0, -e + 1.0)
     return cell
+
+
+def top_plate_bridges(cell, x0, y0, unit_um, pitch_um, rows, cols):
+    """TopMetal1 bridges joining the top plates of a rows x cols grid of cmim units whose lower-left
+    MIM corner is at (x0, y0), each bridge on the units' centre line, TM1.a wide."""
+    inset = 0.33 + 0.5          # the PCell's TopMetal1 lies 0.33 um inside the MIM; overlap 0.5 um more
+    a, p, hw = unit_um, pitch_um, BRIDGE_W / 2
+    for i in range(rows):
+        for j in range(cols):
+            ux, uy = x0 + j * p, y0 + i * p
+            if j < cols - 1:
+                route.rect(cell, "TopMetal1", ux + a - inset, uy + a / 2 - hw, ux + p + inset, uy + a / 2 + hw)
+            if i < rows - 1:
+                route.rect(cell, "TopMetal1", ux + a / 2 - hw, uy + a - inset, ux + a / 2 + hw, uy + p + inset)
 
 
 def _frame(x1, y1, x2, y2, width):
