@@ -133,7 +133,7 @@ Printed by `python3 benches/studies/ota_layout.py table` from L1 and L2; the row
 
 ## Open and weak points
 
-- The OTA is 3605 um2 and the bias 1182 um2: with two OTAs, the bias and cap_cc8 (8874 um2) the block is at 17266 um2 before its switches, clock driver and wiring, against the stretch row area's 20000 um2. The OTA's outer ring leaves about 600 um2 empty above Cc.
+- The OTA is 3605 um2 and the bias 1182 um2 (L1): with two OTAs, the bias and cap_cc8 (8874 um2, L1) the block is at 17266 um2 before its switches, clock driver and wiring, against the stretch row area's 20000 um2. The OTA's outer ring leaves 33.8 x 16.4 um (555 um2) empty above Cc's Metal5 sheet (`python3 benches/studies/ota_layout.py picture` at 3a2afae, 2026-12-23; the layout is that of 83845bb).
 - XM5 and XM7 share a row but not a centroid (m = 3 and 6); they take their bias from bias_gen in another cell, so their match to XMN1 is not drawn either. The Monte Carlo of issue 10 sees this only through the models' mismatch, not through gradients.
 - XMN1 and XMN2 of the beta multiplier are two rows (their sources differ), one above the other.
 - A design file whose XM5 and XM7 differ in W or L, or whose pair count is odd, stops `make gds` with a message (`tests/test_blocks.py`); the generators do not yet draw those cases.
