@@ -2,9 +2,12 @@
 #   make        GDS of every signed-off cell, then signoff on every configuration and variant
 #   make test   the tests CI runs (.ci/run): pytest, GDS, signoff, own checks, the pending list
 PYTHON ?= python3
-CELLS := cap_cc8 cap_cc4 pair_n10 pair_n4 mirror_n_1to2 mirror_p_1to1 tg_4_10 tg_12_30 tg_min
-BLOCKS := ota_miller bias_gen
-GDS := $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
+# Every cell and block: the files of kascal/cells and kascal/blocks are the one list (kascal.cells.names).
+CELLS := $(shell $(PYTHON) -c "from kascal import cells; print(' '.join(cells.names()))")
+ifneq ($(.SHELLSTATUS),0)
+$(error kascal's list of cells did not load: $(PYTHON) -c "from kascal import cells" failed)
+endif
+GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find kascal -name '*.py' 2>/dev/null)
 
 .PHONY: all gds signoff checks check-rings test pytest studies ota-layout-study sizing sizing-smoke sizing-report lock fixtures clean
@@ -22,10 +25,12 @@ signoff: gds netlist
 	signoff run signoff/mismatch_amp.toml
 	signoff run signoff/mismatch_amp.toml -D view=schematic -D gds=
 
-# own checks that signoff does not make; cap_hand reads the cap_ratio run of `make signoff`
+# own checks that signoff does not make; cap_hand reads the cap_ratio run of `make signoff`;
+# cell_list holds the configurations, kascal's cells and signoff/pending together
 checks: netlist
 	$(PYTHON) -m kascal.checks.cap_hand build/signoff/primitives/spec/cap_ratio/tt_1v20/run.log
 	$(PYTHON) -m kascal.checks.cell_files .
+	$(PYTHON) -m kascal.checks.cell_list .
 	$(PYTHON) -m kascal.checks.cap_units schematics/*.spice build/netlist/*.spice
 	$(MAKE) --no-print-directory check-rings
 
@@ -96,13 +101,15 @@ clean:
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
+# The xschem schematics: each schematics/CELL.sch is netlisted (the files are the list).
+SCH_CELLS := $(basename $(notdir $(wildcard schematics/*.sch)))
+
 .PHONY: netlist
-netlist: build/netlist/ota_miller.spice build/netlist/bias_gen.spice
+netlist: $(SCH_CELLS:%=build/netlist/%.spice)
 
 # The schematics are netlisted from copies annotated with design/ota_miller.yaml, so that the
 # design file is the one place that the schematic and the layout both read (a fault that edits it
 # reaches both views). On committed files the annotation changes nothing (tests check that).
-SCH_CELLS := ota_miller bias_gen
 build/sch/annotated: $(SCH_CELLS:%=schematics/%.sch) $(SCH_CELLS:%=schematics/%.sym) design/ota_miller.yaml
 	@rm -rf build/sch && mkdir -p build/sch
 	cp $(SCH_CELLS:%=schematics/%.sch) $(SCH_CELLS:%=schematics/%.sym) build/sch/

@@ -1,7 +1,7 @@
 """The measuring parts of the OTA decks, run by ngspice on stand-ins with known answers.
 
 Each test keeps a deck's own .control block verbatim and replaces its circuit with ideal
-elements whose gain, margin or start-up is known by hand: the crossing and margin of ota_ac and
+elements whose gain, margin or start-up is known by hand (tests/cases/*_standin.sp): the crossing and margin of ota_ac and
 loop, the smaller of the RST and P2 margins in both orders (case az_pm_rst_p2), and the figure
 bias_startup gives or withholds (case startup_dead_bias). A test that no OTA deck biases an OTA
 from an ideal source covers case ota_bench_bias."""
@@ -12,6 +12,7 @@ import subprocess
 
 import pytest
 
+import cases
 from kascal import figures
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -45,15 +46,20 @@ def two_pole(a0, f1, f2):
     return fc, 180 - math.degrees(math.atan(fc / f1) + math.atan(fc / f2))
 
 
-def loop_case(name, a0, f1, f2):
-    """v(x_NAME) = -T v(g_NAME): an inverting gain and two RC poles (1 kohm each)."""
-    c1, c2 = 1 / (2 * math.pi * 1e3 * f1), 1 / (2 * math.pi * 1e3 * f2)
-    return "\n".join([
-        "Vp_%s g_%s 0 dc 0 ac 1" % (name, name),
-        "E1_%s a_%s 0 g_%s 0 %g" % (name, name, name, -a0),
-        "R1_%s a_%s b_%s 1k" % (name, name, name), "C1_%s b_%s 0 %g" % (name, name, c1),
-        "E2_%s c_%s 0 b_%s 0 1" % (name, name, name),
-        "R2_%s c_%s x_%s 1k" % (name, name, name), "C2_%s x_%s 0 %g" % (name, name, c2)])
+def with_params(case, **params):
+    """Case CASE with its first .param line set to PARAMS (the one line a test changes)."""
+    line = ".param " + " ".join("%s = %g" % kv for kv in params.items())
+    text, n = re.subn(r"^\.param .*$", line, cases.text(case), count=1, flags=re.M)
+    assert n == 1, case
+    return text
+
+
+def loop_standin(rst, p2, p1):
+    """tests/cases/loop_standin.sp with (a0, f1, f2) of each phase."""
+    params = {}
+    for case, values in (("rst", rst), ("p2", p2), ("p1", p1)):
+        params.update(zip(("a0_" + case, "f1_" + case, "f2_" + case), values))
+    return with_params("loop_standin.sp", **params)
 
 
 LOOP_NAMES = ["pm_rst_deg", "pm_p2_deg", "pm_az_deg", "pm_p1_deg", "fc_rst_hz", "fc_p2_hz", "fc_p1_hz"]
@@ -64,8 +70,7 @@ def test_loop_margin_and_smaller_of_rst_p2(tmp_path, worse):
     f2 = {"rst": 20e6, "p2": 40e6}
     if worse == "p2":
         f2 = {"rst": 40e6, "p2": 20e6}
-    circuit = "\n".join([loop_case("rst", 1000, 1e4, f2["rst"]), loop_case("p2", 1000, 1e4, f2["p2"]),
-                         loop_case("p1", 500, 1e4, 60e6)])
+    circuit = loop_standin((1000, 1e4, f2["rst"]), (1000, 1e4, f2["p2"]), (500, 1e4, 60e6))
     got = figures.read(run(tmp_path, circuit, control_of("loop.sp")), LOOP_NAMES)
     for case in ("rst", "p2"):
         fc, pm = two_pole(1000, 1e4, f2[case])
@@ -76,29 +81,12 @@ def test_loop_margin_and_smaller_of_rst_p2(tmp_path, worse):
 
 
 def test_loop_no_crossing_is_minus_one(tmp_path):
-    circuit = "\n".join([loop_case("rst", 0.5, 1e4, 20e6), loop_case("p2", 1000, 1e4, 40e6),
-                         loop_case("p1", 500, 1e4, 60e6)])
+    circuit = loop_standin((0.5, 1e4, 20e6), (1000, 1e4, 40e6), (500, 1e4, 60e6))
     got = figures.read(run(tmp_path, circuit, control_of("loop.sp")), LOOP_NAMES)
     assert got["pm_rst_deg"] == -1 and got["pm_az_deg"] == -1
 
 
-OTA_STANDIN = """
-Vdd vdd 0 dc 1.2
-Vddb vddb 0 dc 1.2
-Vcm cm 0 dc 0.65
-Vin inp cm dc 0 ac 1
-* two-pole OTA: gm 100 uS into 10 Mohm || 15.9 pF (1 kHz), then a 1 kohm / 7.96 pF pole at 20 MHz
-G1 0 a inp inn 100u
-R1 a 0 10Meg
-C1 a 0 15.915p
-E2 b 0 a 0 1
-R2 b out 1k
-C2 out 0 7.9577p
-Rb vddb 0 40k
-Ro vdd 0 12k
-Lfb out inn 1e6
-Cin inn 0 1
-"""
+OTA_STANDIN = cases.text("ota_ac_standin.sp")
 
 
 def test_ota_ac_gain_ugf_pm(tmp_path):
@@ -113,19 +101,9 @@ def test_ota_ac_gain_ugf_pm(tmp_path):
 
 
 def startup_standin(final_ua, live_ua, tau_us):
-    """Two supply loads: the ramped copy draws final_ua x v(ctl)/VDD, where ctl follows VDD
-    through an RC of tau_us fed from a copy of VDD (so the RC draws nothing from the supply
-    measured); the live copy draws live_ua."""
-    return "\n".join([
-        ".param vdd = 1.2",
-        ".param tramp = 10u",
-        "Vddr vddr 0 pwl(0 0 {tramp} {vdd})",
-        "Ectl r 0 vddr 0 1",
-        "Rc r ctl %g" % (tau_us * 1e-6 / 1e-9), "Cc ctl 0 1n",
-        "Bload vddr 0 i = %g * v(ctl) / {vdd}" % (final_ua * 1e-6),
-        "Vddl vddl 0 dc {vdd}",
-        "Rlive vddl nb_live %g" % (1.2 / (live_ua * 1e-6)),
-        "Rnb nb_live 0 1m"])
+    """tests/cases/bias_startup_standin.sp: the ramped load settles to final_ua through tau_us, the live
+    copy draws live_ua."""
+    return with_params("bias_startup_standin.sp", final_ua=final_ua, live_ua=live_ua, tau_us=tau_us)
 
 
 def test_startup_figure_matches_hand(tmp_path):

@@ -4,18 +4,13 @@ from pathlib import Path
 
 import pytest
 
+import cases
 from kascal.checks import cap_units
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATICS = sorted((ROOT / "schematics").glob("*.spice"))
 
-UNITS = """\
-.subckt arr top c1b c2b VSS
-XC1_1 top c1b cap_cmim w=12e-6 l=12e-6
-XC2_1 top c2b cap_cmim w=12e-6 l=12e-6 m=1
-XDUM VSS VSS cap_cmim w=12e-6 l=12e-6 m=20
-.ends arr
-"""
+UNITS = cases.text("cap_units_m1.spice")
 
 
 def check(tmp_path, text, name="arr.spice"):

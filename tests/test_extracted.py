@@ -1,24 +1,11 @@
-"""kascal.extracted on small hand-written extracted netlists: nets in pieces, Cc between two nets."""
+"""kascal.extracted on a small netlist in the extracted form (tests/cases/extracted_cc_split.spice): nets
+in pieces, Cc between two nets."""
 import pytest
 
+import cases
 from kascal import extracted
 
-NETLIST = """\
-* hand-written: cz in three pieces, out in two, one rppd
-.subckt ota cz out VSS
-X1 cz__a1 out cap_cmim l=14u w=14u
-X2 out__b2 cz cap_cmim l=14u
-+ w=14u
-R1 cz cz__a1 2.5
-R2 cz__a1 cz__a2 1.5
-R3 out out__b2 0.7
-X3 o1 cz__a2 VSS rppd l=10.5u w=0.5u
-C1 cz__a2 out__b2 2.0e-15
-C2 out cz 1.0e-15
-C3 cz VSS 5.0e-15
-C4 o1 out 3.0e-15
-.ends
-"""
+NETLIST = cases.text("extracted_cc_split.spice")
 
 
 def test_pieces_join_the_r_lines_and_name_a_net_by_its_shortest_piece():

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+import cases
+
 PATH = Path(__file__).resolve().parents[1] / "benches" / "studies" / "ota_layout.py"
 spec = importlib.util.spec_from_file_location("ota_layout_study", PATH)
 study = importlib.util.module_from_spec(spec)
@@ -20,10 +22,9 @@ def test_worst_settle_is_the_longest_in_either_order(by_corner):
     assert study.worst("bias_settle", by_corner) == "ss"
 
 
-def test_values_reads_signoffs_csv(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\nota_gain,tt_1v20,66.03,dB,layout\n")
-    assert study.values(path) == {("ota_gain", "tt_1v20"): 66.03}
+def test_values_reads_signoffs_csv():
+    # one row in the columns of signoff's spec/values.csv
+    assert study.values(cases.path("signoff_values.csv")) == {("ota_gain", "tt_1v20"): 66.03}
 
 
 @pytest.mark.parametrize("text", ["", "a,b,c\n", "row,where,value,unit\nota_gain,tt_1v20,x,dB\n"])

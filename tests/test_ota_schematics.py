@@ -10,46 +10,15 @@ from pathlib import Path
 import pytest
 import yaml
 
+import cases
 from kascal.sizing import annotate, design
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "ota_miller.yaml"
 CELLS = ("ota_miller", "bias_gen")
 
-# The reference netlists (build/proto/ref/, not committed), pin order included. Their sizes are the
-# hand point's; only instance names, models, nodes and pins are compared with them. XDUM, the input
-# pair's end dummies as mos_pair draws them, came in with the layout (issue 11).
-REFERENCE = """\
-.subckt ota_miller inp inn out nbias vcas VDD VSS
-XM1 o1n inn tail VSS sg13_lv_nmos w=5u l=1u ng=1 m=4
-XM2 o1 inp tail VSS sg13_lv_nmos w=5u l=1u ng=1 m=4
-XDUM tail VSS tail VSS sg13_lv_nmos w=5u l=1u ng=1 m=2
-XM3 o1n o1n VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1 m=4
-XM4 o1 o1n VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1 m=4
-XM5 tail nbias VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=2
-XM6 out o1 VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 m=6
-XM7 d7 nbias VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=6
-XM8 out vcas d7 VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=6
-XRZ o1 cz VSS rppd w=0.5u l=12u m=1 b=0
-XCC1 cz out cap_cmim w=12.5u l=12.5u m=1
-XCC2 cz out cap_cmim w=12.5u l=12.5u m=1
-XCC3 cz out cap_cmim w=12.5u l=12.5u m=1
-XCC4 cz out cap_cmim w=12.5u l=12.5u m=1
-.ends
-.subckt bias_gen nbias vcas VDD VSS
-XMN1 nbias nbias VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
-XMN2 n2 nbias nr VSS sg13_lv_nmos w=2u l=1u ng=1 m=4
-XR1 nr VSS VSS rppd w=0.5u l=20u m=1 b=0
-XMP1 n2 n2 VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=2
-XMP2 nbias n2 VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=2
-XMP3 vcas n2 VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=2
-XMD1 vcas vcas dm VSS sg13_lv_nmos w=4u l=1u ng=1 m=1
-XMD2 dm dm VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=1
-XMS1 st VSS VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1 m=1
-XMS2 st nbias VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1
-XMS3 n2 st nbias VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
-.ends
-"""
+# The reference netlists, pin order included.
+REFERENCE = {"ota_miller": cases.text("ota_miller_reference.spice"), "bias_gen": cases.text("bias_gen_reference.spice")}
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
 
 
@@ -108,12 +77,12 @@ def test_netlist_has_the_sizes_of_the_design_file(netlists, cell):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_netlist_has_the_reference_devices(netlists, cell):
-    assert devices(netlists[cell], cell) == devices(REFERENCE, cell)
+    assert devices(netlists[cell], cell) == devices(REFERENCE[cell], cell)
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_netlist_has_the_reference_pin_order(netlists, cell):
-    assert pins(netlists[cell], cell) == pins(REFERENCE, cell)
+    assert pins(netlists[cell], cell) == pins(REFERENCE[cell], cell)
 
 
 def test_annotate_of_unchanged_sizes_leaves_the_schematics_byte_for_byte(copy):

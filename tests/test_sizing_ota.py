@@ -4,12 +4,12 @@ import os
 
 import pytest
 
+import cases
 from kascal.sizing import design, ota
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DESIGN = os.path.join(ROOT, "design", "ota_miller.yaml")
-GOOD_LOG = "\n".join(["gain_db = 63.1", "ugf_hz = 3.3e7", "pm_deg = 76.8", "idd_ota_ua = 95.9",
-                      "idd_bias_ua = 29.3", "vos_mv = -0.66"]) + "\n"
+GOOD_LOG = cases.text("ota_ac_figures_log.txt")        # the figures of an ota_ac run, and no other line
 NAMES = ota.BENCH_NAMES["ota_ac"]
 
 
@@ -52,7 +52,7 @@ def test_empty_figure_fails():
 
 
 def test_real_ngspice_error_fails(tmp_path):
-    deck = "* broken\nX1 a 0 no_such_cell\n.control\nop\necho \"gain_db = 1\"\n.endc\n.end\n"
+    deck = cases.text("deck_unknown_subckt.sp")
     with pytest.raises(ValueError):
         ota.run_deck(str(tmp_path / "run"), deck, ["gain_db"], "set num_threads=1\n")
 
@@ -60,7 +60,7 @@ def test_real_ngspice_error_fails(tmp_path):
 def test_ngspice_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(OSError):
-        ota.run_deck(str(tmp_path / "run"), "* t\n.end\n", ["gain_db"], "")
+        ota.run_deck(str(tmp_path / "run"), cases.text("deck_empty.sp"), ["gain_db"], "")
 
 
 # ---- constraints ---------------------------------------------------------------------------------
@@ -136,11 +136,9 @@ def test_bench_body_sets_vcm_once():
     assert ".param vcm = 0.6\n" in body and ".param vcm = 0.65" not in body
 
 
-def test_bench_without_vcm_fails(tmp_path):
-    p = tmp_path / "b.sp"
-    p.write_text("* title\nV1 a 0 1\n.end\n")
+def test_bench_without_vcm_fails():
     with pytest.raises(ValueError, match="expected one"):
-        ota.bench_body(str(p), ota.point_of(ota.params_of(design.load(DESIGN))))
+        ota.bench_body(str(cases.path("deck_without_vcm.sp")), ota.point_of(ota.params_of(design.load(DESIGN))))
 
 
 def test_loop_switch_swapped_on_all_three():
@@ -176,11 +174,7 @@ def test_best_feasible_picks_least_in_both_orders():
 
 # ---- the design file and the netlist -------------------------------------------------------------
 
-NET = """.subckt ota_miller inp inn out nbias vcas VDD VSS
-XM1 o1n inn tail VSS sg13_lv_nmos w=5u l=1u ng=1 m=4
-XRZ o1 cz VSS rppd w=0.5u l=12u m=1 b=0
-.ends
-"""
+NET = cases.text("ota_miller_two_devices.spice")
 
 
 def test_apply_sets_sizes():
@@ -259,11 +253,10 @@ def test_ron_missing_is_violated():
     assert ota.ron_violation(figs(), "tg_12_30", 758.0) > 0
 
 
-def test_ron_limit_missing_row_fails(tmp_path, monkeypatch):
-    (tmp_path / "p.toml").write_text('[[spec]]\nname = "other"\nmax = 1\n')
-    monkeypatch.setattr(ota, "ROOT", str(tmp_path))
+def test_ron_limit_missing_row_fails(monkeypatch):
+    monkeypatch.setattr(ota, "ROOT", str(cases.HERE))
     with pytest.raises(ValueError):
-        ota.ron_limit("p.toml")
+        ota.ron_limit("limits_without_tg_x_ron.toml")
 
 
 def test_tg_ron_moved_to_vcm():

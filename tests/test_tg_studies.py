@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+import cases
+
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("tg_studies", ROOT / "benches/studies/tg_studies.py")
 tg_studies = importlib.util.module_from_spec(spec)
@@ -48,7 +50,11 @@ def test_missing_or_garbled_figure_fails(text):
         tg_studies.figures(text, ["a", "b"])
 
 
-@pytest.mark.parametrize("log", ["Error: unknown subckt: x1 a b tg_4_10\n", "doAnalyses: TRAN:  Timestep too small\n",
-                                 "Unknown model type psp103va - ignored\n"])
+# Lines of ngspice logs, one a line, each an error that must stop a study.
+ERROR_LINES = cases.text("ngspice_error_lines.txt").splitlines(keepends=True)
+assert ERROR_LINES, "tests/cases/ngspice_error_lines.txt holds no line"
+
+
+@pytest.mark.parametrize("log", ERROR_LINES)
 def test_ngspice_errors_are_seen(log):
     assert tg_studies.ERROR.search(log)

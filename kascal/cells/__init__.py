@@ -1,12 +1,14 @@
 """Signed-off cells, one file each; each module has build(layout) -> klayout.db.Cell.
 
 The blocks of kascal.blocks are looked up the same way (build, rings), so that `make gds` and
-`make check-rings` treat primitives and blocks alike."""
+`make check-rings` treat primitives and blocks alike. The files of kascal/cells and kascal/blocks are
+the one list of cells: the Makefile, the checks and the tests take it from names()."""
 import importlib
+from pathlib import Path
 
 from kascal.blocks import BLOCKS
 
-CELLS = ["cap_cc8", "cap_cc4", "pair_n10", "pair_n4", "mirror_n_1to2", "mirror_p_1to1", "tg_4_10", "tg_12_30", "tg_min"]
+CELLS = sorted(p.stem for p in Path(__file__).parent.glob("*.py") if not p.name.startswith("_"))
 
 
 def _module(name):
@@ -16,6 +18,11 @@ def _module(name):
         return importlib.import_module("kascal.blocks." + name)
     raise KeyError("no cell %r in kascal.cells or kascal.blocks (cells: %s; blocks: %s)"
                    % (name, ", ".join(CELLS), ", ".join(BLOCKS)))
+
+
+def names():
+    """Every cell kascal draws: the cells, then the blocks."""
+    return CELLS + BLOCKS
 
 
 def build(name, layout):
@@ -29,4 +36,4 @@ def rings(name):
 
 def with_rings():
     """Cells and blocks that declare guard rings, cells first, each in its list's order."""
-    return [name for name in CELLS + BLOCKS if rings(name)]
+    return [name for name in names() if rings(name)]

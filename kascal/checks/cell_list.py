@@ -1,0 +1,92 @@
+"""One list of cells (design review R14): the signoff configurations, kascal's cells and
+signoff/pending agree.
+
+- a cell that a configuration names is drawn by kascal, or signoff/pending holds kascal:cell:NAME
+  for it (a cell listed before it is drawn, so that every row is run and printed);
+- signoff/pending holds no kascal:cell:NAME for a cell that kascal draws;
+- every cell that kascal draws is named by a configuration.
+
+The configurations are signoff/*.toml but the locked *.limits.toml; a cell is named by [library]
+cells or by a [[cell]] entry. kascal's cells are those of the imported package (kascal.cells.names).
+
+    python3 -m kascal.checks.cell_list [ROOT]
+"""
+import sys
+import tomllib
+from pathlib import Path
+
+PENDING_CELL = "kascal:cell:"
+
+
+def configured(root):
+    """{cell: [configuration file names that name it]}; no configuration, or a garbled one, raises."""
+    files = sorted(p for p in Path(root, "signoff").glob("*.toml") if not p.name.endswith(".limits.toml"))
+    if not files:
+        raise ValueError("no signoff configuration in %s" % Path(root, "signoff"))
+    found = {}
+    for path in files:
+        with open(path, "rb") as f:
+            data = tomllib.load(f)
+        library, entries = data.get("library", {}), data.get("cell", [])
+        library = library.get("cells", []) if isinstance(library, dict) else None
+        if not isinstance(library, list) or not isinstance(entries, list) \
+                or not all(isinstance(entry, dict) for entry in entries):
+            raise ValueError("%s: [library] cells is no list, or [[cell]] no list of tables" % path.name)
+        for name in library + [entry.get("name") for entry in entries]:
+            if not isinstance(name, str) or not name:
+                raise ValueError("%s: cell name %r is not a name" % (path.name, name))
+            if path.name not in found.setdefault(name, []):
+                found[name].append(path.name)
+    return found
+
+
+def pending_cells(text):
+    """NAME of every kascal:cell:NAME row of a pending list, in its order."""
+    cells = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#") or not words[0].startswith(PENDING_CELL):
+            continue
+        name = words[0][len(PENDING_CELL):]
+        if not name or ":" in name:
+            raise ValueError("signoff/pending line %d: %r is no kascal:cell:NAME key" % (number, words[0]))
+        if len(words) < 2:
+            raise ValueError("signoff/pending line %d: %s has no reason" % (number, words[0]))
+        cells.append(name)
+    return cells
+
+
+def problems(named, drawn, pending):
+    """Each disagreement, naming its cell. named: {cell: [configurations]}; drawn: kascal's cells;
+    pending: the cells of the kascal:cell:NAME rows."""
+    found = []
+    for name in sorted(named):
+        if name not in drawn and name not in pending:
+            found.append("%s: named by %s, but kascal does not draw it and signoff/pending holds no %s%s"
+                         % (name, ", ".join(named[name]), PENDING_CELL, name))
+    for name in pending:
+        if name in drawn:
+            found.append("%s: kascal draws it, but signoff/pending still holds %s%s" % (name, PENDING_CELL, name))
+    for name in drawn:
+        if name not in named:
+            found.append("%s: kascal draws it, but no signoff configuration names it" % name)
+    return found
+
+
+def main(argv):
+    from kascal import cells
+
+    root = argv[0] if argv else "."
+    try:
+        found = problems(configured(root), cells.names(), pending_cells(Path(root, "signoff", "pending").read_text()))
+    except (OSError, ValueError) as e:
+        print("cell_list: FAIL: %s" % e)
+        return 1
+    for line in found:
+        print("cell_list: %s" % line)
+    print("cell_list: %s" % ("FAIL" if found else "PASS"))
+    return 1 if found else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,3 @@
+* title
+V1 a 0 1
+.end

@@ -43,19 +43,19 @@ Outside CI:
 | `kascal/primitives/cap_array.py` | common-centroid cap_cmim arrays |
 | `kascal/primitives/mos_row.py` | one row of MOS fingers on shared diffusion, routed to Metal2 buses |
 | `kascal/primitives/mos_pair.py`, `mos_mirror.py`, `tgate.py`, `guard_ring.py`, `resistor.py` | interdigitated pairs and mirrors, switches with half-size dummies, guard rings, the kit's rppd |
-| `kascal/cells/` | signed-off cells, one file each: `cap_cc8`, `cap_cc4`, `pair_n10`, `pair_n4`, `mirror_n_1to2`, `mirror_p_1to1`, `tg_4_10`, `tg_12_30`, `tg_min` |
+| `kascal/cells/` | the files of `kascal/cells` and `kascal/blocks` are the one list of cells (`kascal.cells.names()`, read by the Makefile and the checks; `kascal.checks.cell_list` holds it to the signoff configurations and `signoff/pending`); signed-off cells, one file each: `cap_cc8`, `cap_cc4`, `pair_n10`, `pair_n4`, `mirror_n_1to2`, `mirror_p_1to1`, `tg_4_10`, `tg_12_30`, `tg_min` |
 | `kascal/blocks/` | blocks drawn from `design/ota_miller.yaml`, one file each: `ota_miller`, `bias_gen` (docs/ota_layout.md) |
 | `kascal/extracted.py` | figures read from an R and C extracted netlist (capacitance between two nets) |
 | `kascal/figures.py` | reads the `name = number` lines of bench logs for own checks and studies |
 | `kascal/theory.py` | dV_k = (1 - theta^k) V_IN and its recurrence |
-| `kascal/checks/` | own checks signoff does not make (`cap_hand`, `cap_units`, `cell_files`, `guard_ring`: `make check-rings`) |
+| `kascal/checks/` | own checks signoff does not make (`cap_hand`, `cap_units`, `cell_files`, `cell_list`, `guard_ring`: `make check-rings`) |
 | `schematics/` | SPICE schematics of the primitive cells; xschem schematics and symbols of `ota_miller` and `bias_gen`, netlisted by `make netlist` to `build/netlist/CELL.spice` from copies annotated with the design file |
 | `design/ota_miller.yaml` | sizes of `ota_miller` and `bias_gen`, VCM and the switch on X: written by the sizing study, read by the schematics (`kascal.sizing.annotate`), the benches and the study |
 | `kascal/sizing/` | `design.py` (the design file and netlist sizes), `ota.py` (the Optuna study), `annotate.py` (sizes into the .sch), `report.py` (figures of the design point) |
 | `benches/` | ngspice decks run by signoff: primitives (cap_ratio, pair_offset, mirror_ratio, tg_*), the OTA (ota_ac, loop, psrr) and the bias (bias_startup) |
 | `benches/studies/` | scripts and decks behind the figures of the reports (`make studies`, outside CI; output under `build/studies/`) |
 | `signoff/` | configurations, locked limits (copies), `pending` |
-| `tests/` | pytest; `tests/faults/*.patch` planted by signoff on a copy |
+| `tests/` | pytest; `tests/cases/` the inputs the project writes for its tests (netlists, stand-in decks, logs), `tests/fixtures/` inputs taken from elsewhere with their source; `tests/faults/*.patch` planted by signoff on a copy |
 | `docs/` | design review table, reports |
 
 ## Sign-off

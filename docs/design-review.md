@@ -1,9 +1,11 @@
 # Design review table
 
 One row for each finding of the design review of release 1 (`design-review.md` beside the
-plan, findings R1 to R8 and, from its second round, R9 to R13), and for the cases brought in by
-issue 6 (S1 to S3): the test or run that must show it closed, and its status. Status as of commit
-0e4eceb, 2026-12-22 (R3 as of c649f0a; R7 and R9 to R13 as of eda2994; R2, R4, S2 and S3 as of the sizing commit of issue 4, 2026-12-23).
+plan, findings R1 to R8, from its second round R9 to R13, and from its third round R14 to R18), and
+for the cases brought in by issue 6 (S1 to S3): the test or run that must show it closed, and its
+status. Status as of commit 0e4eceb, 2026-12-22 (R3 as of c649f0a; R7 and R9 to R13 as of eda2994;
+R2, R4, S2 and S3 as of the sizing commit of issue 4, 2026-12-23; R14 to R18 as of the commit of
+issue 16 that adds their rows, 2026-12-23).
 
 | id | finding | shown closed by | status |
 |---|---|---|---|
@@ -20,6 +22,11 @@ issue 6 (S1 to S3): the test or run that must show it closed, and its status. St
 | R11 | one command bench for ratio and theta breaks names, a fault and units | the C2 fault caught by spec:ratio_error in the layout variant; a unit test of the printed unit (V/V) | open: no ratio or theta bench (pending mismatch_amp:spec:ratio_error, sense_*, kascal:fault:c2_unit_removed_ratio, kascal:check:theta_editor) |
 | R12 | injection on X lands on C1, not on C_X, so the X switch's rows allowed twice the budget | rows tg_x_inject and tg_x_inject_late20/early20 at 0.31 fC, tg_a2_inject and its skew rows at 0.1 mV x C3 (bcs), all met at 17 corners | rows closed: tightened to 0.31 fC (0.2 mV x C1 at cap bcs, 1570.6 fF) and 0.157 fC (C3 = C1) in 89d827f; all six met at 17 corners in `signoff run signoff/primitives.toml` at eda2994 (SIGNOFF PASS); worst -0.280 fC (tg_x_inject_early20, ff_wcs_1v32: 1.1x room) and -0.046 fC (tg_a2_inject_early20); conversion corrected in docs/tgate.md. The skew the rows assume (20 ps) is phase_drv's to hold (pending kascal:cell:phase_drv) |
 | R13 | the theta editor's cross-check cannot pass as written (w scaled by theta leaves the perimeter and the wiring) | the cross-check on the schematic at 0.995 and 1.005 within 0.5 %; on the extracted block once it exists | open: editor not written (pending kascal:check:theta_editor, kascal:check:theta_parallel) |
+| R14 | a cell-list test fails on the configuration as committed (phase_drv and mismatch_amp are configured before they are drawn) | the test on three cases: a cell neither drawn nor pending, a pending line for a drawn cell, a drawn cell in no configuration | closed: `kascal.checks.cell_list` (in `make checks`) allows a configured cell that kascal lacks only while `signoff/pending` holds `kascal:cell:NAME`; `tests/test_cell_list.py` fails each of the three cases naming its cell (phase_drv, ota_miller, tg_min) and passes the project as committed. kascal's list is the files of `kascal/cells` and `kascal/blocks`; the Makefile takes its GDS list from it. The inverter's row is `kascal:primitive:inverter` (a generator signed off inside phase_drv; it leaves with phase_drv) |
+| R15 | va_model binds on both views, but the fit is made on one | va_model met in both variants; the fit's unit test | open: no Verilog-A model, fit or bench va (pending mismatch_amp:spec:va_model, kascal:view:verilog_a, kascal:check:va_fit) |
+| R16 | the datasheet cannot be built where make test built it (before signoff run; stops on a pending row) | the generator's tests: a pending row printed with its reason, a missing and a garbled unlisted row each stopping it | open: no `make datasheet` (pending kascal:view:datasheet) |
+| R17 | the error budget guarantees a miss of the resolve rows (4.5 mV systematic allowed where about 1.5 mV is needed) | the skew bench of phase_drv at 17 corners; the resolve rows' margin per corner in the block's doc, or the miss with its parts | open: no phase_drv and no bench theta (pending kascal:cell:phase_drv, kascal:row:resolve_0999, kascal:row:resolve_1001). The switch rows hold 20 ps of skew (R12 row); the 5 ps aim is phase_drv's |
+| R18 | the area budget cannot be met by the levers it names | both cells' areas from their GDS against 1.6; the block's area table | open: cap_cc8_c3 not drawn; ota_miller is 3605.2 um2 against 2750 um2 (`signoff run signoff/mismatch_amp.toml` at 83845bb, docs/ota_layout.md run L1) (pending kascal:cell:cap_cc8_c3, kascal:study:floorplan, kascal:row:area) |
 | S1 | startup passes with a dead bias: a bench that only waits for a settled supply current passes when the bias never starts | startup bench fails when its final current is more than 5 % from the operating-point current at the same corner with the clock held, and when the start falls after the run ends; a planted dead-bias case | open: no startup bench (pending kascal:case:startup_dead_bias) |
 | S2 | an OTA bench with an ideal bias hides the rppd corner: 20.5 MHz x 0.91 = 18.7 MHz < 20 MHz | ota_ac, loop, psrr and mc bias A1 and A2 from bias_gen, extracted in the layout view; a test that no bench deck holds an ideal bias source | closed for ota_ac, loop and psrr: each biases every OTA from bias_gen (`tests/test_bench_decks.py::test_otas_biased_from_bias_gen`); ota_ugf least 24.69 MHz at ss_wcs_1v08 with rppd wcs. In the layout variant the OTAs are biased from the extracted bias_gen: ota_ugf least 24.43 MHz at ss_wcs_1v08 (`signoff run signoff/mismatch_amp.toml` at 83845bb, docs/ota_layout.md). Open for mc (issue 10): pending kascal:case:ota_bench_bias |
 | S3 | az_pm run in one phase only misses the worse one: RST loads A1 with C3 and A2 (about 5.2 pF), P2 about 3.5 pF; output pole 22.6 against 33.6 MHz at gm2 = 740 uS, 9 to 11 deg lost at a 13 to 20 MHz crossing | loop bench runs RST and P2 apart and prints the smaller margin as pm_az_deg | closed: `benches/loop.sp` runs RST and P2 apart and prints the smaller as pm_az_deg; the pick is tested in both orders on a two-pole stand-in (`tests/test_bench_decks.py`). At the sized point RST loses 6.3 to 9.2 deg against P2 over the 17 corners (docs/ota_sizing_figures.md) |
