@@ -1,1 +1,9 @@
 """Own checks that signoff does not make; each exits non-zero on a failure or an unreadable input."""
+
+
+def report(check, found):
+    """Prints each problem of FOUND and the verdict, each line led by CHECK; returns the exit code."""
+    for line in found:
+        print("%s: %s" % (check, line))
+    print("%s: %s" % (check, "FAIL" if found else "PASS"))
+    return 1 if found else 0

@@ -10,6 +10,8 @@ import importlib.util
 import sys
 from pathlib import Path
 
+from kascal.checks import report
+
 MAX_BYTES = 50 * 1024
 
 
@@ -48,10 +50,7 @@ def problems(root):
 def main(argv):
     root = argv[0] if argv else "."
     found = problems(root)
-    for line in found:
-        print("cell_files: %s" % line)
-    print("cell_files: %s" % ("FAIL" if found else "PASS"))
-    return 1 if found else 0
+    return report("cell_files", found)
 
 
 if __name__ == "__main__":

@@ -15,6 +15,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+from kascal import cells
+from kascal.checks import report
+
 PENDING_CELL = "kascal:cell:"
 
 
@@ -74,18 +77,13 @@ def problems(named, drawn, pending):
 
 
 def main(argv):
-    from kascal import cells
-
     root = argv[0] if argv else "."
     try:
         found = problems(configured(root), cells.names(), pending_cells(Path(root, "signoff", "pending").read_text()))
     except (OSError, ValueError) as e:
         print("cell_list: FAIL: %s" % e)
         return 1
-    for line in found:
-        print("cell_list: %s" % line)
-    print("cell_list: %s" % ("FAIL" if found else "PASS"))
-    return 1 if found else 0
+    return report("cell_list", found)
 
 
 if __name__ == "__main__":
