@@ -45,18 +45,18 @@ def configured(root):
 
 def pending_cells(text):
     """NAME of every kascal:cell:NAME row of a pending list, in its order."""
-    cells = []
+    names = []
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
-        if not words or words[0].startswith("#") or not words[0].startswith(PENDING_CELL):
+        if not words or not words[0].startswith(PENDING_CELL):
             continue
         name = words[0][len(PENDING_CELL):]
         if not name or ":" in name:
             raise ValueError("signoff/pending line %d: %r is no kascal:cell:NAME key" % (number, words[0]))
         if len(words) < 2:
             raise ValueError("signoff/pending line %d: %s has no reason" % (number, words[0]))
-        cells.append(name)
-    return cells
+        names.append(name)
+    return names
 
 
 def problems(named, drawn, pending):
