@@ -10,7 +10,7 @@ endif
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find kascal -name '*.py' 2>/dev/null)
 
-.PHONY: all gds signoff checks check-rings test pytest studies ota-layout-study sizing sizing-smoke sizing-report lock fixtures clean
+.PHONY: all gds signoff checks check-rings test pytest studies ota-layout-study block-study sizing sizing-smoke sizing-report lock fixtures clean
 
 all: gds netlist signoff
 
@@ -58,6 +58,16 @@ ota-layout-study: gds netlist
 	$(PYTHON) benches/studies/ota_layout.py table
 	$(PYTHON) benches/studies/ota_layout.py picture
 
+# Figures of docs/ratio.md and docs/phase_drv.md that signoff does not print: the second method for the
+# theta editor (an ideal capacitor of the printed change of C2 beside C2, at tt_1v20 and ss_wcs_1v08),
+# and phase_drv's skew bench at 17 corners three at a time. Outside CI, output under build/studies/.
+block-study: netlist
+	for c in tt_1v20 ss_wcs_1v08; do \
+	  signoff sim signoff/mismatch_amp.toml theta --corner $$c --schematic --out build/studies/theta_$$c && \
+	  $(PYTHON) benches/studies/theta_parallel.py build/studies/theta_$$c/spec/theta/$$c --out build/studies/theta_parallel_$$c || exit 1; \
+	done
+	sh benches/studies/drv_corners.sh
+
 # Optuna sizing of the OTA (architecture 4, docs/ota_sizing.md): outside CI. It rewrites
 # design/ota_miller.yaml, writes the sizes into the schematics, netlists them again and writes
 # docs/ota_sizing_figures.md from the new point.
@@ -95,8 +105,9 @@ clean:
 	rm -rf build
 
 # Netlists of the xschem schematics (schematics/CELL.sch with its pin order from CELL.sym): xschem in
-# batch mode writes the top level as `.subckt CELL ... .ends` (top_is_subckt; lvs_netlist would also
-# swap to the kit's lvs_format, MM1 in place of XM1). xschem exits 0 on some errors (a missing
+# batch mode, run in build/sch so that a block finds its children's symbols and schematics there,
+# writes the top level as `.subckt CELL ... .ends` (top_is_subckt; lvs_netlist would also swap to
+# the kit's lvs_format, MM1 in place of XM1). xschem exits 0 on some errors (a missing
 # symbol) and still writes a file, so the netlist and its log are checked too; a bad one is removed.
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -110,17 +121,21 @@ netlist: $(SCH_CELLS:%=build/netlist/%.spice)
 # The schematics are netlisted from copies annotated with design/ota_miller.yaml, so that the
 # design file is the one place that the schematic and the layout both read (a fault that edits it
 # reaches both views). On committed files the annotation changes nothing (tests check that).
-build/sch/annotated: $(SCH_CELLS:%=schematics/%.sch) $(SCH_CELLS:%=schematics/%.sym) design/ota_miller.yaml
+# Every symbol is copied: the SPICE cells (the switches, the cap array) have symbols of type primitive, which
+# xschem instantiates by name without a schematic; signoff supplies their subcircuits.
+SYMBOLS := $(wildcard schematics/*.sym)
+build/sch/annotated: $(SCH_CELLS:%=schematics/%.sch) $(SYMBOLS) design/ota_miller.yaml
 	@rm -rf build/sch && mkdir -p build/sch
-	cp $(SCH_CELLS:%=schematics/%.sch) $(SCH_CELLS:%=schematics/%.sym) build/sch/
+	cp $(SCH_CELLS:%=schematics/%.sch) $(SYMBOLS) build/sch/
 	$(PYTHON) -m kascal.sizing.annotate design/ota_miller.yaml build/sch
 	@touch $@
 
 build/netlist/%.spice: build/sch/annotated
 	@mkdir -p build/netlist
 	@rm -f $@ build/netlist/$*.log
-	PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 xschem -q -x -n -s --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
-	  -o build/netlist -N $*.spice -l build/netlist/$*.log build/sch/$*.sch || { rm -f $@; exit 1; }
+	cd build/sch && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 xschem -q -x -n -s --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :[pwd]' \
+	  -o ../netlist -N $*.spice -l ../netlist/$*.log $*.sch || { rm -f ../netlist/$*.spice; exit 1; }
 	@test -s $@ || { echo "$@: xschem wrote no netlist"; exit 1; }
 	@if grep -n -i 'IS MISSING\|error\|not found' $@ build/netlist/$*.log; then rm -f $@; exit 1; fi
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "$@: no .subckt $* ... .ends"; rm -f $@; exit 1; }

@@ -1,0 +1,66 @@
+* ratio: the mismatch amplifier at theta = 1 (C1 = C2 = 8 units as drawn), reset and then ten
+* cycles of phase 1 and phase 2 (architecture 1.1 and 1.4; row ratio_error). No netlist edit: a
+* layout fault (one C2 unit removed) shows as a figure here, not as an error.
+* Clock (architecture 1.2): RST high for the first cycle, then 1 MHz cycles of P1 and P2, each
+* 450 ns high with 1 ns edges and 50 ns between them (the 1 us cycle leaves 50 ns where
+* architecture 1.2 asks for at least 25 ns of non-overlap).
+* dV_k = V(OUT) - V(VCM) at the end of phase 1 of cycle k: at k*tcyc + tph - tedge, 1 ns before P1
+* starts to fall (P1 is high from k*tcyc + tedge to k*tcyc + tph), so before phase_drv moves any switch. A1 is auto-zeroed against VCM, so dV_k holds no
+* offset of A1.
+* Prints dv1_v .. dv10_v (volts), v_in_v, dv10_per_vin (V/V) and err_pct = 100 dV_10 / (10 V_IN).
+* kascal.bench.theta runs this same deck on netlists whose C2 it has edited, and reads the same lines.
+
+.param vcm = 0.65
+.param vin = {vcm + 0.3}
+.param tcyc = 1u
+.param tph = 450n
+.param tgap = 50n
+.param tedge = 1n
+
+Vdd vdd 0 dc {vdd}
+Vcm vcm 0 dc {vcm}
+Vvin vin 0 dc {vin}
+Vrst rst 0 pwl(0 {vdd} {tcyc - tgap - tedge} {vdd} {tcyc - tgap} 0)
+Vp1 p1 0 pulse(0 {vdd} {tcyc} {tedge} {tedge} {tph - tedge} {tcyc})
+Vp2 p2 0 pulse(0 {vdd} {tcyc + tph + tgap} {tedge} {tedge} {tph - tedge} {tcyc})
+Xamp vin vcm rst p1 p2 out hold vdd 0 mismatch_amp
+
+.control
+set wr_singlescale
+* 10.5 us: the end of phase 1 of cycle 10 (10.45 us) and 50 ns more; a 2 ns ceiling keeps
+* each 450 ns phase in more than 200 steps, and every edge is a breakpoint of its source.
+tran 0.5n 10.5u 0 2n
+let d = v(out) - v(vcm)
+let t = time
+let n = length(t)
+let v_in_v = v(vin)[0] - v(vcm)[0]
+echo "v_in_v = $&v_in_v"
+* dV_k by linear interpolation at tk = k*tcyc + tph - tedge (keep in step with the .params); vectors
+* rather than meas, whose own lines would print a scratch name ten times.
+let j = 1
+let k = 1
+while k <= 10
+  let tk = k*1e-6 + 449e-9
+  while t[j] < tk
+    let j = j + 1
+  end
+  let a = (tk - t[j-1])/(t[j] - t[j-1])
+  let dv$&k = d[j-1] + a*(d[j] - d[j-1])
+  let k = k + 1
+end
+echo "dv1_v = $&dv1"
+echo "dv2_v = $&dv2"
+echo "dv3_v = $&dv3"
+echo "dv4_v = $&dv4"
+echo "dv5_v = $&dv5"
+echo "dv6_v = $&dv6"
+echo "dv7_v = $&dv7"
+echo "dv8_v = $&dv8"
+echo "dv9_v = $&dv9"
+echo "dv10_v = $&dv10"
+let dv10_per_vin = dv10/v_in_v
+let err_pct = 100*dv10/(10*v_in_v)
+echo "dv10_per_vin = $&dv10_per_vin"
+echo "err_pct = $&err_pct"
+.endc
+.end

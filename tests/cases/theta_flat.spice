@@ -1,0 +1,26 @@
+* An 8 + 8 cap_cmim block written flat, in mixed case and with a continuation line, for tests/test_theta.py.
+.subckt mismatch_amp VIN VCM RST P1 P2 OUT HOLD VDD VSS
+*.PININFO VIN:I VCM:I RST:I P1:I P2:I OUT:O HOLD:O VDD:B VSS:B
+XM1 o1 X tail VSS sg13_lv_nmos w=5u l=1.25u ng=1 m=4
+XM2 OUT o1 VDD VDD sg13_lv_pmos w=7.5u l=0.3u ng=1 m=11
+XRZ o1 cz VSS rppd w=0.5u l=10.5u m=1 b=0
+XC1_1 X c1b cap_cmim w=12e-6 l=12e-6
+XC1_2 X c1b cap_cmim w=12e-6 l=12e-6
+XC1_3 X c1b cap_cmim w=12e-6 l=12e-6
+XC1_4 X c1b cap_cmim w=12e-6 l=12e-6
+XC1_5 X c1b cap_cmim w=12e-6 l=12e-6
+XC1_6 X c1b cap_cmim w=12e-6 l=12e-6
+XC1_7 X c1b cap_cmim w=12e-6 l=12e-6
+XC1_8 X c1b cap_cmim w=12e-6 l=12e-6
+XC2_1 X C2B cap_cmim W=12u L=12u
+XC2_2 X C2B cap_cmim W=12u L=12u
+XC2_3 X C2B cap_cmim W=12u L=12u
+XC2_4 X C2B cap_cmim W=12u L=12u
+XC2_5 X C2B cap_cmim W=12u L=12u
+XC2_6 X C2B cap_cmim W=12u L=12u
+XC2_7 X C2B cap_cmim W=12u L=12u
+xc2_8 x c2b cap_cmim
++ w = 12e-6 l = 12e-6 m=1
+XCC1 cz OUT cap_cmim w=14u l=14u m=1
+XDUM VSS VSS cap_cmim w=12e-6 l=12e-6 m=20
+.ends
