@@ -25,6 +25,12 @@ Vp1 p1 0 pulse(0 {vdd} {tcyc} {tedge} {tedge} {tph - tedge} {tcyc})
 Vp2 p2 0 pulse(0 {vdd} {tcyc + tph + tgap} {tedge} {tedge} {tph - tedge} {tcyc})
 Xamp vin vcm rst p1 p2 out hold vdd 0 mismatch_amp
 
+* ngspice's default reltol (1e-3) leaves dV10 at theta = 1 several mV off: +0.16 mV at tt_1v20
+* where 1e-4 reads -2.00 mV and 1e-5 -1.91 mV, and +0.42 mV at ff_wcs_1v08 where 1e-4 reads
+* -4.38 mV (benches/studies/ratio_study.py tolerance, docs/ratio.md). 1e-4 is as tight as the
+* rows need (the resolve column allows 1.2 mV) at about the same run time.
+.option reltol=1e-4
+
 .control
 set wr_singlescale
 * 10.5 us: the end of phase 1 of cycle 10 (10.45 us) and 50 ns more; a 2 ns ceiling keeps
