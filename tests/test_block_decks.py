@@ -2,12 +2,12 @@
 answer (tests/cases/supply_standin.sp); benches/ratio.sp is run the same way by the ideal bench
 (tests/test_ideal_bench.py)."""
 import os
-import subprocess
 
 import pytest
 
 import cases
 from kascal import figures
+from test_bench_decks import run as run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -19,11 +19,7 @@ def deck_body(name):
 
 
 def run(tmp_path, circuit, deck, vdd=1.2):
-    path = tmp_path / "run.sp"
-    path.write_text("* stand-in\n.param vdd=%g\n%s\n%s" % (vdd, circuit, deck_body(deck)))
-    p = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True,
-                       env=dict(os.environ, HOME=str(tmp_path)))
-    return p.stdout + p.stderr
+    return run_deck(tmp_path, ".param vdd=%g\n%s" % (vdd, circuit), deck_body(deck))
 
 
 def test_supply_cycle_average(tmp_path):

@@ -27,6 +27,7 @@ from pathlib import Path
 
 from kascal import figures
 from kascal.cells import cap_cc8
+from kascal.checks import cap_units
 from kascal.checks.cap_units import Undecided, logical_lines
 
 TOP = "mismatch_amp"
@@ -55,8 +56,6 @@ NGSPICE_ERROR = re.compile(
     r"singular matrix|gmin stepping failed|source stepping failed|can't find|cannot open",
     re.I | re.M)
 RATIO_FIGURES = ["v_in_v"] + ["dv%d_v" % k for k in range(1, 11)] + ["dv10_per_vin"]
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-         "f": 1e-15, "mil": 25.4e-6}
 
 
 class ThetaError(RuntimeError):
@@ -279,10 +278,10 @@ def flat_text(netlist, leaves, note, extra=()):
 
 def number(text):
     """A plain SPICE number with an optional scale and unit letters (12e-6, 12u, 12um)."""
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", text.strip().lower())
-    if not m:
-        raise ThetaError("%r is no plain number" % text)
-    return float(m.group(1)) * SCALE.get(m.group(2) or "", 1.0)
+    try:
+        return cap_units.spice_number(text)
+    except Undecided as e:
+        raise ThetaError(str(e)) from None
 
 
 def c2_units(leaves):

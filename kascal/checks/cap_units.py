@@ -41,14 +41,18 @@ def logical_lines(text):
     return out
 
 
-def _number(text):
-    """A plain SPICE number (optionally in braces or quotes) as a float, else Undecided."""
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15, "mil": 25.4e-6}
+
+
+def spice_number(text):
+    """A plain SPICE number (optionally in braces or quotes, with a scale and unit letters:
+    12e-6, 12u, 12um) as a float, else Undecided; kascal.bench.theta reads w, l and m with it too."""
     value = text.strip().strip("{}'\"").strip()
-    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", value.lower())
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", value.lower())
     if not match:
-        raise Undecided("m = %r is no plain number" % text)
-    return float(match.group(1)) * scale.get(match.group(2) or "", 1.0)
+        raise Undecided("%r is no plain number" % text)
+    return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
 
 
 def cap_instances(text):
@@ -69,7 +73,7 @@ def cap_instances(text):
         nets = positional[1:-1]
         if len(nets) != 2:
             raise Undecided("line %d: %s has %d nets, 2 expected: %s" % (number, MODEL, len(nets), line))
-        m = _number(params["m"]) if "m" in params else 1.0
+        m = spice_number(params["m"]) if "m" in params else 1.0
         found.append((number, positional[0], nets[0], nets[1], m))
     return found
 

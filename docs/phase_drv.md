@@ -61,7 +61,8 @@ Sizes, W in um (NMOS/PMOS), L = 0.13 um unless named:
 
 | run | commit | command | date | output |
 |---|---|---|---|---|
-| S | uncommitted at 2026-12-23, on top of 62b86ba | `make netlist && sh benches/studies/drv_corners.sh` (`signoff sim signoff/mismatch_amp.toml drv_skew --corner CORNER --schematic`, 17 corners, three at a time) | 2026-12-23 | build/studies/drv/CORNER.txt, build/studies/drv/CORNER/spec/drv_skew/CORNER/run.sp, run.log |
+| S | made first on the tree before 4a97ff6; again at 4a97ff6 with the same figures | `make netlist && sh benches/studies/drv_corners.sh` (`signoff sim signoff/mismatch_amp.toml drv_skew --corner CORNER --schematic`, 17 corners, three at a time; in `make block-study`) | 2026-12-23 | build/studies/drv/CORNER.txt, build/studies/drv/CORNER/spec/drv_skew/CORNER/run.sp, run.log |
+| S2 | 4a97ff6 | `.ci/run` on a clean clone, empty HOME: its `signoff run signoff/mismatch_amp.toml` (layout variant: tg_12_30 and tg_4_10 extracted with R and C as the loads, phase_drv on its schematic) and `-D view=schematic -D gds=` (the figures of run S again) | 2026-12-23 | build/signoff/mismatch_amp-layout/spec/drv_skew/CORNER/ |
 
 The cells have no resistor or capacitor, and the bench's loads are ideal capacitors: each wcs
 corner printed exactly the figures of its bcs twin (run S).
@@ -111,6 +112,23 @@ Bold: worst of the column.
   docs/tgate.md (run D) reads tg_12_30's charge at 100 ps edges within 0.008 fC of 200 ps at all
   five of its corners; skew dominates.
 - Schematic only: the cell has no layout yet; the lead margin (819 ps) leaves room for wiring.
+
+## With the switch cells extracted (run S2, layout variant)
+
+The same bench with tg_12_30 and tg_4_10 extracted with R and C (their drawn gate wiring and
+overlaps as load), phase_drv still on its schematic:
+
+| figure | least | where | largest | where |
+|---|---|---|---|---|
+| skew_x (ps) | +2.33 | ss_*_1v08 | **+8.53** | sf_*_1v32 |
+| skew_a2 (ps) | -0.55 | fs_*_1v08 | +4.88 | ss_*_1v32 |
+| lead_x (ps) | **826** | ff_*_1v32 | 1108 | ss_*_1v08 |
+| lead_a2 (ps) | **878** | ff_*_1v32 | 1239 | ss_*_1v08 |
+| edge_x (ps) | 84 | | 174 | |
+
+- Against the schematic, the drawn switches load ck more than ckb: skew_x (> 0 when ck is late) moves by about +6 ps at every corner; its span (6.2 ps) is narrower than on the schematic (10.3 ps).
+- Rows drv_skew_x, drv_skew_a2 (20 ps) and both leads are met at 17 corners; drv_skew_x_aim misses at five corners, up to +8.53 ps (sf_*_1v32).
+- XA's PMOS sets the mean skew, so centring it on the extracted loads is a one-width change; it is left for the cell's layout (its own wiring moves it again), not tuned here.
 
 ## Measurement notes
 
