@@ -21,7 +21,7 @@ Benches (architecture 5.2):
 | R3 | c2b0478 | `python3 benches/studies/ratio_study.py tolerance build/signoff/mismatch_amp-schematic/spec/ratio/CORNER` (run R1's folders) | 2026-12-23 |
 | R4 | c2b0478 | `python3 benches/studies/theta_parallel.py build/signoff/mismatch_amp-schematic/spec/theta/CORNER` (run R1's folders; `make block-study` runs the same from its own theta runs) | 2026-12-23 |
 | R5 | c2b0478 | `taskset -c 4 signoff sim signoff/mismatch_amp.toml ratio --corner tt_1v20 --schematic`, and `theta` the same on core 5, at once (another job held cores 0 and 1) | 2026-12-23 |
-| I | c2b0478 | `python3 -m pytest -q tests/test_ideal_bench.py tests/test_theta.py` (the ideal block, `tests/cases/ideal_mismatch_amp*.sp*`) | 2026-12-23 |
+| I | da3a9b7 | in `tests/`: `python3 -c` calling `test_ideal_bench.deviations` on `ideal_mismatch_amp.sp` and `ideal_mismatch_amp_swapped.sp`, and `test_theta.run_command` on `ideal_mismatch_amp_cmim.spice` (the functions `python3 -m pytest -q tests/test_ideal_bench.py tests/test_theta.py` asserts on), printing the largest deviation and dv10_* | 2026-12-23 |
 
 ## The rows on the schematic (run R1)
 
@@ -85,7 +85,7 @@ Each group of switches replaced by an ideal switch (100 ohm, no charge), the res
 | ff_bcs_1v32 | +0.351 mV | -5.610 mV | -5.517 mV | -5.504 mV | -5.587 mV |
 
 - At the default reltol the deck read dV10 2.2 and 6.0 mV off; the block's first run (4a97ff6, `.ci/run`) was made so and read +0.16 mV at tt_1v20, which this run replaces.
-- 1e-4 lies within 0.11 mV of 1e-5 and of a tighter charge tolerance, and its run takes about the time of the default (R5).
+- 1e-4 lies within 0.11 mV of 1e-5 and of a tighter charge tolerance. Its ratio run took 25.4 s on one core (R5), against 26.3 s at the default (4a97ff6, the same command on core 7).
 
 ## Second method for the theta editor (run R4)
 
@@ -102,9 +102,9 @@ An ideal capacitor of the editor's printed change of C2 (-8.72 fF at 0.995, +8.7
 ## The ideal bench (run I)
 
 `tests/cases/ideal_mismatch_amp.sp`: VCVS op-amps (gain 1e6), ideal switches and capacitors, the phase sequence of `benches/ratio.sp`, in `tests/` only.
-- dV_k within 2 % of the closed form for k = 1..10 and theta 0.99, 0.995, 0.999, 1.001, 1.005, 1.01; largest deviation -0.0071 %, at theta = 1.01, k = 9.
-- With C1 and C2 exchanged the comparison fails, by -190 to -211 %.
-- Through the whole theta command (ideal block, C1 and C2 as cap_cmim units): dv10_0995 = 0.048885 V/V (closed form 0.048890), not 0.0147 (the volts).
+- dV_k within 2 % of the closed form for k = 1..10 and theta 0.99, 0.995, 0.999, 1.001, 1.005, 1.01; largest deviation -0.0022 %, at theta = 1.001, k = 10.
+- With C1 and C2 exchanged the comparison fails, by -191 to -211 %.
+- Through the whole theta command (ideal block, C1 and C2 as cap_cmim units): dv10_0995 = 0.0488894 V/V (closed form 0.0488899), not 0.0147 (the volts); dv10_1005 = -0.0511408 (closed form -0.0511401).
 
 ## dV_k / V_IN at tt_1v20 against the closed form and the paper (run R1)
 
