@@ -19,14 +19,15 @@ deck run by its own ngspice process, one after the other.
 A study for a document, not a check: it exits 1 only on a run it cannot read.
 """
 import argparse
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kascal import figures  # noqa: E402
+from theta_parallel import spice_init_env  # noqa: E402
 
 IDEAL = """
 .subckt tg_ideal a b clk clkb dn dp VDD VSS
@@ -69,12 +70,11 @@ def with_options(deck, option, step):
     return deck
 
 
-def run(folder, deck, cells, init):
+def run(folder, deck, cells, env):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells)
     (folder / "run.sp").write_text(deck)
-    got = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                         env=dict(os.environ, SPICE_USERINIT_DIR=str(init.resolve())))
+    got = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=env)
     (folder / "run.log").write_text(got.stdout + got.stderr)
     return figures.read(got.stdout, ["dv10_v"])["dv10_v"]
 
@@ -88,8 +88,8 @@ def main():
     source = Path(args.run_folder)
     deck, cells = (source / "run.sp").read_text(), (source / "cells.spice").read_text()
     # signoff's own start-up file (the kit's OSDI models), beside the spec folder of its run
-    init = next((p / "spice" for p in source.parents if (p / "spice" / ".spiceinit").is_file()), None)
-    if init is None:
+    env = spice_init_env(source)
+    if "SPICE_USERINIT_DIR" not in env or not Path(env["SPICE_USERINIT_DIR"], ".spiceinit").is_file():
         print("ratio_study: no spice/.spiceinit above %s" % source, file=sys.stderr)
         return 1
     if args.study == "parts":
@@ -98,7 +98,7 @@ def main():
         variants = [(name, with_options(deck, option, step), cells) for name, option, step in TOLERANCES]
     for name, text, netlist in variants:
         try:
-            dv10 = run(Path(args.out) / args.study / source.name / name, text, netlist, init)
+            dv10 = run(Path(args.out) / args.study / source.name / name, text, netlist, env)
         except ValueError as e:
             print("ratio_study: %s: %s" % (name, e), file=sys.stderr)
             return 1

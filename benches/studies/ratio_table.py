@@ -9,13 +9,15 @@ every corner beside the closed form (kascal.theory), and dV_k / V_IN at tt_1v20 
 form and the paper's simulated table. A figure missing from a log stops it.
 """
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from kascal import figures, theory  # noqa: E402
 
-CORNERS = ["tt_1v20"] + ["%s_%s_%s" % (p, c, v) for p in ("ss", "ff", "sf", "fs")
-                         for c in ("wcs", "bcs") for v in ("1v08", "1v32")]
+# the corners of the specification, in its order
+with open(Path(__file__).resolve().parents[2] / "signoff" / "mismatch_amp.limits.toml", "rb") as _f:
+    CORNERS = [corner["name"] for corner in tomllib.load(_f)["corner"]]
 THETAS = (("0995", 0.995), ("1005", 1.005), ("0999", 0.999), ("1001", 1.001))
 # Tiew and Geiger, "An Alternative Method for Characterizing Capacitor Matching", section
 # "Simulation result": the simulated dV_OUT per volt (HSPICE, 82 dB, 10 MHz op-amp), k = 1..10
