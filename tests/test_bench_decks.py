@@ -133,9 +133,79 @@ def test_startup_too_late_gives_no_figure(tmp_path):
         figures.read(got, ["bias_settle_us"])
 
 
+def block_startup(**params):
+    """tests/cases/startup_standin.sp with PARAMS over its defaults (all copies at 30 uA)."""
+    values = dict(final_ua=30.0, live_ua=30.0, tau_us=2.0, dead_ua=30.0, dead_tau_us=1.0, nb_v=0.42)
+    values.update(params)
+    return with_params("startup_standin.sp", **values)
+
+
+def block_settle(tmp_path, **params):
+    got = run(tmp_path, block_startup(**params), control_of("startup.sp"))
+    return got, figures.read(got, ["live_ua", "final_ua", "dead_final_ua", "exit_us", "dead_exit_us"])
+
+
+def test_block_startup_figure_matches_hand(tmp_path):
+    # as test_startup_figure_matches_hand: the ramped load enters its 5 % band 12.76 us in, 3.76 us
+    # after VDD crosses 90 %; the dead copy, let go at 1 us with tau = 1 us, is in band by 4.0 us.
+    got, fig = block_settle(tmp_path)
+    assert figures.read(got, ["settle_us"])["settle_us"] == pytest.approx(3.76, abs=0.05)
+    assert fig["exit_us"] == pytest.approx(12.76, abs=0.05)
+    assert fig["live_ua"] == pytest.approx(30.0, rel=1e-3)
+    assert fig["final_ua"] == pytest.approx(30.0, rel=1e-3)
+    assert fig["dead_exit_us"] == pytest.approx(1.0 + math.log(20.0), abs=0.05)
+
+
+def test_block_startup_slow_is_longer(tmp_path):
+    fast = figures.read(run(tmp_path, block_startup(tau_us=1.0), control_of("startup.sp")), ["settle_us"])
+    slow = figures.read(run(tmp_path, block_startup(tau_us=4.0), control_of("startup.sp")), ["settle_us"])
+    assert slow["settle_us"] > fast["settle_us"] + 5
+
+
+# final current against the live one: 5.33 % and 4.67 % off, on each side
+@pytest.mark.parametrize("which", ["final_ua", "dead_ua"])
+@pytest.mark.parametrize("value, gives", [(31.6, False), (31.4, True), (28.4, False), (28.6, True)])
+def test_block_startup_final_against_live(tmp_path, which, value, gives):
+    got = run(tmp_path, block_startup(**{which: value}), control_of("startup.sp"))
+    if gives:
+        assert figures.read(got, ["settle_us"])["settle_us"] >= 0
+    else:
+        with pytest.raises(ValueError, match="missing"):
+            figures.read(got, ["settle_us"])
+
+
+# tau 25 us: the ramped copy ends at 0.884 x 30 uA and leaves its band at 51 us (live and dead set to match);
+# dead tau 17 us: the dead copy ends at 29.07 uA and leaves the live band at 1 + 17 ln 20 = 51.9 us
+@pytest.mark.parametrize("params, reason", [
+    (dict(final_ua=1.0), "ramped copy ends more than 5 %"),
+    (dict(dead_ua=0.02), "started dead ends more than 5 %"),
+    (dict(tau_us=25.0, live_ua=26.5, dead_ua=26.5), "ramped copy left its band"),
+    (dict(dead_tau_us=17.0), "started dead left its band"),
+    (dict(nb_v=0.19), "not live")],
+    ids=["ramp_dead", "copy_stays_dead", "ramp_too_late", "dead_too_late", "live_not_live"])
+def test_block_startup_gives_no_figure(tmp_path, params, reason):
+    got = run(tmp_path, block_startup(**params), control_of("startup.sp"))
+    assert reason in got
+    with pytest.raises(ValueError, match="missing"):
+        figures.read(got, ["settle_us"])
+
+
+def test_block_startup_garbled_supply_gives_no_figure(tmp_path):
+    # the live copy's supply source missing: ngspice can't read i(Vddl), and no settle_us is printed
+    circuit = re.sub(r"^Vddl .*$", "", block_startup(), count=1, flags=re.M).replace("Xlive vddl", "Xlive vddx")
+    got = run(tmp_path, circuit, control_of("startup.sp"))
+    with pytest.raises(ValueError, match="missing"):
+        figures.read(got, ["settle_us"])
+
+
+def test_block_startup_live_just_live(tmp_path):
+    got = run(tmp_path, block_startup(nb_v=0.21), control_of("startup.sp"))
+    assert figures.read(got, ["settle_us"])["settle_us"] == pytest.approx(3.76, abs=0.05)
+
+
 # ---- case ota_bench_bias: every OTA in a deck is biased from a bias_gen of the same deck ---------
 
-@pytest.mark.parametrize("deck", ["ota_ac.sp", "loop.sp", "psrr.sp"])
+@pytest.mark.parametrize("deck", ["ota_ac.sp", "loop.sp", "psrr.sp", "mc.sp"])
 def test_otas_biased_from_bias_gen(deck):
     with open(os.path.join(BENCHES, deck)) as f:
         lines = [ln.split() for ln in f if ln.strip() and not ln.startswith(("*", "."))]
