@@ -103,3 +103,43 @@ def test_tolerance_variants_change_only_their_line():
 def test_deck_without_its_option_line_fails():
     with pytest.raises(ValueError):
         ratio_parts.with_options(DECK.replace(".option reltol=1e-4\n", ""), ".option reltol=1e-5", None)
+
+
+# ---- benches/studies/block_table.py: the corner table of docs/block_schematic.md -----------------
+
+block_table = load("block_table")
+
+
+def values_csv(tmp_path, drop=None, extra=""):
+    lines = ["row,where,value,unit,netlist"]
+    for _, rows in block_table.GROUPS:
+        for r in rows:
+            for c in (["tt_1v20"] if r == "supply_current" else block_table.CORNERS):
+                if (r, c) != drop:
+                    lines.append("%s,%s,1.5,,schematic" % (r, c))
+    lines.append('mc_yield,"ss_wcs_1v08, mean of 40 samples",0.95,,schematic')
+    p = tmp_path / "values.csv"
+    p.write_text("\n".join(lines) + "\n" + extra)
+    return p
+
+
+def test_block_table_a_line_a_corner(tmp_path):
+    text = block_table.table(values_csv(tmp_path))
+    assert text.count("\n| tt_1v20 |") == 3 and text.count("\n| fs_bcs_1v32 |") == 3
+    # supply_current is printed at tt_1v20 only, '-' elsewhere; Hz in MHz
+    assert "| 1.5e-06 |" in text and " - |" in text and "ota_ugf (MHz)" in text
+
+
+def test_block_table_one_missing_value_is_a_dash_but_a_missing_row_stops(tmp_path):
+    assert "-" in block_table.table(values_csv(tmp_path, drop=("startup", "ff_bcs_1v32")))
+    p = values_csv(tmp_path)
+    p.write_text("\n".join(l for l in p.read_text().splitlines() if not l.startswith("startup,")) + "\n")
+    with pytest.raises(ValueError, match="no value of startup"):
+        block_table.table(p)
+
+
+@pytest.mark.parametrize("extra", ["startup,nokit_tt,1,,schematic\n", "startup,tt_1v20,2,,schematic\n"],
+                         ids=["unknown_corner", "twice"])
+def test_block_table_bad_line_stops(tmp_path, extra):
+    with pytest.raises(ValueError):
+        block_table.table(values_csv(tmp_path, extra=extra))
