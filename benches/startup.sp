@@ -61,8 +61,8 @@ echo "live_nbias_v = $&live_nbias_v"
 set live = "$&live_ua"
 set live_nbias = "$&live_nbias_v"
 * 60 us: a settle at the row's 20 us limit ends at 29 us, and 10 us more must follow it. Steps of
-* 50 ns at most: at ss_bcs_1v08, settle_us 0.3894 us against 0.3898 us with 20 ns steps, in 21 s
-* against 38 s (docs/block_schematic.md, run S0: benches/studies/startup_step.py)
+* 50 ns at most: at ss_wcs_1v08, settle_us 0.4096 us against 0.4050 us with 20 ns steps, in 24 s
+* against 42 s (docs/block_schematic.md, run S0: benches/studies/startup_step.py)
 tran 10n 60u 0 50n
 let live = $live
 let live_nbias = $live_nbias
@@ -92,17 +92,26 @@ if sw > 0
 end
 echo "final_ua = $&final_ua"
 echo "dead_final_ua = $&dead_final_ua"
-* the last point outside each band: the ramped copy against its own final value, the dead copy
-* against the live current
+* the last exit from each band: the ramped copy against its own final value, the dead copy against
+* the live current; the crossing is interpolated between the last point outside and the next one,
+* so that the figure does not move with the step (which is up to 50 ns)
+let dev_r = abs(idd_r - final_ua) - 0.05*abs(final_ua)
+let dev_d = abs(idd_d - live) - 0.05*abs(live)
 let exit_r = 0
 let exit_d = 0
 let k = 0
 while k < n
-  if abs(idd_r[k] - final_ua) > 0.05*abs(final_ua)
+  if dev_r[k] > 0
     let exit_r = t[k]
+    if k < n - 1
+      let exit_r = t[k] + (t[k+1] - t[k])*dev_r[k]/(dev_r[k] - dev_r[k+1])
+    end
   end
-  if abs(idd_d[k] - live) > 0.05*abs(live)
+  if dev_d[k] > 0
     let exit_d = t[k]
+    if k < n - 1
+      let exit_d = t[k] + (t[k+1] - t[k])*dev_d[k]/(dev_d[k] - dev_d[k+1])
+    end
   end
   let k = k + 1
 end

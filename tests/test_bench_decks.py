@@ -149,11 +149,14 @@ def test_block_startup_figure_matches_hand(tmp_path):
     # as test_startup_figure_matches_hand: the ramped load enters its 5 % band 12.76 us in, 3.76 us
     # after VDD crosses 90 %; the dead copy, let go at 1 us with tau = 1 us, is in band by 4.0 us.
     got, fig = block_settle(tmp_path)
-    assert figures.read(got, ["settle_us"])["settle_us"] == pytest.approx(3.76, abs=0.05)
-    assert fig["exit_us"] == pytest.approx(12.76, abs=0.05)
+    # by hand: lag at 10 us = (tau / tramp)(1 - exp(-5)) = 0.19865, in band at 10 + 2 ln(0.19865 / 0.05)
+    # = 12.7591 us; the crossing is interpolated, so it holds to 5 ns with steps of up to 50 ns
+    assert figures.read(got, ["settle_us"])["settle_us"] == pytest.approx(3.7591, abs=0.005)
+    assert fig["exit_us"] == pytest.approx(12.7591, abs=0.005)
     assert fig["live_ua"] == pytest.approx(30.0, rel=1e-3)
     assert fig["final_ua"] == pytest.approx(30.0, rel=1e-3)
-    assert fig["dead_exit_us"] == pytest.approx(1.0 + math.log(20.0), abs=0.05)
+    # the clamp's step runs from 1.00 to 1.01 us: in band at 1.005 + ln 20 = 4.0007 us
+    assert fig["dead_exit_us"] == pytest.approx(1.005 + math.log(20.0), abs=0.005)
 
 
 def test_block_startup_slow_is_longer(tmp_path):

@@ -56,6 +56,8 @@ def main(argv):
         d = out / step
         d.mkdir(parents=True, exist_ok=True)
         (d / "run.sp").write_text(deck)
+        for f in run_folder.glob("*.spice"):  # the cells the deck includes by a relative path
+            (d / f.name).write_text(f.read_text())
         t0 = time.time()
         p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, capture_output=True, text=True,
                            env=dict(os.environ, SPICE_USERINIT_DIR=str(spice.resolve())))
