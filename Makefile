@@ -10,7 +10,7 @@ endif
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find kascal -name '*.py' 2>/dev/null)
 
-.PHONY: all gds signoff checks check-rings test pytest studies ota-layout-study block-study sizing sizing-smoke sizing-report lock fixtures clean
+.PHONY: all gds signoff checks check-rings test pytest studies ota-layout-study block-study block-mc sizing sizing-smoke sizing-report lock fixtures clean
 
 all: gds netlist signoff
 
@@ -67,6 +67,15 @@ block-study: netlist
 	  $(PYTHON) benches/studies/theta_parallel.py build/studies/theta_$$c/spec/theta/$$c --out build/studies/theta_parallel_$$c || exit 1; \
 	done
 	sh benches/studies/drv_corners.sh
+
+# Figures of docs/block_schematic.md from the schematic variant's run (make signoff, or its last line
+# alone): sigma(err_pct) over the mc samples against the hand figure, every row at every corner, and
+# the startup bench at steps of 20 and 50 ns at its slowest corner. Outside CI.
+SCH_SPEC = build/signoff/mismatch_amp-schematic
+block-mc:
+	$(PYTHON) benches/studies/mc_sigma.py $(SCH_SPEC)/spec
+	$(PYTHON) benches/studies/block_table.py $(SCH_SPEC)/spec
+	$(PYTHON) benches/studies/startup_step.py $(SCH_SPEC)/spec/startup/ss_wcs_1v08 $(SCH_SPEC)/spice --out build/studies/startup_step
 
 # Optuna sizing of the OTA (architecture 4, docs/ota_sizing.md): outside CI. It rewrites
 # design/ota_miller.yaml, writes the sizes into the schematics, netlists them again and writes

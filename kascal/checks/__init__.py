@@ -1,4 +1,6 @@
-"""Own checks that signoff does not make; each exits non-zero on a failure or an unreadable input."""
+"""Own checks that signoff does not make; each exits non-zero on a failure or an unreadable input, except
+yield_flag, the post of the mc bench, which prints all_pass = 0 for a failed sample and exits 0 so that
+signoff takes the figure (it exits 2 only on its own configuration errors)."""
 
 
 def report(check, found):

@@ -12,7 +12,7 @@ schematics are written apart from the layout (`schematics/`); benches are ngspic
 ## What it needs
 
 - The IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`): `$PDK_ROOT/ihp-sg13g2`.
-- Python 3.9 or newer with the `klayout` module; `pytest` for the tests.
+- Python 3.11 or newer (tomllib) with the `klayout` module; `pytest` for the tests.
 - ngspice, Magic, Netgen and KLayout on PATH (signoff runs them).
 - The `signoff` command, the project's sign-off. Its last line decides:
   only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is on
@@ -34,6 +34,8 @@ Outside CI:
     make ota-layout-study   # the hand figures, table and pictures of docs/ota_layout.md (after make signoff)
     make block-study        # the theta editor against an ideal parallel capacitor (docs/ratio.md) and
                             # phase_drv's skew at 17 corners (docs/phase_drv.md)
+    make block-mc           # the Monte Carlo against its hand figure, the corner table, the startup
+                            # bench's step (docs/block_schematic.md, after the schematic variant)
 
 ## Layout of the project
 
@@ -51,15 +53,15 @@ Outside CI:
 | `kascal/figures.py` | reads the `name = number` lines of bench logs for own checks and studies |
 | `kascal/theory.py` | dV_k = (1 - theta^k) V_IN and its recurrence |
 | `kascal/bench/theta.py` | the theta bench (signoff command): C2's units edited to theta x their own on a copy of the block's netlist, benches/ratio.sp run at theta 0.995, 1.005, 0.999, 1.001 in one ngspice process |
-| `kascal/checks/` | own checks signoff does not make (`cap_hand`, `cap_units`, `cell_files`, `cell_list`, `guard_ring`: `make check-rings`) |
+| `kascal/checks/` | own checks signoff does not make (`cap_hand`, `cap_units`, `cell_files`, `cell_list`, `guard_ring`: `make check-rings`), and `yield_flag`, the post of the mc bench |
 | `schematics/` | SPICE schematics of the primitive cells, with xschem symbols for those the block uses (`tg_12_30`, `tg_4_10`, `cap_cc8`); xschem schematics and symbols of `ota_miller`, `bias_gen`, `inverter`, `phase_drv` and `mismatch_amp`, netlisted by `make netlist` to `build/netlist/CELL.spice` from copies annotated with the design file |
 | `design/ota_miller.yaml` | sizes of `ota_miller` and `bias_gen`, VCM and the switch on X: written by the sizing study, read by the schematics (`kascal.sizing.annotate`), the benches and the study |
 | `kascal/sizing/` | `design.py` (the design file and netlist sizes), `ota.py` (the Optuna study), `annotate.py` (sizes into the .sch), `report.py` (figures of the design point) |
-| `benches/` | ngspice decks run by signoff: primitives (cap_ratio, pair_offset, mirror_ratio, tg_*), the OTA (ota_ac, loop, psrr), the bias (bias_startup), the block (ratio, supply; theta is `kascal.bench.theta`) and its clock driver (drv_skew) |
+| `benches/` | ngspice decks run by signoff: primitives (cap_ratio, pair_offset, mirror_ratio, tg_*), the OTA (ota_ac, loop, psrr), the bias (bias_startup), the block (ratio, supply, startup, mc; theta is `kascal.bench.theta`) and its clock driver (drv_skew) |
 | `benches/studies/` | scripts and decks behind the figures of the reports (`make studies`, outside CI; output under `build/studies/`) |
 | `signoff/` | configurations, locked limits (copies), `pending` |
 | `tests/` | pytest; `tests/cases/` the inputs the project writes for its tests (netlists, stand-in decks, logs, the ideal block of the ideal bench: VCVS op-amps and ideal switches, never in a signed-off cell), `tests/fixtures/` inputs taken from elsewhere with their source; `tests/faults/*.patch` planted by signoff on a copy |
-| `docs/` | design review table, reports (`ratio.md`: the block on its schematic; `phase_drv.md`: the clock driver) |
+| `docs/` | design review table, reports (`ratio.md`: the block's ratio rows on its schematic; `block_schematic.md`: every row of the block on its schematic, start-up and Monte Carlo; `phase_drv.md`: the clock driver) |
 
 ## Sign-off
 
