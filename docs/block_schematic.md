@@ -30,11 +30,11 @@ New benches (architecture 5.2):
 | run | commit | command | date |
 |---|---|---|---|
 | S1 | f1daae8 | `make netlist`, then `/usr/bin/time -v signoff run signoff/mismatch_amp.toml -D view=schematic -D gds=`, 8 cores, nothing else running; tables by `make block-mc` (benches/studies/block_table.py and mc_sigma.py on its folder) | 2026-12-23 |
-| S2 | f1daae8 | S1's command under `taskset -c 0,1` (2 cores), while CI run C2 held cores 2 to 7 | 2026-12-23 |
+| S2 | f1daae8 | S1's command under `taskset -c 0,1` (2 cores), 14:21 to 15:03 UTC; CI run C2 held cores 2 to 7 from 14:44 | 2026-12-23 |
 | S0 | f1daae8 | `make block-mc`, its last line (benches/studies/startup_step.py on S1's ss_wcs_1v08 folder), one core, nothing else running | 2026-12-23 |
 | M0 | aac2572 | `signoff sim signoff/mismatch_amp.toml mc --corner ss_wcs_1v08 --schematic --samples 0 --out build/studies/mc_nominal` (no mismatch) | 2026-12-23 |
-| C1 | 5344939 | `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run` under `/usr/bin/time -v`, 8 cores | 2026-12-23 |
-| C2 | the commit that adds this file | the same, under `taskset -c 2-7` (6 cores) beside S2 | 2026-12-23 |
+| C1 | 5344939 | `git clone . CLONE && cd CLONE && HOME=$(mktemp -d) bash .ci/run` (CLONE a fresh folder outside the project) under `/usr/bin/time -v`, 8 cores | 2026-12-23 |
+| C2 | 9a8382f | the same, under `taskset -c 2-7` (6 cores), from 14:44 UTC beside S2 | 2026-12-23 |
 
 ## Verdict (run S1)
 
@@ -203,9 +203,9 @@ Second source (`benches/studies/mc_sigma.py`, architecture 5.4; `tests/test_mc_s
 | run | cores | wall | CPU (user) |
 |---|---|---|---|
 | S1: the schematic variant | 8 | 12 min 17 s | 4730 s |
-| S2: the schematic variant | 2 (taskset) | S2_WALL | S2_CPU |
+| S2: the schematic variant | 2 (taskset) | 41 min 39 s | 4842 s |
 | C1: `.ci/run` on a clean clone, empty HOME (at 5344939) | 8 | 31 min 36 s | 12307 s |
-| C2: `.ci/run` on a clean clone, empty HOME | 6 (taskset -c 2-7) | C2_WALL | C2_CPU |
+| C2: `.ci/run` on a clean clone, empty HOME (at 9a8382f) | 6 (taskset -c 2-7) | over 48 min (it had reached the schematic variant's faults at 15:32 UTC) | not read |
 
 - `.ci/run` on 2 cores was not run in this issue. C1's CPU time over 2 cores is 103 min, a lower bound
   for 2 cores against architecture 5.5's 120 minutes; the mc bench (40 samples, in both variants) and
