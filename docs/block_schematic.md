@@ -205,9 +205,9 @@ Second source (`benches/studies/mc_sigma.py`, architecture 5.4; `tests/test_mc_s
 | S1: the schematic variant | 8 | 12 min 17 s | 4730 s |
 | S2: the schematic variant | 2 (taskset) | 41 min 39 s | 4842 s |
 | C1: `.ci/run` on a clean clone, empty HOME (at 5344939) | 8 | 31 min 36 s | 12307 s |
-| C2: `.ci/run` on a clean clone, empty HOME (at 9a8382f) | 6 (taskset -c 2-7) | over 48 min (it had reached the schematic variant's faults at 15:32 UTC) | not read |
+| C2: `.ci/run` on a clean clone, empty HOME (at 9a8382f), green | 6 (taskset -c 2-7), beside S2 for its first 19 min | 53 min 25 s | 13961 s |
 
-- `.ci/run` on 2 cores was not run in this issue. C1's CPU time over 2 cores is 103 min, a lower bound
+- `.ci/run` on 2 cores was not run in this issue. C1's CPU time over 2 cores is 103 min and C2's 116 min, lower bounds
   for 2 cores against architecture 5.5's 120 minutes; the mc bench (40 samples, in both variants) and
   the startup bench with its two faults (17 corners each, in both variants) are most of what this
   issue adds. T (one R and C extracted ten-cycle transient) is not measured yet (pending
