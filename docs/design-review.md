@@ -15,7 +15,7 @@ schematic, 2026-12-23).
 | R3 | error budget leaves no room for mismatch | unit size: units of 144 um2; first mc run of the block with its pass count and sigma(dV10) against 1.25 mV | unit size closed: cap_cc8 units are 12 x 12 um, refused under 144 um2 by `tests/test_cap_array.py::test_unit_just_under_144_um2_fails`; hand sigma(C2/C1) 0.0417 % (`test_sigma_of_the_ratio_matches_the_plan`). The mc part is open (pending mismatch_amp:spec:mc_yield) |
 | R4 | VCM = VDD/2 starves the switches at 1.08 V | sizing report: tail V_DS - V_DSAT and every switch R_on at ss_*_1v08; ota_ac biased at the block's VCM | closed on the schematic: the sizing study keeps V_DS - V_DSAT >= 50 mV on every gain device; at the chosen point, VCM 0.65 V, the tail has 159 mV (ss_wcs_1v08) and 137 mV (ss_bcs_1v08), with every switch's R_on at VCM in docs/ota_sizing_figures.md. ota_ac runs at the design file's VCM (tests/test_bench_vcm.py) |
 | R5 | Verilog-A model has no charge injection | row va_model; unit test of the feed-through fit on a synthetic dV_k sequence | open (pending mismatch_amp:spec:va_model, kascal:check:va_fit) |
-| R6 | CI cannot finish on 2 cores | measured T and a whole `.ci/run` timed with the core count named; projection for 2 cores | open: T needs the extracted block (pending kascal:study:runtime_budget). Whole `.ci/run` on a clean clone of 0e4eceb with an empty HOME, 2026-12-22: 2 min 1 s on 8 cores, 3 min 15 s under `taskset -c 0,1` (2 cores); of 00f10d3 (the extracted OTA and bias, their faults), 2026-12-23: 3 min 15 s on 8 cores, 7 min 19 s under `taskset -c 0,1`; no block transient in it yet; of 5344939 (the block's startup and mc benches in both variants), 2026-12-23: 31 min 36 s on 8 cores, 12307 s of CPU (103 min over 2 cores, a lower bound; not run on 2 cores) (docs/block_schematic.md) |
+| R6 | CI cannot finish on 2 cores | measured T and a whole `.ci/run` timed with the core count named; projection for 2 cores | open: T needs the extracted block (pending kascal:study:runtime_budget). Whole `.ci/run` on a clean clone of 0e4eceb with an empty HOME, 2026-12-22: 2 min 1 s on 8 cores, 3 min 15 s under `taskset -c 0,1` (2 cores); of 00f10d3 (the extracted OTA and bias, their faults), 2026-12-23: 3 min 15 s on 8 cores, 7 min 19 s under `taskset -c 0,1`; no block transient in it yet; of 5344939 (the block's startup and mc benches in both variants), 2026-12-23: 31 min 36 s on 8 cores, 12307 s of CPU (103 min over 2 cores, a lower bound; not run on 2 cores); of 9a8382f, 53 min 25 s on 6 cores, 13961 s of CPU (116 min over 2 cores, against 120) (docs/block_schematic.md, runs C1 and C2) |
 | R7 | A2's summing-node injection missing from the budget | charge-injection bench on the TG cell, per switch, at every corner | bench built: tg_inject at all 17 corners, rows tg_x_inject and tg_a2_inject met with aligned 200 ps edges (486d1bc at 0.70 and 0.175 fC; eda2994 at 0.31 and 0.157 fC after R12); fault tg_dummy_full_size is caught by tg_x_inject. Clock skew between clk and clkb moves the charge far more than the edge time: rows tg_*_inject_*20 hold both switches with 20 ps either way; phase_drv holds 5.8 ps at the X switch and 2.9 ps at A2's on the schematic at 17 corners (docs/phase_drv.md); in the block the X switch leaves 0.35 to 0.88 fC a cycle, more than its cell bench shows (R17 row, docs/ratio.md; pending kascal:study:x_switch_in_block) |
 | R8 | the yield flag cannot form one sample's verdict | unit tests of the yield flag: missing figure, garbled figure, each figure just past its limit on both sides, rows in both orders | closed on the schematic: `kascal.checks.yield_flag`, the post of `benches/mc.sp` (block and separate ota_miller with its own bias_gen on its own supply), with `tests/test_yield_flag.py` (each figure just past its limit on each side, missing, garbled and unfinished figures, samples in both orders); mc_yield/schematic 0.95 over 40 samples at ss_wcs_1v08, seeds 1 to 40; sigma(err_pct) 0.0411 % against the hand figure 0.0413 % (docs/block_schematic.md, run S1 at f1daae8). The extracted item waits for the block's layout (issue 19) |
 | R9 | a capacitor written as one `m=8` cap_cmim draws one mismatch for all its units | a test that refuses `m` > 1 on a matched cap_cmim; schematic and extracted sigma(C2/C1) within 10 % of each other and of the kit model | closed: every matched unit of cap_cc8 and cap_cc4 is its own m=1 instance, LVS passes (`signoff run signoff/primitives.toml`, eda2994, SIGNOFF PASS); `kascal.checks.cap_units` in `make checks`, `tests/test_cap_units.py` (an m=8 copy of cap_cc8 fails); sigma(C2/C1) of cap_cc8, 300 samples at tt_1v20: schematic 0.0452 %, extracted 0.0419 %, kit model 0.0417 % (89d827f; 0.121 % on the schematic at b382777), docs/cap_array.md |
