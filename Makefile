@@ -41,7 +41,7 @@ check-rings: gds
 	  $(PYTHON) -m kascal.checks.guard_ring build/gds/$$c.gds $$c $$($(PYTHON) -c "from kascal import cells; print(' '.join(cells.rings('$$c')))"); \
 	done
 
-# Studies behind the figures of docs/tgate.md (runs D to G) and of docs/ota_sizing.md (run H2); outside CI,
+# Studies behind the figures of doc/tgate.md (runs D to G) and of doc/ota_sizing.md (run H2); outside CI,
 # output under build/studies/.
 studies: gds
 	$(PYTHON) benches/studies/tg_studies.py hand
@@ -51,14 +51,14 @@ studies: gds
 	mkdir -p build/studies/gds && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/gds/
 	cd build/studies/gds && PDK=ihp-sg13g2 ngspice -b ../../../benches/studies/nmos_gds.sp | grep ' = '
 
-# Figures of docs/ota_layout.md: hand UGF and extracted Cc, the extracted-against-schematic table (from
+# Figures of doc/ota_layout.md: hand UGF and extracted Cc, the extracted-against-schematic table (from
 # the two mismatch_amp variants of `make signoff`), the layout pictures. Outside CI.
 ota-layout-study: gds netlist
 	$(PYTHON) benches/studies/ota_layout.py hand
 	$(PYTHON) benches/studies/ota_layout.py table
 	$(PYTHON) benches/studies/ota_layout.py picture
 
-# Figures of docs/ratio.md and docs/phase_drv.md that signoff does not print: the second method for the
+# Figures of doc/ratio.md and doc/phase_drv.md that signoff does not print: the second method for the
 # theta editor (an ideal capacitor of the printed change of C2 beside C2, at tt_1v20 and ss_wcs_1v08),
 # and phase_drv's skew bench at 17 corners three at a time. Outside CI, output under build/studies/.
 block-study: netlist
@@ -68,7 +68,7 @@ block-study: netlist
 	done
 	sh benches/studies/drv_corners.sh
 
-# Figures of docs/block_schematic.md from the schematic variant's run (make signoff, or its last line
+# Figures of doc/block_schematic.md from the schematic variant's run (make signoff, or its last line
 # alone): sigma(err_pct) over the mc samples against the hand figure, every row at every corner, and
 # the startup bench at steps of 20 and 50 ns at its slowest corner. Outside CI.
 SCH_SPEC = build/signoff/mismatch_amp-schematic
@@ -77,9 +77,9 @@ block-mc:
 	$(PYTHON) benches/studies/block_table.py $(SCH_SPEC)/spec
 	$(PYTHON) benches/studies/startup_step.py $(SCH_SPEC)/spec/startup/ss_wcs_1v08 $(SCH_SPEC)/spice --out build/studies/startup_step
 
-# Optuna sizing of the OTA (architecture 4, docs/ota_sizing.md): outside CI. It rewrites
+# Optuna sizing of the OTA (architecture 4, doc/ota_sizing.md): outside CI. It rewrites
 # design/ota_miller.yaml, writes the sizes into the schematics, netlists them again and writes
-# docs/ota_sizing_figures.md from the new point.
+# doc/ota_sizing_figures.md from the new point.
 SIZING_TRIALS ?= 150
 sizing: netlist
 	$(PYTHON) -m kascal.sizing.ota --trials $(SIZING_TRIALS) --seed 1 --out build/sizing

@@ -1,7 +1,7 @@
 * drv_skew: phase_drv with the block's switch loads (architecture 1.3; design review R17; rows
 * drv_skew_x, drv_skew_a2, drv_lead_x, drv_lead_a2 and the 5 ps stretch rows).
 * Why: the charge a transmission gate leaves on its summing node depends far more on the skew
-* between its two gates than on their edge time (docs/tgate.md, run D): 20 ps of skew at the X
+* between its two gates than on their edge time (doc/tgate.md, run D): 20 ps of skew at the X
 * switch gives up to 0.28 fC, the bound of tg_x_inject_early20; 5 ps is the resolve rows' aim.
 * And bottom-plate sampling needs the X switch and A2's summing-node switch off before any plate
 * switch moves at the same input edge.

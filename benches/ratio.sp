@@ -27,7 +27,7 @@ Xamp vin vcm rst p1 p2 out hold vdd 0 mismatch_amp
 
 * ngspice's default reltol (1e-3) leaves dV10 at theta = 1 several mV off: +0.16 mV at tt_1v20
 * where 1e-4 reads -2.00 mV and 1e-5 -1.91 mV, and +0.42 mV at ff_wcs_1v08 where 1e-4 reads
-* -4.38 mV (benches/studies/ratio_study.py tolerance, docs/ratio.md). 1e-4 is as tight as the
+* -4.38 mV (benches/studies/ratio_study.py tolerance, doc/ratio.md). 1e-4 is as tight as the
 * rows need (the resolve column allows 1.2 mV) at about the same run time.
 .option reltol=1e-4
 

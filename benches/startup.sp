@@ -62,7 +62,7 @@ set live = "$&live_ua"
 set live_nbias = "$&live_nbias_v"
 * 60 us: a settle at the row's 20 us limit ends at 29 us, and 10 us more must follow it. Steps of
 * 50 ns at most: at ss_wcs_1v08, settle_us 0.4096 us against 0.4050 us with 20 ns steps, in 24 s
-* against 42 s (docs/block_schematic.md, run S0: benches/studies/startup_step.py)
+* against 42 s (doc/block_schematic.md, run S0: benches/studies/startup_step.py)
 tran 10n 60u 0 50n
 let live = $live
 let live_nbias = $live_nbias

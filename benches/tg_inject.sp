@@ -4,7 +4,7 @@
 * operating point). Then clk falls and clkb rises together, each in 200 ps: about what an
 * inverter of the clock driver gives into these gate loads, and fast enough that the channel
 * charge splits about evenly (V_OV sqrt(beta/(slew * 1.2 pF)) < 1), the case the half-size
-* dummy is drawn for; edges from 100 ps to 1 ns, and clk/clkb skew, are compared in docs/tgate.md.
+* dummy is drawn for; edges from 100 ps to 1 ns, and clk/clkb skew, are compared in doc/tgate.md.
 * Two copies of each cell, each with its own 1.2 pF node: dummy driven as in the block
 * (dn = clkb, dp = clk), and dummy idle (dn held at 0, dp at {vdd}), which still loads b
 * with its junctions and overlaps but moves no charge.

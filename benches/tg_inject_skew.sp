@@ -1,7 +1,7 @@
 * tg_inject_skew: the charge of tg_inject with clkb 20 ps late and 20 ps early against clk.
 * Same set-up as benches/tg_inject.sp (a held at VCM 0.65 V, b on 1.2 pF settled through the
 * closed switch, 200 ps edges, dummies driven: dn = clkb, dp = clk), for the two switches the
-* block uses. The skew moves the charge far more than the edge time (docs/tgate.md), so these
+* block uses. The skew moves the charge far more than the edge time (doc/tgate.md), so these
 * rows fix what the clock driver (phase_drv) must hold at each switch: 20 ps.
 * Sign: dV > 0 means positive charge onto b; q = 1.2 pF * dV.
 * Prints inj_fc_CELL_late20 and inj_fc_CELL_early20 for CELL = 4_10, 12_30.

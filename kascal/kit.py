@@ -1,7 +1,7 @@
 """IHP SG13G2: where the kit lies, its SG13_dev PCells, its layers and the rule values used here.
 
 Each rule value carries the rule's name in the kit's KLayout DRC documentation
-(libs.tech/klayout/tech/drc/docs/main_rules.md and extra_rules.md); the value is the kit's.
+(libs.tech/klayout/tech/drc/doc/main_rules.md and extra_rules.md); the value is the kit's.
 """
 import os
 import sys

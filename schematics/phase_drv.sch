@@ -7,11 +7,11 @@ E {}
 T {phase_drv: both gate polarities of every transmission gate of the block, from the phases RST, P1, P2 (architecture 1.3). ck_* high closes a switch; ckb_* is its PMOS gate; dummies take the opposite polarity.} -400 3600 0 0 0.4 0.4 {}
 T {Early pairs (X switch: RST|P2, A2's summing node: RST|P1) come straight from the inputs; the late pairs (plate switches) from inputs delayed by two L = 1 um inverters each, so that every early switch is off before a plate switch starts to move (rows drv_lead_x, drv_lead_a2).} -400 3630 0 0 0.4 0.4 {}
 T {Each pair: c (high = closed) drives ck through two inverters (XA, XF) and ckb through an always-on transmission gate and one inverter (MN/MPT, XG). At an opening edge the ck path is a PMOS rise then an NMOS fall and the ckb path an NMOS-led fall then a PMOS rise, so an sf or fs corner slows both paths alike.} -400 3660 0 0 0.4 0.4 {}
-T {That holds only while the first stage is as slow as the last: the pre-stages are sized down with the final stages (X: 1.1/2.2 um into tg_12_30, pre-stages 0.2/0.53 um); XA's PMOS width sets the mean skew, XF and XG the edge (100 to 300 ps on ck_x, docs/tgate.md).} -400 3690 0 0 0.4 0.4 {}
+T {That holds only while the first stage is as slow as the last: the pre-stages are sized down with the final stages (X: 1.1/2.2 um into tg_12_30, pre-stages 0.2/0.53 um); XA's PMOS width sets the mean skew, XF and XG the edge (100 to 300 ps on ck_x, doc/tgate.md).} -400 3690 0 0 0.4 0.4 {}
 T {XK/XL: weak cross-coupled inverters between ck and ckb; they pull the later of the two towards the earlier and keep the pair complementary.} -400 3720 0 0 0.4 0.4 {}
 T {ckb's last stage carries the larger PMOS (2.5 x ck's NMOS) because its opening edge is a PMOS rise into the heavier load (30 um PMOS main + 6 um NMOS dummy against 12 um NMOS + 15 um PMOS dummy).} -400 3750 0 0 0.4 0.4 {}
 T {RST|P1 drops for the 50 ns gap between RST and P1: A2's unity-gain switch and C3's OUT switch open and close again. Harmless: A2 samples again through the whole of P1, and C3 is written again from OUT.} -400 3780 0 0 0.4 0.4 {}
-T {Static current: none; every stage is a CMOS inverter, NOR2 or on-TG between rails. Sizes are the run of docs/phase_drv.md.} -400 3810 0 0 0.4 0.4 {}
+T {Static current: none; every stage is a CMOS inverter, NOR2 or on-TG between rails. Sizes are the run of doc/phase_drv.md.} -400 3810 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=RST}
 C {ipin.sym} -400 -560 0 0 {name=p2 lab=P1}
 C {ipin.sym} -400 -520 0 0 {name=p3 lab=P2}

@@ -1,4 +1,4 @@
-"""The two studies behind docs/ratio.md: benches/studies/ratio_study.py makes ideal exactly the
+"""The two studies behind doc/ratio.md: benches/studies/ratio_study.py makes ideal exactly the
 switch group it names, and fails on a group that matches nothing; benches/studies/ratio_table.py
 prints each theta figure against the closed form with the right sign, and stops on a missing log;
 its tolerance variants change only their own line, and refuse a deck without it."""
@@ -105,7 +105,7 @@ def test_deck_without_its_option_line_fails():
         ratio_parts.with_options(DECK.replace(".option reltol=1e-4\n", ""), ".option reltol=1e-5", None)
 
 
-# ---- benches/studies/block_table.py: the corner table of docs/block_schematic.md -----------------
+# ---- benches/studies/block_table.py: the corner table of doc/block_schematic.md -----------------
 
 block_table = load("block_table")
 

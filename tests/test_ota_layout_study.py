@@ -1,4 +1,4 @@
-"""benches/studies/ota_layout.py: the worst-corner pick and the values.csv reader of docs/ota_layout.md."""
+"""benches/studies/ota_layout.py: the worst-corner pick and the values.csv reader of doc/ota_layout.md."""
 import importlib.util
 from pathlib import Path
 

@@ -1,5 +1,5 @@
 """benches/studies/tg_studies.py: each edit lands exactly once on the bench it edits, and a
-missing or garbled figure stops the study (docs/tgate.md, runs D to G)."""
+missing or garbled figure stops the study (doc/tgate.md, runs D to G)."""
 import importlib.util
 from pathlib import Path
 

@@ -1,4 +1,4 @@
-"""The corner table of docs/block_schematic.md: every row of the block at every corner, from signoff's
+"""The corner table of doc/block_schematic.md: every row of the block at every corner, from signoff's
 values.csv (outside CI).
 
     python3 benches/studies/block_table.py [SPEC_FOLDER]

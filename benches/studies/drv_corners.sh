@@ -1,6 +1,6 @@
 #!/bin/sh
 # The drv_skew bench of phase_drv at all 17 corners of signoff/mismatch_amp.limits.toml, on the
-# schematic, three corners at a time (docs/phase_drv.md). Run from the project root after
+# schematic, three corners at a time (doc/phase_drv.md). Run from the project root after
 # `make netlist`; each corner's deck and log land in build/studies/drv/CORNER/, the printed
 # figures in build/studies/drv/CORNER.txt.
 set -e

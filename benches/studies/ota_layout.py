@@ -1,10 +1,10 @@
-"""Figures of docs/ota_layout.md (issue 11), from the project's root:
+"""Figures of doc/ota_layout.md (issue 11), from the project's root:
 
     python3 benches/studies/ota_layout.py hand    # UGF = gm1 / (2 pi Cc) beside the extracted bench;
                                                   # Cc extracted (wiring included) beside the drawn units
     python3 benches/studies/ota_layout.py table   # every OTA row at every corner, extracted beside schematic,
                                                   # from the spec/values.csv of the two sign-off variants
-    python3 benches/studies/ota_layout.py picture # docs/img/ota_miller.png and bias_gen.png from build/gds/
+    python3 benches/studies/ota_layout.py picture # doc/img/ota_miller.png and bias_gen.png from build/gds/
 
 `hand` runs `signoff extract` and `signoff sim` (tt_1v20, extracted and --schematic) and the
 sizing study's ota_op deck for gm1 at tt_1v20 on the schematic (extracted devices are renumbered,
@@ -149,7 +149,7 @@ def picture(cells=("ota_miller", "bias_gen"), side=800):
         view.zoom_fit()
         scale = side / max(b.width(), b.height())       # the longer side `side` pixels
         width, height = round(b.width() * scale), round(b.height() * scale)
-        out = ROOT / "docs" / "img" / ("%s.png" % cell)
+        out = ROOT / "doc" / "img" / ("%s.png" % cell)
         out.parent.mkdir(exist_ok=True)
         view.save_image(str(out), width, height)
         print("wrote %s (%.1f x %.1f um)" % (out.relative_to(ROOT), b.width(), b.height()))

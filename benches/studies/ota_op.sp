@@ -5,7 +5,7 @@
 * Prints, in mV: tail_headroom_mv (XM5), pair_headroom_mv (XM2), sink_headroom_mv (XM7),
 * cascode_headroom_mv (XM8), load_headroom_mv (XM4, V_SD - V_DSAT), stage2_headroom_mv (XM6),
 * and nbias_v, vcas_v, tail_v, out_v in volts; gm_pair_us (XM2) and gm_stage2_us (XM6) in uS for
-* the hand unity-gain frequency gm1 / (2 pi Cc) of docs/ota_sizing_figures.md.
+* the hand unity-gain frequency gm1 / (2 pi Cc) of doc/ota_sizing_figures.md.
 
 .param vcm = 0.65
 

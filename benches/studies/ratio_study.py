@@ -1,5 +1,5 @@
 """Where the block's dV10 at theta = 1 comes from, and how far the solver's tolerances move it
-(docs/ratio.md; architecture 1.5 asks a miss of the resolve rows to be printed with its parts).
+(doc/ratio.md; architecture 1.5 asks a miss of the resolve rows to be printed with its parts).
 
     python3 benches/studies/ratio_study.py parts RUN_FOLDER [--out build/studies/ratio_study]
     python3 benches/studies/ratio_study.py tolerance RUN_FOLDER [--out build/studies/ratio_study]

@@ -1,4 +1,4 @@
-"""The tables of docs/ratio.md from one signoff run of the block (outside CI).
+"""The tables of doc/ratio.md from one signoff run of the block (outside CI).
 
     python3 benches/studies/ratio_table.py [SPEC_FOLDER]
 

@@ -1,4 +1,4 @@
-* tg_hand_op.inc: single-device operating points for the hand calculations of docs/tgate.md (run E),
+* tg_hand_op.inc: single-device operating points for the hand calculations of doc/tgate.md (run E),
 * included by tg_hand_tt_1v20.sp and tg_hand_ss_1v08.sp, which set the MOS corner, {vdd} and {nf},
 * the fingers a side of the switch (tg_4_10: 2, tg_12_30: 6). One finger each, as the schematic's:
 * NMOS w 2 um, PMOS w 5 um, L 0.13 um; the figures for the whole switch multiply by nf in .control.

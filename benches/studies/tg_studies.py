@@ -1,4 +1,4 @@
-"""Makes runs D, E, F and G of docs/tgate.md (the transmission-gate studies); prints `name = value`.
+"""Makes runs D, E, F and G of doc/tgate.md (the transmission-gate studies); prints `name = value`.
 
     python3 benches/studies/tg_studies.py hand    run E: tg_hand_tt_1v20.sp, tg_hand_ss_1v08.sp (kit models only)
     python3 benches/studies/tg_studies.py sens    run D: tg_inject's extracted decks at five corners, edge time

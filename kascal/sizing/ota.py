@@ -47,7 +47,7 @@ ROWS = {
 MARGIN = {"ota_gain": 2.0, "ota_ugf": 0.1, "ota_pm": 3.0, "az_pm": 5.0}
 MARGIN_KIND = {"ota_gain": "add", "ota_ugf": "mul", "ota_pm": "add", "az_pm": "add"}
 
-# The corners where the hand point had the least room on each row (all 17 run, docs/ota_sizing.md,
+# The corners where the hand point had the least room on each row (all 17 run, doc/ota_sizing.md,
 # run H1): gain at fs_bcs_1v08 and ss_bcs_1v08 (and ff_bcs_1v08), ugf at ss_wcs_1v08, ota_pm and
 # az_pm at ff_bcs_1v32.
 HARD_CORNERS = ["ss_wcs_1v08", "ff_bcs_1v32", "fs_bcs_1v08", "ss_bcs_1v08", "ff_bcs_1v08"]
@@ -72,7 +72,7 @@ ROW_BENCHES = ["ota_ac", "loop"]
 PRIMITIVES = ["tg_4_10", "tg_12_30", "tg_min", "cap_cc8"]
 # The switch on X must also meet the project's row tg_x_ron (architecture 1.3: R_on <= 1/(2 pi 3 f_u
 # C_X)) at the point's VCM; study S2 met az_pm with tg_4_10 at VCM 0.625 V, 2481 ohm, which that
-# rule refuses. R_on is read at ss_wcs_1v08, where it is largest (docs/tgate.md; cap and res
+# rule refuses. R_on is read at ss_wcs_1v08, where it is largest (doc/tgate.md; cap and res
 # corners do not touch it), from benches/tg_ron.sp moved to the point's VCM.
 RON_CORNER = "ss_wcs_1v08"
 RON_NAME = {"tg_12_30": "ron_vcm_12_30", "tg_4_10": "ron_vcm_4_10"}

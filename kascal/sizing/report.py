@@ -1,4 +1,4 @@
-"""Figures of the design file's point, written to docs/ota_sizing_figures.md (a generated file).
+"""Figures of the design file's point, written to doc/ota_sizing_figures.md (a generated file).
 
     python3 -m kascal.sizing.report --out build/sizing_report     # make sizing-report
 
@@ -23,7 +23,7 @@ LC_CORNERS = ["tt_1v20", "ff_bcs_1v32", "ss_wcs_1v08"]
 def loop_lc_body(pt):
     """loop.sp with each series probe replaced by a break of another kind: the gate fed at DC from X
     through 1 MH and driven at AC through 1 F, T = -v(x)/v(g) with X no longer loaded by the gate.
-    A second way to read the same loop gain (docs/ota_sizing.md)."""
+    A second way to read the same loop gain (doc/ota_sizing.md)."""
     body = ota.bench_body(os.path.join(ota.ROOT, "benches", "loop.sp"), pt)
     for case in ("rst", "p2", "p1"):
         body = ota._replace_once(
@@ -48,7 +48,7 @@ def main(argv=None):
     ap.add_argument("--out", default="build/sizing_report")
     ap.add_argument("--workers", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--netlists", default="build/netlist")
-    ap.add_argument("--doc", default="docs/ota_sizing_figures.md")
+    ap.add_argument("--doc", default="doc/ota_sizing_figures.md")
     args = ap.parse_args(argv)
 
     data = design.load(args.design)

@@ -28,14 +28,14 @@ package with `pip install -e .`) and calls `make test`. xschem (batch netlisting
 
 Outside CI:
 
-    make sizing   # Optuna sizing of the OTA (docs/ota_sizing.md): rewrites design/ota_miller.yaml,
-                  # writes its sizes into schematics/*.sch, netlists again, writes docs/ota_sizing_figures.md
-    make studies  # the transmission-gate studies of docs/tgate.md
-    make ota-layout-study   # the hand figures, table and pictures of docs/ota_layout.md (after make signoff)
-    make block-study        # the theta editor against an ideal parallel capacitor (docs/ratio.md) and
-                            # phase_drv's skew at 17 corners (docs/phase_drv.md)
+    make sizing   # Optuna sizing of the OTA (doc/ota_sizing.md): rewrites design/ota_miller.yaml,
+                  # writes its sizes into schematics/*.sch, netlists again, writes doc/ota_sizing_figures.md
+    make studies  # the transmission-gate studies of doc/tgate.md
+    make ota-layout-study   # the hand figures, table and pictures of doc/ota_layout.md (after make signoff)
+    make block-study        # the theta editor against an ideal parallel capacitor (doc/ratio.md) and
+                            # phase_drv's skew at 17 corners (doc/phase_drv.md)
     make block-mc           # the Monte Carlo against its hand figure, the corner table, the startup
-                            # bench's step (docs/block_schematic.md, after the schematic variant)
+                            # bench's step (doc/block_schematic.md, after the schematic variant)
 
 ## Layout of the project
 
@@ -48,7 +48,7 @@ Outside CI:
 | `kascal/primitives/mos_row.py` | one row of MOS fingers on shared diffusion, routed to Metal2 buses |
 | `kascal/primitives/mos_pair.py`, `mos_mirror.py`, `tgate.py`, `guard_ring.py`, `resistor.py` | interdigitated pairs and mirrors, switches with half-size dummies, guard rings, the kit's rppd |
 | `kascal/cells/` | the files of `kascal/cells` and `kascal/blocks` are the one list of cells (`kascal.cells.names()`, read by the Makefile and the checks; `kascal.checks.cell_list` holds it to the signoff configurations and `signoff/pending`); signed-off cells, one file each: `cap_cc8`, `cap_cc4`, `pair_n10`, `pair_n4`, `mirror_n_1to2`, `mirror_p_1to1`, `tg_4_10`, `tg_12_30`, `tg_min` |
-| `kascal/blocks/` | blocks drawn from `design/ota_miller.yaml`, one file each: `ota_miller`, `bias_gen` (docs/ota_layout.md) |
+| `kascal/blocks/` | blocks drawn from `design/ota_miller.yaml`, one file each: `ota_miller`, `bias_gen` (doc/ota_layout.md) |
 | `kascal/extracted.py` | figures read from an R and C extracted netlist (capacitance between two nets) |
 | `kascal/figures.py` | reads the `name = number` lines of bench logs for own checks and studies |
 | `kascal/theory.py` | dV_k = (1 - theta^k) V_IN and its recurrence |
@@ -61,7 +61,7 @@ Outside CI:
 | `benches/studies/` | scripts and decks behind the figures of the reports (`make studies`, outside CI; output under `build/studies/`) |
 | `signoff/` | configurations, locked limits (copies), `pending` |
 | `tests/` | pytest; `tests/cases/` the inputs the project writes for its tests (netlists, stand-in decks, logs, the ideal block of the ideal bench: VCVS op-amps and ideal switches, never in a signed-off cell), `tests/fixtures/` inputs taken from elsewhere with their source; `tests/faults/*.patch` planted by signoff on a copy |
-| `docs/` | design review table, reports (`ratio.md`: the block's ratio rows on its schematic; `block_schematic.md`: every row of the block on its schematic, start-up and Monte Carlo; `phase_drv.md`: the clock driver) |
+| `doc/` | design review table, reports (`ratio.md`: the block's ratio rows on its schematic; `block_schematic.md`: every row of the block on its schematic, start-up and Monte Carlo; `phase_drv.md`: the clock driver) |
 
 ## Sign-off
 

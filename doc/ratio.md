@@ -4,7 +4,7 @@ The block of architecture 1.1 to 1.3 on its xschem schematic (`schematics/mismat
 netlisted by `make netlist`): A1 and A2 (`ota_miller`), `bias_gen`, C1 and C2 in `cap_cc8`
 (8 + 8 units of 12 x 12 um, each its own m=1 instance), C3 = C1 as eight m=1 units, nine
 transmission gates (`tg_12_30` on X, `tg_4_10` elsewhere) wired as the switch table of 1.3
-(`tests/test_block_schematic.py` holds the netlist to it), and `phase_drv` (docs/phase_drv.md).
+(`tests/test_block_schematic.py` holds the netlist to it), and `phase_drv` (doc/phase_drv.md).
 No ideal element is in the cell; sources live in the benches.
 
 Benches (architecture 5.2):
@@ -72,9 +72,9 @@ Each group of switches replaced by an ideal switch (100 ohm, no charge), the res
 | ff_bcs_1v32 | -5.610 | -0.276 | -5.247 | -7.886 |
 
 - The X switch (tg_12_30) makes the error: ideal, it leaves -0.28 to +0.01 mV.
-- -0.20 mV a cycle at tt_1v20 is 0.35 fC on C1 (1.74 pF), and -0.56 mV a cycle at ff_bcs_1v32 is 0.88 fC (C1 1.57 pF at cap bcs): against the 0.31 fC of row tg_x_inject, which the cell meets at all 17 corners on its own bench (-0.014 fC at tt with aligned edges, docs/tgate.md).
+- -0.20 mV a cycle at tt_1v20 is 0.35 fC on C1 (1.74 pF), and -0.56 mV a cycle at ff_bcs_1v32 is 0.88 fC (C1 1.57 pF at cap bcs): against the 0.31 fC of row tg_x_inject, which the cell meets at all 17 corners on its own bench (-0.014 fC at tt with aligned edges, doc/tgate.md).
 - The cell bench holds the switch's a side with an ideal source and b on 1.2 pF; in the block a is A1's output inside the auto-zero loop and b carries C1 + C2, so the channel charge no longer splits as the half-size dummy assumes. Not measured here: the switch's charge as the block drives it, per corner (pending kascal:study:x_switch_in_block).
-- phase_drv is not the cause: its skew at the X switch is +0.5 ps at tt_1v20 and +1.3 ps at ff_*_1v32 (docs/phase_drv.md), and 20 ps moves the cell's charge by less than 0.31 fC.
+- phase_drv is not the cause: its skew at the X switch is +0.5 ps at tt_1v20 and +1.3 ps at ff_*_1v32 (doc/phase_drv.md), and 20 ps moves the cell's charge by less than 0.31 fC.
 - The plate switches take about a third of it back: ideal, they make dV10 1.3 to 2.3 mV worse.
 
 ## The solver's tolerance (run R3)

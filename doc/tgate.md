@@ -177,7 +177,7 @@ tg_12_30, mos_ss, VDD 1.08 V (ss_wcs_1v08), 6 fingers each:
 
 ## Rows (signoff/primitives.toml), runs A and B, 17 corners
 
-Run P: commit eda2994 (working tree differing only in docs/), `signoff run signoff/primitives.toml`, 2026-12-22 23:15, SIGNOFF PASS: the same worst figures at the same corners as runs A, B and H, under the bounds of design review R12.
+Run P: commit eda2994 (working tree differing only in doc/), `signoff run signoff/primitives.toml`, 2026-12-22 23:15, SIGNOFF PASS: the same worst figures at the same corners as runs A, B and H, under the bounds of design review R12.
 
 
 - tg_x_ron: ron_vcm_12_30 <= 758 ohm; worst 646.67 ohm at ss_wcs_1v08 (ss_bcs_1v08 the same); met, 15 % margin.

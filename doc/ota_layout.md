@@ -128,7 +128,7 @@ Printed by `python3 benches/studies/ota_layout.py table` from L1 and L2; the row
 | ota_ac ugf, extracted | 34.93 MHz | `signoff sim ... ota_ac --corner tt_1v20` |
 | ota_ac ugf, schematic | 35.30 MHz | the same with `--schematic` |
 
-- The bench lies 17.6 % above the one-pole hand figure on the extracted layout, as on the schematic (docs/ota_sizing_figures.md: the Rz zero at 31.1 MHz lies below the crossing and lifts |A| there).
+- The bench lies 17.6 % above the one-pole hand figure on the extracted layout, as on the schematic (doc/ota_sizing_figures.md: the Rz zero at 31.1 MHz lies below the crossing and lifts |A| there).
 - Hand and bench move the same way from schematic to layout: -0.8 % by hand from the wiring on Cc, -1.0 % in the bench, which also sees the extracted load on out and o1.
 
 ## Open and weak points

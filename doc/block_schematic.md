@@ -1,6 +1,6 @@
 # mismatch_amp on its schematic: every row, start-up and Monte Carlo
 
-The block of architecture 1.1 to 1.3 on its xschem schematic (docs/ratio.md says how it is built),
+The block of architecture 1.1 to 1.3 on its xschem schematic (doc/ratio.md says how it is built),
 judged by signoff's schematic variant: each row as ROW/schematic at the 17 corners of the
 specification, mc_yield over 40 samples at ss_wcs_1v08. The extracted items (ROW without
 /schematic) fail in this variant for want of a layout, by design; they stand in `signoff/pending`
@@ -45,7 +45,7 @@ corners (supply_current at tt_1v20 only, as the specification states), and mc_yi
   `mismatch_amp-schematic:spec:*`, 'tool:');
 - va_model: no Verilog-A model and no bench va (pending `mismatch_amp:spec:va_model`, review R5).
 Stretch rows: resolve_0999 and resolve_1001 missed at 13 of 17 corners and drv_skew_x_aim at 2
-(docs/ratio.md, docs/phase_drv.md); area not measured (no layout).
+(doc/ratio.md, doc/phase_drv.md); area not measured (no layout).
 
 | row | limit | worst (S1) | where |
 |---|---|---|---|

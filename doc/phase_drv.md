@@ -4,7 +4,7 @@ Schematics `schematics/phase_drv.sch`, `.sym` and `schematics/inverter.sch`, `.s
 `make netlist` to `build/netlist/phase_drv.spice`, which carries `.subckt inverter`). Bench
 `benches/drv_skew.sp`; its measuring part is tested on ideal ramps by `tests/test_drv_skew.py`.
 Plan: architecture 1.3 (bottom-plate order, 20 ps bound, 5 ps aim), 1.5 (stretch column), design
-review R12 and R17; switch charge against skew: docs/tgate.md, "Edge time and clk/clkb skew".
+review R12 and R17; switch charge against skew: doc/tgate.md, "Edge time and clk/clkb skew".
 
 ## Circuit
 
@@ -52,7 +52,7 @@ Sizes, W in um (NMOS/PMOS), L = 0.13 um unless named:
 
 - XG's PMOS is 2.5 times XF's NMOS: ckb's opening edge is a PMOS rise into the heavier gate load
   (30 um PMOS main and 6 um NMOS dummy on ckb_x, against 12 um NMOS and 15 um PMOS dummy on ck_x).
-- The X pair's last stages are sized for 100 to 300 ps on ck_x (docs/tgate.md, 200 ps bench), and
+- The X pair's last stages are sized for 100 to 300 ps on ck_x (doc/tgate.md, 200 ps bench), and
   its first stages scaled down with them (0.2 um) so that first and last stages stay about equally
   slow; the X pair scaled as a whole from the A2 pair (first stages 0.5/1 um, last 1/2 um) read
   skew_x from -4.6 ps (fs_wcs_1v08) to +15.7 ps (sf_wcs_1v08) (prototype, not kept).
@@ -109,7 +109,7 @@ Bold: worst of the column.
 - Doubling XK/XL in the X pair moved the span to -3.8 to +6.7 ps (prototype, six corners), no
   narrower; not taken.
 - edge_x 88 to 178 ps: at ff_*_1v32 a little under the 100 ps of the plan's "about 100 to 300";
-  docs/tgate.md (run D) reads tg_12_30's charge at 100 ps edges within 0.008 fC of 200 ps at all
+  doc/tgate.md (run D) reads tg_12_30's charge at 100 ps edges within 0.008 fC of 200 ps at all
   five of its corners; skew dominates.
 - Schematic only: the cell has no layout yet; the lead margin (819 ps) leaves room for wiring.
 
