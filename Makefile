@@ -32,6 +32,7 @@ checks: netlist
 	$(PYTHON) -m kascal.checks.cell_files .
 	$(PYTHON) -m kascal.checks.cell_list .
 	$(PYTHON) -m kascal.checks.cap_units schematics/*.spice build/netlist/*.spice
+	$(PYTHON) -m kascal.checks.review_table doc/design_review.rst
 	$(MAKE) --no-print-directory check-rings
 
 # Guard-ring continuity from the GDS, on every cell that names RINGS (signoff can't see a missing ring).
