@@ -10,7 +10,7 @@ endif
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find kascal -name '*.py' 2>/dev/null)
 
-.PHONY: all gds signoff checks check-rings test pytest studies ota-layout-study block-study block-mc sizing sizing-smoke sizing-report lock fixtures clean
+.PHONY: all gds signoff checks check-rings test pytest studies ota-layout-study block-study block-mc runtime-study sizing sizing-smoke sizing-report lock fixtures clean
 
 all: gds netlist signoff
 
@@ -70,13 +70,28 @@ block-study: netlist
 	sh benches/studies/drv_corners.sh
 
 # Figures of doc/block_schematic.md from the schematic variant's run (make signoff, or its last line
-# alone): sigma(err_pct) over the mc samples against the hand figure, every row at every corner, and
-# the startup bench at steps of 20 and 50 ns at its slowest corner. Outside CI.
+# alone): sigma(err_pct) over the mc samples against the hand figure, and every row at every corner. Outside CI.
 SCH_SPEC = build/signoff/mismatch_amp-schematic
 block-mc:
 	$(PYTHON) benches/studies/mc_sigma.py $(SCH_SPEC)/spec
 	$(PYTHON) benches/studies/block_table.py $(SCH_SPEC)/spec
-	$(PYTHON) benches/studies/startup_step.py $(SCH_SPEC)/spec/startup/ss_wcs_1v08 $(SCH_SPEC)/spice --out build/studies/startup_step
+
+# Run P1 of doc/runtime.md: each transient bench whose step ceiling or length changed, at the worst
+# corner of the rows that read it, as committed and with the tran line it had before (architecture
+# 5.5). mc runs its first two samples in the layout variant (extracted OTAs and bias). Outside CI.
+STEP = build/studies/step
+STEP_SPICE = $(STEP)/sch/spice
+runtime-study: gds netlist
+	signoff sim signoff/mismatch_amp.toml ratio theta resolve --corner ff_bcs_1v32 --schematic --out $(STEP)/sch
+	signoff sim signoff/mismatch_amp.toml supply --corner tt_1v20 --schematic --out $(STEP)/supply
+	signoff sim signoff/mismatch_amp.toml startup --corner ss_bcs_1v08 --schematic --out $(STEP)/startup
+	signoff sim signoff/mismatch_amp.toml mc --corner ss_wcs_1v08 --samples 2 --out $(STEP)/mc
+	$(PYTHON) benches/studies/tran_step.py $(STEP)/sch/spec/ratio/ff_bcs_1v32 $(STEP)/sch/spice --tran "tran 0.5n 10.5u 0 2n" --out $(STEP)/ratio
+	$(PYTHON) benches/studies/tran_step.py $(STEP)/sch/spec/theta/ff_bcs_1v32 $(STEP)/sch/spice --tran "tran 0.5n 10.5u 0 2n" --out $(STEP)/theta
+	$(PYTHON) benches/studies/tran_step.py $(STEP)/sch/spec/resolve/ff_bcs_1v32 $(STEP)/sch/spice --tran "tran 0.5n 10.5u 0 2n" --out $(STEP)/resolve
+	$(PYTHON) benches/studies/tran_step.py $(STEP)/supply/spec/supply/tt_1v20 $(STEP)/supply/spice --tran "tran 0.5n 3u 0 2n" --out $(STEP)/supply_runs
+	$(PYTHON) benches/studies/tran_step.py $(STEP)/startup/spec/startup/ss_bcs_1v08 $(STEP)/startup/spice --tran "tran 10n 60u 0 50n" --out $(STEP)/startup_runs
+	for n in 1 2; do $(PYTHON) benches/studies/tran_step.py $(STEP)/mc/spec/mc/ss_wcs_1v08_sample_$$n $(STEP)/mc/spice --tran "tran 0.5n 10.5u 0 2n" --out $(STEP)/mc_runs_$$n || exit 1; done
 
 # Optuna sizing of the OTA (architecture 4, doc/ota_sizing.md): outside CI. It rewrites
 # design/ota_miller.yaml, writes the sizes into the schematics, netlists them again and writes

@@ -71,8 +71,8 @@ end
 echo "gain_db = $&gain_db"
 echo "ugf_hz = $&ugf_hz"
 echo "pm_deg = $&pm_deg"
-* the block: ten cycles as benches/ratio.sp
-tran 0.5n 10.5u 0 2n
+* the block: ten cycles as benches/ratio.sp, with its 10 ns ceiling
+tran 0.5n 10.5u 0 10n
 let d = v(out) - v(vcm)
 let t = time
 let n = length(t)

@@ -33,9 +33,10 @@ Xamp vin vcm rst p1 p2 out hold vdd 0 mismatch_amp
 
 .control
 set wr_singlescale
-* 10.5 us: the end of phase 1 of cycle 10 (10.45 us) and 50 ns more; a 2 ns ceiling keeps
-* each 450 ns phase in more than 200 steps, and every edge is a breakpoint of its source.
-tran 0.5n 10.5u 0 2n
+* 10.5 us: the end of phase 1 of cycle 10 (10.45 us) and 50 ns more. Every edge is a breakpoint
+* of its source, and the edges set most of the steps: a 10 ns ceiling (45 steps a phase at least)
+* reads dV10 within 0.02 mV of 2 ns in two thirds of the time (doc/runtime.md, run P1).
+tran 0.5n 10.5u 0 10n
 let d = v(out) - v(vcm)
 let t = time
 let n = length(t)

@@ -60,10 +60,10 @@ echo "live_ua = $&live_ua"
 echo "live_nbias_v = $&live_nbias_v"
 set live = "$&live_ua"
 set live_nbias = "$&live_nbias_v"
-* 60 us: a settle at the row's 20 us limit ends at 29 us, and 10 us more must follow it. Steps of
-* 50 ns at most: at ss_wcs_1v08, settle_us 0.4096 us against 0.4050 us with 20 ns steps, in 24 s
-* against 42 s (doc/block_schematic.md, run S0: benches/studies/startup_step.py)
-tran 10n 60u 0 50n
+* 40 us: a settle at the row's 20 us limit ends at 29 us, and 10 us more must follow it. Steps of
+* 200 ns at most: the band's exit is interpolated, and at ss_bcs_1v08 settle_us moves 1.6 ns from
+* 50 ns steps and 60 us, in half the time (doc/runtime.md, run P1).
+tran 10n 40u 0 200n
 let live = $live
 let live_nbias = $live_nbias
 let t = time
@@ -71,13 +71,13 @@ let n = length(t)
 let idd_r = -1e6*i(Vddr)
 let idd_d = -1e6*i(Vddd)
 * final: the time-weighted mean over the last 2 us (trapezoids over the steps), divided by the time
-* the steps summed span: a step that starts a hair before 58 us is left out of both
+* the steps summed span: a step that starts a hair before that is left out of both
 let k = 1
 let sr = 0
 let sd = 0
 let sw = 0
 while k < n
-  if t[k-1] >= 58e-6
+  if t[k-1] >= t[n-1] - 2e-6
     let dt = t[k] - t[k-1]
     let sr = sr + 0.5*dt*(idd_r[k] + idd_r[k-1])
     let sd = sd + 0.5*dt*(idd_d[k] + idd_d[k-1])

@@ -23,7 +23,8 @@ Xamp vin vcm rst p1 p2 out hold vdd 0 mismatch_amp
 
 .control
 set wr_singlescale
-tran 0.5n 3u 0 2n
+* the ceiling of benches/ratio.sp (doc/runtime.md, run P1)
+tran 0.5n 3u 0 10n
 let idd = -i(Vdd)
 meas tran idd_avg_amp avg idd from=2u to=3u
 meas tran idd_max_amp max idd from=2u to=3u

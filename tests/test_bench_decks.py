@@ -150,7 +150,7 @@ def test_block_startup_figure_matches_hand(tmp_path):
     # after VDD crosses 90 %; the dead copy, let go at 1 us with tau = 1 us, is in band by 4.0 us.
     got, fig = block_settle(tmp_path)
     # by hand: lag at 10 us = (tau / tramp)(1 - exp(-5)) = 0.19865, in band at 10 + 2 ln(0.19865 / 0.05)
-    # = 12.7591 us; the crossing is interpolated, so it holds to 5 ns with steps of up to 50 ns
+    # = 12.7591 us; the crossing is interpolated, so it holds to 5 ns with steps of up to 200 ns
     assert figures.read(got, ["settle_us"])["settle_us"] == pytest.approx(3.7591, abs=0.005)
     assert fig["exit_us"] == pytest.approx(12.7591, abs=0.005)
     assert fig["live_ua"] == pytest.approx(30.0, rel=1e-3)
@@ -177,13 +177,15 @@ def test_block_startup_final_against_live(tmp_path, which, value, gives):
             figures.read(got, ["settle_us"])
 
 
-# tau 25 us: the ramped copy ends at 0.884 x 30 uA and leaves its band at 51 us (live and dead set to match);
-# dead tau 17 us: the dead copy ends at 29.07 uA and leaves the live band at 1 + 17 ln 20 = 51.9 us
+# The run ends at 40 us, so a copy that leaves its band after 30 us gives no figure.
+# tau 12 us: lag at 10 us 1.2 (1 - exp(-10/12)) = 0.678; the ramped copy ends near 0.94 x 30 uA and
+# leaves its band at about 32 us (live and dead set to match);
+# dead tau 11 us: the dead copy ends 3.2 % under 30 uA and leaves the live band at 1 + 11 ln 20 = 34.0 us
 @pytest.mark.parametrize("params, reason", [
     (dict(final_ua=1.0), "ramped copy ends more than 5 %"),
     (dict(dead_ua=0.02), "started dead ends more than 5 %"),
-    (dict(tau_us=25.0, live_ua=26.5, dead_ua=26.5), "ramped copy left its band"),
-    (dict(dead_tau_us=17.0), "started dead left its band"),
+    (dict(tau_us=12.0, live_ua=28.2, dead_ua=28.2), "ramped copy left its band"),
+    (dict(dead_tau_us=11.0), "started dead left its band"),
     (dict(nb_v=0.19), "not live")],
     ids=["ramp_dead", "copy_stays_dead", "ramp_too_late", "dead_too_late", "live_not_live"])
 def test_block_startup_gives_no_figure(tmp_path, params, reason):

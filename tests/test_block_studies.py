@@ -57,9 +57,10 @@ def spec_folder(tmp, scale_0995, scale_1005, skip=None):
         for bench, name, text in (
                 ("ratio", "run.log", "v_in_v = 0.3\nerr_pct = 0.01\ndv10_v = 0.0003\n"),
                 ("supply", "run.log", "idd_ua = 153\n"),
-                ("theta", "command.log", "dv10_0995 = %g\ndv10_1005 = %g\ndv10_0999 = 0.00995\ndv10_1001 = -0.01005\n"
+                ("theta", "command.log", "dv10_0995 = %g\ndv10_1005 = %g\n"
                  % (scale_0995 * theory.closed_form(0.995, 10), scale_1005 * theory.closed_form(1.005, 10))
-                 + "".join("dv_%s_k%d_v = 0.001\n" % (t, k) for t in ("0995", "1005") for k in range(1, 11)))):
+                 + "".join("dv_%s_k%d_v = 0.001\n" % (t, k) for t in ("0995", "1005") for k in range(1, 11))),
+                ("resolve", "command.log", "dv10_0999 = 0.00995\ndv10_1001 = -0.01005\n")):
             if (bench, corner) == skip:
                 continue
             folder = tmp / bench / corner
@@ -81,8 +82,9 @@ def test_deviation_from_closed_form_has_its_sign(tmp_path, s0995, s1005):
     assert row[4] == "%+.1f" % (100 * (s0995 - 1)) and row[6] == "%+.1f" % (100 * (s1005 - 1))
 
 
-def test_missing_log_stops_it(tmp_path):
-    got = table(spec_folder(tmp_path, 1.0, 1.0, skip=("supply", "ff_bcs_1v32")))
+@pytest.mark.parametrize("skip", [("supply", "ff_bcs_1v32"), ("resolve", "tt_1v20")])
+def test_missing_log_stops_it(tmp_path, skip):
+    got = table(spec_folder(tmp_path, 1.0, 1.0, skip=skip))
     assert got.returncode != 0
 
 

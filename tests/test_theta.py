@@ -6,6 +6,7 @@ unit, an m=2 unit, four garbled netlists, an ngspice error) makes the whole comm
 and the ideal cap_cmim block run through the whole command prints dv10_0995 in V/V (0.0489),
 not in volts (0.0147)."""
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -125,8 +126,8 @@ def env_for(tmp_path, netlist, header=TT_HEADER, cap="typ"):
     return env
 
 
-def run_command(tmp_path, netlist, **kw):
-    return subprocess.run([sys.executable, "-m", "kascal.bench.theta"], cwd=ROOT, capture_output=True,
+def run_command(tmp_path, netlist, module="kascal.bench.theta", root=ROOT, **kw):
+    return subprocess.run([sys.executable, "-m", module], cwd=root, capture_output=True,
                           text=True, env=env_for(tmp_path, netlist, **kw))
 
 
@@ -192,14 +193,49 @@ def test_ideal_block_prints_per_volt(tmp_path):
     done = run_command(tmp_path, cases.path("ideal_mismatch_amp_cmim.spice"))
     assert done.returncode == 0, done.stderr
     got = theta.figures.read(done.stdout, ["c2_units", "c2_area_um2", "dc2_ff_0995", "dv10_0995", "dv10_1005",
-                                           "dv10_0999", "dv10_1001", "dv_0995_k10_v", "dv_0995_k1_v"])
+                                           "dv_0995_k10_v", "dv_0995_k1_v"])
     assert got["c2_units"] == 8 and got["c2_area_um2"] == pytest.approx(1152)
     assert got["dc2_ff_0995"] == pytest.approx(-0.005 * 8 * 217.92, rel=1e-5)
     # closed form per volt: +0.0489 at 0.995 (not the 0.0147 V it makes of 0.3 V), -0.0511 at 1.005
     assert got["dv10_0995"] == pytest.approx(theory.closed_form(0.995, 10), rel=0.01)
     assert got["dv10_0995"] > 0.04
     assert got["dv10_1005"] == pytest.approx(theory.closed_form(1.005, 10), rel=0.01)
-    assert got["dv10_0999"] == pytest.approx(theory.closed_form(0.999, 10), rel=0.01)
-    assert got["dv10_1001"] == pytest.approx(theory.closed_form(1.001, 10), rel=0.01)
     assert got["dv_0995_k10_v"] == pytest.approx(theory.closed_form(0.995, 10, 0.3), rel=0.01)
     assert got["dv_0995_k1_v"] == pytest.approx(theory.closed_form(0.995, 1, 0.3), rel=0.01)
+    # the stretch thetas are the resolve bench's
+    assert "dv10_0999" not in done.stdout and "dv10_1001" not in done.stdout
+
+
+def test_resolve_prints_the_stretch_thetas(tmp_path):
+    done = run_command(tmp_path, cases.path("ideal_mismatch_amp_cmim.spice"), module="kascal.bench.resolve")
+    assert done.returncode == 0, done.stderr
+    got = theta.figures.read(done.stdout, ["c2_units", "dc2_ff_0999", "dv10_0999", "dv10_1001", "dv_1001_k10_v"])
+    assert got["c2_units"] == 8
+    assert got["dc2_ff_0999"] == pytest.approx(-0.001 * 8 * 217.92, rel=1e-5)
+    assert got["dv10_0999"] == pytest.approx(theory.closed_form(0.999, 10), rel=0.01)
+    assert got["dv10_1001"] == pytest.approx(theory.closed_form(1.001, 10), rel=0.01)
+    assert got["dv_1001_k10_v"] == pytest.approx(theory.closed_form(1.001, 10, 0.3), rel=0.01)
+    assert "dv10_0995" not in done.stdout and "dv10_1005" not in done.stdout
+
+
+def test_a_failing_1001_deck_leaves_the_sense_figures(tmp_path):
+    # tests/faults/resolve_1001_fails.patch, planted on a copy of kascal and the ratio deck, breaks
+    # the 1.001 deck alone (design review R24)
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "kascal", copy / "kascal", ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / "benches").mkdir()
+    shutil.copy(ROOT / "benches" / "ratio.sp", copy / "benches" / "ratio.sp")
+    patched = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(ROOT / "tests" / "faults" / "resolve_1001_fails.patch")],
+                             cwd=copy, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    netlist = cases.path("ideal_mismatch_amp_cmim.spice")
+    (tmp_path / "theta").mkdir()
+    (tmp_path / "resolve").mkdir()
+    sense = run_command(tmp_path / "theta", netlist, root=copy)
+    stretch = run_command(tmp_path / "resolve", netlist, module="kascal.bench.resolve", root=copy)
+    assert stretch.returncode != 0 and "ngspice failed" in stretch.stderr
+    assert "dv10_" not in stretch.stdout
+    assert sense.returncode == 0, sense.stderr
+    got = theta.figures.read(sense.stdout, ["dv10_0995", "dv10_1005"])
+    assert got["dv10_0995"] == pytest.approx(theory.closed_form(0.995, 10), rel=0.01)
+    assert got["dv10_1005"] == pytest.approx(theory.closed_form(1.005, 10), rel=0.01)

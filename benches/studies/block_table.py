@@ -23,7 +23,7 @@ with open(ROOT / "signoff" / "mismatch_amp.toml", "rb") as _f:
 UNITS = {spec["name"]: spec.get("unit", "") for spec in _LIMITS["spec"] + _OWN.get("spec", [])}
 GROUPS = [
     ("OTA and loop", ["ota_gain", "ota_ugf", "ota_pm", "az_pm", "loop_pm", "psrr"]),
-    ("ratio, supply and start-up", ["ratio_error", "sense_0995", "sense_1005", "resolve_0999", "resolve_1001",
+    ("ratio, supply and start-up", ["ratio_error", "sense_0995", "sense_1005", "resolve_bench_0999", "resolve_bench_1001",
                                     "supply_current", "supply_every_corner", "startup", "bias_settle"]),
     ("clock driver", ["drv_skew_x", "drv_skew_a2", "drv_lead_x", "drv_lead_a2"]),
 ]

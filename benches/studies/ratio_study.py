@@ -14,8 +14,8 @@ deck run by its own ngspice process, one after the other.
   dv10_mv_as_drawn, dv10_mv_ideal_x, dv10_mv_ideal_a2, dv10_mv_ideal_plates.
 - tolerance: the deck with its .option line set to ngspice's default reltol (1e-3), to the deck's
   own (1e-4), to 1e-5, and to 1e-4 with chgtol 1e-16 (the default is 1e-14 C, ten times the
-  charge the rows care about); and the deck's with a 1 ns step ceiling in place of 2 ns. Prints
-  dv10_mv_VARIANT for each.
+  charge the rows care about); and the deck's with a 1 ns step ceiling in place of its own (10 ns
+  since doc/runtime.md run P1, 2 ns at doc/ratio.md run R3). Prints dv10_mv_VARIANT for each.
 A study for a document, not a check: it exits 1 only on a run it cannot read.
 """
 import argparse
@@ -55,14 +55,14 @@ TOLERANCES = (("reltol_1e-3", ".option reltol=1e-3", None), ("reltol_1e-4", None
               ("reltol_1e-4_chgtol_1e-16", ".option reltol=1e-4 chgtol=1e-16", None),
               ("reltol_1e-4_step_1n", None, "1n"))
 DECK_OPTION = re.compile(r"^\.option reltol=1e-4$", re.M)
-DECK_TRAN = re.compile(r"^tran 0\.5n 10\.5u 0 2n$", re.M)
+DECK_TRAN = re.compile(r"^tran 0\.5n 10\.5u 0 10n$", re.M)
 
 
 def with_options(deck, option, step):
     """DECK with its own .option line replaced by OPTION and its step ceiling by STEP; a deck
     without those lines raises, so a variant never runs unchanged by mistake."""
     if len(DECK_OPTION.findall(deck)) != 1 or len(DECK_TRAN.findall(deck)) != 1:
-        raise ValueError("the deck has no single '.option reltol=1e-4' and 'tran 0.5n 10.5u 0 2n' line")
+        raise ValueError("the deck has no single '.option reltol=1e-4' and 'tran 0.5n 10.5u 0 10n' line")
     if option:
         deck = DECK_OPTION.sub(option, deck)
     if step:

@@ -4,7 +4,8 @@
 
 SPEC_FOLDER is the spec folder of `signoff run signoff/mismatch_amp.toml -D view=schematic -D gds=`
 (default build/signoff/mismatch_amp-schematic/spec). It reads each corner's ratio/CORNER/run.log,
-theta/CORNER/command.log and supply/CORNER/run.log and prints, as markdown: the rows' figures at
+theta/CORNER/command.log, resolve/CORNER/command.log and
+supply/CORNER/run.log and prints, as markdown: the rows' figures at
 every corner beside the closed form (kascal.theory), and dV_k / V_IN at tt_1v20 beside the closed
 form and the paper's simulated table. A figure missing from a log stops it.
 """
@@ -39,7 +40,8 @@ def main():
     print("|---|---|---|---|---|---|---|---|---|---|")
     for corner in CORNERS:
         ratio = read(spec / "ratio" / corner / "run.log", ["err_pct", "dv10_v"])
-        theta = read(spec / "theta" / corner / "command.log", ["dv10_%s" % t for t, _ in THETAS])
+        theta = read(spec / "theta" / corner / "command.log", ["dv10_%s" % t for t, _ in THETAS[:2]])
+        theta |= read(spec / "resolve" / corner / "command.log", ["dv10_%s" % t for t, _ in THETAS[2:]])
         idd = read(spec / "supply" / corner / "run.log", ["idd_ua"])["idd_ua"]
         cells = [corner, "%+.4f" % ratio["err_pct"], "%+.3f" % (1e3 * ratio["dv10_v"])]
         for tag, th in THETAS:

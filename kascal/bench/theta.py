@@ -1,23 +1,11 @@
-"""theta: the mismatch amplifier with C2 set to theta x C1 by a netlist edit (architecture 1.4,
-5.2; design review R1, R9, R11, R13). A signoff command bench on cell mismatch_amp:
+"""theta: the mismatch amplifier with C2 set to theta x C1 by a netlist edit (architecture 1.4).
 
-    python3 -m kascal.bench.theta
-
-It reads $SIGNOFF_NETLIST, flattens `.subckt mismatch_amp` through every subcircuit instance
-that touches C2's bottom plate (the schematic hides the units inside cap_cc8; the kit's devices
-stay leaves; the other instances, the OTAs and phase_drv with its parameterised inverters, stay
-instances of their subcircuits, which are copied as written), and takes C2's bottom plate as one
-net: `c2b` with the pieces `c2b__*` that R and C extraction makes of it.
-Every cap_cmim on that net is a unit, each its own m = 1 instance (R9: the kit draws one mismatch
-an instance). For each theta it gives every unit the w that makes its capacitance, by the kit's
-area and perimeter terms at this cap corner, exactly theta times its own; the wiring stays as it
-is (R13). One ngspice process runs benches/ratio.sp on the four edited netlists in turn.
-
-Prints c2_units, c2_area_um2, c2_ff, dc2_ff_TTTT (the change of C2 it made), dv10_TTTT =
-dV_10 / V_IN in V/V (the rows' unit, R11) and dv_TTTT_kK_v = dV_k in volts, for TTTT in 0995,
-1005, 0999, 1001. It exits non-zero, with one line on stderr, on no unit, a count other than 8,
-a drawn area off the schematic's C2 by more than 1 %, a unit with m other than 1, a netlist it
-cannot read, or an ngspice error: a figure it cannot make is never printed.
+C2's units (every m=1 cap_cmim on c2b and its extracted pieces c2b__*, design review R1, R9) get
+the w that makes each exactly theta times its own by the kit's area and perimeter terms at the
+run's cap corner (R13); the wiring stays as it is. `python3 -m kascal.bench.theta` runs the sense
+thetas 0.995 and 1.005 in one ngspice process; `python3 -m kascal.bench.resolve` runs 0.999 and
+1.001 in a process of its own, so that a failed stretch deck voids no binding row (R24). A figure
+it cannot make is never printed: it exits non-zero on a refused netlist or an ngspice error.
 """
 import os
 import re
@@ -33,7 +21,8 @@ from kascal.checks.cap_units import Undecided, logical_lines
 TOP = "mismatch_amp"
 MODEL = "cap_cmim"
 C2_NET = re.compile(r"c2b(__\w+)?")
-THETAS = (("0995", 0.995), ("1005", 1.005), ("0999", 0.999), ("1001", 1.001))
+# the binding sense rows; kascal.bench.resolve runs the stretch rows' thetas
+SENSE = (("0995", 0.995), ("1005", 1.005))
 C2_COUNT = cap_cc8.COUNTS[1]
 C2_AREA_UM2 = cap_cc8.COUNTS[1] * cap_cc8.UNIT_UM ** 2
 AREA_TOLERANCE = 0.01
@@ -449,7 +438,7 @@ def read_text(path, what):
         raise ThetaError("cannot read the %s: %s" % (what, e)) from None
 
 
-def bench():
+def bench(thetas):
     env = environment()
     pdk_root = os.environ.get("PDK_ROOT") or "/opt/pdk"
     netlist = parse(read_text(env["SIGNOFF_NETLIST"], "netlist"))
@@ -463,25 +452,25 @@ def bench():
     print("c2_area_um2 = %.6g" % area)
     print("c2_ff = %.6g" % (c2 * 1e15))
     decks = []
-    for tag, theta in THETAS:
+    for tag, theta in thetas:
         edited, dc2 = edit(leaves, theta, carea, cjsw)
         print("dc2_ff_%s = %.6g" % (tag, dc2 * 1e15))
         note = "mismatch_amp flattened, C2 scaled to theta = %g by kascal.bench.theta" % theta
         title = "theta = %g: benches/ratio.sp on mismatch_amp with C2 edited" % theta
         decks.append((tag, deck(title, header, flat_text(netlist, edited, note))))
     logs = run_decks(decks, env["SIGNOFF_DIR"])
-    for tag, _ in THETAS:
+    for tag, _ in thetas:
         per_vin, dv = read_ratio(logs[tag])
         print("dv10_%s = %.6g" % (tag, per_vin))
         for k, value in enumerate(dv, 1):
             print("dv_%s_k%d_v = %.6g" % (tag, k, value))
 
 
-def main():
+def main(thetas=SENSE, name="theta"):
     try:
-        bench()
+        bench(thetas)
     except ThetaError as e:
-        print("theta: %s" % e, file=sys.stderr)
+        print("%s: %s" % (name, e), file=sys.stderr)
         return 1
     return 0
 

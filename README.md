@@ -34,8 +34,10 @@ Outside CI:
     make ota-layout-study   # the hand figures, table and pictures of doc/ota_layout.md (after make signoff)
     make block-study        # the theta editor against an ideal parallel capacitor (doc/ratio.md) and
                             # phase_drv's skew at 17 corners (doc/phase_drv.md)
-    make block-mc           # the Monte Carlo against its hand figure, the corner table, the startup
-                            # bench's step (doc/block_schematic.md, after the schematic variant)
+    make block-mc           # the Monte Carlo against its hand figure and the corner table
+                            # (doc/block_schematic.md, after the schematic variant)
+    make runtime-study      # each changed transient bench at its rows' worst corner against its
+                            # earlier step ceiling (doc/runtime.md, run P1)
 
 ## Layout of the project
 
@@ -52,12 +54,12 @@ Outside CI:
 | `kascal/extracted.py` | figures read from an R and C extracted netlist (capacitance between two nets) |
 | `kascal/figures.py` | reads the `name = number` lines of bench logs for own checks and studies |
 | `kascal/theory.py` | dV_k = (1 - theta^k) V_IN and its recurrence |
-| `kascal/bench/theta.py` | the theta bench (signoff command): C2's units edited to theta x their own on a copy of the block's netlist, benches/ratio.sp run at theta 0.995, 1.005, 0.999, 1.001 in one ngspice process |
+| `kascal/bench/theta.py`, `resolve.py` | the theta and resolve benches (signoff commands): C2's units edited to theta x their own on a copy of the block's netlist, benches/ratio.sp run at theta 0.995 and 1.005 (theta, the sense rows) and at 0.999 and 1.001 (resolve, the stretch rows), each pair in an ngspice process of its own |
 | `kascal/checks/` | own checks signoff does not make (`cap_hand`, `cap_units`, `cell_files`, `cell_list`, `guard_ring`: `make check-rings`), and `yield_flag`, the post of the mc bench |
 | `schematics/` | SPICE schematics of the primitive cells, with xschem symbols for those the block uses (`tg_12_30`, `tg_4_10`, `cap_cc8`); xschem schematics and symbols of `ota_miller`, `bias_gen`, `inverter`, `phase_drv` and `mismatch_amp`, netlisted by `make netlist` to `build/netlist/CELL.spice` from copies annotated with the design file |
 | `design/ota_miller.yaml` | sizes of `ota_miller` and `bias_gen`, VCM and the switch on X: written by the sizing study, read by the schematics (`kascal.sizing.annotate`), the benches and the study |
 | `kascal/sizing/` | `design.py` (the design file and netlist sizes), `ota.py` (the Optuna study), `annotate.py` (sizes into the .sch), `report.py` (figures of the design point) |
-| `benches/` | ngspice decks run by signoff: primitives (cap_ratio, pair_offset, mirror_ratio, tg_*), the OTA (ota_ac, loop, psrr), the bias (bias_startup), the block (ratio, supply, startup, mc; theta is `kascal.bench.theta`) and its clock driver (drv_skew) |
+| `benches/` | ngspice decks run by signoff: primitives (cap_ratio, pair_offset, mirror_ratio, tg_*), the OTA (ota_ac, loop, psrr), the bias (bias_startup), the block (ratio, supply, startup, mc; theta and resolve are `kascal.bench.theta` and `kascal.bench.resolve`) and its clock driver (drv_skew) |
 | `benches/studies/` | scripts and decks behind the figures of the reports (`make studies`, outside CI; output under `build/studies/`) |
 | `signoff/` | configurations, locked limits (copies), `pending` |
 | `tests/` | pytest; `tests/cases/` the inputs the project writes for its tests (netlists, stand-in decks, logs, the ideal block of the ideal bench: VCVS op-amps and ideal switches, never in a signed-off cell), `tests/fixtures/` inputs taken from elsewhere with their source; `tests/faults/*.patch` planted by signoff on a copy |
