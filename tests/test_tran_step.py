@@ -44,6 +44,14 @@ def test_move_against_a_tenth_of_the_margin_in_both_orders(move, within):
     assert tran_step.judge("err_pct", "ratio_error", after, before, bounds)[1] is within
 
 
+# resolve_0999 (0.005 to 0.015) missed at -0.0088 V/V: a move keeps its verdict, or fails in either order
+@pytest.mark.parametrize("after, within", [(-0.0087, True), (0.0051, False)])
+def test_a_missed_row_must_stay_missed(after, within):
+    bounds = (0.005, 0.015)
+    assert tran_step.judge("dv10_per_vin", "resolve_0999", -0.0088, after, bounds)[1] is within
+    assert tran_step.judge("dv10_per_vin", "resolve_0999", after, -0.0088, bounds)[1] is within
+
+
 def test_limits_of_the_rows_it_names():
     bounds = tran_step.limits()
     tags = {"theta": ("0995", "1005"), "resolve": ("0999", "1001")}

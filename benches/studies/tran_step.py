@@ -5,9 +5,10 @@
 RUN_FOLDER is spec/BENCH/CORNER of a signoff run or `signoff sim`: its run.sp, or for the command
 benches theta and resolve its deck_TAG.sp files. SPICE_FOLDER is that run's spice/ folder (its
 .spiceinit). Each deck runs as it ran and with its one tran line replaced; the figures of ROWS are
-printed for both, with the CPU seconds of each run. A figure may move by a tenth of its row's
-margin (the smaller of the two runs' margins, limits from signoff/mismatch_amp.limits.toml and the
-project's own rows): exit 1 where one moves more or is missing, 2 on an input it can't read.
+printed for both, with the CPU seconds and time points of each run. A figure may move by a tenth
+of its row's margin (the smaller of the two runs' margins, limits from
+signoff/mismatch_amp.limits.toml and the project's own rows), and a row missed in one run must be
+missed in the other: exit 1 where one moves more or is missing, 2 on an input it can't read.
 """
 import argparse
 import os
@@ -71,10 +72,16 @@ def judge(name, row, before, after, bounds):
     move = after - before
     if not row:
         return "%s: %.6g -> %.6g (%+.3g)" % (name, before, after, move), True
-    allowed = SHARE * min(margin(before, bounds), margin(after, bounds))
+    least = min(margin(before, bounds), margin(after, bounds))
+    if least < 0:
+        # a row missed has no margin left to share: only its verdict must not change
+        within = margin(before, bounds) < 0 and margin(after, bounds) < 0
+        return ("%s: %.6g -> %.6g (%+.3g), row %s %s"
+                % (name, before, after, move, row, "missed in both runs" if within else "MISSED IN ONE RUN ONLY")), within
+    allowed = SHARE * least
     within = abs(move) <= allowed
     return ("%s: %.6g -> %.6g (%+.3g), row %s allows %.3g: %s"
-            % (name, before, after, move, row, max(allowed, 0.0), "within" if within else "MOVED TOO FAR")), within
+            % (name, before, after, move, row, allowed, "within" if within else "MOVED TOO FAR")), within
 
 
 def with_tran(deck, tran):
@@ -135,7 +142,8 @@ def main(argv=None):
         got = {}
         for which, deck in (("as_run", text), ("other", other)):
             log, seconds = run(deck, args.out / (path.stem + "_" + which), args.spice, args.run_folder)
-            print("%s %s: %s, %.1f s" % (path.stem, which, TRAN.search(deck).group(0), seconds))
+            points = re.findall(r"No\. of Data Rows : (\d+)", log)
+            print("%s %s: %s, %.1f s, %s points" % (path.stem, which, TRAN.search(deck).group(0), seconds, points[-1] if points else "no"))
             try:
                 got[which] = figures.read(log, [name for name, _ in names])
             except ValueError as e:
