@@ -1,13 +1,15 @@
 """The CPU table of doc/runtime.md from the run folders of one `.ci/run` (outside CI).
 
     python3 benches/studies/cpu_table.py BUILD_SIGNOFF [--total SECONDS] [--step NAME=SECONDS ...]
+                                         [--before BUILD_SIGNOFF --before-total SECONDS]
 
 BUILD_SIGNOFF is build/signoff of the run. Each tool that signoff starts writes one log, created
 when the tool gets its core and last written when it ends, so a log's span (last write less birth)
 is that run's time; ngspice, Magic, Netgen and KLayout run one thread each, on no more runs than
 cores, so the span is its CPU time. A nested signoff run (a fault's or a clean check's run.log
 beside its run/ folder) is a wrapper: only the tools inside it count. --total is the whole run's
-CPU (user + system, /usr/bin/time -v), for the share; --step adds a part timed apart (pytest).
+CPU (user + system, /usr/bin/time -v), for the share; --step adds a part timed apart (pytest);
+--before prints an earlier run's parts beside.
 """
 import argparse
 import datetime
@@ -82,23 +84,73 @@ def logs(folder):
     return sorted(p for p in folder.rglob("*.log") if not (p.name == "run.log" and (p.parent / "run").is_dir()))
 
 
-def table(timed, total=None):
-    """Markdown rows from TIMED [(variant, part, run key, seconds)], largest part first."""
+def sums(timed):
+    """{(variant, part): (runs, seconds)} of TIMED [(variant, part, run key, seconds)]."""
     parts = defaultdict(lambda: [set(), 0.0])
     for variant, part, run, seconds in timed:
         entry = parts[(variant, part)]
         entry[0].add(run)
         entry[1] += seconds
-    whole = total if total is not None else sum(seconds for _, seconds in parts.values())
-    if not parts or whole <= 0:
+    return {key: (len(runs), seconds) for key, (runs, seconds) in parts.items()}
+
+
+def table(timed, total=None, before=None, before_total=None):
+    """Markdown rows of one run's TIMED [(variant, part, run key, seconds)], largest part first; with
+    BEFORE (an earlier run's timed list) its runs and seconds stand beside each part's. The share is
+    of TOTAL, the whole run's CPU (default: the parts' sum)."""
+    now, then = sums(timed), sums(before) if before is not None else None
+    if not now or (then is not None and not then):
         raise ValueError("no run was timed")
-    lines = ["| part | variant | runs | CPU s a run | CPU s in all | share |", "|---|---|---|---|---|---|"]
-    ordered = sorted(parts.items(), key=lambda item: (-item[1][1], item[0]))
-    for (variant, part), (runs, seconds) in ordered:
-        lines.append("| %s | %s | %d | %.1f | %.0f | %.1f %% |" % (part, variant, len(runs), seconds / len(runs), seconds, 100 * seconds / whole))
-    counted = sum(seconds for _, seconds in parts.values())
-    lines.append("| all parts above | | %d | | %.0f | %.1f %% |" % (sum(len(r) for r, _ in parts.values()), counted, 100 * counted / whole))
+    whole = total if total is not None else sum(seconds for _, seconds in now.values())
+    keys = sorted(set(now) | set(then or {}), key=lambda key: (-max(now.get(key, (0, 0))[1], (then or {}).get(key, (0, 0))[1]), key))
+    head = ["part", "variant", "runs", "CPU s a run", "CPU s in all", "share"]
+    if then is not None:
+        head = ["part", "variant", "runs before", "runs", "CPU s a run before", "CPU s a run", "CPU s in all before", "CPU s in all", "share"]
+    lines = ["| " + " | ".join(head) + " |", "|---" * len(head) + "|"]
+
+    def cells(entry):
+        runs, seconds = entry or (0, 0.0)
+        return ["%d" % runs, "%.1f" % (seconds / runs) if runs else "-", "%.0f" % seconds]
+
+    for key in keys:
+        mine = cells(now.get(key))
+        row = [key[1], key[0]]
+        if then is not None:
+            old = cells(then.get(key))
+            row += [old[0], mine[0], old[1], mine[1], old[2], mine[2]]
+        else:
+            row += mine
+        lines.append("| " + " | ".join(row + ["%.1f %%" % (100 * now.get(key, (0, 0.0))[1] / whole)]) + " |")
+    counted = sum(seconds for _, seconds in now.values())
+    if then is not None:
+        last = ["all parts above", "", "", "", "", "", "%.0f" % sum(sec for _, sec in then.values()), "%.0f" % counted]
+    else:
+        last = ["all parts above", "", "", "", "%.0f" % counted]
+    lines.append("| " + " | ".join(last + ["%.1f %%" % (100 * counted / whole)]) + " |")
+    if before_total is not None and total is not None:
+        lines.append("| the whole run (/usr/bin/time) | | | | | | %.0f | %.0f | 100 %% |" % (before_total, total) if then is not None
+                     else "| the whole run (/usr/bin/time) | | | | %.0f | 100 %% |" % total)
     return "\n".join(lines)
+
+
+def timed_of(build_signoff, steps=()):
+    """[(variant, part, run key, seconds)] of every tool log under BUILD_SIGNOFF, and STEPS
+    (NAME=SECONDS) timed apart."""
+    folders = sorted(p for p in build_signoff.iterdir() if p.is_dir()) if build_signoff.is_dir() else []
+    if not folders:
+        raise ValueError("no configuration folder in %s" % build_signoff)
+    timed = []
+    for folder in folders:
+        found = logs(folder)
+        times = spans(found)
+        for log in found:
+            part = part_of(log.relative_to(folder))
+            if part:
+                timed.append((folder.name, part[0], part[1], times[str(log)]))
+    for step in steps:
+        name, _, seconds = step.partition("=")
+        timed.append(("", name, name, float(seconds)))
+    return timed
 
 
 def main(argv=None):
@@ -106,24 +158,12 @@ def main(argv=None):
     parser.add_argument("build_signoff", type=Path)
     parser.add_argument("--total", type=float, help="the whole run's CPU seconds")
     parser.add_argument("--step", action="append", default=[], help="NAME=SECONDS, a part timed apart")
+    parser.add_argument("--before", type=Path, help="build/signoff of an earlier run, printed beside")
+    parser.add_argument("--before-total", type=float, help="the earlier run's CPU seconds")
     args = parser.parse_args(argv)
-    folders = sorted(p for p in args.build_signoff.iterdir() if p.is_dir()) if args.build_signoff.is_dir() else []
-    if not folders:
-        print("cpu_table: no configuration folder in %s" % args.build_signoff, file=sys.stderr)
-        return 1
-    timed = []
     try:
-        for folder in folders:
-            found = logs(folder)
-            times = spans(found)
-            for log in found:
-                part = part_of(log.relative_to(folder))
-                if part:
-                    timed.append((folder.name, part[0], part[1], times[str(log)]))
-        for step in args.step:
-            name, _, seconds = step.partition("=")
-            timed.append(("", name, name, float(seconds)))
-        print(table(timed, args.total))
+        before = timed_of(args.before) if args.before else None
+        print(table(timed_of(args.build_signoff, args.step), args.total, before, args.before_total))
     except ValueError as e:
         print("cpu_table: %s" % e, file=sys.stderr)
         return 1

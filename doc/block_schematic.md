@@ -14,7 +14,7 @@ New benches (architecture 5.2):
   last exit of the ramp copy's current from +-5 % of its final value (time-weighted mean of the last
   2 us), interpolated between steps, minus 9 us, floored at 0. No figure when the live copy's bias is
   below 0.2 V, when the ramp or the dead copy ends more than 5 % off the live current, or when either
-  leaves its band less than 10 us before the run ends (60 us).
+  leaves its band less than 10 us before the run ends (60 us in the runs below; 40 us since doc/runtime.md run P1).
 - `benches/mc.sp` with the post `python3 -m kascal.checks.yield_flag`: one sample holds the block
   (the sources of benches/ratio.sp, theta = 1) and a separate ota_miller with its own bias_gen on
   its own supply (as benches/ota_ac.sp). The flag prints all_pass = 1 only when ota_gain, ota_ugf,

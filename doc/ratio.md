@@ -9,7 +9,7 @@ No ideal element is in the cell; sources live in the benches.
 
 Benches (architecture 5.2):
 - `benches/ratio.sp`: theta = 1, no netlist edit; reset, then ten 1 MHz cycles; dV_k = V(OUT) - V(VCM) 1 ns before P1 of cycle k starts to fall; prints `err_pct` = 100 dV_10 / (10 V_IN), V_IN = 0.3 V; reltol 1e-4 (see the tolerance table).
-- `kascal.bench.theta` (command): C2's eight units each solved to theta times their own capacitance at the run's cap corner, `benches/ratio.sp` run at 0.995, 1.005, 0.999, 1.001 in one ngspice process; prints `dv10_TTTT` = dV_10 / V_IN (V/V) and dV_k in volts as `dv_TTTT_kK_v`.
+- `kascal.bench.theta` (command): C2's eight units each solved to theta times their own capacitance at the run's cap corner, `benches/ratio.sp` run at 0.995 and 1.005 in one ngspice process; prints `dv10_TTTT` = dV_10 / V_IN (V/V) and dV_k in volts as `dv_TTTT_kK_v`. The runs below ran 0.999 and 1.001 in the same process; since design review R24 they are the bench `resolve` (`kascal.bench.resolve`), a process of its own (doc/runtime.md).
 - `benches/supply.sp`: VDD current averaged over the second full cycle (2 to 3 us).
 
 ## Runs
@@ -133,4 +133,4 @@ The paper's table is its transistor simulation (Tiew and Geiger, *An Alternative
 | the theta bench at one corner (four decks, one ngspice process) | 102.4 s |
 
 - Each corner of the schematic variant costs about 2.2 minutes of one core for ratio and theta together; both variants run them (the layout variant on the schematic while the block has no layout): 17 x 2 x 128 s, about 73 core-minutes.
-- The schematic transient alone is 25 s, over the 20 s that architecture 5.5 allows the extracted one (T) for 2 cores to finish CI; T is measured once the block is extracted (pending kascal:study:runtime_budget). Of the levers of 5.5, one ngspice process for the theta decks is used; a faster clock is not yet, and reltol is held at what the rows need (run R3).
+- The schematic transient alone is 25 s, over the 20 s that architecture 5.5 allows the extracted one (T) for 2 cores to finish CI; T is measured once the block is extracted (pending kascal:study:runtime_budget). Of the levers of 5.5, one ngspice process for the theta decks is used; a faster clock is not yet, and reltol is held at what the rows need (run R3). doc/runtime.md has the run time since (a 10 ns step ceiling, theta and resolve apart).
