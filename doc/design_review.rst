@@ -56,7 +56,7 @@ wrong design, medium when a figure is off but another check catches it, and low 
      - low: cost: CI would not end in its time
      - a run-time budget in units of one extracted run T, T measured, studies out of CI
        (architecture 5.5)
-     - open: doc/block_schematic.md run C2; T not measured (pending
+     - open: doc/runtime.md run A2 (2 cores, green); T waits for the extracted block (pending
        ``kascal:study:runtime_budget``)
    * - R7
      - theta = 1: A2's summing-node switch adds as much as the one on X, and the systematic sum
@@ -154,7 +154,8 @@ wrong design, medium when a figure is off but another check catches it, and low 
      - medium: CI's limit is off; a whole run timed shows the miss
      - 60 minutes on CI's machine, the CPU table read from a whole run, a kept crossing in its own
        configuration (architecture 5.5)
-     - open: doc/runtime.md; pending ``kascal:study:runtime_budget``
+     - open: doc/runtime.md runs A8 and A2 (CPU table, 8 and 2 cores); T not measured (pending
+       ``kascal:study:runtime_budget``)
    * - R20
      - in the block the X switch leaves more charge than its budget while its cell rows are met,
        and a b-side dummy would break them
@@ -188,7 +189,8 @@ wrong design, medium when a figure is off but another check catches it, and low 
      - medium: a stretch deck's error fails binding rows; nothing wrong passes
      - two command benches, theta (binding sense rows) and resolve (stretch rows), each failing on
        its own decks (architecture 1.4, 5.5)
-     - open: tests/test_theta.py; held until theta is split in two
+     - closed: tests/test_theta.py (a failing 1.001 deck leaves the sense figures);
+       doc/runtime.md run A8
    * - S1
      - a startup bench that waits only for a settled supply current passes when the bias never
        starts

@@ -63,7 +63,7 @@ Outside CI:
 | `benches/studies/` | scripts and decks behind the figures of the reports (`make studies`, outside CI; output under `build/studies/`) |
 | `signoff/` | configurations, locked limits (copies), `pending` |
 | `tests/` | pytest; `tests/cases/` the inputs the project writes for its tests (netlists, stand-in decks, logs, the ideal block of the ideal bench: VCVS op-amps and ideal switches, never in a signed-off cell), `tests/fixtures/` inputs taken from elsewhere with their source; `tests/faults/*.patch` planted by signoff on a copy |
-| `doc/` | design review table (`design_review.rst`, held by `kascal.checks.review_table`), reports (`ratio.md`: the block's ratio rows on its schematic; `block_schematic.md`: every row of the block on its schematic, start-up and Monte Carlo; `phase_drv.md`: the clock driver) |
+| `doc/` | design review table (`design_review.rst`, held by `kascal.checks.review_table`), reports (`ratio.md`: the block's ratio rows on its schematic; `block_schematic.md`: every row of the block on its schematic, start-up and Monte Carlo; `phase_drv.md`: the clock driver; `runtime.md`: CI's CPU table and run time) |
 
 ## Sign-off
 
