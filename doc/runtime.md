@@ -12,15 +12,15 @@ the CPU time of every part of one whole run, cuts the largest parts with the lev
 | run | commit | command | date |
 |---|---|---|---|
 | B0 | 43d3a8a | `git clone . CLONE && cd CLONE && HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`, CLONE a fresh folder outside the project with `../shared` beside it, 8 cores; table by `python3 benches/studies/cpu_table.py CLONE/build/signoff` | 2026-12-23 |
-| P1 | be7dae2 | `make runtime-study` (benches/studies/tran_step.py on `signoff sim` runs at each row's worst corner; its tran_step lines were run side by side) | 2026-12-23 |
-| A8 | be7dae2 | as B0, 8 cores, nothing else running; pytest, sizing-smoke and checks timed apart afterwards with `/usr/bin/time make TARGET` in the same clone | 2026-12-23 |
+| P1 | be7dae2 | `make runtime-study` (benches/studies/tran_step.py on `signoff sim` runs at each row's worst corner); its signoff sim lines ran at 9d9978c, whose benches are the same, and its tran_step lines ran side by side | 2026-12-23 |
+| A8 | be7dae2 | as B0, 8 cores, nothing else running; pytest, sizing-smoke and checks timed apart afterwards with `/usr/bin/time make TARGET` in the same clone under `taskset -c 2-7`, beside A2 | 2026-12-23 |
 | A2 | 0dd1606 | as B0 under `taskset -c 0,1` (2 cores) | 2026-12-23 |
 
 Each tool that signoff starts writes one log, made when the tool gets its core and last written when
 it ends; ngspice, Magic, Netgen and KLayout run one thread each on no more runs than there are cores,
 so a log's span is that run's CPU time (benches/studies/cpu_table.py, tests/test_cpu_table.py). In
-B0 the lever trials of P1 ran beside the last 15 minutes of the schematic variant, so some of its
-spans were stretched: its spans add up to 100.9 % of its measured CPU.
+B0 the first lever trials (single decks, not kept as a run) ran beside the last 15 minutes of the
+schematic variant, so some of its spans were stretched: they add up to 100.9 % of its measured CPU.
 
 | run | cores | wall | CPU (user + system) | sum of the log spans |
 |---|---|---|---|---|
@@ -33,8 +33,8 @@ span in A8 with eight runs side by side: ratio at ff_bcs_1v32 18.7 s alone and 2
 at tt_1v20 2.8 and 2.7 s, startup at ss_bcs_1v08 10.6 and 13.8 s. A run among seven others takes up to
 a third longer than alone; a factor of 2 or a log given to the wrong part would show.
 
-Parts outside signoff, timed apart at be7dae2 (A8's clone): pytest 32 s, sizing-smoke 155 s (eight
-workers), checks 9 s; with the GDS, netlists and signoff's own Python they are the 186 s between A8's
+Parts outside signoff, timed apart at be7dae2 (A8's clone): pytest 32 s, sizing-smoke 155 s (its
+workers side by side), checks 9 s; with the GDS, netlists and signoff's own Python they are the 186 s between A8's
 spans and its CPU.
 
 ## The CPU table before and after (B0, A8)
