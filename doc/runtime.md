@@ -15,6 +15,7 @@ the CPU time of every part of one whole run, cuts the largest parts with the lev
 | P1 | be7dae2 | `make runtime-study` (benches/studies/tran_step.py on `signoff sim` runs at each row's worst corner); its signoff sim lines ran at 9d9978c, whose benches are the same, and its tran_step lines ran side by side | 2026-12-23 |
 | A8 | be7dae2 | as B0, 8 cores, nothing else running; pytest, sizing-smoke and checks timed apart afterwards with `/usr/bin/time make TARGET` in the same clone under `taskset -c 2-7`, beside A2 | 2026-12-23 |
 | A2 | 0dd1606 | as B0 under `taskset -c 0,1` (2 cores) | 2026-12-23 |
+| V1 | 1c19556 | `python3 benches/studies/values_moved.py B0/build/signoff/VARIANT/spec/values.csv A8/build/signoff/VARIANT/spec/values.csv resolve_bench_0999=resolve_0999 resolve_bench_1001=resolve_1001` for each configuration and variant (B0 and A8 the clones of those runs) | 2026-12-23 |
 
 Each tool that signoff starts writes one log, made when the tool gets its core and last written when
 it ends; ngspice, Magic, Netgen and KLayout run one thread each on no more runs than there are cores,
@@ -153,6 +154,14 @@ must stay missed. CPU is that of the ngspice process alone.
   with 200 ns steps.
 - The verdicts in A8 are B0's: every ROW/schematic met at 17 corners in both variants, mc_yield 0.95
   (38 of 40) on the schematic and 1.0 in the layout variant, every fault caught.
+- At every corner (V1, benches/studies/values_moved.py, tests/test_values_moved.py), each binding row
+  of A8 lies within a tenth of its margin of B0's. The largest moves are at ss_wcs_1v32: ratio_error
+  -0.0403 to -0.0427 % (a tenth of its margin 0.0207 %), which is 0.073 mV of dV10 at theta = 1. The
+  stretch rows resolve_0999 and resolve_1001 are met there by 0.0008 V/V, and their figures move by
+  0.00017 and 0.00022 V/V, more than a tenth of that margin (0.00006 and 0.00008 V/V); no verdict moves
+  (13 of 17 corners missed in both runs). That move is 0.05 to 0.07 mV of dV10, under the 0.11 mV
+  between reltol 1e-4 and 1e-5 (doc/ratio.md run R3), so the deck's own tolerance already blurs the
+  resolve column that much; it is listed in `signoff/pending` beside those rows.
 - The clock stays at 1 MHz. At 10 ns the ratio deck has 4200 points, of which the ceiling alone sets
   1050 over 10.5 us; the rest lie at the edges, which a shorter cycle keeps, so a 2 MHz clock could
   save a quarter of the points at most. It would also leave P1 little room: the loop bench gives A1's
