@@ -35,7 +35,8 @@ Xamp vin vcm rst p1 p2 out hold vdd 0 mismatch_amp
 set wr_singlescale
 * 10.5 us: the end of phase 1 of cycle 10 (10.45 us) and 50 ns more. Every edge is a breakpoint
 * of its source, and the edges set most of the steps: a 10 ns ceiling (45 steps a phase at least)
-* reads dV10 within 0.02 mV of 2 ns in two thirds of the time (doc/runtime.md, run P1).
+* moves dV10 by 0.07 mV at most from 2 ns over the 17 corners, in 0.7 of the time (doc/runtime.md,
+* runs P1 and V1).
 tran 0.5n 10.5u 0 10n
 let d = v(out) - v(vcm)
 let t = time

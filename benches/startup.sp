@@ -62,7 +62,7 @@ set live = "$&live_ua"
 set live_nbias = "$&live_nbias_v"
 * 40 us: a settle at the row's 20 us limit ends at 29 us, and 10 us more must follow it. Steps of
 * 200 ns at most: the band's exit is interpolated, and at ss_bcs_1v08 settle_us moves 1.6 ns from
-* 50 ns steps and 60 us, in half the time (doc/runtime.md, run P1).
+* 50 ns steps and 60 us, in about half the time (doc/runtime.md, run P1).
 tran 10n 40u 0 200n
 let live = $live
 let live_nbias = $live_nbias

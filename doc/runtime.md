@@ -15,7 +15,7 @@ the CPU time of every part of one whole run, cuts the largest parts with the lev
 | P1 | be7dae2 | `make runtime-study` (benches/studies/tran_step.py on `signoff sim` runs at each row's worst corner); its signoff sim lines ran at 9d9978c, whose benches are the same, and its tran_step lines ran side by side | 2026-12-23 |
 | A8 | be7dae2 | as B0, 8 cores, nothing else running; pytest, sizing-smoke and checks timed apart afterwards with `/usr/bin/time make TARGET` in the same clone under `taskset -c 2-7`, beside A2 | 2026-12-23 |
 | A2 | 0dd1606 | as B0 under `taskset -c 0,1` (2 cores) | 2026-12-23 |
-| V1 | 1c19556 | `python3 benches/studies/values_moved.py B0/build/signoff/VARIANT/spec/values.csv A8/build/signoff/VARIANT/spec/values.csv resolve_bench_0999=resolve_0999 resolve_bench_1001=resolve_1001` for each configuration and variant (B0 and A8 the clones of those runs) | 2026-12-23 |
+| V1 | d5fedf4 | `python3 benches/studies/values_moved.py B0/build/signoff/VARIANT/spec/values.csv A8/build/signoff/VARIANT/spec/values.csv resolve_bench_0999=resolve_0999 resolve_bench_1001=resolve_1001` for each configuration and variant (B0 and A8 the clones of those runs) | 2026-12-23 |
 
 Each tool that signoff starts writes one log, made when the tool gets its core and last written when
 it ends; ngspice, Magic, Netgen and KLayout run one thread each on no more runs than there are cores,
