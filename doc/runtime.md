@@ -14,7 +14,7 @@ the CPU time of every part of one whole run, cuts the largest parts with the lev
 | B0 | 43d3a8a | `git clone . CLONE && cd CLONE && HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`, CLONE a fresh folder outside the project with `../shared` beside it, 8 cores; table by `python3 benches/studies/cpu_table.py CLONE/build/signoff` | 2026-12-23 |
 | P1 | be7dae2 | `make runtime-study` (benches/studies/tran_step.py on `signoff sim` runs at each row's worst corner); its signoff sim lines ran at 9d9978c, whose benches are the same, and its tran_step lines ran side by side | 2026-12-23 |
 | A8 | be7dae2 | as B0, 8 cores, nothing else running; pytest, sizing-smoke and checks timed apart afterwards with `/usr/bin/time make TARGET` in the same clone under `taskset -c 2-7`, beside A2 | 2026-12-23 |
-| A2 | 0dd1606 | as B0 under `taskset -c 0,1` (2 cores) | 2026-12-23 |
+| A2 | 0dd1606 | as B0 under `taskset -c 0,1` (2 cores); A8's steps timed apart ran on cores 2 to 7 beside its first minutes | 2026-12-23 |
 | V1 | d5fedf4 | `python3 benches/studies/values_moved.py B0/build/signoff/VARIANT/spec/values.csv A8/build/signoff/VARIANT/spec/values.csv resolve_bench_0999=resolve_0999 resolve_bench_1001=resolve_1001` for each configuration and variant (B0 and A8 the clones of those runs) | 2026-12-23 |
 
 Each tool that signoff starts writes one log, made when the tool gets its core and last written when
@@ -27,7 +27,10 @@ schematic variant, so some of its spans were stretched: they add up to 100.9 % o
 |---|---|---|---|---|
 | B0 | 8 | 38 min 52 s | 14706 s | 14832 s (100.9 %) |
 | A8 | 8 | 23 min 30 s | 9201 s | 9015 s (98.0 %) |
-| A2 | 2 | A2_WALL | A2_CPU | |
+| A2 | 2 | 1 h 18 min 12 s | 9099 s | 8913 s (98.0 %) |
+
+Both ran green. On 8 cores CI ends in 23.5 minutes, inside the specification's 60; on 2 cores in 78
+minutes, inside the workplace's 120-minute stop (60 minutes cannot be had on 2 cores, architecture 5.5).
 
 Second source for the spans: the same deck alone, timed by the CPU of its process (P1), against its
 span in A8 with eight runs side by side: ratio at ff_bcs_1v32 18.7 s alone and 20.5 s in A8, supply
@@ -231,11 +234,11 @@ variant's zero-input runs add about 17 x 18.5 = 315 s.
 | machine | CPU CI may use | left for the extracted block | T at most, for 173 T |
 |---|---|---|---|
 | 8 cores, 60 minutes at the 6.5 busy cores of A8 (architecture 5.5) | 23400 s | 18209 s, 214 T at 85 s | 105 s |
-| 2 cores, the 120-minute stop | at most 14400 s | at most 9209 s, 108 T at 85 s | 53 s |
+| 2 cores, the 120-minute stop at the 1.94 busy cores of A2 | 13970 s | 8779 s, 103 T at 85 s | 51 s |
 
 A lower bound for T: the mc deck of the layout variant, whose block has A1, A2 and bias_gen extracted
 (its switches, capacitors and clock driver from the schematic) beside the separate extracted OTA, takes
 52 s alone with its operating point and AC sweep (P1). On 8 cores the 85 s of architecture 5.5 holds
-with room; on 2 cores the extracted block fits under the 120-minute stop only if T comes to 53 s or
+with room; on 2 cores the extracted block fits under the 120-minute stop only if T comes to 51 s or
 less, which that bound leaves little hope of, so issue 19 measures T first and either finds the time or
 lists the 2-core bound with its figure.
