@@ -10,7 +10,7 @@ endif
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find kascal -name '*.py' 2>/dev/null)
 
-.PHONY: all gds signoff checks check-rings test pytest studies ota-layout-study block-study block-mc runtime-study sizing sizing-smoke sizing-report lock fixtures clean
+.PHONY: all gds signoff checks check-rings test pytest studies ota-layout-study block-study block-mc runtime-study x-switch-study x-switch-table sizing sizing-smoke sizing-report lock fixtures clean
 
 all: gds netlist signoff
 
@@ -92,6 +92,23 @@ runtime-study: gds netlist
 	$(PYTHON) benches/studies/tran_step.py $(STEP)/supply/spec/supply/tt_1v20 $(STEP)/supply/spice --tran "tran 0.5n 3u 0 2n" --out $(STEP)/supply_runs
 	$(PYTHON) benches/studies/tran_step.py $(STEP)/startup/spec/startup/ss_bcs_1v08 $(STEP)/startup/spice --tran "tran 10n 60u 0 50n" --out $(STEP)/startup_runs
 	for n in 1 2; do $(PYTHON) benches/studies/tran_step.py $(STEP)/mc/spec/mc/ss_wcs_1v08_sample_$$n $(STEP)/mc/spice --tran "tran 0.5n 10.5u 0 2n" --out $(STEP)/mc_runs_$$n || exit 1; done
+
+# Runs N, L, C, T and H of doc/x_switch.md: the X switch's charge against the bench's numerics, its
+# levers at three corners, CA's value at 17 corners in both variants, when in the cycle the charge
+# arrives, and the hand charge. Outside CI.
+x-switch-study: gds netlist
+	$(PYTHON) benches/studies/x_switch_levers.py numerics
+	$(PYTHON) benches/studies/x_switch_levers.py levers
+	$(PYTHON) benches/studies/x_switch_levers.py cap
+	$(PYTHON) benches/studies/x_switch_levers.py profile
+	mkdir -p build/studies/x_switch/hand && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/x_switch/hand/
+	cd build/studies/x_switch/hand && PDK=ihp-sg13g2 ngspice -b ../../../../benches/studies/x_switch_hand.sp | grep ' = '
+
+# The tables of doc/x_switch.md from both variants of `make signoff`, against BEFORE, the schematic
+# variant's spec folder of a run before CA (run B0: e529406), and run C's bench without CA.
+x-switch-table:
+	$(PYTHON) benches/studies/x_switch_table.py $(BEFORE) build/signoff/mismatch_amp-schematic/spec \
+	  build/signoff/mismatch_amp-layout/spec build/studies/x_switch/cap/schematic/spec/x_switch/tt_1v20/no_ca/run.log
 
 # Optuna sizing of the OTA (architecture 4, doc/ota_sizing.md): outside CI. It rewrites
 # design/ota_miller.yaml, writes the sizes into the schematics, netlists them again and writes

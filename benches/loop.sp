@@ -7,7 +7,8 @@
 *        (case az_pm_rst_p2)
 *   p1:  X switch open with its dummies on, C1 bottom at OUT, C2 bottom at VIN: A1 in feedback
 *        through C1 onto X; C3 samples OUT, A2 in unity gain
-* Each OTA is biased from bias_gen (case ota_bench_bias). Switches are the cells the block uses:
+* Each OTA is biased from bias_gen (case ota_bench_bias). CA, 0.2 pF from OUT to VSS, is on A1's output
+* in every phase, as in the block. Switches are the cells the block uses:
 * the X switch is tg_12_30 (design file switch_x), A2's summing-node and every plate switch tg_4_10,
 * closed or open by DC gate levels, dummies driven from the opposite phase as in the block.
 * C1 and C2 are cap_cc8; C3 is eight 12 x 12 um cap_cmim units, C3 = C1 (architecture 1.5).
@@ -34,6 +35,7 @@ Xbias nbias vcas vdd 0 bias_gen
 Xa1_rst vcm g_rst out_rst nbias vcas vdd 0 ota_miller
 Vp_rst g_rst x_rst dc 0 ac 1
 Xsx_rst out_rst x_rst hi lo lo hi vdd 0 tg_12_30
+XCA_rst out_rst 0 cap_cmim w=11.5e-6 l=11.5e-6 m=1
 Xc_rst x_rst c1b_rst c2b_rst 0 cap_cc8
 Xs1_rst vin c1b_rst hi lo lo hi vdd 0 tg_4_10
 Xs2_rst vcm c2b_rst hi lo lo hi vdd 0 tg_4_10
@@ -53,6 +55,7 @@ Xsa2_rst hold_rst s2_rst hi lo lo hi vdd 0 tg_4_10
 Xa1_p2 vcm g_p2 out_p2 nbias vcas vdd 0 ota_miller
 Vp_p2 g_p2 x_p2 dc 0 ac 1
 Xsx_p2 out_p2 x_p2 hi lo lo hi vdd 0 tg_12_30
+XCA_p2 out_p2 0 cap_cmim w=11.5e-6 l=11.5e-6 m=1
 Xc_p2 x_p2 c1b_p2 c2b_p2 0 cap_cc8
 Xs1_p2 vin c1b_p2 hi lo lo hi vdd 0 tg_4_10
 Xs2_p2 hold_p2 c2b_p2 hi lo lo hi vdd 0 tg_4_10
@@ -74,6 +77,7 @@ Rheld_p2 s2_p2 hold_p2 1e9
 Xa1_p1 vcm g_p1 out_p1 nbias vcas vdd 0 ota_miller
 Vp_p1 g_p1 x_p1 dc 0 ac 1
 Xsx_p1 out_p1 x_p1 lo hi hi lo vdd 0 tg_12_30
+XCA_p1 out_p1 0 cap_cmim w=11.5e-6 l=11.5e-6 m=1
 Rheld_p1 x_p1 out_p1 1e9
 Xc_p1 x_p1 c1b_p1 c2b_p1 0 cap_cc8
 Xs1_p1 out_p1 c1b_p1 hi lo lo hi vdd 0 tg_4_10

@@ -52,6 +52,16 @@ m=1
 model=cap_cmim
 spiceprefix=X
 }
+C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=CA
+w=11.5e-6
+l=11.5e-6
+m=1
+model=cap_cmim
+spiceprefix=X
+}
+C {lab_pin.sym} 700 -230 0 0 {name=l90 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 700 -170 0 0 {name=l91 sig_type=std_logic lab=VSS}
+T {CA, 0.2 pF from OUT to VSS beside SX's a side, holds OUT still while SX opens: A1's output alone is soft at the edge, so SX's charge crossed onto x and its half-size dummy no longer cancelled it (doc/x_switch.md).} -300 -650 0 0 0.4 0.4 {}
 C {lab_pin.sym} 1200 170 0 0 {name=l23 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1200 230 0 0 {name=l24 sig_type=std_logic lab=c3l}
 C {sg13g2_pr/cap_cmim.sym} 1260 200 0 0 {name=C3_2

@@ -210,7 +210,7 @@ def test_block_startup_live_just_live(tmp_path):
 
 # ---- case ota_bench_bias: every OTA in a deck is biased from a bias_gen of the same deck ---------
 
-@pytest.mark.parametrize("deck", ["ota_ac.sp", "loop.sp", "psrr.sp", "mc.sp"])
+@pytest.mark.parametrize("deck", ["ota_ac.sp", "loop.sp", "psrr.sp", "mc.sp", "x_switch.sp"])
 def test_otas_biased_from_bias_gen(deck):
     with open(os.path.join(BENCHES, deck)) as f:
         lines = [ln.split() for ln in f if ln.strip() and not ln.startswith(("*", "."))]

@@ -1,7 +1,8 @@
 """The netlisted mismatch_amp (`make netlist`, build/netlist/mismatch_amp.spice) against the plan:
 its pins (architecture 1.2), the switch table of architecture 1.3 (which nets each switch joins
 and which of phase_drv's controls closes it, dummies from the opposite polarity), C1 and C2 in the
-signed-off cap_cc8, C3 = C1 as eight m=1 units of its unit, and no ideal element in the cell."""
+signed-off cap_cc8, C3 = C1 as eight m=1 units of its unit, CA on A1's output (doc/x_switch.md),
+and no ideal element in the cell."""
 import re
 from pathlib import Path
 
@@ -74,10 +75,16 @@ def test_amplifiers_bias_and_driver(block):
     assert len(drivers) == 1 and drivers[0][1] == DRIVER_PINS
 
 
+# CA: one cap_cmim of 11.5 x 11.5 um (0.2 pF at typ) from OUT to VSS, the lever chosen by run C of
+# doc/x_switch.md; its bottom plate on VSS
+CA = ("cap_cmim", ["OUT", "VSS"], {"w": "11.5e-6", "l": "11.5e-6", "m": "1"})
+
+
 def test_capacitors(block):
     found = block[1]
     assert found["XC12"][:2] == ("cap_cc8", ["x", "c1b", "c2b", "VSS"])
-    c3 = {k: v for k, v in found.items() if v[0] == "cap_cmim"}
+    assert found["XCA"] == CA
+    c3 = {k: v for k, v in found.items() if v[0] == "cap_cmim" and k != "XCA"}
     assert len(c3) == cap_cc8.COUNTS[0], "C3 = C1: as many units as C1"
     unit = "%ge-6" % cap_cc8.UNIT_UM
     for name, (_, nets, params) in c3.items():

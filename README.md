@@ -38,6 +38,9 @@ Outside CI:
                             # (doc/block_schematic.md, after the schematic variant)
     make runtime-study      # each changed transient bench at its rows' worst corner against its
                             # earlier step ceiling (doc/runtime.md, run P1)
+    make x-switch-study     # the X switch's charge against its levers, CA's value and the hand
+                            # charge (doc/x_switch.md, runs N, L, C, T and H)
+    make x-switch-table BEFORE=SPEC   # the before-and-after tables of doc/x_switch.md (after make signoff)
 
 ## Layout of the project
 
