@@ -138,8 +138,9 @@ wrong design, medium when a figure is off but another check catches it, and low 
      - medium: the error budget is off; the resolve rows show the miss
      - a stretch column in the budget, tighter charge bounds, phase_drv's skew aimed at 5 ps
        (architecture 1.3, 1.5)
-     - open: doc/phase_drv.md run S, doc/ratio.md run R2; pending ``kascal:row:resolve_0999``,
-       ``kascal:row:resolve_1001``
+     - open: resolve_bench_0999 and _1001 met at 17 corners on the schematic with CA
+       (doc/x_switch.md run A); pending ``kascal:row:resolve_0999``, ``kascal:row:resolve_1001``
+       until the block is extracted and the locked rows name the resolve bench
    * - R18
      - the two OTAs alone take the block past its area, and the levers the budget names cannot
        take it back
@@ -162,7 +163,8 @@ wrong design, medium when a figure is off but another check catches it, and low 
      - high: tg_x_inject passes a switch that misses its budget in the block
      - a bench of the switch as the block drives it, with its own row; a lever on the a side first
        (architecture 1.5)
-     - open: issue 27 (pending ``kascal:study:x_switch_in_block``)
+     - closed: bench x_switch and row x_switch_charge met at 17 corners in both views with CA,
+       0.2 pF on A1's output (doc/x_switch.md runs L, C and A; tests/test_x_switch_deck.py)
    * - R21
      - every corner runs at 27 C, and nothing holds the specification's runs where the ranges cross
      - high: corners could count as closed without the crossings

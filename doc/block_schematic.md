@@ -54,7 +54,7 @@ Stretch rows: resolve_0999 and resolve_1001 missed at 13 of 17 corners and drv_s
 | ota_pm | >= 55 deg | 79.64 deg | ff_bcs_1v32 |
 | supply_current | <= 250 uA | 153.0 uA | tt_1v20 |
 | ratio_error | -0.25 .. 0.25 % | -0.1870 % | ff_bcs_1v32 |
-| mc_yield | >= 0.9 | 0.95 (38 of 40) | ss_wcs_1v08 |
+| mc_yield | >= 0.9 | 0.95 (38 of 40); 0.975 (39 of 40) since CA, doc/x_switch.md run A | ss_wcs_1v08 |
 | sense_0995 | 0.01 .. 0.1 V/V | 0.03034 V/V | ff_bcs_1v32 |
 | sense_1005 | -0.1 .. -0.01 V/V | -0.06993 V/V | ff_bcs_1v32 |
 | az_pm | >= 45 deg | 65.43 deg | sf_bcs_1v08 |

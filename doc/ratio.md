@@ -7,6 +7,11 @@ transmission gates (`tg_12_30` on X, `tg_4_10` elsewhere) wired as the switch ta
 (`tests/test_block_schematic.py` holds the netlist to it), and `phase_drv` (doc/phase_drv.md).
 No ideal element is in the cell; sources live in the benches.
 
+The runs below were made before CA, the 0.2 pF capacitor on A1's output that holds the X
+switch's charge (issue 27): the block's figures since, at every corner, are in doc/x_switch.md run A
+(dV10 at theta = 1 from -1.00 to +0.75 mV, ratio_error -0.0332 % at worst, the resolve rows met at
+17 corners).
+
 Benches (architecture 5.2):
 - `benches/ratio.sp`: theta = 1, no netlist edit; reset, then ten 1 MHz cycles; dV_k = V(OUT) - V(VCM) 1 ns before P1 of cycle k starts to fall; prints `err_pct` = 100 dV_10 / (10 V_IN), V_IN = 0.3 V; reltol 1e-4 (see the tolerance table).
 - `kascal.bench.theta` (command): C2's eight units each solved to theta times their own capacitance at the run's cap corner, `benches/ratio.sp` run at 0.995 and 1.005 in one ngspice process; prints `dv10_TTTT` = dV_10 / V_IN (V/V) and dV_k in volts as `dv_TTTT_kK_v`. The runs below ran 0.999 and 1.001 in the same process; since design review R24 they are the bench `resolve` (`kascal.bench.resolve`), a process of its own (doc/runtime.md).

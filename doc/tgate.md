@@ -7,6 +7,10 @@ carries the dummies; in the block dn is driven by clkb and dp by clk). Benches
 
 tg_12_30 replaced tg_8_20 as the switch on X: tg_8_20 read 957 ohm at VCM, ss_wcs_1v08 (run A of commit 178f084), above the 758 ohm of architecture 1.3's rule.
 
+The injection rows here hold each cell with an ideal source on a. In the block the X switch's a side
+is A1's output, and its half-size dummy cancels its charge there only with CA, 0.2 pF on that
+output (doc/x_switch.md, row x_switch_charge); the cell and its rows are unchanged.
+
 ## Cells
 
 | cell | NMOS (a-b) | PMOS (a-b) | dummies on b (N, P) | L | cell (GDS bbox) | role (schematic header) |
