@@ -22,12 +22,12 @@ V_IN = 0.3 V and at 0 in one run (stretch row err_calibrated).
 | run | commit | command | date |
 |---|---|---|---|
 | B0 | e529406 | `make test` in a clean clone with an empty HOME (the closing `.ci/run` of the fourth review's repairs); its schematic variant's ratio and resolve logs | 2026-12-23 |
-| N | 4b4c815 | `python3 benches/studies/x_switch_levers.py numerics` (in `make x-switch-study`) | 2026-12-23 |
-| L | 4b4c815 | `python3 benches/studies/x_switch_levers.py levers` | 2026-12-23 |
-| C | 4b4c815 | `python3 benches/studies/x_switch_levers.py cap` | 2026-12-23 |
-| T | 4b4c815 | `python3 benches/studies/x_switch_levers.py profile` | 2026-12-23 |
-| H | 4b4c815 | `benches/studies/x_switch_hand.sp` with the kit's start-up file (in `make x-switch-study`) | 2026-12-23 |
-| A | 4b4c815 | `.ci/run` (`make test`) in a clean clone with an empty HOME, green; tables by `make x-switch-table BEFORE=RUN_B0/build/signoff/mismatch_amp-schematic/spec` in that clone, after run C | 2026-12-23 |
+| N | 9b1a2b4 | `python3 benches/studies/x_switch_levers.py numerics` (in `make x-switch-study`) | 2026-12-24 |
+| L | 9b1a2b4 | `python3 benches/studies/x_switch_levers.py levers` | 2026-12-24 |
+| C | 9b1a2b4 | `python3 benches/studies/x_switch_levers.py cap` | 2026-12-24 |
+| T | 9b1a2b4 | `python3 benches/studies/x_switch_levers.py profile` | 2026-12-24 |
+| H | 9b1a2b4 | `benches/studies/x_switch_hand.sp` with the kit's start-up file (in `make x-switch-study`) | 2026-12-24 |
+| A | 9b1a2b4 | `.ci/run` (`make test`) in a clean clone with an empty HOME, green; tables by `make x-switch-table BEFORE=RUN_B0/build/signoff/mismatch_amp-schematic/spec` in that clone, after run C; 47 min 7 s on 8 cores, shared with run C and the 400-seed mc run of doc/ota_sizing.md | 2026-12-24 |
 
 Runs N, L, C and T take each deck that `signoff sim` wrote and run it again with one edit; every
 lever of runs L and C starts from the block without CA (CA's line removed), so each shows what it
