@@ -10,7 +10,7 @@ endif
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find kascal -name '*.py' 2>/dev/null)
 
-.PHONY: all gds signoff checks check-rings test pytest studies ota-layout-study block-study block-mc runtime-study x-switch-study x-switch-table sizing sizing-smoke sizing-report lock fixtures clean
+.PHONY: all gds signoff checks check-rings test pytest studies ota-layout-study block-study block-mc runtime-study x-switch-study x-switch-table mc-rate sizing sizing-smoke sizing-report lock fixtures clean
 
 all: gds netlist signoff
 
@@ -109,6 +109,19 @@ x-switch-study: gds netlist
 x-switch-table:
 	$(PYTHON) benches/studies/x_switch_table.py $(BEFORE) build/signoff/mismatch_amp-schematic/spec \
 	  build/signoff/mismatch_amp-layout/spec build/studies/x_switch/cap/schematic/spec/x_switch/tt_1v20/no_ca/run.log
+
+# The mc deck's miss rate of each row from MC_SAMPLES seeds at ss_wcs_1v08, on the schematic and in
+# the layout variant (the cells extracted), its normal-tail figure, and each device group's share of
+# sigma(ugf_hz) beside the hand figure (doc/ota_sizing.md). Outside CI.
+MC_SAMPLES ?= 400
+MC_RATE = build/studies/mc_rate
+mc-rate: gds netlist
+	signoff sim signoff/mismatch_amp.toml mc --corner ss_wcs_1v08 --samples $(MC_SAMPLES) --schematic --out $(MC_RATE)/schematic
+	signoff sim signoff/mismatch_amp.toml mc --corner ss_wcs_1v08 --samples $(MC_SAMPLES) --out $(MC_RATE)/layout
+	$(PYTHON) benches/studies/mc_rate.py $(MC_RATE)/schematic/spec
+	$(PYTHON) benches/studies/mc_rate.py $(MC_RATE)/layout/spec
+	$(PYTHON) benches/studies/ugf_spread.py groups $(MC_RATE)/schematic --out $(MC_RATE)/spread
+	$(PYTHON) benches/studies/ugf_spread.py hand $(MC_RATE)/schematic --out $(MC_RATE)/spread
 
 # Optuna sizing of the OTA (architecture 4, doc/ota_sizing.md): outside CI. It rewrites
 # design/ota_miller.yaml, writes the sizes into the schematics, netlists them again and writes

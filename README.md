@@ -41,6 +41,8 @@ Outside CI:
     make x-switch-study     # the X switch's charge against its levers, CA's value and the hand
                             # charge (doc/x_switch.md, runs N, L, C, T and H)
     make x-switch-table BEFORE=SPEC   # the before-and-after tables of doc/x_switch.md (after make signoff)
+    make mc-rate            # each mc row's miss rate from 400 seeds at ss_wcs_1v08 in both views, and
+                            # each device group's share of sigma(ugf_hz) (doc/ota_sizing.md)
 
 ## Layout of the project
 
