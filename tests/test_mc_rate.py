@@ -122,3 +122,31 @@ def test_too_few_samples_or_another_corner_fail(tmp_path, capsys):
 def test_unreadable_limits_fail(tmp_path, capsys):
     folder = write(tmp_path, [GOOD, GOOD])
     assert mc_rate.main([str(folder), "--limits", str(tmp_path / "none.toml")]) == 2
+
+
+def test_skew_sense_by_hand():
+    # 0, 0, 3: mean 1, central moments 2 (second) and 2 (third): 2 / 2^1.5 = 0.7071, high tail positive
+    assert mc_rate.skew([0, 0, 3]) == pytest.approx(2 ** -0.5)
+    assert mc_rate.skew([0, 0, -3]) == pytest.approx(-(2 ** -0.5))
+
+
+def test_draw_fails_by_hand():
+    # 36 of 40 needed: four misses allowed; at p = 0.02, P(5 or more) = 0.1175 % (binomial sum)
+    assert mc_rate.draw_fails(0.02, 40, 0.9) == pytest.approx(0.001175, rel=1e-3)
+    assert mc_rate.draw_fails(0.0, 40, 0.9) == 0.0
+    # 4 of 5 needed (0.8) allows one miss; at p = 0.5 the row fails with 1 - 6/32
+    assert mc_rate.draw_fails(0.5, 5, 0.8) == pytest.approx(1 - 6 / 32)
+    assert mc_rate.yield_row(LIMITS) == (40, 0.9)
+
+
+def test_limits_without_the_yield_row_fail(tmp_path, capsys):
+    folder = write(tmp_path / "run", [GOOD, GOOD])
+    text = Path(LIMITS).read_text().replace('name = "mc_yield"', 'name = "mc_other"')
+    (tmp_path / "limits.toml").write_text(text)
+    assert mc_rate.main([str(folder), "--limits", str(tmp_path / "limits.toml")]) == 2
+
+
+def test_draw_fails_printed(tmp_path, capsys):
+    code, got = run(write(tmp_path, [GOOD] * 9 + [dict(GOOD, ugf_hz=19e6)]), capsys)
+    assert code == 0
+    assert float(got["draw_fails_pct"]) == pytest.approx(100 * mc_rate.draw_fails(0.1, 40, 0.9), rel=1e-3)

@@ -10,14 +10,17 @@ is missing or garbled, misses that row and is counted as unjudged.
 
 Prints, for each row and for all_pass (a sample that misses any row):
 - ROW_misses, ROW_rate_pct and the exact (Clopper-Pearson) 95 % interval ROW_low_pct, ROW_high_pct;
-- the mean and sigma (n - 1) of the row's figure over the judged samples, and ROW_tail_pct, the share
+- the mean, sigma (n - 1), least, most and skewness of the row's figure over the judged samples, and ROW_tail_pct, the share
   of a normal law of that mean and sigma outside the row's limits: the second source of the rate.
+For all_pass also the chance that a draw of mc_yield's samples (the row's count and least share in
+the limits file: 40 and 0.9) fails the row, at the counted rate and at its interval's upper end.
 Exits 2 when the folder holds fewer than two samples, when a sample number is missing between 1 and
 the last, or when the limits file cannot be read.
 """
 import argparse
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
@@ -28,6 +31,22 @@ LEVEL = 0.95
 
 class InputError(Exception):
     pass
+
+
+def yield_row(path):
+    """(samples, least share) of the row mc_yield in the limits file."""
+    try:
+        with open(path, "rb") as f:
+            rows = [r for r in tomllib.load(f).get("spec", []) if r.get("name") == "mc_yield"]
+        return int(rows[0]["samples"]), float(rows[0]["min"])
+    except (OSError, tomllib.TOMLDecodeError, IndexError, KeyError, TypeError, ValueError) as e:
+        raise InputError("%s: no mc_yield row with samples and min (%s)" % (path, e)) from None
+
+
+def draw_fails(p, samples, least):
+    """Chance that `samples` draws at miss rate p pass fewer than least x samples."""
+    allowed = samples - math.ceil(least * samples - 1e-9)
+    return 1 - binomial_cdf(allowed, samples, p)
 
 
 def binomial_cdf(k, n, p):
@@ -75,6 +94,13 @@ def normal_tail(mean, sigma, low, high):
     if high is not None:
         share += 0.5 * math.erfc((high - mean) / (sigma * math.sqrt(2)))
     return share
+
+
+def skew(xs):
+    """Sample skewness, the third central moment over sigma (n) cubed: positive when the long tail is high."""
+    m = sum(xs) / len(xs)
+    s2 = sum((x - m) ** 2 for x in xs) / len(xs)
+    return sum((x - m) ** 3 for x in xs) / len(xs) / s2 ** 1.5
 
 
 def samples(mc_folder, corner):
@@ -136,6 +162,7 @@ def main(argv=None):
             limits = yield_flag.read_limits(a.limits)
         except yield_flag.ConfigError as e:
             raise InputError(str(e)) from None
+        draws, least = yield_row(a.limits)
         runs = samples(Path(a.spec_folder) / "mc", a.corner)
     except InputError as e:
         print("mc_rate: %s" % e)
@@ -153,6 +180,9 @@ def main(argv=None):
         print("%s_low_pct = %.4g" % (row, 100 * low))
         print("%s_high_pct = %.4g" % (row, 100 * high))
         print("# %s missed in samples %s" % (row, " ".join(map(str, missed)) or "none"))
+        if row == "all_pass":
+            print("draw_fails_pct = %.4g" % (100 * draw_fails(misses / n, draws, least)))
+            print("draw_fails_high_pct = %.4g" % (100 * draw_fails(high, draws, least)))
         if row == "all_pass" or len(values) < 2:
             continue
         mean = sum(values) / len(values)
@@ -161,6 +191,8 @@ def main(argv=None):
         print("%s_sigma = %.6g" % (names[row], sigma))
         print("%s_least = %.6g" % (names[row], min(values)))
         print("%s_most = %.6g" % (names[row], max(values)))
+        if sigma > 0:
+            print("%s_skew = %.4g" % (names[row], skew(values)))
         if sigma > 0:
             print("%s_tail_pct = %.4g" % (row, 100 * normal_tail(mean, sigma, *bounds[row])))
     return 0
