@@ -184,7 +184,10 @@ wrong design, medium when a figure is off but another check catches it, and low 
      - medium: the yield budget counts dV10 alone; mc_yield can turn red on a redraw
      - ota_ugf its own yield line, its miss rate from at least 400 seeds outside CI brought down
        (architecture 1.5)
-     - open: issue 28
+     - open: issue 28; measured from 400 seeds at ss_wcs_1v08: 1.5 % (0.55 to 3.24 %) on the
+       schematic, 2.0 % (0.87 to 3.90 %) in the layout variant, 94 % of sigma(ugf_hz) from
+       bias_gen's core (doc/ota_sizing.md runs M1, M2, G); the sizing that brings the interval
+       under 3 % is not done
    * - R24
      - theta runs its four values in one ngspice process, so a failing 1.001 deck leaves the sense
        rows without a figure

@@ -155,6 +155,100 @@ Second simulation: `python3 benches/studies/ota_vs_signoff.py` ran at cdbfb01 (2
 The az_pm case predicted RST to lose 9 to 11 deg against P2 (design review, case S3). At S4, RST
 loses 6.3 to 9.2 deg against P2 over the 17 corners (report).
 
+## ota_ugf under mismatch (issue 28)
+
+The block's mc deck (`benches/mc.sp`, row mc_yield) judges in each sample the deck's own ota_miller
+with its bias_gen, a separate draw from A1 and A2, and the block itself. `make mc-rate` runs it at
+ss_wcs_1v08 over seeds 1 to 400, on the schematic and in the layout variant (ota_miller, bias_gen,
+the switches and cap_cc8 extracted; the block's own wiring and phase_drv on their schematics), and judges each sample as the yield flag does
+(`benches/studies/mc_rate.py`, `tests/test_mc_rate.py`). Seeds 1 to 40 are CI's: sample 29 of the
+schematic run reads 19.19 MHz, as in doc/x_switch.md run A, and is its one miss among them.
+
+| run | commit | command | date |
+|---|---|---|---|
+| M1 | 8f9c216 | `signoff sim signoff/mismatch_amp.toml mc --corner ss_wcs_1v08 --samples 400 --schematic -j 4 --out build/studies/mc_rate/schematic`, then `python3 benches/studies/mc_rate.py build/studies/mc_rate/schematic/spec` (the first and third lines of `make mc-rate`) | 2026-12-24 |
+| M2 | 8f9c216 | the same without `--schematic`, `-j 7`, `--out build/studies/mc_rate/layout` (the second and fourth lines) | 2026-12-24 |
+| G | 3a03ce5 | `python3 benches/studies/ugf_spread.py groups build/studies/mc_rate/schematic --samples 200 --out build/studies/mc_rate/spread` | 2026-12-24 |
+| K | 3a03ce5 | `python3 benches/studies/ugf_spread.py hand build/studies/mc_rate/schematic --out build/studies/mc_rate/spread` | 2026-12-24 |
+
+The simulations of the four ran from a working tree at 9b1a2b4 holding the two scripts as committed
+at 3a03ce5; no schematic, bench, cell or limit differs between 9b1a2b4 and 8f9c216. The rates of M1 and
+M2 were read again at 8f9c216.
+
+### The miss rate (runs M1 and M2)
+
+| row | limit | schematic: misses of 400 | rate (95 % interval) | normal tail | layout variant: misses of 400 | rate (95 % interval) | normal tail |
+|---|---|---|---|---|---|---|---|
+| ota_ugf | >= 20 MHz | 6 (samples 29, 114, 149, 266, 368, 382) | 1.5 % (0.55 to 3.24 %) | 2.55 % | 8 (samples 20, 80, 120, 184, 195, 233, 249, 281) | 2.0 % (0.87 to 3.90 %) | 3.93 % |
+| ota_gain | >= 60 dB | 0 | 0 (0 to 0.92 %) | under 1e-60 % | 0 | 0 (0 to 0.92 %) | under 1e-60 % |
+| ota_pm | >= 55 deg | 0 | 0 (0 to 0.92 %) | under 1e-200 % | 0 | 0 (0 to 0.92 %) | under 1e-200 % |
+| supply_current | <= 250 uA | 0 | 0 (0 to 0.92 %) | under 1e-50 % | 0 | 0 (0 to 0.92 %) | under 1e-50 % |
+| ratio_error | -0.25 to +0.25 % | 0 | 0 (0 to 0.92 %) | 3.0e-6 % | 0 | 0 (0 to 0.92 %) | 1.0e-6 % |
+| all_pass (mc_yield's sample verdict) | all five | 6 | 1.5 % (0.55 to 3.24 %) | | 8 | 2.0 % (0.87 to 3.90 %) | |
+
+| ugf_hz over 400 samples | schematic (M1) | layout variant (M2) |
+|---|---|---|
+| mean | 24.93 MHz | 24.51 MHz |
+| sigma | 2.52 MHz | 2.56 MHz |
+| least | 18.76 MHz | 18.47 MHz |
+| skewness | +0.16 | +0.52 |
+| misses among seeds 1 to 40 (CI's) | 1 (sample 29, 19.19 MHz) | 1 (sample 20, 19.57 MHz) |
+
+- The interval is the exact binomial (Clopper-Pearson) one. The normal tail is the share of a normal
+  law with the 400 samples' mean and sigma outside the row's limits: the second source of the rate.
+- Every miss is on ota_ugf alone. The rate is 1.5 % on the schematic and 2.0 % in the layout
+  variant, under the 3 % of architecture 1.5's yield line, but the upper end of each interval (3.24
+  and 3.90 %) is above it: 400 seeds do not show the line held.
+- The normal tail reads above the count in both views (2.55 against 1.5 %, 3.93 against 2.0 %), and
+  in the layout variant just outside the count's interval. The samples lean to high UGF (skewness
+  +0.16 and +0.52), so a normal law of the same sigma puts more of them below 20 MHz than there are.
+- A fresh draw of mc_yield's 40 samples fails the row (five misses or more) 0.03 % of the time at
+  the schematic's rate and 0.12 % at the layout variant's; at the upper ends of the intervals, 0.91
+  and 1.91 %.
+- idd_ua spreads by 8.52 uA about 118.7 uA (7.2 %) on the schematic: every current of the block
+  mirrors the one bias core.
+
+### Where the spread comes from (runs G and K)
+
+Run G writes `benches/ota_ac.sp` under the header of mc samples 1 to 200 (the kit's mismatch
+sections and each sample's seed) and switches off the mismatch (mm_ok=0) of every device of
+ota_miller and bias_gen outside one group at a time. Its draws are not the mc deck's (the block
+is left out), so its sigma is a second estimate of the same spread.
+
+| group | devices | sigma(ugf_hz) (MHz) | share of the variance |
+|---|---|---|---|
+| all | every device | 2.75 | 1 |
+| bias core | bias_gen XMN1, XMN2, XR1, XMP1, XMP2, XMS1..3 | 2.67 | 0.944 |
+| its mirrors | XM5, XM7; bias_gen XMP3, XMD1, XMD2 | 0.52 | 0.036 |
+| input pair and load | XM1..XM4, XDUM | 0.11 | 0.002 |
+| second stage | XM6, XM8, XRZ, XCC1..4 | 0.19 | 0.005 |
+| none | | 0 (nominal 24.66 MHz) | |
+
+The four shares add up to 0.987 of the whole: the spread is nearly linear in the draws.
+
+Hand figure (run K): from group none's operating point at ss_wcs_1v08 and the kit's V_T mismatch
+(sg13g2_moslv_mismatch.lib: 3.9 mV um for the NMOS, 2.2 mV um for the PMOS).
+- Bias core: with MN2's source on R, dI/I = (dVT1 - dVT2 + I e / gm1) / D, D = I (1/gm2 + (1 +
+  gmb2/gm2) R - 1/gm1), e the PMOS mirror's relative error. At I = 5.92 uA, R = 13.56 kohm
+  (I R = 79.8 mV), gm1 = 72.7 uS, gm2 = 114.3 uS, gmb2 = 14.6 uS: D = 60.8 mV.
+- M5 mirrors MN1 at gm/I = 12.5 /V, so MN1's V_T moves the tail twice: through the loop (1/D =
+  16.4 /V) and through the mirror (12.5 /V). With sigma(V_T) 2.76 mV for MN1 (2 um2), 1.38 mV for
+  MN2 (8 um2) and e at 1.52 %, the tail current spreads by 9.13 % (sigma), the core alone.
+- The UGF follows the tail current as x = d ln gm / d ln I of the input pair: 0.78 at its gm/I of
+  21.5 /V (inversion coefficient 0.53, slope factor 1.3 assumed).
+
+| group | hand (MHz) | run G (MHz) | hand / run G |
+|---|---|---|---|
+| bias core | 1.76 | 2.67 | 0.66 |
+| the tail mirror M5 (hand) against the mirrors group (run G) | 0.38 | 0.52 | 0.74 |
+
+- The hand figure leaves out R's own mismatch, M7 and the cascode bias, and the loop's second-order
+  terms; it reads low by about a third, within a factor of 2 at the one point.
+- The bias core carries 94 % of the variance (run G). By the hand figure MN1's V_T carries 78 % of
+  the core's (8.06 of 9.13 %): the smallest NMOS of the constant-gm loop (2 um2), weighed 29.2 /V.
+  At the same W/L and current, four times the area of MN1, MN2 and the PMOS mirror halves the
+  core's part; a larger I R lowers the weight of each volt. Neither is drawn here (issue 28, item 3).
+
 ## Open and weak points
 
 - Start-up branch: the bench does not show it is needed.
@@ -162,6 +256,9 @@ loses 6.3 to 9.2 deg against P2 over the 17 corners (report).
   - The listed miss is `tests/test_bias_startup_miss.py` (pending kascal:case:startup_branch).
 - ota_ugf has the least room under mismatch: 20.11 MHz in the 40-seed Monte Carlo at ss_wcs_1v08.
   - The block's mc row (issue 10) judges the deck's own ota_miller on the same seeds.
+  - Over 400 seeds of the block's mc deck it misses 1.5 % (schematic) and 2.0 % (layout variant),
+    nearly all of its spread from the bias core (above). The sizing that brings the interval under
+    3 % (issue 28, item 3) is not done.
 - The 153.2 uA leaves out the clock driver (phase_drv not drawn). The row supply_current (250 uA) is the block's.
 - In the loop bench, C3 is eight kit cap_cmim units written in the deck (no C3 cell yet).
   - tg_12_30, tg_4_10 and cap_cc8 are simulated from their schematics in this configuration.
