@@ -118,8 +118,8 @@ MC_RATE = build/studies/mc_rate
 mc-rate: gds netlist
 	signoff sim signoff/mismatch_amp.toml mc --corner ss_wcs_1v08 --samples $(MC_SAMPLES) --schematic --out $(MC_RATE)/schematic
 	signoff sim signoff/mismatch_amp.toml mc --corner ss_wcs_1v08 --samples $(MC_SAMPLES) --out $(MC_RATE)/layout
-	$(PYTHON) benches/studies/mc_rate.py $(MC_RATE)/schematic/spec
-	$(PYTHON) benches/studies/mc_rate.py $(MC_RATE)/layout/spec
+	$(PYTHON) benches/studies/mc_rate.py $(MC_RATE)/schematic/spec --samples $(MC_SAMPLES)
+	$(PYTHON) benches/studies/mc_rate.py $(MC_RATE)/layout/spec --samples $(MC_SAMPLES)
 	$(PYTHON) benches/studies/ugf_spread.py groups $(MC_RATE)/schematic --out $(MC_RATE)/spread
 	$(PYTHON) benches/studies/ugf_spread.py hand $(MC_RATE)/schematic --out $(MC_RATE)/spread
 

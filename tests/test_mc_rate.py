@@ -150,3 +150,10 @@ def test_draw_fails_printed(tmp_path, capsys):
     code, got = run(write(tmp_path, [GOOD] * 9 + [dict(GOOD, ugf_hz=19e6)]), capsys)
     assert code == 0
     assert float(got["draw_fails_pct"]) == pytest.approx(100 * mc_rate.draw_fails(0.1, 40, 0.9), rel=1e-3)
+
+
+def test_samples_lost_at_the_end_fail(tmp_path, capsys):
+    folder = write(tmp_path, [GOOD, GOOD, GOOD])
+    assert run(folder, capsys, "--samples", "4")[0] == 2
+    assert run(folder, capsys, "--samples", "2")[0] == 2
+    assert run(folder, capsys, "--samples", "3")[0] == 0

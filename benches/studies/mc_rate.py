@@ -1,6 +1,6 @@
 """Each row's miss rate over the mc deck's samples, with its binomial 95 % interval, and the normal-tail figure beside it.
 
-    python3 benches/studies/mc_rate.py SPEC_FOLDER [--corner ss_wcs_1v08] [--limits signoff/mismatch_amp.limits.toml]
+    python3 benches/studies/mc_rate.py SPEC_FOLDER [--samples N] [--corner ss_wcs_1v08] [--limits signoff/mismatch_amp.limits.toml]
 
 SPEC_FOLDER is the spec/ folder of `signoff sim signoff/mismatch_amp.toml mc --samples N` (`make
 mc-rate`): it holds mc/CORNER_sample_K/run.log for K = 1 .. N. Each sample is judged as the yield
@@ -15,7 +15,8 @@ Prints, for each row and for all_pass (a sample that misses any row):
 For all_pass also the chance that a draw of mc_yield's samples (the row's count and least share in
 the limits file: 40 and 0.9) fails the row, at the counted rate and at its interval's upper end.
 Exits 2 when the folder holds fewer than two samples, when a sample number is missing between 1 and
-the last, or when the limits file cannot be read.
+the last, when --samples is given and the folder holds another count, or when the limits file
+cannot be read.
 """
 import argparse
 import math
@@ -154,6 +155,7 @@ def rates(runs, limits):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("spec_folder")
+    ap.add_argument("--samples", type=int, help="the count the run was asked for")
     ap.add_argument("--corner", default="ss_wcs_1v08")
     ap.add_argument("--limits", default=yield_flag.LIMITS)
     a = ap.parse_args(argv)
@@ -164,6 +166,8 @@ def main(argv=None):
             raise InputError(str(e)) from None
         draws, least = yield_row(a.limits)
         runs = samples(Path(a.spec_folder) / "mc", a.corner)
+        if a.samples is not None and len(runs) != a.samples:
+            raise InputError("%d samples at %s, %d asked for" % (len(runs), a.corner, a.samples))
     except InputError as e:
         print("mc_rate: %s" % e)
         return 2
@@ -193,7 +197,6 @@ def main(argv=None):
         print("%s_most = %.6g" % (names[row], max(values)))
         if sigma > 0:
             print("%s_skew = %.4g" % (names[row], skew(values)))
-        if sigma > 0:
             print("%s_tail_pct = %.4g" % (row, 100 * normal_tail(mean, sigma, *bounds[row])))
     return 0
 
