@@ -3,13 +3,14 @@
     python3 -m kascal.sizing.ota --trials 150 --out build/sizing      # make sizing
     python3 -m kascal.sizing.ota --trials 3 --out build/sizing_smoke --no-write   # CI's smoke run
 
-TPE with a fixed seed proposes the sizes, Cc, the bias current (rppd length), VCM and the switch
-on X. Each trial runs the project's own decks (benches/ota_ac.sp, benches/loop.sp) in batch
+TPE with a fixed seed proposes the sizes, the bias core's finger length, Cc, the bias current
+(rppd length), VCM and the switch on X. Each trial runs the project's own decks (benches/ota_ac.sp, benches/loop.sp) in batch
 ngspice 45 with PDK=ihp-sg13g2 and the kit's .spiceinit copied beside each deck, one thread a run,
 one run folder a worker, at the hardest corners (HARD_CORNERS). A trial that meets every binding
 row there with the design margin runs the 40-seed Monte Carlo at ss_wcs_1v08 (seeds 1 to 40, the
 kit's mismatch libraries, as signoff runs it). Objective: total current at tt_1v20 (two OTAs and
-the bias) plus a yield term; constraints: the rows at the hard corners and the yield.
+the bias) plus a yield term; constraints: the rows at the hard corners, the yield and ota_ugf's
+normal tail over the 40 samples.
 
 A run that fails, prints an ngspice error, or prints a figure missing or garbled makes the trial
 infeasible; it is never read as a pass or a zero.
@@ -55,6 +56,11 @@ MC_CORNER = "ss_wcs_1v08"
 MC_SEEDS = list(range(1, 41))
 YIELD_MIN = 0.95          # 38 of 40: the OTA's share of the block's 0.9 (row mc_yield)
 YIELD_WEIGHT_UA = 500.0   # each of the 40 samples that fails costs 12.5 uA in the objective
+# ota_ugf's normal tail below 20 MHz from the 40 samples' mean and sigma, a statistic that follows
+# the 400-seed miss rate of `make mc-rate` (doc/ota_sizing.md, runs M1 and M2: 2.55 % tail against
+# 1.5 % counted). At 0.3 % a 400-seed count would sit well inside the 3 % of architecture 1.5's
+# yield line, with room for the 40 samples' own spread and for extraction.
+UGF_TAIL_MAX = 0.003
 HEADROOM = ["tail_headroom_mv", "pair_headroom_mv", "sink_headroom_mv", "cascode_headroom_mv",
             "load_headroom_mv", "stage2_headroom_mv"]
 # Every device that sets the gain or the tail current keeps V_DS - V_DSAT >= 50 mV at the hard
@@ -91,7 +97,7 @@ def suggest(trial):
     w3, l3, m3 = s("w3", 1.0, 5.0, step=0.5), s("l3", 0.5, 3.0, step=0.25), i("m3", 2, 8, step=2)
     m5 = i("m5", 1, 4)
     w6, l6, m6 = s("w6", 2.0, 10.0, step=0.5), s("l6", 0.3, 1.0, step=0.1), i("m6", 2, 12)
-    l7, m7 = s("l7", 1.0, 2.0, step=1.0), i("m7", 2, 12)
+    lb, m7 = s("lb", 1.0, 3.0, step=0.5), i("m7", 2, 12)
     l8 = s("l8", 0.3, 1.0, step=0.1)
     lrz = s("lrz", 2.0, 30.0, step=0.5)
     scc = s("scc", 8.0, 16.0, step=0.25)
@@ -99,33 +105,36 @@ def suggest(trial):
     wd = s("wd", 1.0, 8.0, step=0.5)
     vcm = s("vcm", 0.55, 0.75, step=0.025)
     switch = trial.suggest_categorical("switch_x", SWITCHES)
-    return point(w1, l1, m1, w3, l3, m3, m5, w6, l6, m6, l7, m7, l8, lrz, scc, lr1, wd, vcm, switch)
+    return point(w1, l1, m1, w3, l3, m3, m5, w6, l6, m6, lb, m7, l8, lrz, scc, lr1, wd, vcm, switch)
 
 
-def point(w1, l1, m1, w3, l3, m3, m5, w6, l6, m6, l7, m7, l8, lrz, scc, lr1, wd, vcm, switch):
-    """Design-file form of a point. Tail and sink mirror the bias's XMN1 (2/1 um a finger), so the
-    tail carries m5 and the sink m7 (x l7 = 2: the same W/L) times the reference current.
+def point(w1, l1, m1, w3, l3, m3, m5, w6, l6, m6, lb, m7, l8, lrz, scc, lr1, wd, vcm, switch):
+    """Design-file form of a point. The constant-gm core (XMN1, XMN2, XMP1..3) and the mirrors of
+    XMN1 (tail XM5, sink XM7) are drawn of one finger, 2 lb / lb um (W/L = 2 at any lb), so the
+    tail carries m5 and the sink m7 times the reference current at any lb, and lb buys the core
+    matching by area (doc/ota_sizing.md, run K). XM8, the sink's cascode, is as wide as XM7.
     XDUM: the input pair's two end dummies (mos_pair), off, on tail, as drawn.
     Lengths are rounded to 0.1 nm, so that float steps (0.3 + 7 x 0.1) print as drawn."""
-    w1, l1, w3, l3, w6, l6, l7, l8, lrz, scc, lr1, wd, vcm = [
-        round(float(v), 4) for v in (w1, l1, w3, l3, w6, l6, l7, l8, lrz, scc, lr1, wd, vcm)]
+    w1, l1, w3, l3, w6, l6, lb, l8, lrz, scc, lr1, wd, vcm = [
+        round(float(v), 4) for v in (w1, l1, w3, l3, w6, l6, lb, l8, lrz, scc, lr1, wd, vcm)]
+    wb = round(2.0 * lb, 4)
     cc = {"w": scc, "l": scc, "m": 1}
     ota = {
         "XM1": {"w": w1, "l": l1, "m": m1}, "XM2": {"w": w1, "l": l1, "m": m1},
         "XDUM": {"w": w1, "l": l1, "m": 2},
         "XM3": {"w": w3, "l": l3, "m": m3}, "XM4": {"w": w3, "l": l3, "m": m3},
-        "XM5": {"w": 2.0, "l": 1.0, "m": m5},
+        "XM5": {"w": wb, "l": lb, "m": m5},
         "XM6": {"w": w6, "l": l6, "m": m6},
-        "XM7": {"w": 2.0 * l7, "l": l7, "m": m7},
-        "XM8": {"w": 2.0 * l7, "l": l8, "m": m7},
+        "XM7": {"w": wb, "l": lb, "m": m7},
+        "XM8": {"w": wb, "l": l8, "m": m7},
         "XRZ": {"w": 0.5, "l": lrz, "m": 1, "b": 0},
         "XCC1": dict(cc), "XCC2": dict(cc), "XCC3": dict(cc), "XCC4": dict(cc),
     }
     bias = {
-        "XMN1": {"w": 2.0, "l": 1.0, "m": 1}, "XMN2": {"w": 2.0, "l": 1.0, "m": 4},
+        "XMN1": {"w": wb, "l": lb, "m": 1}, "XMN2": {"w": wb, "l": lb, "m": 4},
         "XR1": {"w": 0.5, "l": lr1, "m": 1, "b": 0},
-        "XMP1": {"w": 2.0, "l": 1.0, "m": 2}, "XMP2": {"w": 2.0, "l": 1.0, "m": 2},
-        "XMP3": {"w": 2.0, "l": 1.0, "m": 2},
+        "XMP1": {"w": wb, "l": lb, "m": 2}, "XMP2": {"w": wb, "l": lb, "m": 2},
+        "XMP3": {"w": wb, "l": lb, "m": 2},
         "XMD1": {"w": wd, "l": 1.0, "m": 1}, "XMD2": {"w": wd, "l": 1.0, "m": 1},
         "XMS1": {"w": 0.3, "l": 10.0, "m": 1}, "XMS2": {"w": 1.0, "l": 0.5, "m": 1},
         "XMS3": {"w": 0.5, "l": 0.5, "m": 1},
@@ -325,6 +334,25 @@ def mc_yield(samples):
     return sum(1 for s in samples if sample_passes(s)) / len(samples)
 
 
+def ugf_tail(samples):
+    """(mean, sigma, tail): ota_ugf's figures over the samples and the share of a normal law of
+    that mean and sigma below the row's limit. A missing sample or figure, or fewer than two,
+    gives a tail of 1 (the constraint is violated), never a pass."""
+    bench, name, lo = ROWS["ota_ugf"]
+    xs = []
+    for s in samples:
+        if s is None or bench not in s or name not in s[bench] or not math.isfinite(s[bench][name]):
+            return None, None, 1.0
+        xs.append(s[bench][name])
+    if len(xs) < 2:
+        return None, None, 1.0
+    mean = sum(xs) / len(xs)
+    sigma = math.sqrt(sum((x - mean) ** 2 for x in xs) / (len(xs) - 1))
+    if sigma == 0:
+        return mean, sigma, 0.0 if mean >= lo else 1.0
+    return mean, sigma, 0.5 * math.erfc((mean - lo) / (sigma * math.sqrt(2)))
+
+
 def offset_error_mv(figs):
     """Block error after ten cycles from one OTA draw's offset (architecture 1.5, line 'A2
     residual offset and gain error'): auto-zero (A1) and flip-around (A2) leave |Vos|/A a cycle
@@ -395,15 +423,19 @@ def objective_factory(runner, log):
         tt = res.get("tt_1v20")
         current = total_current_ua(tt) if tt else None
         yld = 0.0
+        tail = 1.0
         if current is not None and max(cons.values()) <= 0:
             mjobs = [("s%02d" % s, b, MC_CORNER, s) for s in MC_SEEDS for b in ROW_BENCHES]
             mres, merrors = runner.evaluate(tag + "_mc", pt, mjobs)
             samples = [mres.get("s%02d" % s) for s in MC_SEEDS]
             yld = mc_yield(samples)
             offs = [offset_error_mv(s) for s in samples if s is not None]
+            mean, sigma, tail = ugf_tail(samples)
             record.update(mc_yield=yld, mc_errors=merrors, mc=samples,
-                          offset_error_mv_max=max(offs) if offs else None)
+                          offset_error_mv_max=max(offs) if offs else None,
+                          ugf_mean_hz=mean, ugf_sigma_hz=sigma, ugf_tail=tail)
         cons["yield"] = YIELD_MIN - yld
+        cons["ugf_tail"] = (tail - UGF_TAIL_MAX) / UGF_TAIL_MAX
         record["constraints"] = cons
         for key in sorted(cons):
             trial.set_constraint(key, cons[key])
@@ -468,8 +500,12 @@ def main(argv=None):
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     sampler = optuna.samplers.TPESampler(seed=args.seed)
     study = optuna.create_study(direction="minimize", sampler=sampler)
-    # Trial 0 is the current design file's point, so the study starts from the hand design.
-    study.enqueue_trial(params_of(design.load(args.design)))
+    # Trial 0 is the current design file's point, so the study starts from the hand design; trial 1
+    # is the same point with the bias core and its mirrors at lb = 2 um, four times the area that
+    # the hand figure of doc/ota_sizing.md (run K) finds the core's spread in.
+    start = params_of(design.load(args.design))
+    study.enqueue_trial(start)
+    study.enqueue_trial(dict(start, lb=2.0))
     started = datetime.datetime.now(datetime.timezone.utc)
     with open(os.path.join(args.out, "trials.jsonl"), "w") as log:
         study.optimize(objective_factory(runner, log), n_trials=args.trials)
@@ -494,6 +530,8 @@ def main(argv=None):
         rec = _record(args.out, best.number)
         figs = {"total_current_ua_tt": rec["current_ua"], "mc_yield_ss_wcs_1v08": rec.get("mc_yield"),
                 "offset_error_mv_max": rec.get("offset_error_mv_max"),
+                "ugf_mean_hz_ss_wcs_1v08": rec.get("ugf_mean_hz"), "ugf_sigma_hz_ss_wcs_1v08": rec.get("ugf_sigma_hz"),
+                "ugf_tail_ss_wcs_1v08": rec.get("ugf_tail"),
                 "hard_corners": {c: rec["corners"][c] for c in HARD_CORNERS}}
         write_design(args.design, pt, meta, figs)
     return 0
@@ -508,7 +546,7 @@ def _record(out, number):
     raise ValueError("trial %d not in the log" % number)
 
 
-PARAMS = ["w1", "l1", "m1", "w3", "l3", "m3", "m5", "w6", "l6", "m6", "l7", "m7", "l8", "lrz",
+PARAMS = ["w1", "l1", "m1", "w3", "l3", "m3", "m5", "w6", "l6", "m6", "lb", "m7", "l8", "lrz",
           "scc", "lr1", "wd", "vcm", "switch_x"]
 
 
@@ -522,7 +560,7 @@ def params_of(data):
     return {"w1": o["XM1"]["w"], "l1": o["XM1"]["l"], "m1": o["XM1"]["m"],
             "w3": o["XM3"]["w"], "l3": o["XM3"]["l"], "m3": o["XM3"]["m"], "m5": o["XM5"]["m"],
             "w6": o["XM6"]["w"], "l6": o["XM6"]["l"], "m6": o["XM6"]["m"],
-            "l7": o["XM7"]["l"], "m7": o["XM7"]["m"], "l8": o["XM8"]["l"], "lrz": o["XRZ"]["l"],
+            "lb": b["XMN1"]["l"], "m7": o["XM7"]["m"], "l8": o["XM8"]["l"], "lrz": o["XRZ"]["l"],
             "scc": o["XCC1"]["w"], "lr1": b["XR1"]["l"], "wd": b["XMD1"]["w"],
             "vcm": data["vcm"], "switch_x": data["switch_x"]}
 
