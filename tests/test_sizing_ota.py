@@ -121,6 +121,48 @@ def test_sample_just_past_limits():
     assert not ota.sample_passes(figs(az=44.999))
 
 
+def ugf(*mhz):
+    return [figs(ugf=x * 1e6) for x in mhz]
+
+
+def test_ugf_tail_hand_value():
+    # 22.5 and 27.5 MHz: mean 25, sample sigma 2.5 sqrt(2) MHz, z = sqrt(2), tail erfc(1) / 2 = 0.0786
+    mean, sigma, tail = ota.ugf_tail(ugf(22.5, 27.5))
+    assert mean == pytest.approx(25e6) and sigma == pytest.approx(3.5355e6, rel=1e-4)
+    assert tail == pytest.approx(0.07865, rel=1e-3)
+
+
+def test_ugf_tail_both_orders():
+    assert ota.ugf_tail(ugf(21.0, 24.0, 30.0)) == ota.ugf_tail(ugf(30.0, 24.0, 21.0))
+
+
+def test_ugf_tail_just_past_its_bound():
+    assert ota.tail_violation(ota.UGF_TAIL_MAX) <= 0
+    assert ota.tail_violation(ota.UGF_TAIL_MAX * 1.001) > 0
+
+
+def test_ugf_tail_missing_or_garbled_sample_fails():
+    assert ota.ugf_tail(ugf(24.0, 25.0) + [None])[2] == 1.0
+    bad = ugf(24.0, 25.0)
+    bad[1]["ota_ac"]["ugf_hz"] = float("nan")
+    assert ota.ugf_tail(bad)[2] == 1.0
+    del bad[1]["ota_ac"]["ugf_hz"]
+    assert ota.ugf_tail(bad)[2] == 1.0
+    assert ota.ugf_tail(ugf(25.0))[2] == 1.0
+    assert ota.ugf_tail([])[2] == 1.0
+
+
+def test_bias_core_finger_keeps_its_ratio():
+    # lb scales the core and XMN1's mirrors alike: W/L stays 2, and XM5 and XM7 share a row (one w, l)
+    data = design.load(DESIGN)
+    for lb in (1.0, 2.5):
+        pt = ota.point_of(dict(ota.params_of(data), lb=lb))
+        b, o = pt["cells"]["bias_gen"], pt["cells"]["ota_miller"]
+        for dev in [b[k] for k in ("XMN1", "XMN2", "XMP1", "XMP2", "XMP3")] + [o["XM5"], o["XM7"]]:
+            assert (dev["w"], dev["l"]) == (2 * lb, lb)
+        assert ota.params_of({"cells": pt["cells"], "vcm": pt["vcm"], "switch_x": pt["switch_x"]})["lb"] == lb
+
+
 def test_offset_error_hand_value():
     # 1 mV at 60 dB (A = 1000): 1 uV a cycle each OTA, ten cycles, two OTAs: 0.02 mV
     f = figs(gain=60.0)

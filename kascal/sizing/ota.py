@@ -82,6 +82,9 @@ PRIMITIVES = ["tg_4_10", "tg_12_30", "tg_min", "cap_cc8"]
 # corners do not touch it), from benches/tg_ron.sp moved to the point's VCM.
 RON_CORNER = "ss_wcs_1v08"
 RON_NAME = {"tg_12_30": "ron_vcm_12_30", "tg_4_10": "ron_vcm_4_10"}
+# VCM, held at 0.65 V since study S6: study S5 (VCM 0.55 to 0.75 V) chose 0.70 V, which would move
+# the X switch's charge rows of issue 27 and the primitives' rows measured at VCM (doc/ota_sizing.md).
+VCM_RANGE = (0.65, 0.65)
 # The drawn cells that can be the switch on X. tg_4_10 left the space after study S3: in 110 of its
 # first 116 trials it had the least R_on 815 ohm (VCM 0.75 V), never within row tg_x_ron (758 ohm).
 SWITCHES = ["tg_12_30"]
@@ -103,7 +106,7 @@ def suggest(trial):
     scc = s("scc", 8.0, 16.0, step=0.25)
     lr1 = s("lr1", 8.0, 40.0, step=1.0)
     wd = s("wd", 1.0, 8.0, step=0.5)
-    vcm = s("vcm", 0.55, 0.75, step=0.025)
+    vcm = s("vcm", *VCM_RANGE, step=0.025)
     switch = trial.suggest_categorical("switch_x", SWITCHES)
     return point(w1, l1, m1, w3, l3, m3, m5, w6, l6, m6, lb, m7, l8, lrz, scc, lr1, wd, vcm, switch)
 
@@ -353,6 +356,11 @@ def ugf_tail(samples):
     return mean, sigma, 0.5 * math.erfc((mean - lo) / (sigma * math.sqrt(2)))
 
 
+def tail_violation(tail):
+    """(tail - UGF_TAIL_MAX) / UGF_TAIL_MAX; > 0 is violated."""
+    return (tail - UGF_TAIL_MAX) / UGF_TAIL_MAX
+
+
 def offset_error_mv(figs):
     """Block error after ten cycles from one OTA draw's offset (architecture 1.5, line 'A2
     residual offset and gain error'): auto-zero (A1) and flip-around (A2) leave |Vos|/A a cycle
@@ -435,7 +443,7 @@ def objective_factory(runner, log):
                           offset_error_mv_max=max(offs) if offs else None,
                           ugf_mean_hz=mean, ugf_sigma_hz=sigma, ugf_tail=tail)
         cons["yield"] = YIELD_MIN - yld
-        cons["ugf_tail"] = (tail - UGF_TAIL_MAX) / UGF_TAIL_MAX
+        cons["ugf_tail"] = tail_violation(tail)
         record["constraints"] = cons
         for key in sorted(cons):
             trial.set_constraint(key, cons[key])
