@@ -89,16 +89,16 @@ N 560 360 580 360 {lab=VSS}
 N 580 360 820 360 {lab=VSS}
 N 820 360 840 360 {lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 60 0 0 {name=MN1
-w=2u
-l=1u
+w=3u
+l=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 60 0 1 {name=MN2
-w=2u
-l=1u
+w=3u
+l=1.5u
 ng=1
 m=4
 model=sg13_lv_nmos
@@ -109,7 +109,7 @@ C {lab_pin.sym} 0 -80 0 1 {name=l2 sig_type=std_logic lab=st}
 C {lab_pin.sym} -60 60 0 0 {name=l3 sig_type=std_logic lab=nbias}
 C {sg13g2_pr/rppd.sym} 260 220 0 0 {name=R1
 w=0.5u
-l=24u
+l=27u
 m=1
 b=0
 model=rppd
@@ -117,24 +117,24 @@ body=VSS
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -260 0 1 {name=MP1
-w=2u
-l=1u
+w=3u
+l=1.5u
 ng=1
 m=2
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 -260 0 0 {name=MP2
-w=2u
-l=1u
+w=3u
+l=1.5u
 ng=1
 m=2
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -260 0 0 {name=MP3
-w=2u
-l=1u
+w=3u
+l=1.5u
 ng=1
 m=2
 model=sg13_lv_pmos
@@ -143,7 +143,7 @@ spiceprefix=X
 C {lab_pin.sym} 260 -200 0 0 {name=l4 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 560 -30 0 1 {name=l5 sig_type=std_logic lab=nbias}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=MD1
-w=4u
+w=4.5u
 l=1u
 ng=1
 m=1
@@ -152,7 +152,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 260 140 0 1 {name=l6 sig_type=std_logic lab=nr}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 220 0 0 {name=MD2
-w=4u
+w=4.5u
 l=1u
 ng=1
 m=1

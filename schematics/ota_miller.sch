@@ -76,16 +76,16 @@ N 220 440 240 440 {lab=VSS}
 N 240 440 1120 440 {lab=VSS}
 N 1120 440 1140 440 {lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -100 0 0 {name=M1
-w=5u
-l=1.25u
+w=6u
+l=1.5u
 ng=1
 m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 -100 0 1 {name=M2
-w=5u
-l=1.25u
+w=6u
+l=1.5u
 ng=1
 m=4
 model=sg13_lv_nmos
@@ -94,7 +94,7 @@ spiceprefix=X
 C {lab_pin.sym} 80 -300 0 0 {name=l1 sig_type=std_logic lab=o1n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -360 0 1 {name=M3
 w=5u
-l=1u
+l=1.25u
 ng=1
 m=4
 model=sg13_lv_pmos
@@ -102,7 +102,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -360 0 0 {name=M4
 w=5u
-l=1u
+l=1.25u
 ng=1
 m=4
 model=sg13_lv_pmos
@@ -113,8 +113,8 @@ C {lab_pin.sym} 340 -40 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400 -100 0 1 {name=l4 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 220 -20 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=M5
-w=2u
-l=1u
+w=3u
+l=1.5u
 ng=1
 m=3
 model=sg13_lv_nmos
@@ -127,7 +127,7 @@ C {ipin.sym} -160 -100 0 0 {name=p4 lab=inn}
 C {ipin.sym} -160 60 0 0 {name=p5 lab=nbias}
 C {ipin.sym} -160 140 0 0 {name=p6 lab=vcas}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -260 0 0 {name=M6
-w=7.5u
+w=8u
 l=0.3u
 ng=1
 m=11
@@ -136,24 +136,24 @@ spiceprefix=X
 }
 C {lab_pin.sym} 360 -260 0 1 {name=l6 sig_type=std_logic lab=o1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=M7
-w=2u
-l=1u
+w=3u
+l=1.5u
 ng=1
-m=6
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 160 0 0 {name=M8
-w=2u
+w=3u
 l=0.5u
 ng=1
-m=6
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 520 -200 0 0 {name=RZ
 w=0.5u
-l=10.5u
+l=17.5u
 m=1
 b=0
 model=rppd
@@ -161,30 +161,30 @@ body=VSS
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 520 -90 0 0 {name=CC1
-w=14u
-l=14u
+w=14.75u
+l=14.75u
 m=1
 model=cap_cmim
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 680 -90 0 0 {name=CC2
-w=14u
-l=14u
+w=14.75u
+l=14.75u
 m=1
 model=cap_cmim
 spiceprefix=X
 }
 C {lab_pin.sym} 520 -120 0 0 {name=l7 sig_type=std_logic lab=cz}
 C {sg13g2_pr/cap_cmim.sym} 840 -90 0 0 {name=CC3
-w=14u
-l=14u
+w=14.75u
+l=14.75u
 m=1
 model=cap_cmim
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 1000 -90 0 0 {name=CC4
-w=14u
-l=14u
+w=14.75u
+l=14.75u
 m=1
 model=cap_cmim
 spiceprefix=X
@@ -194,8 +194,8 @@ C {lab_pin.sym} 1040 160 0 0 {name=l8 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1120 230 0 0 {name=l9 sig_type=std_logic lab=d7}
 C {lab_pin.sym} 1040 300 0 0 {name=l10 sig_type=std_logic lab=nbias}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=DUM
-w=5u
-l=1.25u
+w=6u
+l=1.5u
 ng=1
 m=2
 model=sg13_lv_nmos

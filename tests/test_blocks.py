@@ -147,13 +147,14 @@ def mim_area_um2(layout, cell):
 
 
 def test_ota_cc_follows_the_design_file(design_copy):
+    unit = design.load(design_copy)["cells"]["ota_miller"]["XCC1"]
     layout = kit.new_layout()
     full = mim_area_um2(layout, ota_miller.build(layout, design_copy))
     for k in range(1, 5):
         edit(design_copy, "ota_miller", "XCC%d" % k, w=7.0, l=7.0)
     layout = kit.new_layout()
     quarter = mim_area_um2(layout, ota_miller.build(layout, design_copy))
-    assert full == pytest.approx(4 * 196.0) and quarter == pytest.approx(4 * 49.0)
+    assert full == pytest.approx(4 * unit["w"] * unit["l"]) and quarter == pytest.approx(4 * 49.0)
 
 
 @pytest.mark.parametrize("cell, edits", [
