@@ -26,6 +26,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from kascal.checks import yield_flag  # noqa: E402
+from kascal.stats import normal_tail  # noqa: E402,F401
 
 LEVEL = 0.95
 
@@ -85,16 +86,6 @@ def interval(k, n, level=LEVEL):
     low = 0.0 if k == 0 else solve(lambda p: binomial_cdf(k - 1, n, p), 1 - tail)
     high = 1.0 if k == n else solve(lambda p: binomial_cdf(k, n, p), tail)
     return low, high
-
-
-def normal_tail(mean, sigma, low, high):
-    """Share of N(mean, sigma) below low or above high (either may be None)."""
-    share = 0.0
-    if low is not None:
-        share += 0.5 * math.erfc((mean - low) / (sigma * math.sqrt(2)))
-    if high is not None:
-        share += 0.5 * math.erfc((high - mean) / (sigma * math.sqrt(2)))
-    return share
 
 
 def skew(xs):

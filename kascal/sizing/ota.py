@@ -30,7 +30,7 @@ import tomllib
 import optuna
 import yaml
 
-from kascal import figures
+from kascal import figures, stats
 from kascal.sizing import design
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -353,7 +353,7 @@ def ugf_tail(samples):
     sigma = math.sqrt(sum((x - mean) ** 2 for x in xs) / (len(xs) - 1))
     if sigma == 0:
         return mean, sigma, 0.0 if mean >= lo else 1.0
-    return mean, sigma, 0.5 * math.erfc((mean - lo) / (sigma * math.sqrt(2)))
+    return mean, sigma, stats.normal_tail(mean, sigma, lo, None)
 
 
 def tail_violation(tail):
