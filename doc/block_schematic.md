@@ -6,6 +6,10 @@ specification, mc_yield over 40 samples at ss_wcs_1v08. The extracted items (ROW
 /schematic) fail in this variant for want of a layout, by design; they stand in `signoff/pending`
 with reasons starting 'tool:'. The block is not drawn yet (issue 19), so nothing here is signed off.
 
+The figures on this page are of study S4's sizes of ota_miller and bias_gen (design file at
+bd2fc91). Since 4efbdfb the design file holds study S6's sizes (issue 28). Every row at the 17 corners
+in both variants with S6's sizes is in doc/ota_sizing.md, section "The chosen point (S6) and signoff".
+
 New benches (architecture 5.2):
 - `benches/startup.sp`: three copies of the block, each on its own supply, the clock held in reset
   (RST high, P1 and P2 low). The ramp copy's VDD, VCM and VIN rise from 0 in 10 us; the live copy

@@ -1,5 +1,9 @@
 # ota_miller and bias_gen: layout, sign-off after R and C extraction (issue 11)
 
+The figures on this page are of study S4's sizes of ota_miller and bias_gen (design file at
+bd2fc91). Since 4efbdfb the design file holds study S6's sizes (issue 28). Every row at the 17 corners
+in both variants with S6's sizes is in doc/ota_sizing.md, section "The chosen point (S6) and signoff".
+
 Runs named here, on this machine (8 cores, signoff 1.6c, ngspice 45, KLayout Python module 0.30.12):
 
 | run | commit | command | date |
@@ -15,8 +19,10 @@ Runs named here, on this machine (8 cores, signoff 1.6c, ngspice 45, KLayout Pyt
 
 | cell | file | reads | area | outline |
 |---|---|---|---|---|
-| ota_miller | `kascal/blocks/ota_miller.py` | `design/ota_miller.yaml` | 3605.2 um2 (L1) | 69.8 x 51.7 um |
-| bias_gen | `kascal/blocks/bias_gen.py` | `design/ota_miller.yaml` | 1181.9 um2 (L1) | 25.7 x 46.0 um |
+| ota_miller | `kascal/blocks/ota_miller.py` | `design/ota_miller.yaml` | 3605.2 um2 (L1); 4070.1 um2 with S6's sizes | 69.8 x 51.7 um; 73.8 x 55.2 um |
+| bias_gen | `kascal/blocks/bias_gen.py` | `design/ota_miller.yaml` | 1181.9 um2 (L1); 1469.9 um2 with S6's sizes | 25.7 x 46.0 um; 29.7 x 49.5 um |
+
+The S6 areas are signoff's figures of doc/ota_sizing.md run Z1 (4efbdfb).
 
 - Both are rows of fingers (`mos_row`) placed bottom up, one cell a row, with a channel of Metal3 tracks (one a net) on their right (`kascal.route.Channel`): each Metal2 bus runs on to its net's track and lands with one Via2.
 - ota_miller: input pair from `mos_pair` (ABBA, end dummies, its own ptap ring), load from `mos_mirror`, XM5 and XM7 in one row on nbias, XM8 and XM6 in rows of their own; Rz through the new primitive `kascal/primitives/resistor.py` on the kit's rppd PCell; Cc as four 14 x 14 um cap_cmim units, bottom plates (out) on one Metal5 sheet, top plates (cz) by TopMetal1 bridges.
@@ -29,7 +35,7 @@ Runs named here, on this machine (8 cores, signoff 1.6c, ngspice 45, KLayout Pyt
 
 ![bias_gen](img/bias_gen.png)
 
-Pictures: `python3 benches/studies/ota_layout.py picture` at 83845bb (the kit's layer colours).
+Pictures: `python3 benches/studies/ota_layout.py picture` at 112df52 (2026-12-24), S6's sizes, in the kit's layer colours.
 
 ## What the layout asked of the schematic
 
@@ -133,7 +139,7 @@ Printed by `python3 benches/studies/ota_layout.py table` from L1 and L2; the row
 
 ## Open and weak points
 
-- The OTA is 3605 um2 and the bias 1182 um2 (L1): with two OTAs, the bias and cap_cc8 (8874 um2, L1) the block is at 17266 um2 before its switches, clock driver and wiring, against the stretch row area's 20000 um2. The OTA's outer ring leaves 33.8 x 16.4 um (555 um2) empty above Cc's Metal5 sheet (`python3 benches/studies/ota_layout.py picture` at 3a2afae, 2026-12-23; the layout is that of 83845bb).
+- The OTA is 3605 um2 and the bias 1182 um2 (L1): with two OTAs, the bias and cap_cc8 (8874 um2, L1) the block is at 17266 um2 before its switches, clock driver and wiring, against the stretch row area's 20000 um2. The OTA's outer ring leaves 33.8 x 16.4 um (555 um2) empty above Cc's Metal5 sheet (`python3 benches/studies/ota_layout.py picture` at 3a2afae, 2026-12-23; the layout is that of 83845bb). With S6's sizes the OTA is 4070 um2 and the bias 1470 um2 (doc/ota_sizing.md run Z1), the block 18484 um2 before its switches, clock driver and wiring. The space above Cc is 35.3 x 18.4 um (651 um2; the picture run at 112df52).
 - XM5 and XM7 share a row but not a centroid (m = 3 and 6); they take their bias from bias_gen in another cell, so their match to XMN1 is not drawn either. The Monte Carlo of issue 10 sees this only through the models' mismatch, not through gradients.
 - XMN1 and XMN2 of the beta multiplier are two rows (their sources differ), one above the other.
 - A design file whose XM5 and XM7 differ in W or L, or whose pair count is odd, stops `make gds` with a message (`tests/test_blocks.py`); the generators do not yet draw those cases.

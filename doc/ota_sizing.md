@@ -64,13 +64,16 @@ generated report. At the chosen point:
 
 ## Study
 
-TPE (Optuna 5.1), seed 1, 150 trials. Trial 0 is the design file's point.
+TPE (Optuna 5.1), seed 1, 150 trials. Trial 0 is the design file's point; from S5 on, trial 1 is
+the same point with lb = 2 um, where the hand figure of run K puts the core's spread at half.
 
 Variables:
 - the OTA's widths, lengths and finger counts;
+- the finger of the bias core and of XMN1's mirrors XM5 and XM7, 2 lb / lb um with lb 1 to 3 um in 0.5 um
+  steps (from S5 on; lb was 1 um before): W/L stays 2, so lb buys the core's matching by area alone;
 - the side of the Cc units and the length of the rppd in XRZ;
 - the bias resistor XR1 (the bias current) and the vcas diodes;
-- VCM, 0.55 to 0.75 V in 25 mV steps;
+- VCM, 0.55 to 0.75 V in 25 mV steps, held at 0.65 V from S6 on (below);
 - the switch on X (tg_12_30 or tg_4_10).
 
 Constraints at the hard corners (ss_wcs_1v08, ff_bcs_1v32, fs_bcs_1v08, ss_bcs_1v08, ff_bcs_1v08,
@@ -83,6 +86,7 @@ extraction (issue 11). These margins are the study's targets, not limits.
 - V_DS - V_DSAT >= 50 mV for tail, pair, load, XM6, sink and cascode, also at tt_1v20 (from S2 on)
 - R_on of the switch on X at VCM within row tg_x_ron, 758 ohm at ss_wcs_1v08 (from S3 on)
 - Monte Carlo yield >= 0.95
+- ota_ugf's normal tail below 20 MHz, from the 40 samples' mean and sigma, at most 0.3 % (from S5 on)
 
 The Monte Carlo:
 - runs only for a trial that meets the rest;
@@ -91,13 +95,22 @@ The Monte Carlo:
 
 Objective: the total current at tt_1v20 (two OTAs and the bias), plus 500 uA x (1 - yield).
 
+The tail statistic follows the counted rate (issue 28). Trial 0 of S5 and S6 is S4's point. There the 40 samples of
+ota_ac give ugf 24.65 MHz mean, 2.27 MHz sigma and a tail of 2.02 %. The block's mc deck over 400 seeds
+counts 1.5 % at the same point, with a normal tail of 2.55 % (run M1, below). The statistic reads above the count,
+within a factor of 2. Trial 1, the same point with lb = 2 um, gives sigma 1.17 MHz (0.52 of trial 0's)
+at 25.30 MHz mean. The hand figure of run K predicts this: four times the area halves the sigma of the
+core and of its mirrors. Run G's groups scaled that way give 1.38 of 2.75 MHz (0.50 of the whole).
+
 | run | commit, command, date | trials with MC | best | what it showed |
 |---|---|---|---|---|
 | H1 | hand point (`design/ota_miller.yaml` at 456f06b), `python3 -m kascal.sizing.report --design ...`, 2026-12-23 | | 221.0 uA | gain 59.15 dB at fs_bcs_1v08; Monte Carlo 29 of 40 |
 | S1 | 4d028b7, `make sizing SIZING_TRIALS=150`, 2026-12-22 | 39 feasible | 205.6 uA, VCM 0.70 | every row met, but the sink's cascode sat at V_DS - V_DSAT = -0.07 mV at tt_1v20 (vcas 0.99 V): headroom constraint added |
 | S2 | 456f06b, same command, 2026-12-23 | 20 (13 feasible) | 149.4 uA, VCM 0.625, tg_4_10 on X | az_pm 52.5 deg with the small switch, whose R_on at VCM is 2481 ohm at ss_1v08, over the 758 ohm that architecture 1.3 asks for (tg_12_30 there is 827 ohm at 0.625 V): R_on constraint added |
 | S3 | fa12b59, same command, 2026-12-23 | stopped after 116 of 150 trials, none feasible | | tg_4_10 drew 110 of the 116 trials; its least R_on at VCM was 815 ohm (VCM 0.75 V), never within 758 ohm: tg_4_10 left the switch choices |
-| S4 | bd2fc91, same command, 2026-12-23 | 28 (28 feasible) | 153.2 uA, VCM 0.65, tg_12_30 (trial 138) | the design file now |
+| S4 | bd2fc91, same command, 2026-12-23 | 28 (28 feasible) | 153.2 uA, VCM 0.65, tg_12_30 (trial 138) | the design file until S6; ota_ugf misses 1.5 % of 400 seeds in the block's mc deck (runs M1, M2) |
+| S5 | 53543e7, same command, 2026-12-24 | 61 (58 feasible) | 91.6 uA, VCM 0.70, lb 3 um (trial 149) | not taken: VCM 0.70 V would move the X switch's charge rows of issue 27 and the primitives' rows measured at 0.65 V; VCM held from S6 on |
+| S6 | 235f5fb, same command, 2026-12-24 | 65 (49 feasible) | 106.7 uA, VCM 0.65, lb 1.5 um (trial 146) | the design file now |
 
 Time on this machine (8 cores, 8 workers, one ngspice thread each):
 | run | whole study | trials that stop at the corners | trials with the Monte Carlo |
@@ -106,45 +119,95 @@ Time on this machine (8 cores, 8 workers, one ngspice thread each):
 | S2 | 592.9 s | 130, 2.44 s each (1.6 to 3.6 s) | 20, 13.8 s each (10.8 to 17.9 s) |
 | S3 | stopped at 116 trials | 116, 2.16 s each (1.6 to 3.4 s) | none |
 | S4 | 892.4 s | 122, 3.01 s each (1.5 to 4.2 s) | 28, 18.8 s each (13.9 to 23.9 s) |
+| S5 | 1135.2 s | 89, 2.74 s each (1.7 to 4.8 s) | 61, 14.6 s each (12.6 to 18.7 s) |
+| S6 | 1216.7 s | 85, 2.64 s each (1.6 to 4.3 s) | 65, 15.3 s each (11.8 to 21.8 s) |
 
 - A trial that stops at the corners makes 19 runs: ota_ac, loop and ota_op at six corners, and tg_ron.
 - A trial with the Monte Carlo makes 80 more: ota_ac and loop at 40 seeds.
 - Other work shared the cores during S4 (signoff runs and tests), so its trials took longer than S2's.
 - `make sizing` in all, with the report after it: 15 min 18 s for S4.
 
-## The chosen point (S4) and signoff
+## The chosen point (S6) and signoff
 
-Design file `design/ota_miller.yaml` from S4. Its figures at all 17 corners, the Monte Carlo, the
-headroom and the switches' R_on are in `doc/ota_sizing_figures.md`.
+Design file `design/ota_miller.yaml` from S6 (trial 146). Its figures at all 17 corners, the Monte Carlo, the
+headroom and the switches' R_on are in `doc/ota_sizing_figures.md` (`make sizing-report` at 235f5fb).
 
-| figure | value | run |
+| figure | S6 | S4 (the design file until 4efbdfb) |
 |---|---|---|
-| total current at tt_1v20 (two OTAs and the bias) | 153.2 uA: 2 x 64.9 + 23.3 | S4; report |
-| Monte Carlo at ss_wcs_1v08, seeds 1 to 40: ota_gain, ota_ugf, ota_pm, az_pm all met | 40 of 40 | S4; report; signoff sim, below |
-| least ugf in that Monte Carlo | 20.11 MHz (limit 20 MHz): the row with the least room under mismatch | report |
-| OTA offset at ss_wcs_1v08 | mean -1.55 mV, sigma 1.25 mV; residual after ten cycles at most 0.052 mV (budget 0.2 mV) | report |
-| tail V_DS - V_DSAT at ss_*_1v08 | 159 mV (wcs), 137 mV (bcs) | report |
-| R_on of tg_12_30 on X at VCM 0.65 V, ss_*_1v08 | 617 ohm (row tg_x_ron: 758) | report |
+| total current at tt_1v20 (two OTAs and the bias) | 106.7 uA | 153.2 uA |
+| bias core and XMN1's mirrors, a finger | 3 / 1.5 um (lb 1.5 um) | 2 / 1 um |
+| input pair; load | 6 / 1.5 um, m = 4; 5 / 1.25 um, m = 4 | 5 / 1.25 um, m = 4; 5 / 1 um, m = 4 |
+| Cc; Rz | four 14.75 um units, 1315 fF; 17.5 um of rppd | four 14 um units; 10.5 um |
+| R1 | 27 um of rppd | 24 um |
+| ugf at ss_wcs_1v08, nominal | 27.49 MHz | 24.66 MHz |
+| ugf over the study's 40 samples at ss_wcs_1v08: mean, sigma, tail below 20 MHz | 27.43 MHz, 2.39 MHz, 0.09 % | 24.65 MHz, 2.27 MHz, 2.02 % |
+| least ugf over those 40 samples | 22.42 MHz | 20.11 MHz |
+| OTA offset at ss_wcs_1v08; residual after ten cycles | mean -2.83 mV, sigma 1.04 mV; at most 0.047 mV (budget 0.2 mV) | -1.55 mV, 1.25 mV; 0.052 mV |
+| tail V_DS - V_DSAT at ss_*_1v08 | 181 mV (wcs), 160 mV (bcs) | 159 mV, 137 mV |
+| R_on of tg_12_30 on X at VCM 0.65 V, ss_*_1v08 | 617 ohm (row tg_x_ron: 758) | 617 ohm |
 
-Signoff on the schematic ran at cdbfb01 (2026-12-23), with S4's sizes: `signoff run signoff/mismatch_amp.toml -D view=schematic`
-gave SIGNOFF OPEN. Every OTA row is met as ROW/schematic at all 17 corners:
+The S4 figures are from study S4 and from `make sizing-report` at 83845bb (this page, above). The S6 figures
+are from study S6 and from the report at 235f5fb.
 
-| row | limit | least | corner |
+- S6 reaches its UGF with less current because the nulling zero sits below the crossing. Rz (9.1 kohm at
+  tt_1v20) is above 1/gm2 (1.73 kohm), so the zero lies at 16.4 MHz in the left half plane and lifts |A|
+  there. The UGF is 38.07 MHz against gm1 / (2 pi Cc) = 24.29 MHz (report, hand check).
+- Its standard deviation under mismatch is about S4's; its mean is 2.8 MHz higher. The tail falls
+  from 2.02 % to 0.09 % because the mean is higher, not because sigma is smaller.
+
+Signoff with S6's sizes, both variants (ota_miller and bias_gen drawn again from the design file):
+
+| run | commit | command | date |
 |---|---|---|---|
-| ota_gain | >= 60 dB | 63.06 | fs_bcs_1v08 |
-| ota_ugf | >= 20 MHz | 24.69 | ss_wcs_1v08 |
-| ota_pm | >= 55 deg | 79.50 | ff_bcs_1v32 |
-| az_pm | >= 45 deg | 65.45 | sf_bcs_1v08 |
-| psrr (stretch) | >= 40 dB | 59.58 | fs_bcs_1v32 |
-| loop_pm (stretch) | >= 45 deg | 83.12 | ss_bcs_1v08 |
-| bias_settle (own row) | <= 10 us | 0.41 | ss_bcs_1v08 |
+| Z1 | 4efbdfb | `make gds netlist check-rings`, then `signoff run signoff/mismatch_amp.toml` (layout variant), sharing the cores with run M3 | 2026-12-24 |
+| Z2 | 4efbdfb, with the cc_quarter patch of c092b95 | `signoff run signoff/mismatch_amp.toml -D view=schematic -D gds=`, sharing the cores with runs M3 and M4 | 2026-12-24 |
+| Z3 | c092b95 | `signoff run signoff/mismatch_amp.toml --only faults` (layout variant) | 2026-12-24 |
 
-- Open items: the extracted items of the same rows, which this variant has no layout for ('tool:' rows in `signoff/pending`).
-  The input pair's end dummies XDUM came into the schematic with the layout (83845bb): at the same sizes the schematic now gives ota_ugf 24.66 MHz least, ota_pm 79.64 deg, az_pm 65.43 deg (doc/ota_sizing_figures.md, regenerated by `make sizing-report` at 83845bb).
-  The layout variant meets them on the extracted ota_miller and bias_gen at 17 corners (doc/ota_layout.md, 83845bb): extraction took 0.9 to 1.2 % of the UGF, well inside the study's 10 % margin (22 MHz against 20 MHz).
-- Open items: the rows of cells not built yet (supply, ratio, mc, theta, startup, va).
+- Z1: DRC, LVS and PEX PASS on 5 of 5 cells, ota_miller and bias_gen among them, and the guard rings
+  PASS (`make check-rings`).
+- Z1's cc_quarter fault failed to build: with units of 7.375 um, the top plate bridges fell off the
+  5 nm grid. c092b95 plants it at 7.37 um. Z2 caught it with ota_pm/schematic at 22.68 deg
+  (ff_bcs_1v32), and Z3 re-ran the layout variant's faults.
+- Both ended SIGNOFF OPEN, every failing item on a row of `signoff/pending`.
 
-Second simulation: `python3 benches/studies/ota_vs_signoff.py` ran at cdbfb01 (2026-12-23).
+In the layout variant, rows of the OTA and the bias are judged on the extracted ota_miller and bias_gen.
+x_switch_charge is judged with A1, bias_gen, the switches and cap_cc8 extracted. The block's own rows
+run on its schematic in both variants (no block layout yet, issue 19), so they read the same in both.
+
+| row | limit | schematic (Z2) | layout variant (Z1) |
+|---|---|---|---|
+| ota_gain | >= 60 dB | 65.68 (fs_bcs_1v08) | 65.68 (fs_bcs_1v08) |
+| ota_ugf | >= 20 MHz | 27.49 (ss_wcs_1v08) | 27.19 (ss_wcs_1v08) |
+| ota_pm | >= 55 deg | 65.23 (ff_bcs_1v32) | 67.33 (ff_bcs_1v32) |
+| az_pm | >= 45 deg | 66.70 (ff_bcs_1v08) | 67.44 (ff_bcs_1v08) |
+| bias_settle | <= 10 us | 0.306 (ss_wcs_1v08) | 0.306 (ss_wcs_1v08) |
+| psrr (stretch) | >= 40 dB | 53.02 (ff_bcs_1v08) | 53.01 (ff_bcs_1v08) |
+| loop_pm (stretch) | >= 45 deg | 87.31 (ss_bcs_1v08) | 86.99 (ss_bcs_1v08) |
+| x_switch_charge | -0.31 to +0.31 fC | -0.112 to +0.176 (sf_bcs_1v08) | -0.105 (fs_wcs_1v32) to +0.051 |
+| x_switch_charge_aim (stretch) | -0.1 to +0.1 fC | missed at 4 corners (+0.176 at sf_bcs_1v08) | missed at fs_wcs_1v32 (-0.105) |
+| supply_current | <= 250 uA | 106.5 (tt_1v20) | as schematic |
+| supply_every_corner (stretch) | <= 250 uA | 132.9 (ff_bcs_1v32) | as schematic |
+| ratio_error | -0.25 to +0.25 % | -0.0415 (sf_bcs_1v08), 83 % of the limit left | as schematic |
+| sense_0995 | 0.01 to 0.1 V/V | +0.0445 to +0.0501 | as schematic |
+| sense_1005 | -0.1 to -0.01 V/V | -0.0550 to -0.0493 | as schematic |
+| resolve_bench_0999 (stretch) | 0.005 to 0.015 V/V | +0.00571 (sf_bcs_1v08) to +0.01142 | as schematic |
+| resolve_bench_1001 (stretch) | -0.015 to -0.005 V/V | -0.01414 (sf_bcs_1v08) to -0.00846 | as schematic |
+| err_calibrated (stretch) | -0.25 to +0.25 % | -0.0198 (ff_bcs_1v08) | as schematic |
+| startup | <= 20 us | 0.348 (ss_wcs_1v08) | as schematic |
+| mc_yield | >= 0.9 (36 of 40) | 40 of 40 | 40 of 40 |
+
+- Every binding row is met at 17 corners in both variants. mc_yield is 40 of 40 in both; with S4 it
+  was 39 of 40 in each (doc/x_switch.md run A).
+- The drv_* rows read phase_drv alone and are unchanged (doc/phase_drv.md).
+- Against S4, after CA (doc/x_switch.md run A at 9b1a2b4):
+  - ratio_error moved from -0.0332 % to -0.0415 %.
+  - resolve_bench_0999's least moved from +0.00649 to +0.00571 V/V, 0.00071 V/V inside its bound.
+  - x_switch_charge's greatest on the schematic moved from +0.162 to +0.176 fC.
+- The stretch rows that S4 missed are still missed: x_switch_charge_aim, and drv_skew_x_aim
+  (phase_drv's).
+
+Second simulation: `python3 benches/studies/ota_vs_signoff.py` ran at cdbfb01 (2026-12-23) with S4's sizes, and again at
+112df52 (2026-12-24) with S6's, with the same outcome both times (below).
 - It runs `signoff sim ... --schematic` for ota_ac and loop at the five hard corners.
 - It also runs the 40 seeds at ss_wcs_1v08 (`--samples 40`).
 - It compares each figure with the study's `best` in the design file.
@@ -153,7 +216,7 @@ Second simulation: `python3 benches/studies/ota_vs_signoff.py` ran at cdbfb01 (2
 - The study therefore assembles the same decks, netlists and models that signoff does.
 
 The az_pm case predicted RST to lose 9 to 11 deg against P2 (design review, case S3). At S4, RST
-loses 6.3 to 9.2 deg against P2 over the 17 corners (report).
+loses 6.3 to 9.2 deg against P2 over the 17 corners (report); at S6, 7.0 to 8.3 deg (report at 235f5fb).
 
 ## ota_ugf under mismatch (issue 28)
 

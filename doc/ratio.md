@@ -7,6 +7,10 @@ transmission gates (`tg_12_30` on X, `tg_4_10` elsewhere) wired as the switch ta
 (`tests/test_block_schematic.py` holds the netlist to it), and `phase_drv` (doc/phase_drv.md).
 No ideal element is in the cell; sources live in the benches.
 
+The figures on this page are of study S4's sizes of ota_miller and bias_gen (design file at
+bd2fc91). Since 4efbdfb the design file holds study S6's sizes (issue 28). Every row at the 17 corners
+in both variants with S6's sizes is in doc/ota_sizing.md, section "The chosen point (S6) and signoff".
+
 The runs below were made before CA, the 0.2 pF capacitor on A1's output that holds the X
 switch's charge (issue 27): the block's figures since, at every corner, are in doc/x_switch.md run A
 (dV10 at theta = 1 from -1.00 to +0.75 mV, ratio_error -0.0332 % at worst, the resolve rows met at

@@ -7,6 +7,10 @@ that runs it, and the workplace stops it at 120 (architecture 5.5, design review
 the CPU time of every part of one whole run, cuts the largest parts with the levers of architecture
 5.5, and says what is left for the extracted block (issue 19).
 
+The figures on this page are of study S4's sizes of ota_miller and bias_gen (design file at
+bd2fc91). Since 4efbdfb the design file holds study S6's sizes (issue 28). Every row at the 17 corners
+in both variants with S6's sizes is in doc/ota_sizing.md, section "The chosen point (S6) and signoff".
+
 ## Runs
 
 | run | commit | command | date |

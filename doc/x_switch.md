@@ -7,6 +7,10 @@ loop and its b side carries C1 + C2 (3.5 pF). The block now also has CA: one cap
 output still while the switch opens. tg_12_30, its dummies and phase_drv are unchanged, so every row
 of tg_12_30 in `signoff/primitives.toml` and every drv_* row stands as it was.
 
+The figures on this page are of study S4's sizes of ota_miller and bias_gen (design file at
+bd2fc91). Since 4efbdfb the design file holds study S6's sizes (issue 28). Every row at the 17 corners
+in both variants with S6's sizes is in doc/ota_sizing.md, section "The chosen point (S6) and signoff".
+
 Bench `benches/x_switch.sp` (rows x_switch_charge, 0.31 fC, and x_switch_charge_aim, 0.1 fC,
 stretch): the block's A1 half as its schematic wires it (A1 with bias_gen, the switch, cap_cc8, the
 plate switches, C3, CA, phase_drv), with HOLD and A2's summing node held at VCM. Zero-volt sources
