@@ -129,3 +129,19 @@ def test_hand_figure_body_effect_and_mirror_error_raise_it_in_the_right_sense():
     # e: gm/I 10 /V x sqrt(2) x 2 mV = 2.83 %, weighed 1 + I / (gm1 D) = 3
     assert pmos["sigma_e_pct"] == pytest.approx(100 * 10 * math.sqrt(2) * 0.002)
     assert pmos["core_i_pct"] == pytest.approx(100 * math.sqrt(0.12 ** 2 + 0.04 ** 2 + (3 * 0.02828427) ** 2), rel=1e-6)
+
+
+def test_log_slope_by_hand_in_both_orders():
+    # ugf = c I^1.5: slope 1.5 whatever the order of the pairs
+    cur = [77.0, 80.0, 84.0, 90.0]
+    ugf = [2e7 * (i / 84.0) ** 1.5 for i in cur]
+    assert ugf_spread.log_slope(cur, ugf) == pytest.approx(1.5, rel=1e-9)
+    assert ugf_spread.log_slope(cur[::-1], ugf[::-1]) == pytest.approx(1.5, rel=1e-9)
+    assert ugf_spread.log_slope(cur, ugf[::-1]) < 0      # a UGF that falls with the current
+
+
+def test_log_slope_refuses_what_it_cannot_read():
+    for xs, ys in (([84.0], [2e7]), ([84.0, 84.0], [2e7, 2.1e7]), ([84.0, 0.0], [2e7, 2.1e7]),
+                   ([84.0, 85.0], [2e7])):
+        with pytest.raises(ugf_spread.StudyError):
+            ugf_spread.log_slope(xs, ys)

@@ -8,7 +8,8 @@ run): spice/.spiceinit is the start-up file signoff wrote, and spec/mc/ss_wcs_1v
 sample K's deck (the kit's mismatch sections, the corner, `.option seed=K`) and its cells.
 For each sample K, groups writes benches/ota_ac.sp (the bench of row ota_ugf) under sample K's
 header, once for each group with the mismatch of every other device of ota_miller and bias_gen
-switched off (mm_ok=0), once with all (group all) and once with none (group none). hand runs
+switched off (mm_ok=0), once with all (group all) and once with none (group none), and prints
+x_core, the slope of ln ugf_hz on ln idd_ota_ua over the core group's samples. hand runs
 group none's operating point at sample 1 and forms sigma(ugf_hz) of the bias core and of the
 mirrors from the kit's mismatch parameters (doc/ota_sizing.md gives the derivation).
 An edit that does not match, a device in no group or in two, an ngspice error or a missing figure
@@ -120,6 +121,18 @@ def mean_sigma(xs):
     return m, math.sqrt(sum((x - m) ** 2 for x in xs) / (len(xs) - 1))
 
 
+def log_slope(xs, ys):
+    """Least-squares slope of ln y on ln x: how steeply ugf_hz follows the OTA's current."""
+    if len(xs) != len(ys) or len(xs) < 2 or min(xs + ys) <= 0:
+        raise StudyError("slope: want two or more pairs of positive figures")
+    lx, ly = [math.log(v) for v in xs], [math.log(v) for v in ys]
+    mx, my = sum(lx) / len(lx), sum(ly) / len(ly)
+    sxx = sum((a - mx) ** 2 for a in lx)
+    if sxx == 0:
+        raise StudyError("slope: the current does not move")
+    return sum((a - mx) * (b - my) for a, b in zip(lx, ly)) / sxx
+
+
 def groups(mc_run, out, samples, jobs):
     jobs_list = [(name, keep, k) for name, keep in variants().items() for k in range(1, samples + 1)]
     with ThreadPoolExecutor(jobs) as pool:
@@ -140,6 +153,9 @@ def groups(mc_run, out, samples, jobs):
             parts += var
             print("share_%s = %.4g" % (name, var / var_all))
     print("share_sum = %.4g" % (parts / var_all))
+    # The hand figure takes x from the input pair's gm/I; this is the slope the core's draws give.
+    core = by["core"]
+    print("x_core = %.4g" % log_slope([f["idd_ota_ua"] for f in core], [f["ugf_hz"] for f in core]))
 
 
 # The operating point of group none: per device id (A), gm, gmb, gds (S), and what the hand figure needs.

@@ -59,6 +59,7 @@ Outside CI:
 | `kascal/extracted.py` | figures read from an R and C extracted netlist (capacitance between two nets) |
 | `kascal/figures.py` | reads the `name = number` lines of bench logs for own checks and studies |
 | `kascal/theory.py` | dV_k = (1 - theta^k) V_IN and its recurrence |
+| `kascal/stats.py` | the normal-tail share outside a row's limits, read by the sizing study and `benches/studies/mc_rate.py` |
 | `kascal/bench/theta.py`, `resolve.py` | the theta and resolve benches (signoff commands): C2's units edited to theta x their own on a copy of the block's netlist, benches/ratio.sp run at theta 0.995 and 1.005 (theta, the sense rows) and at 0.999 and 1.001 (resolve, the stretch rows), each pair in an ngspice process of its own |
 | `kascal/checks/` | own checks signoff does not make (`cap_hand`, `cap_units`, `cell_files`, `cell_list`, `guard_ring`: `make check-rings`), and `yield_flag`, the post of the mc bench |
 | `schematics/` | SPICE schematics of the primitive cells, with xschem symbols for those the block uses (`tg_12_30`, `tg_4_10`, `cap_cc8`); xschem schematics and symbols of `ota_miller`, `bias_gen`, `inverter`, `phase_drv` and `mismatch_amp`, netlisted by `make netlist` to `build/netlist/CELL.spice` from copies annotated with the design file |
