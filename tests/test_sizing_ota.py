@@ -136,6 +136,11 @@ def test_ugf_tail_both_orders():
     assert ota.ugf_tail(ugf(21.0, 24.0, 30.0)) == ota.ugf_tail(ugf(30.0, 24.0, 21.0))
 
 
+def test_ugf_tail_without_spread():
+    assert ota.ugf_tail(ugf(20.0, 20.0))[2] == 0.0
+    assert ota.ugf_tail(ugf(19.99, 19.99))[2] == 1.0
+
+
 def test_ugf_tail_just_past_its_bound():
     assert ota.tail_violation(ota.UGF_TAIL_MAX) <= 0
     assert ota.tail_violation(ota.UGF_TAIL_MAX * 1.001) > 0
