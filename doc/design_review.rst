@@ -184,10 +184,14 @@ wrong design, medium when a figure is off but another check catches it, and low 
      - medium: the yield budget counts dV10 alone; mc_yield can turn red on a redraw
      - ota_ugf its own yield line, its miss rate from at least 400 seeds outside CI brought down
        (architecture 1.5)
-     - open: issue 28; measured from 400 seeds at ss_wcs_1v08: 1.5 % (0.55 to 3.24 %) on the
-       schematic, 2.0 % (0.87 to 3.90 %) in the layout variant, 94 % of sigma(ugf_hz) from
-       bias_gen's core (doc/ota_sizing.md runs M1, M2, G); the sizing that brings the interval
-       under 3 % is not done
+     - closed: doc/ota_sizing.md runs M3, M4, Z1 and Z2, tests/test_sizing_ota.py (issue 28).
+       With study S4's sizes, 400 seeds at ss_wcs_1v08 missed 1.5 % (0.55 to 3.24 %) on the
+       schematic and 2.0 % (0.87 to 3.90 %) in the layout variant, 94 % of sigma(ugf_hz) from
+       bias_gen's core (runs M1, M2, G). Study S6 holds ota_ugf's normal tail over its 40 samples
+       at 0.3 % or less (106.7 uA): 0 of 400 (0 to 0.92 %) on the schematic, 1 of 400 (0.006 to
+       1.39 %) in the layout variant, every row met at 17 corners in both variants. The UGF's
+       sigma did not fall; its mean rose by 2.8 MHz, and the larger core's smaller current spread
+       is spent on a steeper x (runs G2, G1x)
    * - R24
      - theta runs its four values in one ngspice process, so a failing 1.001 deck leaves the sense
        rows without a figure

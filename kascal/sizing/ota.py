@@ -7,9 +7,9 @@ TPE with a fixed seed proposes the sizes, the bias core's finger length, Cc, the
 (rppd length), VCM and the switch on X. Each trial runs the project's own decks
 (benches/ota_ac.sp, benches/loop.sp) in batch ngspice 45 with PDK=ihp-sg13g2 and the kit's
 .spiceinit copied beside each deck, one thread a run, one run folder a worker, at the hardest
-corners (HARD_CORNERS). A trial that meets every binding
-row there with the design margin runs the 40-seed Monte Carlo at ss_wcs_1v08 (seeds 1 to 40, the
-kit's mismatch libraries, as signoff runs it). Objective: total current at tt_1v20 (two OTAs and
+corners (HARD_CORNERS). A trial that meets every binding row there with the design margin runs
+the 40-seed Monte Carlo at ss_wcs_1v08 (seeds 1 to 40, the kit's mismatch libraries, as signoff
+runs it). Objective: total current at tt_1v20 (two OTAs and
 the bias) plus a yield term; constraints: the rows at the hard corners, the yield and ota_ugf's
 normal tail over the 40 samples.
 

@@ -58,9 +58,9 @@ The decks' measuring code is tested on stand-ins with known answers (`tests/test
 
 The series probe was also checked against a second kind of break: the gate fed from X through
 1 MH and driven through 1 F. This is a second simulation, run for every corner set in the
-generated report. At the chosen point:
-- RST and P2 agree within 0.54 deg.
-- P1 agrees within 1.82 deg; there X carries only C1, so the gate's own load counts more.
+generated report. At the chosen point (S6; S4's figures in brackets):
+- RST and P2 agree within 1.11 deg (0.54 deg).
+- P1 agrees within 2.50 deg (1.82 deg); there X carries only C1, so the gate's own load counts more.
 
 ## Study
 
@@ -154,6 +154,9 @@ are from study S6 and from the report at 235f5fb.
   there. The UGF is 38.07 MHz against gm1 / (2 pi Cc) = 24.29 MHz (report, hand check).
 - Its standard deviation under mismatch is about S4's; its mean is 2.8 MHz higher. The tail falls
   from 2.02 % to 0.09 % because the mean is higher, not because sigma is smaller.
+- S6 is not the least current in the study's own space. CI's three-trial smoke run (`make sizing-smoke`
+  at 112df52, 2026-12-24) makes S6's point with lb = 2 um its trial 1. That trial is feasible at 106.19 uA,
+  0.5 uA under S6's best. TPE did not visit it in 150 trials.
 
 Signoff with S6's sizes, both variants (ota_miller and bias_gen drawn again from the design file):
 
@@ -161,13 +164,12 @@ Signoff with S6's sizes, both variants (ota_miller and bias_gen drawn again from
 |---|---|---|---|
 | Z1 | 4efbdfb | `make gds netlist check-rings`, then `signoff run signoff/mismatch_amp.toml` (layout variant), sharing the cores with run M3 | 2026-12-24 |
 | Z2 | 4efbdfb, with the cc_quarter patch of c092b95 | `signoff run signoff/mismatch_amp.toml -D view=schematic -D gds=`, sharing the cores with runs M3 and M4 | 2026-12-24 |
-| Z3 | c092b95 | `signoff run signoff/mismatch_amp.toml --only faults` (layout variant) | 2026-12-24 |
 
 - Z1: DRC, LVS and PEX PASS on 5 of 5 cells, ota_miller and bias_gen among them, and the guard rings
   PASS (`make check-rings`).
 - Z1's cc_quarter fault failed to build: with units of 7.375 um, the top plate bridges fell off the
   5 nm grid. c092b95 plants it at 7.37 um. Z2 caught it with ota_pm/schematic at 22.68 deg
-  (ff_bcs_1v32), and Z3 re-ran the layout variant's faults.
+  (ff_bcs_1v32). The layout variant's faults ran again in `.ci/run` at the commit that closes issue 28.
 - Both ended SIGNOFF OPEN, every failing item on a row of `signoff/pending`.
 
 In the layout variant, rows of the OTA and the bias are judged on the extracted ota_miller and bias_gen.
@@ -238,7 +240,7 @@ The simulations of the four ran from a working tree at 9b1a2b4 holding the two s
 at 3a03ce5; no schematic, bench, cell or limit differs between 9b1a2b4 and 8f9c216. The rates of M1 and
 M2 were read again at 8f9c216.
 
-### The miss rate (runs M1 and M2)
+### The miss rate with S4's sizes (runs M1 and M2)
 
 | row | limit | schematic: misses of 400 | rate (95 % interval) | normal tail | layout variant: misses of 400 | rate (95 % interval) | normal tail |
 |---|---|---|---|---|---|---|---|
@@ -271,7 +273,7 @@ M2 were read again at 8f9c216.
 - idd_ua spreads by 8.52 uA about 118.7 uA (7.2 %) on the schematic: every current of the block
   mirrors the one bias core.
 
-### Where the spread comes from (runs G and K)
+### Where the spread comes from, S4's sizes (runs G and K)
 
 Run G writes `benches/ota_ac.sp` under the header of mc samples 1 to 200 (the kit's mismatch
 sections and each sample's seed) and switches off the mismatch (mm_ok=0) of every device of
@@ -310,19 +312,89 @@ Hand figure (run K): from group none's operating point at ss_wcs_1v08 and the ki
 - The bias core carries 94 % of the variance (run G). By the hand figure MN1's V_T carries 78 % of
   the core's (8.06 of 9.13 %): the smallest NMOS of the constant-gm loop (2 um2), weighed 29.2 /V.
   At the same W/L and current, four times the area of MN1, MN2 and the PMOS mirror halves the
-  core's part; a larger I R lowers the weight of each volt. Neither is drawn here (issue 28, item 3).
+  core's part; a larger I R lowers the weight of each volt. Study S6 takes the first lever in part (lb = 1.5 um, 2.25 times the area; below).
+
+### After the sizing: S6 (runs M3, M4, G2, G1x, K2)
+
+| run | commit | command | date |
+|---|---|---|---|
+| M3 | 4efbdfb | `signoff sim signoff/mismatch_amp.toml mc --corner ss_wcs_1v08 --samples 400 --schematic -j 4 --out build/studies/mc_rate/schematic`, then `python3 benches/studies/mc_rate.py build/studies/mc_rate/schematic/spec --samples 400` at 112df52 | 2026-12-24 |
+| M4 | 112df52 | the same without `--schematic`, `-j 8`, `--out build/studies/mc_rate/layout` | 2026-12-24 |
+| G2 | 2f823a2 | `python3 benches/studies/ugf_spread.py groups build/studies/mc_rate/schematic --samples 200 --jobs 3 --out build/studies/mc_rate/spread` (on M3's samples) | 2026-12-24 |
+| G1x | 2f823a2 | the same on run M1's samples (S4's sizes, kept under build/studies/mc_rate_s4), `--out build/studies/mc_rate_s4/spread_x`: run G again, for x_core | 2026-12-24 |
+| K2 | 112df52 | `python3 benches/studies/ugf_spread.py hand build/studies/mc_rate/schematic --out build/studies/mc_rate/spread` | 2026-12-24 |
+
+| row | S4, schematic (M1) | S6, schematic (M3) | S4, layout variant (M2) | S6, layout variant (M4) |
+|---|---|---|---|---|
+| ota_ugf misses of 400 | 6 | 0 | 8 | 1 (sample 76) |
+| rate (95 % interval) | 1.5 % (0.55 to 3.24 %) | 0 (0 to 0.92 %) | 2.0 % (0.87 to 3.90 %) | 0.25 % (0.006 to 1.39 %) |
+| normal tail (second source) | 2.55 % | 0.22 % | 3.93 % | 0.50 % |
+| ugf_hz mean, sigma | 24.93, 2.52 MHz | 27.71, 2.71 MHz | 24.51, 2.56 MHz | 27.09, 2.75 MHz |
+| ugf_hz least; skewness | 18.76 MHz; +0.16 | 20.73 MHz; +0.03 | 18.47 MHz; +0.52 | 19.13 MHz; +0.01 |
+| all_pass misses (mc_yield's sample verdict) | 6 | 0 | 8 | 1 |
+| idd_ua mean, sigma | 118.7, 8.52 uA | 84.0, 4.18 uA | | 83.5, 4.23 uA |
+
+- ota_gain, ota_pm, supply_current and ratio_error miss no sample of 400 in any of the four runs.
+- On the schematic, S6 misses none of 400. In the layout variant it misses one, sample 76 at 19.13 MHz.
+  The intervals' upper ends, 0.92 and 1.39 %, are both under architecture 1.5's 3 %. The normal tails
+  (0.22 and 0.50 %) agree with the counts.
+- Seeds 1 to 40, CI's, miss none in either view, so mc_yield reads 40 of 40 in both (runs Z1 and Z2).
+- A fresh draw of mc_yield's 40 samples fails the row 6e-6 % of the time at the layout variant's rate,
+  and 0.022 % at its interval's upper end (0.0033 % at the schematic's). With S4's sizes the figures were
+  0.03 to 1.91 % (runs M1, M2).
+- Every row is again met at 17 corners in both variants (runs Z1 and Z2, above).
+
+Shares of sigma(ugf_hz), S6 (run G2), with S4's beside them (run G; G1x gives the same shares):
+
+| group | S4: sigma (MHz), share | S6: sigma (MHz), share |
+|---|---|---|
+| all | 2.75, 1 | 2.92, 1 |
+| bias core | 2.67, 0.944 | 2.85, 0.955 |
+| its mirrors | 0.52, 0.036 | 0.52, 0.031 |
+| input pair and load | 0.11, 0.002 | 0.10, 0.001 |
+| second stage | 0.19, 0.005 | 0.28, 0.009 |
+| sum of the four shares | 0.987 | 0.996 |
+
+Why S6's sigma did not fall:
+
+| figure | S4 | S6 | from |
+|---|---|---|---|
+| core's spread of the OTA's current, sigma / mean (group core) | 7.96 % | 5.60 % | G1x, G2 (idd_ota_ua) |
+| the same, hand figure | 9.13 % | 6.24 % | K, K2 (core_i_pct) |
+| x: d ln ugf / d ln I, slope over the core group's draws | 1.34 | 1.86 | G1x, G2 (x_core) |
+| x, hand figure from the input pair's gm/I | 0.78 | 0.80 | K, K2 |
+| core's sigma(ugf_hz), hand figure | 1.76 MHz (0.66 of G) | 1.37 MHz (0.48 of G2) | K, K2 |
+
+- The larger core works. The core's share of the current's spread fell from 7.96 to 5.60 %, about
+  1/1.5 for 2.25 times the area, and the hand figure reads both within 15 %.
+- The UGF now follows the current more steeply: x rose from 1.34 to 1.86.
+  - At S6, Rz (9.1 kohm) is five times 1/gm2, so the nulling zero (16.4 MHz at tt_1v20) sits below
+    the crossing.
+  - Above the zero, |A| no longer falls as gm1 / (2 pi f Cc). It flattens at about gm1 (Rz - 1/gm2)
+    until the output pole, and gm1 and gm2 both follow the bias current.
+  - So the UGF's spread stayed near 10.5 % of its value. The tail fell because the mean moved
+    2.8 MHz further from 20 MHz.
+- At S6 the hand figure reads 0.48 of run G2, just outside the factor of 2 that item 2 of issue 28
+  asks for at one point. At S4 it read 0.66 (run K against run G).
+  - The miss is its x. It takes x from the input pair's gm/I alone, and the zero lifts x above that.
+  - With the slope of G2 in place of 0.80, the hand figure gives 6.24 % x 1.86 x 27.48 MHz = 3.19 MHz,
+    1.12 times G2's 2.85.
+  - The hand formula in `benches/studies/ugf_spread.py` is left as it is. x_core is printed beside it.
 
 ## Open and weak points
 
 - Start-up branch: the bench does not show it is needed.
   - With XMS3 taken out, bias_gen still starts from the ramp at all 17 corners, settling in 0.17 to 0.39 us (`benches/studies/bias_nostart.py`, cdbfb01).
   - The listed miss is `tests/test_bias_startup_miss.py` (pending kascal:case:startup_branch).
-- ota_ugf has the least room under mismatch: 20.11 MHz in the 40-seed Monte Carlo at ss_wcs_1v08.
-  - The block's mc row (issue 10) judges the deck's own ota_miller on the same seeds.
-  - Over 400 seeds of the block's mc deck it misses 1.5 % (schematic) and 2.0 % (layout variant),
-    nearly all of its spread from the bias core (above). The sizing that brings the interval under
-    3 % (issue 28, item 3) is not done.
-- The 153.2 uA leaves out the clock driver (phase_drv not drawn). The row supply_current (250 uA) is the block's.
+- ota_ugf still has the least room under mismatch, though less so since S6.
+  - At S6 its least over the study's 40 samples is 22.42 MHz. Over 400 seeds of the block's mc deck it
+    misses none on the schematic (run M3) and one in the layout variant (run M4).
+  - Its spread is still about 10 % of its value, 95 % of it from the bias core. S6's UGF follows the
+    current as I^1.86, since the nulling zero sits below the crossing (above).
+  - A sizing that lowers sigma itself would need the core's area together with a UGF that follows the
+    current less steeply. A zero above the crossing does that, at the cost of current.
+- The 106.7 uA leaves out the clock driver (phase_drv not drawn). The row supply_current (250 uA) is the block's.
 - In the loop bench, C3 is eight kit cap_cmim units written in the deck (no C3 cell yet).
   - tg_12_30, tg_4_10 and cap_cc8 are simulated from their schematics in this configuration.
-- The series probe reads P1's margin up to 1.82 deg above the L-C break. The binding RST and P2 cases agree within 0.54 deg.
+- The series probe reads P1's margin up to 2.50 deg above the L-C break at S6 (1.82 deg at S4). The binding
+  RST and P2 cases agree within 1.11 deg (0.54 deg at S4).
