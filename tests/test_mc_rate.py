@@ -157,3 +157,10 @@ def test_samples_lost_at_the_end_fail(tmp_path, capsys):
     assert run(folder, capsys, "--samples", "4")[0] == 2
     assert run(folder, capsys, "--samples", "2")[0] == 2
     assert run(folder, capsys, "--samples", "3")[0] == 0
+
+
+def test_mean_sigma_by_hand():
+    # 22.5 and 27.5: mean 25, sample sigma 2.5 sqrt(2)
+    from kascal.stats import mean_sigma
+    assert mean_sigma([22.5, 27.5]) == pytest.approx((25.0, 3.5355339), rel=1e-7)
+    assert mean_sigma([27.5, 22.5]) == mean_sigma([22.5, 27.5])

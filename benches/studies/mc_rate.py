@@ -26,7 +26,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from kascal.checks import yield_flag  # noqa: E402
-from kascal.stats import normal_tail  # noqa: E402,F401
+from kascal.stats import mean_sigma, normal_tail  # noqa: E402,F401
 
 LEVEL = 0.95
 
@@ -180,8 +180,7 @@ def main(argv=None):
             print("draw_fails_high_pct = %.4g" % (100 * draw_fails(high, draws, least)))
         if row == "all_pass" or len(values) < 2:
             continue
-        mean = sum(values) / len(values)
-        sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+        mean, sigma = mean_sigma(values)
         print("%s_mean = %.6g" % (names[row], mean))
         print("%s_sigma = %.6g" % (names[row], sigma))
         print("%s_least = %.6g" % (names[row], min(values)))

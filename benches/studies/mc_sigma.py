@@ -32,6 +32,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from kascal import figures  # noqa: E402
+from kascal.stats import mean_sigma  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 FIGURES = ["err_pct", "a1_vos_mv", "ota_vos_mv", "dv10_v", "gain_db", "ugf_hz", "pm_deg", "idd_ua"]
@@ -106,11 +107,6 @@ def samples(mc_folder, corner):
         except (OSError, ValueError) as e:
             raise InputError("%s: %s" % (p, e)) from None
     return out
-
-
-def mean_sigma(xs):
-    m = sum(xs) / len(xs)
-    return m, math.sqrt(sum((x - m) ** 2 for x in xs) / (len(xs) - 1))
 
 
 def main(argv=None):

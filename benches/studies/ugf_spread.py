@@ -25,7 +25,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(ROOT))
 import tg_studies  # noqa: E402
+from kascal.stats import mean_sigma  # noqa: E402
 
 StudyError = tg_studies.StudyError
 CORNER = "ss_wcs_1v08"
@@ -114,11 +116,6 @@ def one(mc_run, out, k, name, keep):
     check_groups(cells_text)
     deck = write_deck(Path(out) / name / ("sample_%d" % k), run_sp, cells_text, keep)
     return tg_studies.figures(tg_studies.ngspice(deck, Path(mc_run) / "spice"), FIGURES)
-
-
-def mean_sigma(xs):
-    m = sum(xs) / len(xs)
-    return m, math.sqrt(sum((x - m) ** 2 for x in xs) / (len(xs) - 1))
 
 
 def log_slope(xs, ys):

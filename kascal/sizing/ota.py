@@ -350,8 +350,7 @@ def ugf_tail(samples):
         xs.append(s[bench][name])
     if len(xs) < 2:
         return None, None, 1.0
-    mean = sum(xs) / len(xs)
-    sigma = math.sqrt(sum((x - mean) ** 2 for x in xs) / (len(xs) - 1))
+    mean, sigma = stats.mean_sigma(xs)
     if sigma == 0:
         return mean, sigma, 0.0 if mean >= lo else 1.0
     return mean, sigma, stats.normal_tail(mean, sigma, lo, None)
