@@ -9,12 +9,14 @@ line a corner in the specification's order; a row measured at fewer corners (sup
 tt_1v20) leaves the others '-'. A row of the groups with no value at any corner, a corner that is
 not the specification's, or a value printed twice stops it.
 """
-import csv
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from kascal import values  # noqa: E402
+
 with open(ROOT / "signoff" / "mismatch_amp.limits.toml", "rb") as _f:
     _LIMITS = tomllib.load(_f)
 CORNERS = [corner["name"] for corner in _LIMITS["corner"]]
@@ -23,7 +25,7 @@ with open(ROOT / "signoff" / "mismatch_amp.toml", "rb") as _f:
 UNITS = {spec["name"]: spec.get("unit", "") for spec in _LIMITS["spec"] + _OWN.get("spec", [])}
 GROUPS = [
     ("OTA and loop", ["ota_gain", "ota_ugf", "ota_pm", "az_pm", "loop_pm", "psrr"]),
-    ("ratio, supply and start-up", ["ratio_error", "sense_0995", "sense_1005", "resolve_bench_0999", "resolve_bench_1001",
+    ("ratio, supply and start-up", ["ratio_error", "sense_0995", "sense_1005", "resolve_0999", "resolve_1001",
                                     "supply_current", "supply_every_corner", "startup", "bias_settle"]),
     ("clock driver", ["drv_skew_x", "drv_skew_a2", "drv_lead_x", "drv_lead_a2"]),
 ]
@@ -31,16 +33,12 @@ GROUPS = [
 
 def table(values_csv):
     got = {}
-    with open(values_csv, newline="") as f:
-        for r in csv.DictReader(f):
-            if r["where"] not in CORNERS:
-                if r["where"].split(",")[0] in CORNERS:
-                    continue  # a Monte Carlo row's 'CORNER, mean of N samples'
-                raise ValueError("%s: %s at %r, not a corner of the specification" % (values_csv, r["row"], r["where"]))
-            key = (r["row"], r["where"])
-            if key in got:
-                raise ValueError("%s: %s at %s twice" % (values_csv, *key))
-            got[key] = r["value"]
+    for (row, where), value in values.read(values_csv).items():
+        if where not in CORNERS:
+            if where.split(",")[0] in CORNERS:
+                continue  # a Monte Carlo row's 'CORNER, mean of N samples'
+            raise ValueError("%s: %s at %r, not a corner of the specification" % (values_csv, row, where))
+        got[(row, where)] = value
     out = []
     for title, rows in GROUPS:
         for row in rows:
@@ -53,7 +51,7 @@ def table(values_csv):
             cells = []
             for r in rows:
                 v = got.get((r, c))
-                cells.append("-" if v is None else ("%.6g" % (float(v) / 1e6) if UNITS.get(r) == "Hz" else "%.5g" % float(v)))
+                cells.append("-" if v is None else ("%.6g" % (v / 1e6) if UNITS.get(r) == "Hz" else "%.5g" % v))
             out.append("| %s | %s |" % (c, " | ".join(cells)))
         out.append("")
     return "\n".join(out).replace("(Hz)", "(MHz)")

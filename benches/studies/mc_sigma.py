@@ -23,7 +23,6 @@ outside; a sigma from 40 samples carries 11 % standard error, so the band is thr
 Exits 1 when they disagree, 2 when an input is missing or cannot be read.
 """
 import argparse
-import csv
 import math
 import os
 import re
@@ -31,7 +30,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from kascal import figures  # noqa: E402
+from kascal import figures, values  # noqa: E402
 from kascal.stats import mean_sigma  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -75,16 +74,11 @@ def array_units(spice_text):
 
 def slope(values_csv, corner):
     """G = (dv10_0995 - dv10_1005) / 0.01 at CORNER, from signoff's values.csv (schematic rows)."""
-    got = {}
-    with open(values_csv, newline="") as f:
-        for r in csv.DictReader(f):
-            if r["row"] in ("sense_0995", "sense_1005") and r["where"] == corner:
-                if r["row"] in got:
-                    raise InputError("%s: %s at %s twice" % (values_csv, r["row"], corner))
-                try:
-                    got[r["row"]] = float(r["value"])
-                except ValueError:
-                    raise InputError("%s: %s at %s unreadable: %r" % (values_csv, r["row"], corner, r["value"])) from None
+    try:
+        found = values.read(values_csv)
+    except (OSError, ValueError) as e:
+        raise InputError(str(e)) from None
+    got = {row: found[(row, corner)] for row in ("sense_0995", "sense_1005") if (row, corner) in found}
     if len(got) != 2:
         raise InputError("%s: sense_0995 and sense_1005 at %s wanted, found %s" % (values_csv, corner, sorted(got)))
     g = (got["sense_0995"] - got["sense_1005"]) / 0.01

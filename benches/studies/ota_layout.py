@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT))
 
 from kascal import extracted  # noqa: E402
 from kascal.sizing import design  # noqa: E402
+from kascal.values import read as read_values  # noqa: E402
 
 CONFIG = "signoff/mismatch_amp.toml"
 OUT = ROOT / "build" / "studies" / "ota_layout"
@@ -88,14 +89,10 @@ def hand():
 
 def values(path):
     """{(row, corner): value} of signoff's spec/values.csv; a missing or garbled file raises."""
-    lines = Path(path).read_text().splitlines()
-    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
-        raise SystemExit("%s: not a signoff values.csv" % path)
-    out = {}
-    for line in lines[1:]:
-        row, where, value = line.split(",")[:3]
-        out[(row, where)] = float(value)
-    return out
+    try:
+        return read_values(path)
+    except ValueError as e:
+        raise SystemExit(str(e)) from None
 
 
 def worst(row, by_corner):

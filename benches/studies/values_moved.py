@@ -8,29 +8,17 @@ tenth of the row's margin there (tran_step.judge: the smaller margin of the two;
 run only fails). ROW=OLD_ROW pairs a renamed row with its name in BEFORE. Exits 1 where a move is
 larger, or where a row or a place is in one file only; 2 on a file it can't read.
 """
-import csv
 import importlib.util
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parents[1]))
+from kascal.values import read  # noqa: E402
+
 _spec = importlib.util.spec_from_file_location("tran_step", HERE / "tran_step.py")
 tran_step = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(tran_step)
-
-
-def read(path):
-    """{(row, where): value} of a values.csv; a value printed twice or no number raises ValueError."""
-    found = {}
-    with open(path, newline="") as f:
-        for line in csv.DictReader(f):
-            key = (line["row"], line["where"])
-            if key in found:
-                raise ValueError("%s: %s at %s twice" % (path, *key))
-            found[key] = float(line["value"])
-    if not found:
-        raise ValueError("%s holds no value" % path)
-    return found
 
 
 def compare(before, after, bounds, renamed=None):
