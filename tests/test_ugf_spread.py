@@ -1,11 +1,14 @@
 """benches/studies/ugf_spread.py: the groups cover each device once, the mismatch switch reaches only the
-devices outside a group, and the hand figure of the bias core against a case worked by hand."""
+devices outside a group, the hand figure of the bias core and the OTA model's x against cases worked by
+hand, and run K3's log held to run G2 within 30 %."""
 import math
 import os
 import sys
 from pathlib import Path
 
 import pytest
+
+import cases
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "studies"))
@@ -101,8 +104,12 @@ def test_kit_parameters_as_installed():
 def hand_op(**change):
     # strong inversion, K = 4: gm1 = 1/R, gm2 = 2/R, no body effect; I R = 0.1 V, so D = I R / 2 = 0.05 V
     i, r = 10e-6, 1e4
-    op = dict(mn1_ids=i, mn1_gm=1 / r, mn2_ids=i, mn2_gm=2 / r, mn2_gmb=0.0, mp1_ids=i, mp1_gm=1e-4,
+    op = {name: 1e-21 for name in ugf_spread.op_names()}     # capacitances that do not count
+    op.update(mn1_ids=i, mn1_gm=1 / r, mn2_ids=i, mn2_gm=2 / r, mn2_gmb=0.0, mp1_ids=i, mp1_gm=1e-4,
               m5_ids=3 * i, m5_gm=3 / r, m1_ids=i, m1_gm=1e-4, vr=i * r)
+    # the OTA with Rz = 1/gm2 (no zero) and a load too small to make a pole: ugf = gm1 / (2 pi Cc)
+    op.update(m2_ids=i, m2_gm=1e-4, m3_ids=i, m3_gm=1e-4, m4_ids=i, m4_gm=1e-4, m6_ids=1e-3, m6_gm=1e-2,
+              m8_gm=1e-3, m8_gmb=0.0, rz_ohm=100.0, cc_f=1e-12, cl_f=1e-15)
     op.update(change)
     return op
 
@@ -116,8 +123,13 @@ def test_hand_figure_worked_case():
     assert got["core_i_pct"] == pytest.approx(100 * math.hypot(0.12, 0.04))
     assert got["mirror_i_pct"] == pytest.approx(2.0)
     # the pair at gm/I = 10 /V: g = 10 x 1.3 x 0.02585 = 0.336, strong inversion, so x lies near 0.5
-    assert 0.5 < got["x"] < 0.62
+    assert 0.5 < got["x_pair"] < 0.62
+    # no zero, no second pole: the model crosses at gm1 / (2 pi Cc) and follows the pair alone
+    assert got["ugf_model_hz_full"] == pytest.approx(1e-4 / (2 * math.pi * 1e-12), rel=1e-3)
+    assert got["x"] == pytest.approx(got["x_pair"], rel=1e-3)
     assert got["core_ugf_hz"] == pytest.approx(got["x"] * got["core_i_pct"] / 100 * 20e6)
+    assert got["x_tail"] == pytest.approx(got["x_pair"], rel=1e-3)
+    assert got["mirror_ugf_hz"] == pytest.approx(got["x_tail"] * got["mirror_i_pct"] / 100 * 20e6)
 
 
 def test_hand_figure_body_effect_and_mirror_error_raise_it_in_the_right_sense():
@@ -129,6 +141,127 @@ def test_hand_figure_body_effect_and_mirror_error_raise_it_in_the_right_sense():
     # e: gm/I 10 /V x sqrt(2) x 2 mV = 2.83 %, weighed 1 + I / (gm1 D) = 3
     assert pmos["sigma_e_pct"] == pytest.approx(100 * 10 * math.sqrt(2) * 0.002)
     assert pmos["core_i_pct"] == pytest.approx(100 * math.sqrt(0.12 ** 2 + 0.04 ** 2 + (3 * 0.02828427) ** 2), rel=1e-6)
+
+
+def test_gm_slope_from_weak_to_strong_inversion():
+    # g = gm/I n UT = 2 / (1 + sqrt(1 + 4 IC)); IC = 2: root 3, g = 0.5, x = 1 - 4 / 12
+    assert ugf_spread.gm_slope(0.5 / (1.3 * 0.02585), 1.0) == pytest.approx(2 / 3)
+    assert ugf_spread.gm_slope(0.999 / (1.3 * 0.02585), 1.0) == pytest.approx(1.0, abs=2e-3)
+    assert ugf_spread.gm_slope(0.01 / (1.3 * 0.02585), 1.0) == pytest.approx(0.5, abs=6e-3)
+    for gm, ids in ((1.0 / (1.3 * 0.02585), 1.0), (1e-4, 0.0), (-1e-4, 1e-5), (float("nan"), 1e-5)):
+        with pytest.raises(ugf_spread.StudyError):
+            ugf_spread.gm_slope(gm, ids)
+
+
+def model(**change):
+    p = dict(gm1a=1e-4, gm1b=1e-4, gm3=1e-4, gm4=1e-4, gm2=1e-2, g1=1e-12, g2=1e-12,
+             cm=0.0, c1=0.0, cf=0.0, cl=1e-15, cc=1e-12, rz=100.0)
+    p.update(change)
+    return p
+
+
+SLOPES = {"gm1a": 0.8, "gm1b": 0.8, "gm3": 0.7, "gm4": 0.7, "gm2": 0.6, "g1": 1.0, "g2": 1.0}
+
+
+def test_model_with_the_zero_far_above_follows_gm1_over_cc():
+    # Rz = 1/gm2 puts the zero at infinity; gm2 / CL is far above: ugf = gm1 / (2 pi Cc), x = the pair's
+    p = model()
+    assert ugf_spread.crossing(p) == pytest.approx(1e-4 / (2 * math.pi * 1e-12), rel=1e-4)
+    assert ugf_spread.ugf_slope(p, SLOPES) == pytest.approx(0.8, rel=1e-3)
+
+
+def test_model_with_the_zero_below_the_crossing_by_hand():
+    # C1 = Cm = 0: |A|^2 = (gm1 / w Cc)^2 (1 + w^2 tz^2) / (1 + w^2 tp^2), tz = Cc (Rz - 1/gm2), tp = CL / gm2;
+    # |A| = 1 is a quadratic in w^2. Far above the zero and the output pole, w = gm1 (gm2 Rz - 1) / CL
+    # and x = x1 + x2 gm2 Rz / (gm2 Rz - 1) = 0.8 + 0.6 x 5 / 4 = 1.55.
+    gm1, gm2, rz, cc, cl = 1e-2, 5e-4, 1e4, 1e-12, 2e-12
+    p = model(gm1a=gm1, gm1b=gm1, gm2=gm2, rz=rz, cc=cc, cl=cl)
+
+    def by_hand(gm1, gm2):
+        tz, tp = cc * (rz - 1 / gm2), cl / gm2
+        a, b, c = cc ** 2 * tp ** 2, cc ** 2 - gm1 ** 2 * tz ** 2, -gm1 ** 2
+        return math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)) / (2 * math.pi)
+
+    assert ugf_spread.crossing(p) == pytest.approx(by_hand(gm1, gm2), rel=1e-6)
+    h = 0.01
+    up, down = by_hand(gm1 * (1 + h) ** 0.8, gm2 * (1 + h) ** 0.6), by_hand(gm1 * (1 - h) ** 0.8, gm2 * (1 - h) ** 0.6)
+    exact = math.log(up / down) / math.log((1 + h) / (1 - h))
+    assert ugf_spread.ugf_slope(p, SLOPES) == pytest.approx(exact, rel=1e-5)
+    assert ugf_spread.ugf_slope(p, SLOPES) == pytest.approx(1.55, rel=0.01)
+    # the tail current alone (M5) leaves gm2 where it is: x = x1
+    tail = {k: v for k, v in SLOPES.items() if k in ugf_spread.FIRST_STAGE}
+    assert ugf_spread.ugf_slope(p, tail) == pytest.approx(0.8, rel=0.01)
+
+
+def test_model_the_mirror_pole_lowers_the_crossing():
+    p = model(gm1a=1e-2, gm1b=1e-2, gm2=5e-4, rz=1e4, cl=2e-12)
+    assert ugf_spread.crossing(dict(p, cm=1e-12)) < ugf_spread.crossing(p)
+
+
+def test_model_refuses_a_crossing_it_cannot_find():
+    with pytest.raises(ugf_spread.StudyError):
+        ugf_spread.crossing(model(gm1a=1e-16, gm1b=1e-16))           # |A| under 1 at 1 Hz
+    with pytest.raises(ugf_spread.StudyError):
+        ugf_spread.crossing(model(cc=1e-24, cl=1e-24))               # no crossing below 100 GHz
+
+
+def k3():
+    return ugf_spread.read_hand_log(cases.text("ugf_spread_hand_k3.txt"))
+
+
+def test_run_k3_gives_its_printed_figures_and_holds_to_run_g2():
+    printed = ugf_spread.tg_studies.figures(cases.text("ugf_spread_hand_k3.txt"),
+                                            ["x", "core_ugf_hz", "ugf_model_hz_full", "x_pair", "core_i_pct",
+                                             "x_tail", "mirror_ugf_hz"])
+    got = ugf_spread.hand_figure(*k3())
+    for name, value in printed.items():
+        assert got[name] == pytest.approx(value, rel=1e-4), name
+    ratios = ugf_spread.g2_ratios(got)
+    ugf_spread.hold(ratios)
+    assert ratios["x_over_g2"] == pytest.approx(1.034, abs=0.01)
+    assert ratios["core_ugf_hz_over_g2"] == pytest.approx(1.157, abs=0.01)
+    # the input pair's x alone (runs K, K2) misses run G2 by more than 30 %
+    pair = dict(got, x=got["x_pair"], core_ugf_hz=got["core_ugf_hz"] * got["x_pair"] / got["x"])
+    with pytest.raises(ugf_spread.StudyError):
+        ugf_spread.hold(ugf_spread.g2_ratios(pair))
+
+
+@pytest.mark.parametrize("ratios", [{"x_over_g2": 1.31, "core_ugf_hz_over_g2": 1.0},
+                                    {"x_over_g2": 1.0, "core_ugf_hz_over_g2": 1.31},
+                                    {"x_over_g2": 0.69, "core_ugf_hz_over_g2": 1.0},
+                                    {"x_over_g2": 1.0, "core_ugf_hz_over_g2": 0.69},
+                                    {"x_over_g2": float("nan"), "core_ugf_hz_over_g2": 1.0}])
+def test_hold_fails_just_past_the_30_pct_line(ratios):
+    with pytest.raises(ugf_spread.StudyError):
+        ugf_spread.hold(ratios)
+
+
+def test_hold_passes_just_inside_the_line():
+    ugf_spread.hold({"x_over_g2": 1.29, "core_ugf_hz_over_g2": 0.71})
+    ugf_spread.hold({"x_over_g2": 0.71, "core_ugf_hz_over_g2": 1.29})
+    got = {"x": 1.86 * 1.31, "core_ugf_hz": 2.85e6}
+    assert ugf_spread.g2_ratios(got)["x_over_g2"] == pytest.approx(1.31)
+    with pytest.raises(ugf_spread.StudyError):
+        ugf_spread.hold(ugf_spread.g2_ratios(got))
+
+
+@pytest.mark.parametrize("old, new", [("m6_cgdol = 4.14408e-14\n", ""),                # missing
+                                      ("rz_ohm = 9787.01", "rz_ohm = 9787.01.5"),      # garbled
+                                      ("cc_f = 1.44535e-12", "cc_f = nan"),
+                                      ("m6_gm = 0.000481983\n", "m6_gm = 0.000481983\nm6_gm = 0.0005\n")])   # twice
+def test_a_missing_or_garbled_operating_point_figure_fails(old, new):
+    text = cases.text("ugf_spread_hand_k3.txt")
+    assert text.count(old) == 1
+    with pytest.raises(ugf_spread.StudyError):
+        ugf_spread.read_hand_log(text.replace(old, new))
+
+
+@pytest.mark.parametrize("name, value", [("m6_ids", -1.95575e-05), ("m3_gm", 0.0), ("cc_f", 0.0), ("rz_ohm", -9787.0)])
+def test_an_operating_point_figure_that_reads_but_cannot_be_fails(name, value):
+    op, a_n, a_p, area, ugf = k3()
+    op[name] = value
+    with pytest.raises(ugf_spread.StudyError):
+        ugf_spread.hand_figure(op, a_n, a_p, area, ugf)
 
 
 def test_log_slope_by_hand_in_both_orders():

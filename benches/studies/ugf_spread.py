@@ -11,9 +11,11 @@ header, once for each group with the mismatch of every other device of ota_mille
 switched off (mm_ok=0), once with all (group all) and once with none (group none), and prints
 x_core, the slope of ln ugf_hz on ln idd_ota_ua over the core group's samples. hand runs
 group none's operating point at sample 1 and forms sigma(ugf_hz) of the bias core and of the
-mirrors from the kit's mismatch parameters (doc/ota_sizing.md gives the derivation).
-An edit that does not match, a device in no group or in two, an ngspice error or a missing figure
-stops the study.
+mirrors from the kit's mismatch parameters, with x = d ln ugf / d ln I from the crossing of the
+OTA's small-signal model (doc/ota_sizing.md gives the derivation), and holds x and the core's
+sigma(ugf_hz) to run G2 within 30 %.
+An edit that does not match, a device in no group or in two, an ngspice error, a missing figure
+or a hand figure outside 30 % of run G2 stops the study.
 """
 import argparse
 import math
@@ -155,20 +157,38 @@ def groups(mc_run, out, samples, jobs):
     print("x_core = %.4g" % log_slope([f["idd_ota_ua"] for f in core], [f["ugf_hz"] for f in core]))
 
 
-# The operating point of group none: per device id (A), gm, gmb, gds (S), and what the hand figure needs.
-OP_DEVICES = {"mn1": "xbias.xmn1", "mn2": "xbias.xmn2", "mp1": "xbias.xmp1", "mp2": "xbias.xmp2",
-              "m5": "xota.xm5", "m1": "xota.xm1"}
-OP_PARAMS = ["ids", "gm", "gmb", "gds"]
+# The operating point of group none: per device id (A), gm, gmb, gds (S), the intrinsic gate capacitance cgg,
+# the gate overlaps and the drain junction (F), and what the hand figure needs.
+OP_DEVICES = {"mn1": ("xbias.xmn1", "nmos"), "mn2": ("xbias.xmn2", "nmos"), "mp1": ("xbias.xmp1", "pmos"),
+              "mp2": ("xbias.xmp2", "pmos"), "m5": ("xota.xm5", "nmos"), "m1": ("xota.xm1", "nmos"),
+              "m2": ("xota.xm2", "nmos"), "m3": ("xota.xm3", "pmos"), "m4": ("xota.xm4", "pmos"),
+              "m6": ("xota.xm6", "pmos"), "m7": ("xota.xm7", "nmos"), "m8": ("xota.xm8", "nmos")}
+OP_PARAMS = ["ids", "gm", "gmb", "gds", "cgg", "cgsol", "cgdol", "cjd"]
+# Rz as the rppd model gives it at AC, Cc the four cap_cmim units, the bench's load
+OP_OTHERS = {"rz_ohm": "@n.xota.xrz.nr1[r_ac]",
+             "cc_f": " + ".join("@c.xota.xcc%d.c1[capacitance]" % k for k in range(1, 5)),
+             "cl_f": "@cload[capacitance]", "vr": "v(xbias.nr)"}
+AREA_DEVICES = ["mn1", "mn2", "mp1", "mp2", "m5", "m1"]
+GM_DEVICES = {"gm1a": "m1", "gm1b": "m2", "gm3": "m3", "gm4": "m4", "gm2": "m6"}
+FIRST_STAGE = ("gm1a", "gm1b", "gm3", "gm4", "g1")
+# run G2 (doc/ota_sizing.md, S6's sizes): x_core and the core group's sigma(ugf_hz)
+G2 = {"x": 1.86, "core_ugf_hz": 2.85e6}
+WITHIN = 0.30
+UT, SLOPE_N = 0.02585, 1.3
+
+
+def op_names():
+    return ["%s_%s" % (d, p) for d in OP_DEVICES for p in OP_PARAMS] + list(OP_OTHERS)
 
 
 def op_control():
     lines = ["op"]
-    for short, path in OP_DEVICES.items():
-        model = "nsg13_lv_pmos" if "xmp" in path else "nsg13_lv_nmos"
+    for short, (path, kind) in OP_DEVICES.items():
         for p in OP_PARAMS:
-            lines.append("let %s_%s = @n.%s.%s[%s]" % (short, p, path, model, p))
+            lines.append("let %s_%s = @n.%s.nsg13_lv_%s[%s]" % (short, p, path, kind, p))
             lines.append('echo "%s_%s = $&%s_%s"' % (short, p, short, p))
-    lines += ["let vr = v(xbias.nr)", 'echo "vr = $&vr"']
+    for name, expr in OP_OTHERS.items():
+        lines += ["let %s = %s" % (name, expr), 'echo "%s = $&%s"' % (name, name)]
     return "\n".join(lines) + "\n"
 
 
@@ -180,14 +200,98 @@ def kit_sigma_vt(lib_text, kind):
     return float(m.group(1))
 
 
+def gm_slope(gm, ids):
+    """d ln gm / d ln I at this gm/I (EKV, slope factor n = 1.3 assumed): 1 in weak inversion, 0.5 in strong."""
+    if not (gm > 0 and ids > 0):
+        raise StudyError("gm_slope: gm %g S and I %g A must both be positive" % (gm, ids))
+    g = gm / ids * SLOPE_N * UT                     # 2 / (1 + sqrt(1 + 4 IC))
+    if g >= 1:
+        raise StudyError("gm_slope: gm/I %.3g /V is above weak inversion's 1/(n UT)" % (gm / ids))
+    root = 2 / g - 1
+    ic = (root ** 2 - 1) / 4
+    return 1 - 2 * ic / (root * (1 + root))
+
+
+def small_signal(op):
+    """The OTA's small-signal model from the operating point, and how each element follows the bias current.
+
+    M1's current reaches o1 through the mirror (M3 a diode, M4; node o1n, Cm), M2's directly; o1 carries
+    M6's gate (C1) and G1, out the load (CL) and G2 (M6 and the cascoded sink); Rz in series with Cc and
+    M6's gate-drain overlap (Cf) join them. A node's capacitance is its gates (cgg and the overlap to the
+    source), its drains' junctions and overlaps to AC ground; M2's overlap to inp is left out.
+    gm scales as I^x with x from its gm/I, every conductance as I; Rz (rppd), Cc and the capacitances stay."""
+    p = {"gm1a": op["m1_gm"], "gm1b": op["m2_gm"], "gm3": op["m3_gm"], "gm4": op["m4_gm"], "gm2": op["m6_gm"],
+         "g1": op["m2_gds"] + op["m4_gds"],
+         "g2": op["m6_gds"] + op["m7_gds"] * op["m8_gds"] / (op["m8_gm"] + op["m8_gmb"] + op["m8_gds"]),
+         "cm": sum(op["%s_%s" % (d, c)] for d in ("m3", "m4") for c in ("cgg", "cgsol"))
+         + op["m1_cjd"] + op["m3_cjd"] + op["m1_cgdol"] + op["m4_cgdol"],
+         "c1": op["m6_cgg"] + op["m6_cgsol"] + op["m2_cjd"] + op["m4_cjd"], "cf": op["m6_cgdol"],
+         "cl": op["cl_f"] + op["m6_cjd"] + op["m8_cjd"] + op["m8_cgdol"], "cc": op["cc_f"], "rz": op["rz_ohm"]}
+    bad = {k: v for k, v in p.items() if not v > 0}
+    if bad:
+        raise StudyError("small-signal model: figures not positive: %s" % bad)
+    x = {"gm1a": gm_slope(op["m1_gm"], op["m1_ids"]), "gm1b": gm_slope(op["m2_gm"], op["m2_ids"]),
+         "gm3": gm_slope(op["m3_gm"], op["m3_ids"]), "gm4": gm_slope(op["m4_gm"], op["m4_ids"]),
+         "gm2": gm_slope(op["m6_gm"], op["m6_ids"]), "g1": 1.0, "g2": 1.0}
+    return p, x
+
+
+def gain(p, f):
+    """v(out) / v(inp) of the model at f (Hz), from the nodal equations of o1 and out."""
+    s = 2j * math.pi * f
+    yz = s * p["cc"] / (1 + s * p["cc"] * p["rz"]) + s * p["cf"]
+    gm = (p["gm1a"] * p["gm4"] / (p["gm3"] + s * p["cm"]) + p["gm1b"]) / 2
+    y1, y2 = p["g1"] + s * p["c1"], p["g2"] + s * p["cl"]
+    return gm * (p["gm2"] - yz) / (y1 * y2 + yz * (y1 + y2 + p["gm2"]))
+
+
+def crossing(p):
+    """The model's unity-gain frequency (Hz): its first fall of |A| through 1, as ota_ac finds it."""
+    fs = [10 ** (k / 200) for k in range(0, 11 * 200 + 1)]      # 1 Hz to 100 GHz
+    if not abs(gain(p, fs[0])) > 1:
+        raise StudyError("model: |A| is not above 1 at 1 Hz")
+    for lo, hi in zip(fs, fs[1:]):
+        if abs(gain(p, hi)) <= 1:
+            for _ in range(60):
+                mid = math.sqrt(lo * hi)
+                lo, hi = (mid, hi) if abs(gain(p, mid)) > 1 else (lo, mid)
+            return math.sqrt(lo * hi)
+    raise StudyError("model: no crossing below 100 GHz")
+
+
+def ugf_slope(p, x, h=0.01):
+    """x = d ln ugf / d ln I of the model: its crossing at I (1 + h) and I (1 - h)."""
+    up = {k: v * (1 + h) ** x.get(k, 0.0) for k, v in p.items()}
+    down = {k: v * (1 - h) ** x.get(k, 0.0) for k, v in p.items()}
+    return math.log(crossing(up) / crossing(down)) / math.log((1 + h) / (1 - h))
+
+
+def model_steps(p, x):
+    """The crossing and x of the model built up a step at a time (doc/ota_sizing.md's table)."""
+    zero = dict(p, cm=0.0, c1=0.0, cf=0.0)      # Rz's zero and the output pole
+    mirror = dict(p, c1=0.0, cf=0.0)            # and the mirror's pole gm3 / Cm
+    out = {"model_%s" % k: v for k, v in p.items()}
+    # tz = Cc (Rz - 1/gm2): the zero lies at 1 / (2 pi tz), in the right half plane if tz < 0
+    out.update({"gm2_rz": p["gm2"] * p["rz"], "tz_s": p["cc"] * (p["rz"] - 1 / p["gm2"]),
+                "fout_hz": p["gm2"] / (2 * math.pi * p["cl"]), "fmirror_hz": p["gm3"] / (2 * math.pi * p["cm"]),
+                "ugf_model_hz_pair": (p["gm1a"] + p["gm1b"]) / 2 / (2 * math.pi * p["cc"])})
+    for name, q in (("zero", zero), ("mirror", mirror), ("full", p)):
+        out["ugf_model_hz_%s" % name] = crossing(q)
+        out["x_%s" % name] = ugf_slope(q, x)
+    # M5 alone moves the first stage's current, not the second's
+    out["x_tail"] = ugf_slope(p, {k: v for k, v in x.items() if k in FIRST_STAGE})
+    return out
+
+
 def hand_figure(op, a_n, a_p, area, ugf):
     """sigma(ugf) of the bias core and of the tail mirror M5, from the operating point OP (doc/ota_sizing.md).
 
     Bias core (MN1 a diode, MN2 with its source on R, the PMOS mirror MP1-MP2 with relative error e):
     dI/I = (dVT1 - dVT2 + I e / gm1) / D, D = I (1/gm2 + (1 + gmb2/gm2) R - 1/gm1), R = V(nr) / I.
-    M5 mirrors MN1: dI5/I5 = k (dI/I + e) + (gm/I)_5 (dVT1 - dVT5), k = (gm/I)_5 / (gm/I)_1. ugf follows the tail
-    current as x = d ln gm / d ln I of the input pair, from its gm/I with slope factor n = 1.3 (x = 1
-    in weak inversion, 0.5 in strong). R's own mismatch, M7 and the cascode bias are left out."""
+    M5 mirrors MN1: dI5/I5 = k (dI/I + e) + (gm/I)_5 (dVT1 - dVT5), k = (gm/I)_5 / (gm/I)_1. The core moves
+    both stages' currents and ugf follows them as x = d ln ugf / d ln I of the small-signal model
+    (small_signal); M5 moves the first stage's alone (x_tail). x_pair is the input pair's own
+    d ln gm / d ln I. R's own mismatch, M7 and the cascode bias are left out."""
     i = op["mn1_ids"]
     r = op["vr"] / op["mn2_ids"]
     s1, s2, s5 = (a_n / math.sqrt(area[d]) for d in ("mn1", "mn2", "m5"))
@@ -197,20 +301,45 @@ def hand_figure(op, a_n, a_p, area, ugf):
     k = gm_i_5 / (op["mn1_gm"] / i)
     core = math.sqrt(((gm_i_5 + k / d) * s1) ** 2 + (k * s2 / d) ** 2 + (k * (1 + i / (op["mn1_gm"] * d)) * sigma_e) ** 2)
     mirror = gm_i_5 * s5
-    ut, n = 0.02585, 1.3
-    g = op["m1_gm"] / op["m1_ids"] * n * ut         # 2 / (1 + sqrt(1 + 4 IC))
-    ic = ((2 / g - 1) ** 2 - 1) / 4
-    root = math.sqrt(1 + 4 * ic)
-    x = 1 - 2 * ic / (root * (1 + root))
-    return {"r_ohm": r, "d_v": d, "gm_i_5": gm_i_5, "k": k, "sigma_e_pct": 100 * sigma_e, "core_i_pct": 100 * core,
-            "mirror_i_pct": 100 * mirror, "ic_pair": ic, "x": x,
-            "core_ugf_hz": x * core * ugf, "mirror_ugf_hz": x * mirror * ugf}
+    p, xs = small_signal(op)
+    steps = model_steps(p, xs)
+    x = steps["x_full"]
+    out = {"r_ohm": r, "d_v": d, "gm_i_5": gm_i_5, "k": k, "sigma_e_pct": 100 * sigma_e, "core_i_pct": 100 * core,
+           "mirror_i_pct": 100 * mirror, "x_pair": gm_slope(op["m1_gm"], op["m1_ids"])}
+    out.update(("x_%s" % device, xs[element]) for element, device in GM_DEVICES.items())
+    out.update(steps)
+    out.update({"ugf_model_ratio": steps["ugf_model_hz_full"] / ugf, "x": x,
+                "core_ugf_hz": x * core * ugf, "mirror_ugf_hz": steps["x_tail"] * mirror * ugf})
+    return out
+
+
+def g2_ratios(got, run=G2):
+    """hand / run G2 for x and for the core's sigma(ugf_hz)."""
+    return {"%s_over_g2" % name: got[name] / run[name] for name in run}
+
+
+def hold(ratios, within=WITHIN):
+    """A ratio outside 1 +- WITHIN stops the study."""
+    off = {k: v for k, v in ratios.items() if not abs(v - 1) <= within}
+    if off:
+        raise StudyError("hand figure outside %.0f %% of run G2: %s"
+                         % (100 * within, ", ".join("%s = %.3g" % kv for kv in off.items())))
+
+
+def read_hand_log(text):
+    """The inputs of hand_figure as a hand run printed them: op, sigma(V_T) of the NMOS and PMOS, areas, ugf."""
+    names = op_names() + ["sigma_vt_nmos", "sigma_vt_pmos", "ugf_hz_none"] + ["area_%s" % d for d in AREA_DEVICES]
+    got = tg_studies.figures(text, names)
+    op = {n: got[n] for n in op_names()}
+    return (op, got["sigma_vt_nmos"], got["sigma_vt_pmos"], {d: got["area_%s" % d] for d in AREA_DEVICES},
+            got["ugf_hz_none"])
 
 
 def areas(cells_text):
     """um2 of each device the hand figure reads (w l m of its line in bias_gen or ota_miller)."""
     out = {}
-    for short, path in OP_DEVICES.items():
+    for short in AREA_DEVICES:
+        path = OP_DEVICES[short][0]
         cell = "bias_gen" if path.startswith("xbias") else "ota_miller"
         name = path.split(".")[1].upper()
         body = re.search(r"^\.subckt\s+%s\b.*?^\.ends\b" % cell, cells_text, re.M | re.S).group(0)
@@ -232,15 +361,24 @@ def hand(mc_run, out):
     deck = write_deck(out / "op", run_sp, cells_text, none)
     netlist = body().split(".control", 1)[0]
     deck.write_text(header(run_sp) + netlist + ".control\n" + op_control() + ".endc\n.end\n")
-    names = ["%s_%s" % (d, p) for d in OP_DEVICES for p in OP_PARAMS] + ["vr"]
+    names = op_names()
     op = tg_studies.figures(tg_studies.ngspice(deck, init), names)
     lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk") + MISMATCH_LIB).read_text()
-    got = hand_figure(op, kit_sigma_vt(lib, "nmos"), kit_sigma_vt(lib, "pmos"), areas(cells_text), ugf)
+    a_n, a_p, area = kit_sigma_vt(lib, "nmos"), kit_sigma_vt(lib, "pmos"), areas(cells_text)
+    got = hand_figure(op, a_n, a_p, area, ugf)
     print("ugf_hz_none = %.6g" % ugf)
     for name in names:
         print("%s = %.6g" % (name, op[name]))
+    print("sigma_vt_nmos = %.6g" % a_n)
+    print("sigma_vt_pmos = %.6g" % a_p)
+    for name in AREA_DEVICES:
+        print("area_%s = %.6g" % (name, area[name]))
     for name, value in got.items():
         print("%s = %.6g" % (name, value))
+    ratios = g2_ratios(got)
+    for name, value in ratios.items():
+        print("%s = %.4g" % (name, value))
+    hold(ratios)
 
 
 def main(argv=None):

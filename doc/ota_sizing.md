@@ -300,7 +300,8 @@ Hand figure (run K): from group none's operating point at ss_wcs_1v08 and the ki
   16.4 /V) and through the mirror (12.5 /V). With sigma(V_T) 2.76 mV for MN1 (2 um2), 1.38 mV for
   MN2 (8 um2) and e at 1.52 %, the tail current spreads by 9.13 % (sigma), the core alone.
 - The UGF follows the tail current as x = d ln gm / d ln I of the input pair: 0.78 at its gm/I of
-  21.5 /V (inversion coefficient 0.53, slope factor 1.3 assumed).
+  21.5 /V (inversion coefficient 0.53, slope factor 1.3 assumed). From run K3 on, x comes from the
+  OTA's small-signal model with its nulling resistor (below, "The hand figure's x with the nulling zero").
 
 | group | hand (MHz) | run G (MHz) | hand / run G |
 |---|---|---|---|
@@ -314,7 +315,7 @@ Hand figure (run K): from group none's operating point at ss_wcs_1v08 and the ki
   At the same W/L and current, four times the area of MN1, MN2 and the PMOS mirror halves the
   core's part; a larger I R lowers the weight of each volt. Study S6 takes the first lever in part (lb = 1.5 um, 2.25 times the area; below).
 
-### After the sizing: S6 (runs M3, M4, G2, G1x, K2)
+### After the sizing: S6 (runs M3, M4, G2, G1x, K2, K3)
 
 | run | commit | command | date |
 |---|---|---|---|
@@ -323,6 +324,7 @@ Hand figure (run K): from group none's operating point at ss_wcs_1v08 and the ki
 | G2 | 2f823a2 | `python3 benches/studies/ugf_spread.py groups build/studies/mc_rate/schematic --samples 200 --jobs 3 --out build/studies/mc_rate/spread` (on M3's samples) | 2026-12-24 |
 | G1x | 2f823a2 | the same on run M1's samples (S4's sizes, kept under build/studies/mc_rate_s4), `--out build/studies/mc_rate_s4/spread_x`: run G again, for x_core | 2026-12-24 |
 | K2 | 112df52 | `python3 benches/studies/ugf_spread.py hand build/studies/mc_rate/schematic --out build/studies/mc_rate/spread` | 2026-12-24 |
+| K3 | working tree on cd1c9d4 | `signoff sim signoff/mismatch_amp.toml mc --corner ss_wcs_1v08 --samples 2 --schematic -j 2 --out build/studies/mc_rate/schematic`, then `python3 benches/studies/ugf_spread.py hand build/studies/mc_rate/schematic --out build/studies/mc_rate/spread` | 2026-12-24 |
 
 | row | S4, schematic (M1) | S6, schematic (M3) | S4, layout variant (M2) | S6, layout variant (M4) |
 |---|---|---|---|---|
@@ -363,7 +365,9 @@ Why S6's sigma did not fall:
 | the same, hand figure | 9.13 % | 6.24 % | K, K2 (core_i_pct) |
 | x: d ln ugf / d ln I, slope over the core group's draws | 1.34 | 1.86 | G1x, G2 (x_core) |
 | x, hand figure from the input pair's gm/I | 0.78 | 0.80 | K, K2 |
-| core's sigma(ugf_hz), hand figure | 1.76 MHz (0.66 of G) | 1.37 MHz (0.48 of G2) | K, K2 |
+| x, hand figure from the OTA's small-signal model (below) | - | 1.92 (1.03 of G2) | K3 |
+| core's sigma(ugf_hz), hand figure with the pair's x | 1.76 MHz (0.66 of G) | 1.37 MHz (0.48 of G2) | K, K2 |
+| core's sigma(ugf_hz), hand figure with the model's x | - | 3.30 MHz (1.16 of G2) | K3 |
 
 - The larger core works. The core's share of the current's spread fell from 7.96 to 5.60 %, about
   1/1.5 for 2.25 times the area, and the hand figure reads both within 15 %.
@@ -374,12 +378,71 @@ Why S6's sigma did not fall:
     until the output pole, and gm1 and gm2 both follow the bias current.
   - So the UGF's spread stayed near 10.5 % of its value. The tail fell because the mean moved
     2.8 MHz further from 20 MHz.
-- At S6 the hand figure reads 0.48 of run G2, just outside the factor of 2 that item 2 of issue 28
-  asks for at one point. At S4 it read 0.66 (run K against run G).
-  - The miss is its x. It takes x from the input pair's gm/I alone, and the zero lifts x above that.
+- With the input pair's x, the hand figure read 0.48 of run G2 at S6, just outside the factor of 2
+  that item 2 of issue 28 asks for at one point. At S4 it read 0.66 (run K against run G).
+  - The miss was its x. The pair's gm/I alone leaves out the zero, which lifts x above that.
   - With the slope of G2 in place of 0.80, the hand figure gives 6.24 % x 1.86 x 27.48 MHz = 3.19 MHz,
     1.12 times G2's 2.85.
-  - The hand formula in `benches/studies/ugf_spread.py` is left as it is. x_core is printed beside it.
+- From run K3 on, the hand figure takes x from the crossing of the OTA's small-signal model (below).
+  At S6 this gives 1.92, 1.03 of G2's slope. The core's sigma(ugf_hz) becomes 6.24 % x 1.92 x 27.48 MHz
+  = 3.30 MHz, 1.16 of G2's 2.85.
+
+### The hand figure's x with the nulling zero (run K3)
+
+The hand figure's x = d ln ugf / d ln I is the slope of the crossing of ota_miller's small-signal
+model at group none's operating point, ss_wcs_1v08 (`benches/studies/ugf_spread.py`). Here gm1 is
+the input pair's and gm2 is M6's. The model has the nodes o1 and out:
+- The first stage feeds o1 with M2's gm directly and M1's through the mirror, whose node o1n makes
+  the pole gm3 / Cm.
+- o1 carries G1 (M2, M4) and C1 (M6's gate, the drains' junctions). out carries G2 (M6 and the
+  cascoded sink) and CL (the 2 pF load and the drains).
+- Rz in series with Cc joins o1 and out, and so does M6's gate-drain overlap.
+
+Every capacitance is the operating point's: intrinsic gate capacitance, overlaps and drain junctions.
+Rz is the rppd's AC resistance and Cc the four units' capacitance, both at the corner. At S6 (K3):
+Rz = 9.79 kohm, Cc = 1445 fF, Cm = 376 fF, C1 = 148 fF, M6's gate-drain overlap 41 fF, CL = 2041 fF.
+The model moves the bias current by 1 % either way:
+- each gm scales as I^x, with x from its gm/I (EKV, slope factor 1.3 assumed): at S6, 0.80 for the
+  pair, 0.67 for the mirror and 0.85 for M6;
+- each conductance scales as I;
+- Rz, Cc and the capacitances stay.
+
+The crossing is the model's first fall of |A| through 1, as ota_ac finds it.
+
+On paper first. Leave out C1, the mirror's pole and the conductances. Then A = (gm1 / s Cc) (1 + s tz)
+/ (1 + s tp), with tz = Cc (Rz - 1/gm2) and tp = CL / gm2. |A| = 1 is a quadratic in w^2:
+Cc^2 tp^2 w^4 + (Cc^2 - gm1^2 tz^2) w^2 - gm1^2 = 0.
+- With the zero and the output pole far above the crossing, w = gm1 / Cc, and x is the pair's own x
+  (runs K, K2).
+- With both far below, w = gm1 (gm2 Rz - 1) / CL and x = x1 + x2 gm2 Rz / (gm2 Rz - 1), x1 the pair's
+  and x2 M6's. gm2 and Rz do not cancel, since Rz stays while gm2 follows the current. At S6 gm2 Rz = 4.72, so x tends to
+  0.80 + 0.85 x 1.27 = 1.88.
+- S6's zero lies at 14.3 MHz at ss_wcs_1v08, below its crossing (27.48 MHz), so S6 follows the
+  current more steeply than the pair's x alone, as run G2 found.
+
+The model built up a step at a time (ss_wcs_1v08, group none):
+
+| model | S6 (K3): ugf (MHz), x |
+|---|---|
+| gm1 / (2 pi Cc), the pair's x | 18.24, 0.80 |
+| with Rz's zero and the output pole | 32.23, 2.22 |
+| with the mirror's pole (47.3 MHz) | 27.04, 1.85 |
+| with C1 and M6's gate-drain overlap: the hand figure | 26.99, 1.92 |
+| ota_ac's ugf (group none); x_core over the core group's draws | 27.48 (K3), 1.86 (G2) |
+| hand figure / simulation | 0.98, 1.03 |
+
+- At S6, the zero and the output pole alone put the crossing 17 % high and x at 1.19 times G2's. The
+  mirror's pole brings both within 3 %.
+- The core moves the currents of both stages; M5 moves the first stage's alone. For M5, x is the
+  model's with gm2 and G2 held: 1.18 at S6. The tail mirror's hand figure is then 0.46 MHz (0.88 of
+  G2's mirrors group, 0.52 MHz).
+- The core's hand figure reads high by about a sixth: 3.30 MHz (1.16 of G2). Most of that excess is
+  in the core's current spread, which the hand figure puts at 1.11 times run G2's.
+- The study prints x / 1.86 and the core's sigma / 2.85 MHz (run G2's figures) and stops when either
+  lies outside 1 +- 0.30. `tests/test_ugf_spread.py` holds K3's log (`tests/cases/ugf_spread_hand_k3.txt`)
+  to the same line, beside model cases worked by hand.
+- K3's signoff run draws two samples, since signoff refuses one. The hand figure reads sample 1 with every
+  mismatch of ota_miller and bias_gen switched off.
 
 ## Open and weak points
 
