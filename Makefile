@@ -10,7 +10,7 @@ endif
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find kascal -name '*.py' 2>/dev/null)
 
-.PHONY: all gds signoff checks check-rings test pytest studies ota-layout-study block-study block-mc runtime-study x-switch-study x-switch-table mc-rate sizing sizing-smoke sizing-report lock fixtures clean
+.PHONY: all gds signoff checks check-rings test pytest studies ota-layout-study block-study block-mc runtime-study x-switch-study x-switch-table supply-case a2-switch-study mc-rate sizing sizing-smoke sizing-report lock fixtures clean
 
 all: gds netlist signoff
 
@@ -109,6 +109,19 @@ x-switch-study: gds netlist
 x-switch-table:
 	$(PYTHON) benches/studies/x_switch_table.py $(BEFORE) build/signoff/mismatch_amp-schematic/spec \
 	  build/signoff/mismatch_amp-layout/spec build/studies/x_switch/cap/schematic/spec/x_switch/tt_1v20/no_ca/run.log
+
+# The supply case of architecture 1.5 (design review R25): x_switch, a2_switch and ratio at the ss and ff
+# corners of 1.08 and 1.32 V, each deck again with 1 nH and 1 ohm in each supply, in both variants
+# (doc/x_switch.md, run P). Outside CI.
+supply-case: gds netlist
+	$(PYTHON) benches/studies/supply_case.py --out build/studies/supply_case
+
+# Runs W1, W2 and S of doc/a2_switch.md: A2's summing switch at 17 corners in both variants, and the
+# second source of its charge, HOLD less OUT a cycle in the ratio deck at ff_bcs_1v32, times C3. Outside CI.
+a2-switch-study: gds netlist
+	signoff sim signoff/mismatch_amp.toml a2_switch --schematic --out build/studies/a2_switch/schematic
+	signoff sim signoff/mismatch_amp.toml a2_switch --out build/studies/a2_switch/layout
+	$(PYTHON) benches/studies/a2_switch_source.py --out build/studies/a2_switch/source
 
 # The mc deck's miss rate of each row from MC_SAMPLES seeds at ss_wcs_1v08, on the schematic and in
 # the layout variant (the cells extracted), its normal-tail figure, and each device group's share of

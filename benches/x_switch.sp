@@ -57,6 +57,8 @@ Vqb sxb x dc 0
 Vqdn ckb_x dn dc 0
 Vqdp ck_x dp dc 0
 Xsx sxa sxb ck_x ckb_x dn dp vdd 0 tg_12_30
+* the block's supply decoupling
+XMdecap 0 vdd 0 0 sg13_lv_nmos w=10u l=2u ng=1 m=8
 * CA on A1's output, as in the block
 XCA out 0 cap_cmim w=11.5e-6 l=11.5e-6 m=1
 

@@ -62,6 +62,19 @@ spiceprefix=X
 C {lab_pin.sym} 700 -230 0 0 {name=l90 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 700 -170 0 0 {name=l91 sig_type=std_logic lab=VSS}
 T {CA, 0.2 pF from OUT to VSS beside SX's a side, holds OUT still while SX opens: A1's output alone is soft at the edge, so SX's charge crossed onto x and its half-size dummy no longer cancelled it (doc/x_switch.md).} -300 -650 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -60 0 0 {name=MDECAP
+w=10u
+l=2u
+ng=1
+m=8
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 680 -60 0 0 {name=l92 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 -90 0 1 {name=l93 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 -30 0 1 {name=l94 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 -60 0 1 {name=l95 sig_type=std_logic lab=VSS}
+T {MDECAP, about 2 pF of gate from VDD to VSS: through 1 nH and 1 ohm in each supply, phase_drv's edges bounced VSS by 75 mV and put SX and SA2 past their charge rows (doc/x_switch.md, supply case).} -300 -700 0 0 0.4 0.4 {}
 C {lab_pin.sym} 1200 170 0 0 {name=l23 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1200 230 0 0 {name=l24 sig_type=std_logic lab=c3l}
 C {sg13g2_pr/cap_cmim.sym} 1260 200 0 0 {name=C3_2
