@@ -19,11 +19,18 @@ gds: $(GDS)
 build/gds/%.gds: $(SOURCES) design/ota_miller.yaml
 	$(PYTHON) -m kascal.gds build/gds $*
 
+# The decks of signoff/supply_case.toml: each switch bench with 1 nH and 1 ohm in each supply.
+SUPPLY_DECKS = build/benches/x_switch_package.sp build/benches/a2_switch_package.sp
+
 # primitives must end SIGNOFF PASS (or OPEN on its pending rows); a FAIL stops make.
-signoff: gds netlist
+signoff: gds netlist $(SUPPLY_DECKS)
 	signoff run signoff/primitives.toml
 	signoff run signoff/mismatch_amp.toml
 	signoff run signoff/mismatch_amp.toml -D view=schematic -D gds=
+	signoff run signoff/supply_case.toml
+
+$(SUPPLY_DECKS): benches/x_switch.sp benches/a2_switch.sp benches/studies/supply_case.py
+	$(PYTHON) benches/studies/supply_case.py deck --out build/benches
 
 # own checks that signoff does not make; cap_hand reads the cap_ratio run of `make signoff`;
 # cell_list holds the configurations, kascal's cells and signoff/pending together
@@ -110,11 +117,12 @@ x-switch-table:
 	$(PYTHON) benches/studies/x_switch_table.py $(BEFORE) build/signoff/mismatch_amp-schematic/spec \
 	  build/signoff/mismatch_amp-layout/spec build/studies/x_switch/cap/schematic/spec/x_switch/tt_1v20/no_ca/run.log
 
-# The supply case of architecture 1.5 (design review R25): x_switch, a2_switch and ratio at the ss and ff
-# corners of 1.08 and 1.32 V, each deck again with 1 nH and 1 ohm in each supply, in both variants
-# (doc/x_switch.md, run P). Outside CI.
+# Runs P1 and P2 of doc/x_switch.md, the supply case of architecture 1.5 (design review R25): x_switch,
+# a2_switch and ratio at the ss and ff corners of 1.08 and 1.32 V, each deck again with 1 nH and 1 ohm in
+# each supply, in both variants; then each lever through the package. Outside CI.
 supply-case: gds netlist
-	$(PYTHON) benches/studies/supply_case.py --out build/studies/supply_case
+	$(PYTHON) benches/studies/supply_case.py case --out build/studies/supply_case
+	$(PYTHON) benches/studies/supply_case.py levers --out build/studies/supply_case
 
 # Runs W1, W2 and S of doc/a2_switch.md: A2's summing switch at 17 corners in both variants, and the
 # second source of its charge, HOLD less OUT a cycle in the ratio deck at ff_bcs_1v32, times C3. Outside CI.

@@ -6,6 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tg_studies  # noqa: E402
 
@@ -62,6 +63,8 @@ LEVERS = {
     "decap_2p": [(DECAP, "Cdecap_study vdd vss 2p\n")],
     "decap_5p": [(DECAP, "Cdecap_study vdd vss 5p\n")],
 }
+# the ss corner with the most bounce and the ff corners where a row came nearest its line
+LEVER_CORNERS = ["ss_wcs_1v32", "ff_bcs_1v08", "ff_wcs_1v32", "ff_bcs_1v32"]
 # CB on HOLD is a lever of A2's loop: x_switch holds HOLD with a source
 LEVER_BENCHES = {"x_switch": [v for v in LEVERS if v != "ca_vcm_cb_vss"], "a2_switch": list(LEVERS)}
 
@@ -78,12 +81,12 @@ def rerun(base, name="package", edits=()):
     return ngspice(folder / "run.sp", base.parents[2] / "spice")
 
 
-def signoff_sim(bench, view, out, jobs):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS), "-j", str(jobs), "--out", str(out)]
+def signoff_sim(bench, view, out, jobs, corners=CORNERS):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "-j", str(jobs), "--out", str(out)]
     if view == "schematic":
         command.insert(4, "--schematic")
     subprocess.run(command, check=True, stdout=subprocess.DEVNULL)
-    return [out / "spec" / bench / c for c in CORNERS]
+    return [out / "spec" / bench / c for c in corners]
 
 
 def simulate(bench, view, out, jobs):
@@ -102,7 +105,7 @@ def simulate(bench, view, out, jobs):
 def levers(bench, out, jobs):
     """{(corner, lever): the row's figure and the bounce} of one bench on the schematic."""
     names = [BENCHES[bench][1], "vss_bounce_mv"]
-    bases = signoff_sim(bench, "schematic", out, jobs)
+    bases = signoff_sim(bench, "schematic", out, jobs, LEVER_CORNERS)
     work = [(base, lever) for base in bases for lever in LEVER_BENCHES[bench]]
     with ThreadPoolExecutor(jobs) as pool:
         logs = list(pool.map(lambda job: rerun(job[0], job[1], LEVERS[job[1]]), work))
@@ -131,7 +134,7 @@ def lever_table(bench, got):
     figure, limits = BENCHES[bench][1], BENCHES[bench][2]
     names = LEVER_BENCHES[bench]
     out = ["| corner | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
-    for corner in CORNERS:
+    for corner in LEVER_CORNERS:
         cells = []
         for lever in names:
             value = got[(corner, lever)][figure]
@@ -142,8 +145,10 @@ def lever_table(bench, got):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("mode", nargs="?", choices=["case", "levers"], default="case",
-                        help="case: ideal supply against the package (run P1); levers: each lever through the package (run P2)")
+    parser.add_argument("mode", nargs="?", choices=["case", "levers", "deck"], default="case",
+                        help="case: ideal supply against the package (run P1); levers: each lever through the package "
+                             "(run P2); deck: write each --bench's deck through the package to --out/BENCH_package.sp "
+                             "(signoff/supply_case.toml)")
     parser.add_argument("--out", default="build/studies/supply_case")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--bench", action="append", choices=sorted(BENCHES), help="default: all three")
@@ -152,6 +157,17 @@ def main(argv=None):
     out = Path(args.out) / args.mode
     results = {}
     try:
+        if args.mode == "deck":
+            out = Path(args.out)
+            out.mkdir(parents=True, exist_ok=True)
+            for bench in args.bench or list(LEVER_BENCHES):
+                text = packaged((ROOT / "benches" / ("%s.sp" % bench)).read_text())
+                title = "* %s_package: benches/%s.sp through the package, written by benches/studies/supply_case.py\n"
+                body = text.split("\n")
+                while body and body[0].startswith("*"):
+                    body.pop(0)
+                (out / ("%s_package.sp" % bench)).write_text(title % (bench, bench) + "\n".join(body))
+            return 0
         if args.mode == "levers":
             text = ""
             for bench in args.bench or list(LEVER_BENCHES):
