@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-One row for each finding of the design review of release 1 (beside the plan, R1 to R24 in its four
+One row for each finding of the design review of release 1 (beside the plan, R1 to R29 in its five
 rounds) and for the cases S1 to S3 of issue 6, with the test or run that shows it closed; figures
 stay in the documents a row names. Severity is high when a binding row or a gate could pass on a
 wrong design, medium when a figure is off but another check catches it, and low for cost or clarity.
@@ -200,6 +200,39 @@ wrong design, medium when a figure is off but another check catches it, and low 
        its own decks (architecture 1.4, 5.5)
      - closed: tests/test_theta.py (a failing 1.001 deck leaves the sense figures);
        doc/runtime.md run A8
+   * - R25
+     - every bench feeds VDD and VSS ideally, while phase_drv's edges and CA return through the
+       same pins
+     - high: the switch rows could pass on a block that misses them through a package
+     - the supply case (1 nH and 1 ohm in each supply) outside CI; MDECAP, about 2 pF of NMOS gate
+       from VDD to VSS, and the case kept as rows of signoff/supply_case.toml (architecture 1.5)
+     - closed: doc/x_switch.md runs P1 and P2, tests/test_supply_case.py
+   * - R26
+     - A2's summing switch sits in A2's unity-gain loop with C3 on its b side, as the X switch
+       did, and only its cell bench held it
+     - high: ratio_error holds the sum, so a miss could hide behind the other switch
+     - a bench of the switch as the block drives it, with a row at 0.157 fC at 17 corners in both
+       views and an aim of 0.05 fC (architecture 1.5)
+     - closed: doc/a2_switch.md runs W1, W2 and S, tests/test_a2_switch_deck.py
+   * - R27
+     - about 173 T in the layout view does not fit 85 s a T
+     - medium: CI could pass 60 minutes once the block is extracted
+     - T under about 80 s at 6.5 busy cores, about 51 s on 2 cores (architecture 5.5)
+     - open: T is measured on the extracted block (issue 19, pending
+       ``kascal:study:runtime_budget``)
+   * - R28
+     - with S6's sizes and CA the parts of the floorplan come to about 21,200 um2 with every lever
+     - low: cost: the stretch row area is missed, no binding row
+     - CA and the folded bias core as levers, the rest printed with the part table (architecture
+       1.6)
+     - open: the block's area table from its GDS (issue 17 and 19, pending ``kascal:row:area``)
+   * - R29
+     - the rule for the auto-zero switch named 1 kOhm and ss_wcs_1v08, where it gives 758 ohm and
+       ss_bcs_1v08 is the worst
+     - low: clarity: the rule is a guide, and az_pm holds the loop
+     - architecture 1.3 corrected; az_pm at every corner in both views
+     - closed: doc/ota_sizing.md runs Z1 and Z2 (az_pm least 66.70 deg with CA and S6's sizes),
+       tests/test_bench_decks.py
    * - S1
      - a startup bench that waits only for a settled supply current passes when the bias never
        starts

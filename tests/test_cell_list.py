@@ -40,7 +40,7 @@ def test_configured_cell_neither_drawn_nor_pending_fails(copy, capsys):
     line = next(l for l in pending.read_text().splitlines(True) if l.startswith("kascal:cell:phase_drv "))
     edit(pending, line, "")
     assert run(copy, capsys) == (1, [
-        "cell_list: phase_drv: named by mismatch_amp.toml, but kascal does not draw it and signoff/pending "
+        "cell_list: phase_drv: named by mismatch_amp.toml, supply_case.toml, but kascal does not draw it and signoff/pending "
         "holds no kascal:cell:phase_drv", "cell_list: FAIL"])
 
 

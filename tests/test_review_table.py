@@ -13,7 +13,7 @@ from kascal.checks import review_table
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "doc" / "design_review.rst"
-IDS = ["R%d" % n for n in range(1, 25)] + ["S1", "S2", "S3"]
+IDS = ["R%d" % n for n in range(1, 30)] + ["S1", "S2", "S3"]
 
 
 def run(path, capsys):
@@ -22,7 +22,7 @@ def run(path, capsys):
 
 
 def test_the_table_as_committed_passes(capsys):
-    assert run(TABLE, capsys) == (0, ["review_table: PASS (27 rows)"])
+    assert run(TABLE, capsys) == (0, ["review_table: PASS (32 rows)"])
 
 
 def test_the_table_has_every_finding_in_order():

@@ -41,6 +41,10 @@ Outside CI:
     make x-switch-study     # the X switch's charge against its levers, CA's value and the hand
                             # charge (doc/x_switch.md, runs N, L, C, T and H)
     make x-switch-table BEFORE=SPEC   # the before-and-after tables of doc/x_switch.md (after make signoff)
+    make a2-switch-study    # A2's summing switch at 17 corners in both variants and its second source
+                            # (doc/a2_switch.md, runs W1, W2 and S)
+    make supply-case        # x_switch, a2_switch and ratio through 1 nH and 1 ohm in each supply, and
+                            # the levers (doc/x_switch.md, runs P1 and P2)
     make mc-rate            # each mc row's miss rate from 400 seeds at ss_wcs_1v08 in both views, and
                             # each device group's share of sigma(ugf_hz) (doc/ota_sizing.md)
 
@@ -58,6 +62,7 @@ Outside CI:
 | `kascal/blocks/` | blocks drawn from `design/ota_miller.yaml`, one file each: `ota_miller`, `bias_gen` (doc/ota_layout.md) |
 | `kascal/extracted.py` | figures read from an R and C extracted netlist (capacitance between two nets) |
 | `kascal/figures.py` | reads the `name = number` lines of bench logs for own checks and studies |
+| `kascal/values.py` | reads signoff's `spec/values.csv` (the csv module) for the studies |
 | `kascal/theory.py` | dV_k = (1 - theta^k) V_IN and its recurrence |
 | `kascal/stats.py` | the normal-tail share outside a row's limits, read by the sizing study and `benches/studies/mc_rate.py` |
 | `kascal/bench/theta.py`, `resolve.py` | the theta and resolve benches (signoff commands): C2's units edited to theta x their own on a copy of the block's netlist, benches/ratio.sp run at theta 0.995 and 1.005 (theta, the sense rows) and at 0.999 and 1.001 (resolve, the stretch rows), each pair in an ngspice process of its own |
@@ -65,9 +70,9 @@ Outside CI:
 | `schematics/` | SPICE schematics of the primitive cells, with xschem symbols for those the block uses (`tg_12_30`, `tg_4_10`, `cap_cc8`); xschem schematics and symbols of `ota_miller`, `bias_gen`, `inverter`, `phase_drv` and `mismatch_amp`, netlisted by `make netlist` to `build/netlist/CELL.spice` from copies annotated with the design file |
 | `design/ota_miller.yaml` | sizes of `ota_miller` and `bias_gen`, VCM and the switch on X: written by the sizing study, read by the schematics (`kascal.sizing.annotate`), the benches and the study |
 | `kascal/sizing/` | `design.py` (the design file and netlist sizes), `ota.py` (the Optuna study), `annotate.py` (sizes into the .sch), `report.py` (figures of the design point) |
-| `benches/` | ngspice decks run by signoff: primitives (cap_ratio, pair_offset, mirror_ratio, tg_*), the OTA (ota_ac, loop, psrr), the bias (bias_startup), the block (ratio, supply, startup, mc; theta and resolve are `kascal.bench.theta` and `kascal.bench.resolve`) and its clock driver (drv_skew) |
+| `benches/` | ngspice decks run by signoff: primitives (cap_ratio, pair_offset, mirror_ratio, tg_*), the OTA (ota_ac, loop, psrr), the bias (bias_startup), the block (ratio, supply, startup, mc, x_switch, a2_switch, zero_input; theta and resolve are `kascal.bench.theta` and `kascal.bench.resolve`) and its clock driver (drv_skew) |
 | `benches/studies/` | scripts and decks behind the figures of the reports (`make studies`, outside CI; output under `build/studies/`) |
-| `signoff/` | configurations, locked limits (copies), `pending` |
+| `signoff/` | configurations, locked limits (copies), `pending`; `supply_case.toml` keeps the supply case of x_switch and a2_switch as rows, on decks that `make` writes to `build/benches/` |
 | `tests/` | pytest; `tests/cases/` the inputs the project writes for its tests (netlists, stand-in decks, logs, the ideal block of the ideal bench: VCVS op-amps and ideal switches, never in a signed-off cell), `tests/fixtures/` inputs taken from elsewhere with their source; `tests/faults/*.patch` planted by signoff on a copy |
 | `doc/` | design review table (`design_review.rst`, held by `kascal.checks.review_table`), reports (`ratio.md`: the block's ratio rows on its schematic; `block_schematic.md`: every row of the block on its schematic, start-up and Monte Carlo; `phase_drv.md`: the clock driver; `runtime.md`: CI's CPU table and run time) |
 
@@ -76,6 +81,7 @@ Outside CI:
     signoff run signoff/primitives.toml                         # the primitive cells, their rows and faults
     signoff run signoff/mismatch_amp.toml                       # the block, extracted layout
     signoff run signoff/mismatch_amp.toml -D view=schematic -D gds=   # the block, schematic
+    signoff run signoff/supply_case.toml                        # the switches through a package
 
 The schematic variant empties the drawn cells' layout path (`-D gds=`): signoff holds a row to
 the schematic only while its cells have no layout.

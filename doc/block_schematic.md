@@ -9,6 +9,10 @@ with reasons starting 'tool:'. The block is not drawn yet (issue 19), so nothing
 The figures on this page are of study S4's sizes of ota_miller and bias_gen (design file at
 bd2fc91). Since 4efbdfb the design file holds study S6's sizes (issue 28). Every row at the 17 corners
 in both variants with S6's sizes is in doc/ota_sizing.md, section "The chosen point (S6) and signoff".
+Since 6fe8cbb the block also holds MDECAP, about 2 pF of NMOS gate from VDD to VSS, for the supply
+case of doc/x_switch.md. Fed from ideal supplies, it left the extreme figures of x_switch and resolve as doc/ota_sizing.md's
+run Z2 printed them, to their three digits (doc/a2_switch.md run W1), and it drew the
+Monte Carlo samples again: mc_yield reads 38 of 40 on the schematic and 40 of 40 in the layout variant.
 
 New benches (architecture 5.2):
 - `benches/startup.sp`: three copies of the block, each on its own supply, the clock held in reset

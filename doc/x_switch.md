@@ -32,6 +32,8 @@ V_IN = 0.3 V and at 0 in one run (stretch row err_calibrated).
 | T | 9b1a2b4 | `python3 benches/studies/x_switch_levers.py profile` | 2026-12-24 |
 | H | 9b1a2b4 | `benches/studies/x_switch_hand.sp` with the kit's start-up file (in `make x-switch-study`) | 2026-12-24 |
 | A | 9b1a2b4 | `.ci/run` (`make test`) in a clean clone with an empty HOME, green; tables by `make x-switch-table BEFORE=RUN_B0/build/signoff/mismatch_amp-schematic/spec` in that clone, after run C; 47 min 7 s on 8 cores, shared with run C and the 400-seed mc run of doc/ota_sizing.md | 2026-12-24 |
+| P1 | 6fe8cbb | `python3 benches/studies/supply_case.py case --jobs 3` (in `make supply-case`): x_switch, a2_switch and ratio by `signoff sim` at the eight ss and ff corners of 1.08 and 1.32 V in both variants, each deck again through the package | 2026-12-24 |
+| P2 | c4c2ba1 | `python3 benches/studies/supply_case.py levers --jobs 5` (in `make supply-case`): each lever through the package at four corners, schematic | 2026-12-24 |
 
 Runs N, L, C and T take each deck that `signoff sim` wrote and run it again with one edit; every
 lever of runs L and C starts from the block without CA (CA's line removed), so each shows what it
@@ -230,3 +232,113 @@ With CA the switch's charge comes in two parts of opposite sign:
 
 The charge is a few thousandths of the 20 fC that moves at the edge, and reltol 1e-4 leaves it up
 to 0.067 fC off; 1e-5 lies within 0.003 fC of 1e-6 and of a 20-times finer step.
+
+## The supplies through a package (runs P1 and P2)
+
+Every bench feeds VDD and VSS from ideal sources at the block's pins, while phase_drv's last stages
+swing the switches' gates in tens of ps and CA returns OUT to VSS (design review R25). The supply case
+(`benches/studies/supply_case.py`) runs x_switch, a2_switch and ratio again with 1 nH and 1 ohm in
+series with each of VDD and VSS between the source and every instance's supply pins, phase_drv's
+among them; VCM, VIN and the phase sources stay on the board's ground. It prints each bench's
+figures, the largest excursion of the block's VSS from the board's ground (`vss_bounce_mv`) and the
+largest drop from the board's VDD to the block's (`vdd_droop_mv`).
+
+Before MDECAP (run P2, lever no_decap, schematic) VSS bounced by up to 75 mV and both switches left
+their lines at ff_*_1v32: the X switch +0.333 and +0.335 fC against 0.31 fC, A2's summing switch
+-0.240 and -0.234 fC against 0.157 fC. The two errors have opposite signs on dV10 (-q_x/C1 and
+-q_s2/C3), so ratio_error, which holds only their sum, did not show it.
+
+The levers, each alone through the package from the block without MDECAP (run P2, fC; bold: outside
+the row; as_drawn is the block with MDECAP):
+
+x_switch, q_x_fc (fC; bold: outside the row):
+
+| corner | as_drawn | no_decap | ca_vcm | decap_1p | decap_2p | decap_5p |
+|---|---|---|---|---|---|---|
+| ss_wcs_1v32 | -0.047 | +0.005 | -0.154 | -0.027 | -0.047 | -0.063 |
+| ff_bcs_1v08 | +0.187 | +0.292 | -0.003 | +0.220 | +0.189 | +0.163 |
+| ff_wcs_1v32 | +0.046 | **+0.333** | -0.240 | +0.109 | +0.048 | +0.017 |
+| ff_bcs_1v32 | +0.105 | **+0.335** | -0.173 | +0.157 | +0.107 | +0.083 |
+
+a2_switch, q_s2_fc (fC; bold: outside the row):
+
+| corner | as_drawn | no_decap | ca_vcm | ca_vcm_cb_vss | decap_1p | decap_2p | decap_5p |
+|---|---|---|---|---|---|---|---|
+| ss_wcs_1v32 | -0.058 | -0.125 | -0.110 | +0.016 | -0.079 | -0.057 | -0.038 |
+| ff_bcs_1v08 | -0.042 | -0.119 | -0.099 | +0.022 | -0.071 | -0.043 | -0.020 |
+| ff_wcs_1v32 | -0.049 | **-0.240** | **-0.195** | +0.087 | -0.092 | -0.052 | -0.025 |
+| ff_bcs_1v32 | -0.047 | **-0.234** | **-0.195** | +0.088 | -0.089 | -0.049 | -0.022 |
+
+- CA returned to VCM, the lever architecture 1.5 named, brings the X switch inside its line at the
+  four corners but leaves A2's at -0.195 fC. With CA on VCM, a 0.2 pF capacitor from HOLD to VSS
+  brings A2's inside too (+0.088 fC at most) but costs a second capacitor on A2's output.
+- A capacitor from VDD to VSS inside the block acts on the cause: it carries phase_drv's edge
+  currents, so VSS bounces less (27 to 38 mV at ff_wcs_1v32 with 2 pF, against 68 to 74 mV), and
+  both switches come inside their lines from 1 pF on.
+- The block takes MDECAP: an NMOS of 8 fingers of 10/2 um with its gate on VDD and its drain,
+  source and body on VSS, about 2 pF of gate at 1.2 V (the kit's 2.24 nm oxide, about 15 fF/um2), in
+  about 160 um2 of gate. It reads as the ideal 2 pF within 0.003 fC at each corner of run P2. An
+  ideal supply sees none of it, so every row at the 17 corners stands (doc/a2_switch.md runs W1 and
+  W2).
+
+Through the package with MDECAP (run P1), each row's figure beside the ideal supply's:
+
+| bench (figure, unit) | view | corner | ideal supply | through the package | VSS bounce (mV) | VDD droop (mV) | row |
+|---|---|---|---|---|---|---|---|
+| x_switch (q_x_fc) | schematic | ss_wcs_1v08 | -0.04367 | -0.01843 | 13.7 | 14 | met |
+| x_switch (q_x_fc) | schematic | ss_wcs_1v32 | -0.09735 | -0.04739 | 20.7 | 19.4 | met |
+| x_switch (q_x_fc) | schematic | ss_bcs_1v08 | -0.02166 | -0.008265 | 13.5 | 14.1 | met |
+| x_switch (q_x_fc) | schematic | ss_bcs_1v32 | -0.06563 | -0.03197 | 20.8 | 19.6 | met |
+| x_switch (q_x_fc) | schematic | ff_wcs_1v08 | 0.05788 | 0.1346 | 17.6 | 15.2 | met |
+| x_switch (q_x_fc) | schematic | ff_wcs_1v32 | -0.04269 | 0.04627 | 38.1 | 28.7 | met |
+| x_switch (q_x_fc) | schematic | ff_bcs_1v08 | 0.1332 | 0.1872 | 17.6 | 15.1 | met |
+| x_switch (q_x_fc) | schematic | ff_bcs_1v32 | 0.05034 | 0.1051 | 37.9 | 28.9 | met |
+| x_switch (q_x_fc) | layout | ss_wcs_1v08 | -0.06282 | -0.04307 | 12.9 | 12.1 | met |
+| x_switch (q_x_fc) | layout | ss_wcs_1v32 | -0.09592 | -0.05305 | 19.3 | 21.1 | met |
+| x_switch (q_x_fc) | layout | ss_bcs_1v08 | -0.055 | -0.04173 | 12.9 | 12 | met |
+| x_switch (q_x_fc) | layout | ss_bcs_1v32 | -0.07767 | -0.04812 | 19.3 | 21 | met |
+| x_switch (q_x_fc) | layout | ff_wcs_1v08 | -0.01692 | 0.04046 | 17.1 | 13.5 | met |
+| x_switch (q_x_fc) | layout | ff_wcs_1v32 | -0.07454 | 0.0001916 | 31.5 | 28.1 | met |
+| x_switch (q_x_fc) | layout | ff_bcs_1v08 | 0.02142 | 0.06289 | 17 | 13.5 | met |
+| x_switch (q_x_fc) | layout | ff_bcs_1v32 | -0.01796 | 0.02858 | 31.1 | 27.7 | met |
+| a2_switch (q_s2_fc) | schematic | ss_wcs_1v08 | -0.01181 | -0.04808 | 13.3 | 12.1 | met |
+| a2_switch (q_s2_fc) | schematic | ss_wcs_1v32 | 0.0002171 | -0.05757 | 19.6 | 19.6 | met |
+| a2_switch (q_s2_fc) | schematic | ss_bcs_1v08 | -0.01102 | -0.04712 | 13.2 | 12.2 | met |
+| a2_switch (q_s2_fc) | schematic | ss_bcs_1v32 | 0.002443 | -0.05558 | 19.5 | 19.7 | met |
+| a2_switch (q_s2_fc) | schematic | ff_wcs_1v08 | 0.02178 | -0.0443 | 13.5 | 13.6 | met |
+| a2_switch (q_s2_fc) | schematic | ff_wcs_1v32 | 0.05052 | -0.04948 | 27 | 25.9 | met |
+| a2_switch (q_s2_fc) | schematic | ff_bcs_1v08 | 0.02502 | -0.0417 | 13.5 | 13.5 | met |
+| a2_switch (q_s2_fc) | schematic | ff_bcs_1v32 | 0.0544 | -0.04659 | 26.8 | 26.2 | met |
+| a2_switch (q_s2_fc) | layout | ss_wcs_1v08 | -0.03398 | -0.05544 | 12.4 | 12.6 | met |
+| a2_switch (q_s2_fc) | layout | ss_wcs_1v32 | -0.03622 | -0.07224 | 19.2 | 18.8 | met |
+| a2_switch (q_s2_fc) | layout | ss_bcs_1v08 | -0.03441 | -0.05668 | 12.4 | 12.5 | met |
+| a2_switch (q_s2_fc) | layout | ss_bcs_1v32 | -0.03581 | -0.07245 | 19.3 | 18.7 | met |
+| a2_switch (q_s2_fc) | layout | ff_wcs_1v08 | -0.02589 | -0.06601 | 13.1 | 12.4 | met |
+| a2_switch (q_s2_fc) | layout | ff_wcs_1v32 | -0.02688 | -0.09276 | 25.4 | 25.1 | met |
+| a2_switch (q_s2_fc) | layout | ff_bcs_1v08 | -0.02523 | -0.06579 | 13.1 | 12.4 | met |
+| a2_switch (q_s2_fc) | layout | ff_bcs_1v32 | -0.02537 | -0.09251 | 25.4 | 24.9 | met |
+| ratio (err_pct, %) | schematic | ss_wcs_1v08 | 0.007051 | 0.007283 | 12.7 | 13.4 | met |
+| ratio (err_pct, %) | schematic | ss_wcs_1v32 | 0.01501 | 0.01341 | 18.9 | 20.3 | met |
+| ratio (err_pct, %) | schematic | ss_bcs_1v08 | 0.004617 | 0.008081 | 12.5 | 13.4 | met |
+| ratio (err_pct, %) | schematic | ss_bcs_1v32 | 0.01108 | 0.01431 | 18.6 | 20.3 | met |
+| ratio (err_pct, %) | schematic | ff_wcs_1v08 | -0.01034 | -0.01925 | 13.4 | 13 | met |
+| ratio (err_pct, %) | schematic | ff_wcs_1v32 | 0.002305 | -0.003115 | 25.9 | 27.2 | met |
+| ratio (err_pct, %) | schematic | ff_bcs_1v08 | -0.02829 | -0.03382 | 13.4 | 13 | met |
+| ratio (err_pct, %) | schematic | ff_bcs_1v32 | -0.01724 | -0.01582 | 25.6 | 27.3 | met |
+| ratio (err_pct, %) | layout | ss_wcs_1v08 | 0.007051 | 0.007283 | 12.7 | 13.4 | met |
+| ratio (err_pct, %) | layout | ss_wcs_1v32 | 0.01501 | 0.01341 | 18.9 | 20.3 | met |
+| ratio (err_pct, %) | layout | ss_bcs_1v08 | 0.004617 | 0.008081 | 12.5 | 13.4 | met |
+| ratio (err_pct, %) | layout | ss_bcs_1v32 | 0.01108 | 0.01431 | 18.6 | 20.3 | met |
+| ratio (err_pct, %) | layout | ff_wcs_1v08 | -0.01034 | -0.01925 | 13.4 | 13 | met |
+| ratio (err_pct, %) | layout | ff_wcs_1v32 | 0.002305 | -0.003115 | 25.9 | 27.2 | met |
+| ratio (err_pct, %) | layout | ff_bcs_1v08 | -0.02829 | -0.03382 | 13.4 | 13 | met |
+| ratio (err_pct, %) | layout | ff_bcs_1v32 | -0.01724 | -0.01582 | 25.6 | 27.3 | met |
+
+- Every row holds through the package at the eight corners in both variants with MDECAP.
+- The ratio bench runs on the block's schematic in both variants while the block has no layout, so
+  its two halves of the table are the same runs' figures.
+- The cases are kept as rows of `signoff/supply_case.toml` at the corner where each missed before
+  MDECAP: x_switch_charge_package at ff_bcs_1v32 and a2_switch_charge_package at ff_wcs_1v32, on
+  decks that `make` writes from benches/x_switch.sp and benches/a2_switch.sp. As x_switch_charge
+  in the layout variant, they wait for phase_drv's layout (pending `supply_case:spec:*`).
+
