@@ -138,9 +138,9 @@ wrong design, medium when a figure is off but another check catches it, and low 
      - medium: the error budget is off; the resolve rows show the miss
      - a stretch column in the budget, tighter charge bounds, phase_drv's skew aimed at 5 ps
        (architecture 1.3, 1.5)
-     - open: resolve_bench_0999 and _1001 met at 17 corners on the schematic with CA
-       (doc/x_switch.md run A); pending ``kascal:row:resolve_0999``, ``kascal:row:resolve_1001``
-       until the block is extracted and the locked rows name the resolve bench
+     - open: resolve_0999 and _1001, which read the resolve bench since the lock of issue 34, met
+       at 17 corners on the schematic (doc/a2_switch.md run W1); pending
+       ``kascal:row:resolve_0999``, ``kascal:row:resolve_1001`` until the block is extracted
    * - R18
      - the two OTAs alone take the block past its area, and the levers the budget names cannot
        take it back

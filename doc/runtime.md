@@ -207,10 +207,10 @@ exits non-zero on its own decks only. tests/test_theta.py plants tests/faults/re
 fails, and theta still prints dv10_0995 and dv10_1005 within 1 % of the closed form on the ideal
 block.
 
-The locked rows resolve_0999 and resolve_1001 name theta.dv10_0999 and theta.dv10_1001, which theta no
-longer prints; signoff notes them as not measured. The project's stretch rows resolve_bench_0999 and
-resolve_bench_1001 hold resolve's figures to the same limits, and `signoff/pending`
-(kascal:row:resolve_0999) says so until the locked file names the resolve bench.
+Until the lock of issue 34 the locked rows resolve_0999 and resolve_1001 named theta.dv10_0999 and
+theta.dv10_1001, which theta no longer prints, and the project's stretch rows resolve_bench_0999 and
+resolve_bench_1001 held resolve's figures to the same limits. The locked rows now name
+resolve.dv10_0999 and resolve.dv10_1001, and the project's two rows are gone.
 
 ## What is left for the extracted block
 
