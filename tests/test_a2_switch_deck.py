@@ -5,7 +5,7 @@ import cases
 from kascal import figures
 from test_bench_decks import control_of, run, with_params
 from test_block_schematic import NETLIST, instances
-from test_x_switch_deck import BLOCK_NETS, bench_instances
+from test_x_switch_deck import BLOCK_NETS, bench_instances, edge_split
 
 NAMES = ["c3_ff", "q_s2_fc", "q_s2_edge_fc", "q_a_fc", "q_dummy_fc", "q_main_b_fc", "split_b", "dv_hold_mv",
          "dv_hold_q_mv"]
@@ -25,16 +25,11 @@ def measure(tmp_path, **params):
 def hand(**params):
     p = dict(DEFAULTS, **params)
     edge = p["q_b_edge"]
-    dummy = p["q_dn_edge"] + p["q_dp_edge"]
-    main_b = edge - dummy
     return {
         "c3_ff": 1570.6,
         "q_s2_fc": edge + p["q_b_late"],
         "q_s2_edge_fc": edge,
-        "q_a_fc": p["q_a_edge"],
-        "q_dummy_fc": dummy,
-        "q_main_b_fc": main_b,
-        "split_b": main_b / (main_b + p["q_a_edge"]),
+        **edge_split(p),
         # hold starts at 0.65 V on 1 pF: 1 fC is 1 mV
         "dv_hold_mv": (0.65 + p["q_a_edge"] * 1e-3 - p["v_out"]) * 1e3,
         "dv_hold_q_mv": -(edge + p["q_b_late"]) / 1570.6 * 1e3,

@@ -57,6 +57,8 @@ def test_a_missing_file_fails(tmp_path, capsys):
     ("review_table_closed_unnamed.rst", [
         "R2: closed by tests/test_no_such_table.py, which is not in the project",
         "R2: closed by doc/block_schematic.md run Z9, which is no run of a document"]),
+    ("review_table_closed_runs.rst", [
+        "R2: closed by doc/x_switch.md run Z9, which is no run of a document"]),
     ("review_table_closed_bare.rst", ["R2: closed, but names no tests/test_NAME.py and no doc/NAME.md run ID"]),
     ("review_table_no_status.rst", [
         "R2: last cell 'done: tests/test_review_table.py' does not start with open: or closed:"]),

@@ -23,18 +23,21 @@ def measure(tmp_path, **params):
     return figures.read(run(tmp_path, standin(**params), control_of("x_switch.sp")), NAMES)
 
 
+def edge_split(p):
+    """The edge's charges of pulses P: q_a, q_dummy, q_main_b and split_b."""
+    dummy = p["q_dn_edge"] + p["q_dp_edge"]
+    main_b = p["q_b_edge"] - dummy
+    return {"q_a_fc": p["q_a_edge"], "q_dummy_fc": dummy, "q_main_b_fc": main_b,
+            "split_b": main_b / (main_b + p["q_a_edge"])}
+
+
 def hand(**params):
     p = dict(DEFAULTS, **params)
     edge = p["q_b_edge"]
-    dummy = p["q_dn_edge"] + p["q_dp_edge"]
-    main_b = edge - dummy
     out = {
         "q_x_fc": edge + p["q_b_late"],
         "q_x_edge_fc": edge,
-        "q_a_fc": p["q_a_edge"],
-        "q_dummy_fc": dummy,
-        "q_main_b_fc": main_b,
-        "split_b": main_b / (main_b + p["q_a_edge"]),
+        **edge_split(p),
         # out carries every charge onto it so far: 1 fC on 1 pF is 1 mV
         "dv_out_mv": (p["q_a_rst"] + p["q_a_edge"]) * 1e-15 / p["cout"] * 1e3,
         "dv_out_q_mv": -(edge + p["q_b_late"]) / 1743.4 * 1e3,

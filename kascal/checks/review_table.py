@@ -5,8 +5,8 @@ columns, each row with a severity and its status, and a closed row names a test 
 - the file holds one table, headed by HEADER, each row of five cells, none empty, no id twice;
 - a severity cell starts with high, medium or low, a colon and its reason;
 - the last cell starts with open: or closed:; a closed row names tests/test_NAME.py or
-  doc/NAME.md run ID, and each one it names exists under ROOT (a run is a line of that
-  document that starts `| ID |`, as the runs tables do).
+  doc/NAME.md run ID (or runs ID, ID and ID), and each one it names exists under ROOT (a run
+  is a line of that document that starts `| ID |`, as the runs tables do).
 
     python3 -m kascal.checks.review_table FILE [ROOT]
 """
@@ -23,7 +23,9 @@ from kascal.checks import report
 HEADER = ["id", "failing case", "severity", "fix or the reason for none", "test or run"]
 SEVERITIES = ("high", "medium", "low")
 TEST = re.compile(r"\btests/test_\w+\.py\b")
-RUN = re.compile(r"\bdoc/(\w+)\.md run ([A-Za-z0-9]+)\b")
+# run ids start with a capital, so "run B, and its run P" does not read "and" as a run
+RUN = re.compile(r"\bdoc/(\w+)\.md runs? ([A-Z][A-Za-z0-9]*(?:(?:, | and )[A-Z][A-Za-z0-9]*)*)\b")
+RUN_ID = re.compile(r"[A-Z][A-Za-z0-9]*")
 
 
 def parse(text, source):
@@ -68,7 +70,8 @@ def row_problems(cells, root):
     if not state:
         found.append("%s: last cell %r does not start with open: or closed:" % (rid, status))
     elif state.group(1) == "closed":
-        tests, runs = TEST.findall(status), RUN.findall(status)
+        tests = TEST.findall(status)
+        runs = [(name, run) for name, ids in RUN.findall(status) for run in RUN_ID.findall(ids)]
         if not tests and not runs:
             found.append("%s: closed, but names no tests/test_NAME.py and no doc/NAME.md run ID" % rid)
         for test in tests:
