@@ -191,7 +191,9 @@ wrong design, medium when a figure is off but another check catches it, and low 
        at 0.3 % or less (106.7 uA): 0 of 400 (0 to 0.92 %) on the schematic, 1 of 400 (0.006 to
        1.39 %) in the layout variant, every row met at 17 corners in both variants. The UGF's
        sigma did not fall; its mean rose by 2.8 MHz, and the larger core's smaller current spread
-       is spent on a steeper x (runs G2, G1x)
+       is spent on a steeper x (runs G2, G1x). With MDECAP in the block, which drew ota_ugf's
+       samples again, 3 of 400 (0.15 to 2.18 %) on the schematic and 1 of 400 (0.006 to
+       1.39 %) in the layout variant (doc/ota_sizing.md runs M5 and M6)
    * - R24
      - theta runs its four values in one ngspice process, so a failing 1.001 deck leaves the sense
        rows without a figure

@@ -346,6 +346,42 @@ Hand figure (run K): from group none's operating point at ss_wcs_1v08 and the ki
   0.03 to 1.91 % (runs M1, M2).
 - Every row is again met at 17 corners in both variants (runs Z1 and Z2, above).
 
+With MDECAP in the block (doc/a2_switch.md), the same sizes over 400 seeds again:
+
+| run | commit | command | date |
+|---|---|---|---|
+| M5 | 29886b3 | `make mc-rate`, its schematic lines: `signoff sim signoff/mismatch_amp.toml mc --corner ss_wcs_1v08 --samples 400 --schematic --out build/studies/mc_rate/schematic`, then `python3 benches/studies/mc_rate.py build/studies/mc_rate/schematic/spec --samples 400`; the whole target took 65 min 38 s on 8 cores | 2026-12-24 |
+| M6 | 29886b3 | the same target's layout-variant lines, `--out build/studies/mc_rate/layout` | 2026-12-24 |
+
+| row | S6, schematic (M3) | S6 with MDECAP, schematic (M5) | S6, layout variant (M4) | S6 with MDECAP, layout variant (M6) |
+|---|---|---|---|---|
+| ota_ugf misses of 400 | 0 | 3 (samples 1, 3, 194) | 1 (sample 76) | 1 (sample 274) |
+| rate (95 % interval) | 0 (0 to 0.92 %) | 0.75 % (0.15 to 2.18 %) | 0.25 % (0.006 to 1.39 %) | 0.25 % (0.006 to 1.39 %) |
+| normal tail (second source) | 0.22 % | 0.62 % | 0.50 % | 0.32 % |
+| ugf_hz mean, sigma | 27.71, 2.71 MHz | 27.69, 3.07 MHz | 27.09, 2.75 MHz | 27.35, 2.70 MHz |
+| ugf_hz least; skewness | 20.73 MHz; +0.03 | 18.98 MHz; +0.24 | 19.13 MHz; +0.01 | 19.94 MHz; +0.22 |
+| all_pass misses | 0 | 3 | 1 | 1 |
+| idd_ua mean, sigma | 84.0, 4.18 uA | 84.0, 4.18 uA | 83.5, 4.23 uA | 83.5, 4.23 uA |
+| mc_yield over the 400 | 1.0 | 0.9925 | 0.9975 | 0.9975 |
+
+- MDECAP adds a device to the block's netlist, and the sizes are S6's. idd_ua reads M3's and M4's
+  figures to three digits, which suggests that the block's own devices kept their draws and that only
+  the deck's separate OTA and its bias_gen, on which ota_ugf is measured, drew again; this was not
+  compared sample by sample, since M3's and M4's runs are not kept.
+- ota_gain, ota_pm, supply_current and ratio_error again miss no sample of 400.
+- Both intervals' upper ends, 2.18 % on the schematic and 1.39 % in the layout variant, are under
+  architecture 1.5's 3 %.
+- Samples 1 and 3 are CI's: mc_yield's 40 samples read 38 of 40 on the schematic (doc/a2_switch.md
+  run W1, 18.98 and 19.91 MHz), the same two misses M5 finds among its first 40.
+- A fresh draw of mc_yield's 40 samples fails the row 0.0013 % of the time at M5's rate, and 0.17 %
+  at its interval's upper end (layout variant, M6: 6e-6 % and 0.022 %).
+- The schematic's sigma(ugf_hz) reads 3.07 MHz against M3's 2.71 MHz, and G2's 200 draws of the OTA
+  alone read 2.92 MHz. For a normal spread a 400-sample sigma scatters by about 0.1 MHz, so the
+  difference is larger than a new draw would give; no run here splits it.
+- The target's groups and hand lines read G2's and K3's figures again to the digits printed above (sigma 2.92 MHz,
+  core share 0.955, x 1.86; core 3.30 MHz, 1.16 of G2): they simulate the OTA with its bias alone,
+  in which MDECAP has no part.
+
 Shares of sigma(ugf_hz), S6 (run G2), with S4's beside them (run G; G1x gives the same shares):
 
 | group | S4: sigma (MHz), share | S6: sigma (MHz), share |
@@ -451,7 +487,8 @@ The model built up a step at a time (ss_wcs_1v08, group none):
   - The listed miss is `tests/test_bias_startup_miss.py` (pending kascal:case:startup_branch).
 - ota_ugf still has the least room under mismatch, though less so since S6.
   - At S6 its least over the study's 40 samples is 22.42 MHz. Over 400 seeds of the block's mc deck it
-    misses none on the schematic (run M3) and one in the layout variant (run M4).
+    misses none on the schematic (run M3) and one in the layout variant (run M4); with MDECAP in the
+    block, three (0.15 to 2.18 %) and one (runs M5, M6).
   - Its spread is still about 10 % of its value, 95 % of it from the bias core. S6's UGF follows the
     current as I^1.86, since the nulling zero sits below the crossing (above).
   - A sizing that lowers sigma itself would need the core's area together with a UGF that follows the
