@@ -378,9 +378,9 @@ With MDECAP in the block (doc/a2_switch.md), the same sizes over 400 seeds again
 - The schematic's sigma(ugf_hz) reads 3.07 MHz against M3's 2.71 MHz, and G2's 200 draws of the OTA
   alone read 2.92 MHz. For a normal spread a 400-sample sigma scatters by about 0.1 MHz, so the
   difference is larger than a new draw would give; no run here splits it.
-- The target's groups and hand lines read G2's and K3's figures again to the digits printed above (sigma 2.92 MHz,
-  core share 0.955, x 1.86; core 3.30 MHz, 1.16 of G2): they simulate the OTA with its bias alone,
-  in which MDECAP has no part.
+- The target's groups and hand lines read G2's and K3's figures again to the digits printed above
+  (sigma 2.92 MHz, core share 0.955, x 1.86; core 3.30 MHz, 1.16 of G2): they simulate the OTA with
+  its bias alone, in which MDECAP has no part.
 
 Shares of sigma(ugf_hz), S6 (run G2), with S4's beside them (run G; G1x gives the same shares):
 
