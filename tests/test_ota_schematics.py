@@ -38,12 +38,15 @@ def pins(text, cell):
 
 
 def make(target, where, home):
-    """`make -B TARGET` with the project's Makefile in WHERE (the project or a copy of its
-    schematics), HOME empty; -B so that xschem runs even where a netlist is up to date."""
+    """`make TARGET` with the project's Makefile in WHERE (the project or a copy of its
+    schematics), HOME empty."""
     if shutil.which("xschem") is None:
         pytest.fail("xschem is not on PATH: the schematics can't be netlisted")
+    # the annotated copies' stamp removed, so that xschem runs even where a netlist is up to date
+    # (not -B, which would also reinstall the package)
+    (Path(where) / "build" / "sch" / "annotated").unlink(missing_ok=True)
     env = dict(os.environ, HOME=str(home))
-    run = subprocess.run(["make", "-s", "-B", "-f", str(ROOT / "Makefile"), "-C", str(where), target],
+    run = subprocess.run(["make", "-s", "-f", str(ROOT / "Makefile"), "-C", str(where), target],
                          capture_output=True, text=True, env=env)
     assert run.returncode == 0, run.stdout + run.stderr
 

@@ -9,22 +9,30 @@ Layout is drawn with `klayout.db` and the kit's SG13_dev PCells (`kascal/kit.py`
 schematics are written apart from the layout (`schematics/`); benches are ngspice decks
 (`benches/`).
 
-## What it needs
-
-- The IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`): `$PDK_ROOT/ihp-sg13g2`.
-- Python 3.11 or newer (tomllib) with the `klayout` module; `pytest` for the tests.
-- ngspice, Magic, Netgen and KLayout on PATH (signoff runs them).
-- The `signoff` command, the project's sign-off. Its last line decides:
-  only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is on
-  `signoff/pending`; `SIGNOFF FAIL` is a failure.
-
 ## Set-up on a fresh machine
 
     make          # the main job: GDS of every cell, netlists of the xschem schematics, signoff on every configuration
     make test     # the tests: pytest, GDS, netlists, signoff, own checks, a three-trial sizing smoke run; prints signoff/pending
 
-`.ci/run` installs what these use (apt: make, patch; pip: pytest, klayout, optuna, pyyaml, this
-package with `pip install -e .`) and calls `make test`. xschem (batch netlisting) is on PATH.
+Either command does all the set-up that a project can do. Before anything runs, make checks that
+the machine has the Python, tools and kit that the table says come from the machine, and stops with one line naming what is
+missing and what needs it. Then every target that runs Python first installs this package and
+its test extra into `$(PYTHON)` (`pip install -e '.[test]'`), once for each interpreter and again
+when `pyproject.toml` changes (a stamp under `build/installed/`). `.ci/run` adds only what make
+can't install (apt: make, patch) and calls `make test`.
+
+| what | where it comes from | who needs it |
+|---|---|---|
+| Python 3.11 or newer (tomllib), with pip; `PYTHON=...` names another | the machine | everything: kascal, the tests, the studies |
+| ngspice, Magic, Netgen, KLayout on PATH | the machine | signoff's benches, extraction, LVS and DRC; the studies |
+| xschem on PATH | the machine | `make netlist` |
+| `signoff` on PATH, the project's sign-off | the machine | `make signoff`, `make test` |
+| the IHP SG13G2 kit, `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`) | the machine | the PCells, models, DRC deck and xschem symbols |
+| make, patch | the machine (`.ci/run` installs them with apt) | make; signoff's planted faults |
+| kascal itself (editable), klayout, optuna, pyyaml, docutils, pytest | `pyproject.toml`, installed by make | the layout, the sizing study, the review table's check, the tests |
+
+signoff's last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every
+failing item is on `signoff/pending`; `SIGNOFF FAIL` is a failure.
 
 Outside CI:
 
