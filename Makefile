@@ -24,8 +24,13 @@ $(if $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc),,\
 endif
 
 # The package and its test extra in $(PYTHON), once per interpreter, again when pyproject.toml changes.
-# Every rule that runs Python has it as an order-only prerequisite.
+# Every rule that runs Python has it as an order-only prerequisite. signoff runs `python3 -m kascal...`
+# outside the tree, so an interpreter whose kascal is another clone's is installed again.
 INSTALLED := $(HERE)build/installed/$(subst /,_,$(shell $(PYTHON) -c "import sys; print(sys.prefix)" 2>/dev/null))
+KASCAL_AT := $(shell cd / && $(PYTHON) -c "import kascal, os; print(os.path.dirname(os.path.dirname(kascal.__file__)))" 2>/dev/null)
+ifneq ($(KASCAL_AT)/,$(HERE))
+.PHONY: $(INSTALLED)
+endif
 $(INSTALLED): $(HERE)pyproject.toml
 	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -e '$(HERE)[test]'
 	@mkdir -p $(@D) && touch $@

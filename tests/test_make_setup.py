@@ -71,3 +71,41 @@ def test_every_tool_and_the_kit_present_pass_the_check():
 def test_clean_needs_no_tool(tmp_path):
     run = dry_make("clean", bin_folder(tmp_path / "bin", leave_out="ngspice"))
     assert run.returncode == 0 and run.stdout.strip() == "rm -rf build", run.stderr
+
+
+def bare_venv(where, kascal_at):
+    """A venv without pip whose kascal is the one under KASCAL_AT (a .pth line, as an editable install)."""
+    subprocess.run([sys.executable, "-m", "venv", "--without-pip", str(where)], check=True)
+    site = next(where.glob("lib/python3*/site-packages"))
+    (site / "kascal_at.pth").write_text(str(kascal_at) + "\n")
+    return where / "bin" / "python3"
+
+
+def dry_make_stamped(python):
+    """make -n pytest with PYTHON's stamp in place, as after an install."""
+    prefix = subprocess.run([str(python), "-c", "import sys; print(sys.prefix)"],
+                            capture_output=True, text=True, check=True).stdout.strip()
+    stamp = ROOT / "build" / "installed" / prefix.replace("/", "_")
+    stamp.parent.mkdir(parents=True, exist_ok=True)
+    stamp.touch()
+    try:
+        return dry_make("pytest", os.environ["PATH"], python=python)
+    finally:
+        stamp.unlink()
+
+
+def test_an_interpreter_whose_kascal_is_another_clone_installs_again(tmp_path):
+    other = tmp_path / "other"
+    (other / "kascal").mkdir(parents=True)
+    (other / "kascal" / "__init__.py").write_text("")
+    python = bare_venv(tmp_path / "venv", other)
+    run = dry_make_stamped(python)
+    assert run.returncode == 0, run.stderr
+    assert "%s -m pip install" % python in run.stdout
+
+
+def test_an_interpreter_whose_kascal_is_this_tree_and_stamped_installs_nothing(tmp_path):
+    python = bare_venv(tmp_path / "venv", ROOT)
+    run = dry_make_stamped(python)
+    assert run.returncode == 0, run.stderr
+    assert "pip install" not in run.stdout and "-m pytest -q tests" in run.stdout

@@ -17,8 +17,9 @@ schematics are written apart from the layout (`schematics/`); benches are ngspic
 Either command does all the set-up that a project can do. Before anything runs, make checks that
 the machine has the Python, tools and kit that the table says come from the machine, and stops with one line naming what is
 missing and what needs it. Then every target that runs Python first installs this package and
-its test extra into `$(PYTHON)` (`pip install -e '.[test]'`), once for each interpreter and again
-when `pyproject.toml` changes (a stamp under `build/installed/`). `.ci/run` adds only what make
+its test extra into `$(PYTHON)` (`pip install -e '.[test]'`), once for each interpreter, again
+when `pyproject.toml` changes (a stamp under `build/installed/`), and again when the
+interpreter's `kascal` is another clone's (signoff runs `python3 -m kascal...` outside the tree). `.ci/run` adds only what make
 can't install (apt: make, patch) and calls `make test`.
 
 | what | where it comes from | who needs it |
