@@ -1,5 +1,5 @@
-* a2_switch: A2's summing-node switch (tg_4_10) as the block drives it
-* Rows a2_switch_charge and a2_switch_charge_aim; architecture 1.5, design review R26; doc/a2_switch.md.
+* a2_switch: A2's summing-node switch (tg_4_10) as the block drives it (rows a2_switch_charge and a2_switch_charge_aim)
+* Architecture 1.5, design review R26; doc/a2_switch.md.
 
 .param vcm = 0.65
 .param vin = {vcm + 0.3}

@@ -1,13 +1,5 @@
-* bias_startup: start-up of bias_gen alone from a supply ramp, 0 to VDD in 10 us (architecture 5.2;
-* the block's own startup bench follows once the block is drawn). A constant-gm reference has a
-* second, dead operating point at zero current; its start-up branch must leave it at every corner.
-* Two copies: one on the ramp, and one on a fixed supply whose operating point is forced live by a
-* nodeset on its bias node (the current the ramped copy must reach; design review R10).
-* settle = last exit of the ramped copy's supply current from +-5 % of its final value (mean of
-* the last 2 us) minus the time VDD crosses 90 % (9 us). No figure is printed when that exit is
-* less than 10 us before the run ends, or when the final current is more than 5 % off the live
-* operating point (a dead or wrong start): the row then fails as missing.
-* Prints bias_live_ua, bias_final_ua, and bias_settle_us when it is valid.
+* bias_startup: start-up of bias_gen alone from a supply ramp, 0 to VDD in 10 us (architecture 5.2)
+* Row bias_settle, the project's own; doc/ota_sizing.md, section Benches.
 
 .param tramp = 10u
 .param tstop = 50u
@@ -16,6 +8,8 @@ Vddr vddr 0 pwl(0 0 {tramp} {vdd})
 Xramp nb_ramp nc_ramp vddr 0 bias_gen
 Vddl vddl 0 dc {vdd}
 Xlive nb_live nc_live vddl 0 bias_gen
+* the live copy: a nodeset starts it at its live point, the current that the ramped copy must
+* reach (design review R10)
 .nodeset v(nb_live)=0.42
 
 .control

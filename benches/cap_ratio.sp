@@ -1,9 +1,8 @@
-* cap_ratio: C1 and C2 of the extracted common-centroid arrays, each from its bottom plate to the
-* top-plate net, with every other net at AC ground. One copy of each array per capacitor, so that
-* one AC point measures all four: the top plate sits on a 0 V source whose current is j*w*C.
-* Every net sits at {vdd}/2 in DC, as the block's plates sit near VCM.
-* Prints err_pct = 100*(C2/C1 - 1) for cap_cc8 (row cc8_ratio) and err_pct_cc4 for cap_cc4.
+* cap_ratio: C1 and C2 of the extracted common-centroid arrays cap_cc8 and cap_cc4
+* Rows cc8_ratio and cc4_ratio; doc/cap_array.md.
 
+* every net at {vdd}/2 in DC, as the block's plates sit near VCM
+* cap_cc8: one copy for C1, one for C2
 V8t1 t81 0 dc {vdd/2}
 V8t2 t82 0 dc {vdd/2}
 V8d b8 0 dc {vdd/2} ac 1
@@ -11,6 +10,7 @@ Vmid mid 0 dc {vdd/2}
 X81 t81 b8 mid 0 cap_cc8
 X82 t82 mid b8 0 cap_cc8
 
+* cap_cc4: the same
 V4t1 t41 0 dc {vdd/2}
 V4t2 t42 0 dc {vdd/2}
 V4d b4 0 dc {vdd/2} ac 1
@@ -20,6 +20,7 @@ X42 t42 mid b4 0 cap_cc4
 .control
 set wr_singlescale
 ac lin 1 1e6 1e6
+* top-plate source current: j w C x 1 V
 let w = 2*pi*1e6
 let c1 = abs(imag(i(V8t1)))/w
 let c2 = abs(imag(i(V8t2)))/w

@@ -1,30 +1,12 @@
-* drv_skew: phase_drv with the block's switch loads (architecture 1.3; design review R17; rows
-* drv_skew_x, drv_skew_a2, drv_lead_x, drv_lead_a2 and the 5 ps stretch rows).
-* Why: the charge a transmission gate leaves on its summing node depends far more on the skew
-* between its two gates than on their edge time (doc/tgate.md, run D): 20 ps of skew at the X
-* switch gives up to 0.28 fC, the bound of tg_x_inject_early20; 5 ps is the resolve rows' aim.
-* And bottom-plate sampling needs the X switch and A2's summing-node switch off before any plate
-* switch moves at the same input edge.
-* Loads as in the block: each output pair drives the switch cells wired clk = ck, clkb = ckb,
-* dn = ckb, dp = ck; a on VCM 0.65 V by a source, b on the capacitor it sees in the block (3.5 pF,
-* C1 + C2, on X; 1.74 pF elsewhere). ck_p1 and ck_p2 drive two tg_4_10 each.
-* Clock: RST, P1, P2 as in benches/ratio.sp (RST high for the first 1 us cycle, then P1 and P2
-* each 450 ns with 1 ns edges and 50 ns between them); RST and two full cycles hold every opening
-* edge of every switch.
-* Skew at an opening edge: t50(ck falling) - t50(ckb rising), > 0 when ck is late; per switch the
-* opening edge of largest magnitude, sign kept. Off: ck below 10 % and ckb above 90 % of VDD.
-* Leave: ck below 90 % or ckb above 10 %. lead_x, lead_a2: from the early switch off to the first
-* late control of the same input edge that leaves its rail, the least over the early switch's
-* opening edges. edge_x: 10-90 % fall of ck_x, the longest of its opening edges.
-* A figure whose edges are not all found is not printed, so its row fails as missing.
-* Prints skew_x_ps, skew_a2_ps, skew_rp2_ps, skew_rp1_ps, skew_r_ps, skew_p1_ps, skew_p2_ps,
-* lead_x_ps, lead_a2_ps, edge_x_ps.
+* drv_skew: phase_drv with the block's switch loads (rows drv_skew_x, drv_skew_a2, drv_lead_x, drv_lead_a2 and the 5 ps stretch rows)
+* Architecture 1.3, design review R17; doc/phase_drv.md.
 
 .param vcm = 0.65
 .param tcyc = 1u
 .param tph = 450n
 .param tgap = 50n
 .param tedge = 1n
+* b loads: C1 + C2 on X, 1.74 pF elsewhere
 .param cx = 3.5p
 .param cs = 1.74p
 

@@ -1,15 +1,5 @@
-* mc: one mismatch sample of the mismatch amplifier and of a separate ota_miller (architecture 5.2,
-* design review R8; row mc_yield). signoff draws the sample's mismatch for every device of the
-* deck, so the OTA here is a separate draw on the same die from A1 and A2 inside the block.
-* - The block: the clock and sources of benches/ratio.sp, theta = 1; err_pct = 100 dV10/(10 V_IN)
-*   and idd_ua, its VDD current averaged over the second full cycle as in benches/supply.sp.
-* - The OTA: ota_miller with its own bias_gen on a supply of their own (so that idd_ua counts the
-*   block alone), open loop into 2 pF as in benches/ota_ac.sp: gain_db, ugf_hz, pm_deg.
-* - a1_vos_mv: A1's input offset in this sample, from the operating point in reset (X switch
-*   closed, A1 in unity gain): V(X) - V(VCM).
-* The post (python3 -m kascal.checks.yield_flag) reads these figures from run.log and prints
-* all_pass; mc_done = 1 is the deck's last line, and a run without it counts as failed.
-* Keep the block's sources in step with benches/ratio.sp and the OTA's with benches/ota_ac.sp.
+* mc: one mismatch sample of the mismatch amplifier and of a separate ota_miller (architecture 5.2)
+* Row mc_yield; doc/block_schematic.md.
 
 .param vcm = 0.65
 .param vin = {vcm + 0.3}
@@ -19,6 +9,7 @@
 .param tedge = 1n
 .param cload = 2p
 
+* the block: its sources as benches/ratio.sp, kept in step
 Vdd vdd 0 dc {vdd}
 Vcm vcm 0 dc {vcm}
 Vvin vin 0 dc {vin}
@@ -27,6 +18,9 @@ Vp1 p1 0 pulse(0 {vdd} {tcyc} {tedge} {tedge} {tph - tedge} {tcyc})
 Vp2 p2 0 pulse(0 {vdd} {tcyc + tph + tgap} {tedge} {tedge} {tph - tedge} {tcyc})
 Xamp vin vcm rst p1 p2 out hold vdd 0 mismatch_amp
 
+* the OTA with its bias_gen, as benches/ota_ac.sp (kept in step) but on one supply of their own,
+* so that idd_ua counts the block alone. signoff draws every device of the deck, so this OTA is a
+* separate draw on the same die from A1 and A2 (design review R8).
 Vddo vddo 0 dc {vdd}
 Vcmo cmo 0 dc {vcm}
 Vino inpo cmo dc 0 ac 1
@@ -97,6 +91,7 @@ let idd = -i(Vdd)
 meas tran idd_avg_amp avg idd from=2u to=3u
 let idd_ua = 1e6*idd_avg_amp
 echo "idd_ua = $&idd_ua"
+* the last line: a run without it counts as failed
 echo "mc_done = 1"
 .endc
 .end

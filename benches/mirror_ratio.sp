@@ -1,21 +1,18 @@
-* mirror_ratio: current ratio of the extracted mirrors mirror_n_1to2 (1:2) and mirror_p_1to1 (1:1),
-* with dout held at V(dref) by a VCVS, so that channel-length modulation adds nothing and what is
-* left is the layout's wiring (R of the source, drain and gate wiring) and the devices' own
-* systematic terms; no mismatch is drawn. The reference current is read through a 0 V source
-* too, so that the ratio rests on the currents that reach the cell.
-* mirror_n_1to2: 10 uA into dref. mirror_p_1to1: 8.5 uA out of dref (the OTA's load current,
-* architecture 1.2).
-* Prints ratio_n, ratio_p (I(dout)/I(dref)), ratio_err_pct_n = 100*(ratio_n/2 - 1),
-* ratio_err_pct_p = 100*(ratio_p - 1), and V(dref) of each (vdref_n, vdref_p, from ground).
+* mirror_ratio: current ratio of the extracted mirrors mirror_n_1to2 (1:2) and mirror_p_1to1 (1:1)
+* No mismatch is drawn: what is left is the wiring's R and the devices' own systematic terms.
 
 Vsup vdd 0 dc {vdd}
 
+* the reference read through a 0 V source too, so that the ratio rests on the currents that
+* reach the cell; dout held at V(dref) by a VCVS, so that channel-length modulation adds nothing
+* mirror_n_1to2: 10 uA into dref
 Iref_n vdd nrefn dc 10u
 Vref_n nrefn drefn dc 0
 Ecopy_n ncopyn 0 drefn 0 1
 Vout_n ncopyn doutn dc 0
 Xn drefn doutn 0 mirror_n_1to2
 
+* mirror_p_1to1: 8.5 uA out of dref, the OTA's load current (architecture 1.2)
 Vref_p drefp nrefp dc 0
 Iref_p nrefp 0 dc 8.5u
 Ecopy_p ncopyp 0 drefp 0 1

@@ -1,13 +1,5 @@
 * ota_ac: open-loop gain, unity-gain frequency and phase margin of ota_miller into 2 pF
-* (rows ota_gain, ota_ugf, ota_pm). The OTA is biased from bias_gen, as A1 and A2 are in the block,
-* never from an ideal source (case ota_bench_bias: the constant-gm bias loses about 9 % of gm at
-* rppd wcs, which an ideal source would hide). Both inputs sit at VCM = 0.65 V (architecture 1.2);
-* the output is held at its operating point by a 1 MH inductor from out to inn, which is a
-* short at DC and open above 1 Hz, while 1 F holds inn at AC ground.
-* Prints gain_db (at 1 Hz), ugf_hz, pm_deg = 180 + phase of v(out)/v(inp) at ugf, and the
-* supply currents idd_ota_ua and idd_bias_ua (each from its own source, for the sizing study)
-* and vos_mv = v(inp) - v(inn) at the operating point (the OTA's systematic offset, and in a
-* Monte Carlo run its random offset).
+* Rows ota_gain, ota_ugf and ota_pm; doc/ota_sizing.md, section Benches.
 
 .param vcm = 0.65
 .param cload = 2p
@@ -17,8 +9,11 @@ Vddb vddb 0 dc {vdd}
 Vcm cm 0 dc {vcm}
 Vin inp cm dc 0 ac 1
 
+* bias_gen, never an ideal source: the constant-gm bias loses about 9 % of gm at rppd wcs,
+* which an ideal source would hide (case ota_bench_bias)
 Xbias nbias vcas vddb 0 bias_gen
 Xota inp inn out nbias vcas vdd 0 ota_miller
+* 1 MH holds out at its operating point, a short at DC and open above 1 Hz; 1 F grounds inn at AC
 Lfb out inn 1e6
 Cin inn 0 1
 Cload out 0 {cload}

@@ -1,14 +1,5 @@
-* ratio: the mismatch amplifier at theta = 1 (C1 = C2 = 8 units as drawn), reset and then ten
-* cycles of phase 1 and phase 2 (architecture 1.1 and 1.4; row ratio_error). No netlist edit: a
-* layout fault (one C2 unit removed) shows as a figure here, not as an error.
-* Clock (architecture 1.2): RST high for the first cycle, then 1 MHz cycles of P1 and P2, each
-* 450 ns high with 1 ns edges and 50 ns between them (the 1 us cycle leaves 50 ns where
-* architecture 1.2 asks for at least 25 ns of non-overlap).
-* dV_k = V(OUT) - V(VCM) at the end of phase 1 of cycle k: at k*tcyc + tph - tedge, 1 ns before P1
-* starts to fall (P1 is high from k*tcyc + tedge to k*tcyc + tph), so before phase_drv moves any switch. A1 is auto-zeroed against VCM, so dV_k holds no
-* offset of A1.
-* Prints dv1_v .. dv10_v (volts), v_in_v, dv10_per_vin (V/V) and err_pct = 100 dV_10 / (10 V_IN).
-* kascal.bench.theta runs this same deck on netlists whose C2 it has edited, and reads the same lines.
+* ratio: the mismatch amplifier at theta = 1, reset and then ten cycles (row ratio_error)
+* Architecture 1.1, 1.2 and 1.4; doc/ratio.md.
 
 .param vcm = 0.65
 .param vin = {vcm + 0.3}
@@ -56,6 +47,7 @@ while k <= 10
   let dv$&k = d[j-1] + a*(d[j] - d[j-1])
   let k = k + 1
 end
+* kascal.bench.theta reads v_in_v and these lines from its edited decks too
 echo "dv1_v = $&dv1"
 echo "dv2_v = $&dv2"
 echo "dv3_v = $&dv3"

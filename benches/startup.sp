@@ -1,48 +1,38 @@
-* startup: the mismatch amplifier from a supply ramp, 0 to VDD in 10 us, with the clock held in
-* reset (RST high, P1 and P2 low; architecture 5.2, design review R10; row startup).
-* Three copies of the block, each on its own supply so that each current is its own:
-*   ramp: VDD, RST and the inputs ramp from 0 in 10 us; settle_us comes from this copy.
-*   live: a fixed supply and a nodeset on the bias line at its live value: the operating-point
-*         current the ramped copy must reach (case startup_dead_bias).
-*   dead: a fixed supply, and the bias line held at 0 V by a bench switch through the operating
-*         point and the first microsecond: the dead state, offered to the start-up branch, which
-*         must then start the copy. The ramp alone does not always offer it: with bias_gen's
-*         start-up device taken out, the ramp still starts the bias through device capacitances
-*         and the loop gain of 4 that MN2's m=4 has at zero current (case startup_branch). A
-*         nodeset does not hold it either: the solver falls back to gmin stepping on this circuit.
-* VCM and VIN ramp with VDD in proportion: in the chip they come from references on the same
-* supply, and a fixed 0.65 V on a switch at VDD = 0 would forward-bias its junctions.
-* settle_us = last exit of the ramped copy's VDD current from +-5 % of its final value (the mean
-* of the last 2 us) minus the time VDD crosses 90 % (9 us), floored at 0. No figure is printed
-* (the row then fails as missing) when the live copy's bias line is not live, or when either the
-* ramped or the dead copy
-*   - ends more than 5 % off the live current, or
-*   - leaves its band less than 10 us before the run ends.
-* Prints live_ua, live_nbias_v, final_ua, dead_final_ua, dead_exit_us, exit_us and, when valid, settle_us.
+* startup: the mismatch amplifier from a supply ramp, 0 to VDD in 10 us, with the clock held in reset
+* Row startup; architecture 5.2; doc/block_schematic.md.
 
 .param vcm = 0.65
 .param vin = {vcm + 0.3}
 .param tramp = 10u
 
+* the ramped copy
 Vddr vddr 0 pwl(0 0 {tramp} {vdd})
+* VCM and VIN ramp with VDD, as from references on the same supply: a fixed 0.65 V on a switch
+* at VDD = 0 would forward-bias its junctions
 Vcmr vcmr 0 pwl(0 0 {tramp} {vcm})
 Vvinr vinr 0 pwl(0 0 {tramp} {vin})
 Xramp vinr vcmr vddr 0 0 out_r hold_r vddr 0 mismatch_amp
 
+* the live copy
 Vddl vddl 0 dc {vdd}
 Vcm vcm 0 dc {vcm}
 Vvin vin 0 dc {vin}
 Xlive vin vcm vddl 0 0 out_l hold_l vddl 0 mismatch_amp
 
+* the dead copy. The ramp alone does not always offer the dead state: without bias_gen's start-up
+* device it still starts through device capacitances and the loop gain of 4 that MN2's m=4 has at
+* zero current (case startup_branch). Nor does a nodeset hold it: the solver falls back to gmin
+* stepping on this circuit.
 Vddd vddd 0 dc {vdd}
 Xdead vin vcm vddd 0 0 out_d hold_d vddd 0 mismatch_amp
 Vclamp clamp 0 pwl(0 1 1u 1 1.01u 0)
 Sdead xdead.nbias 0 clamp 0 sw_clamp
 .model sw_clamp sw vt=0.5 vh=0.1 ron=10 roff=1e15
 
-* 0.42 V: bias_gen's nbias at its live point (0.39 V at tt_1v20); a nodeset only starts the
-* solver there. The solver may still land on the dead state, so the live copy's nbias is checked
-* below 0.2 V (dead: a few mV) before its current is taken as the reference.
+* 0.42 V: bias_gen's nbias at its live point (0.39 V at tt_1v20), for the current the ramped copy
+* must reach (case startup_dead_bias). A nodeset only starts the solver there, and it may still
+* land on the dead state, so the live copy's nbias is checked below 0.2 V (dead: a few mV) before
+* its current is taken as the reference.
 .nodeset v(xlive.nbias)=0.42
 
 .control
@@ -92,9 +82,9 @@ if sw > 0
 end
 echo "final_ua = $&final_ua"
 echo "dead_final_ua = $&dead_final_ua"
-* the last exit from each band: the ramped copy against its own final value, the dead copy against
-* the live current; the crossing is interpolated between the last point outside and the next one,
-* so that the figure does not move with the step (which is up to 50 ns)
+* the last exit from each band (design review R10): the ramped copy against its own final value,
+* the dead copy against the live current; the crossing is interpolated between the last point
+* outside and the next one, so that the figure does not move with the step (up to 200 ns)
 let dev_r = abs(idd_r - final_ua) - 0.05*abs(final_ua)
 let dev_d = abs(idd_d - live) - 0.05*abs(live)
 let exit_r = 0

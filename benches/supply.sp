@@ -1,10 +1,5 @@
-* supply: total VDD current of the mismatch amplifier (A1, A2, bias_gen, phase_drv and the switch
-* gates it drives), averaged over one whole clock cycle (architecture 5.2; row supply_current,
-* judged at tt_1v20 and printed at every corner). Same sources and clock as benches/ratio.sp: RST
-* for the first 1 us cycle, then P1 and P2. The average is taken over the second full cycle
-* (2 us to 3 us), where A1 and A2 slew and settle as in every later cycle; VIN, VCM and the phase
-* inputs are the bench's sources, not the block's supply.
-* Prints idd_ua (positive: current drawn from VDD) and idd_peak_ua.
+* supply: total VDD current of the mismatch amplifier over one clock cycle (row supply_current)
+* Architecture 5.2; doc/ratio.md.
 
 .param vcm = 0.65
 .param vin = {vcm + 0.3}
@@ -25,7 +20,9 @@ Xamp vin vcm rst p1 p2 out hold vdd 0 mismatch_amp
 set wr_singlescale
 * the ceiling of benches/ratio.sp (doc/runtime.md, run P1)
 tran 0.5n 3u 0 10n
+* positive: drawn from VDD
 let idd = -i(Vdd)
+* the second full cycle: A1 and A2 slew and settle there as in every later cycle
 meas tran idd_avg_amp avg idd from=2u to=3u
 meas tran idd_max_amp max idd from=2u to=3u
 let idd_ua = 1e6*idd_avg_amp

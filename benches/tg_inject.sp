@@ -1,29 +1,18 @@
 * tg_inject: charge each transmission-gate cell throws onto a summing node on b when it opens.
-* a is held at VCM = 0.65 V (architecture 1.2) by an ideal source, as A1's output holds X's
-* switch; b carries 1.2 pF to ground and has settled at VCM through the closed switch (the
-* operating point). Then clk falls and clkb rises together, each in 200 ps: about what an
-* inverter of the clock driver gives into these gate loads, and fast enough that the channel
-* charge splits about evenly (V_OV sqrt(beta/(slew * 1.2 pF)) < 1), the case the half-size
-* dummy is drawn for; edges from 100 ps to 1 ns, and clk/clkb skew, are compared in doc/tgate.md.
-* Two copies of each cell, each with its own 1.2 pF node: dummy driven as in the block
-* (dn = clkb, dp = clk), and dummy idle (dn held at 0, dp at {vdd}), which still loads b
-* with its junctions and overlaps but moves no charge.
-* Sign: dV = V(b) 20 ns after the edge minus V(b) at the operating point; dV > 0 means
-* positive charge onto b (the PMOS half's holes and clkb's feed-through push up, the NMOS
-* half's electrons and clk's feed-through push down). q = 1.2 pF * dV. Rows on these figures
-* need both min and max: a lone max would pass any large charge of the other sign.
-* Prints inj_mv_CELL and inj_fc_CELL (dummy driven), inj_nodummy_mv_CELL and
-* inj_nodummy_fc_CELL, for CELL = 4_10, 12_30, min.
+* Rows tg_x_inject and tg_a2_inject; doc/tgate.md.
 
 .param cs = 1.2p
 .param t0 = 2n
+* 200 ps: about an inverter of the clock driver into these gate loads (doc/tgate.md, run D)
 .param tedge = 200p
 
 Vdd vdd 0 dc {vdd}
+* a held at VCM (architecture 1.2) by an ideal source, as A1's output holds X's switch
 Vvcm vcm 0 dc 0.65
 Vclk clk 0 pwl(0 {vdd} {t0} {vdd} {t0 + tedge} 0)
 Vclkb clkb 0 pwl(0 0 {t0} 0 {t0 + tedge} {vdd})
 
+* each cell twice: dummy driven as in the block, dummy idle
 X4d vcm b4d clk clkb clkb clk vdd 0 tg_4_10
 C4d b4d 0 {cs}
 X4n vcm b4n clk clkb 0 vdd vdd 0 tg_4_10
@@ -59,7 +48,8 @@ let inj_mv_12_30 = 1e3*(d8[n-1] - d8[0])
 let inj_nodummy_mv_12_30 = 1e3*(d8n[n-1] - d8n[0])
 let inj_mv_min = 1e3*(dm[n-1] - dm[0])
 let inj_nodummy_mv_min = 1e3*(dmn[n-1] - dmn[0])
-* fC = 1.2 pF * mV; keep in step with cs
+* fC = 1.2 pF * mV; keep in step with cs. dV > 0 is positive charge onto b: a row on these
+* figures needs both min and max, as a lone max would pass any large charge of the other sign.
 let inj_fc_4_10 = 1.2*inj_mv_4_10
 let inj_nodummy_fc_4_10 = 1.2*inj_nodummy_mv_4_10
 let inj_fc_12_30 = 1.2*inj_mv_12_30

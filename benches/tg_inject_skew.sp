@@ -1,14 +1,11 @@
 * tg_inject_skew: the charge of tg_inject with clkb 20 ps late and 20 ps early against clk.
-* Same set-up as benches/tg_inject.sp (a held at VCM 0.65 V, b on 1.2 pF settled through the
-* closed switch, 200 ps edges, dummies driven: dn = clkb, dp = clk), for the two switches the
-* block uses. The skew moves the charge far more than the edge time (doc/tgate.md), so these
-* rows fix what the clock driver (phase_drv) must hold at each switch: 20 ps.
-* Sign: dV > 0 means positive charge onto b; q = 1.2 pF * dV.
-* Prints inj_fc_CELL_late20 and inj_fc_CELL_early20 for CELL = 4_10, 12_30.
+* Set-up as benches/tg_inject.sp, dummies driven, for the two switches the block uses.
 
 .param cs = 1.2p
 .param t0 = 2n
 .param tedge = 200p
+* skew moves the charge far more than the edge time (doc/tgate.md): 20 ps is what the
+* clock driver (phase_drv) must hold at each switch
 .param skew = 20p
 
 Vdd vdd 0 dc {vdd}
@@ -35,7 +32,7 @@ let d4l = v(b4l) - v(vcm)
 let d4e = v(b4e) - v(vcm)
 let d12l = v(b12l) - v(vcm)
 let d12e = v(b12e) - v(vcm)
-* fC = 1.2 pF * mV; keep in step with cs
+* fC = 1.2 pF * mV; keep in step with cs; dV > 0 is positive charge onto b
 let inj_fc_4_10_late20 = 1.2e3*(d4l[n-1] - d4l[0])
 let inj_fc_4_10_early20 = 1.2e3*(d4e[n-1] - d4e[0])
 let inj_fc_12_30_late20 = 1.2e3*(d12l[n-1] - d12l[0])

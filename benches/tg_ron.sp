@@ -1,20 +1,16 @@
 * tg_ron: on-resistance of the transmission-gate cells, switch closed as in the block
-* (clk = {vdd}, clkb = 0; dn follows clkb and dp follows clk, so both dummies are off).
-* Each cell sits between two sources at a common level Vc, 1 mV apart (a at Vc + 0.5 mV, b at
-* Vc - 0.5 mV): R_on = 1 mV / I. A 1 mV step keeps the device in deep triode, so the figure is
-* the small-signal R_on that the auto-zero pole and the settling see, wiring of the cell included.
-* Vc is swept from 0.35 V to 1.0 V, the span the block's plates and OUT reach around VCM.
-* Prints, in ohm, for each cell: ron_vcm_CELL at Vc = VCM = 0.65 V (architecture 1.2) and
-* ron_max_CELL, the largest R_on over the sweep, with vc_ronmax_CELL (V) where it falls.
-* 5 mV steps: a 0.5 mV sweep at ss_wcs_1v08 read the maximum only 0.1 % higher.
+* Rows tg_x_ron and tg_plate_ron; doc/tgate.md.
 
 Vdd vdd 0 dc {vdd}
 Vclk clk 0 dc {vdd}
 Vclkb clkb 0 dc 0
 Vc c 0 dc 0.65
 
+* a and b 1 mV apart: deep triode, the small-signal R_on that the auto-zero pole and the
+* settling see, wiring of the cell included
 Va4 a4 c dc 0.5m
 Vb4 b4 c dc -0.5m
+* dummies on the opposite phase: off
 X4 a4 b4 clk clkb clkb clk vdd 0 tg_4_10
 
 Va8 a8 c dc 0.5m
@@ -29,6 +25,7 @@ Xm am bm clk clkb clkb clk vdd 0 tg_min
 set wr_singlescale
 * i(Vb*) is the current that leaves b through its source, positive for a conducting switch;
 * a negative R_on would mean a miswired bench, and is left visible rather than hidden by abs().
+* R_on at VCM (architecture 1.2)
 dc Vc 0.65 0.65 0.01
 let ron_vcm_4_10 = 1e-3/i(Vb4)
 let ron_vcm_12_30 = 1e-3/i(Vb8)
@@ -37,6 +34,8 @@ echo "ron_vcm_4_10 = $&ron_vcm_4_10"
 echo "ron_vcm_12_30 = $&ron_vcm_12_30"
 echo "ron_vcm_min = $&ron_vcm_min"
 
+* the span the block's plates and OUT reach around VCM; in 5 mV steps, as a 0.5 mV sweep at
+* ss_wcs_1v08 read the maximum only 0.1 % higher
 dc Vc 0.35 1.0 0.005
 let vc = v(c)
 let r4 = 1e-3/i(Vb4)

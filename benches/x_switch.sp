@@ -1,33 +1,5 @@
-* x_switch: the switch on X (tg_12_30) as the block drives it (architecture 1.5, design review R20;
-* rows x_switch_charge and x_switch_charge_aim).
-* The block's A1 half as in schematics/mismatch_amp.sch: A1 (ota_miller, bias_gen) closes its
-* auto-zero loop through the switch, a on OUT and b on X; C1 and C2 are cap_cc8 with their plate
-* switches; OUT also drives C3's plate switches and CA (0.2 pF to VSS); phase_drv makes every edge from RST, P1 and P2 as
-* benches/ratio.sp clocks them. A2 is left out: HOLD and A2's summing node are sources at VCM, so OUT
-* at the end of each P1 reads VCM - q/C1 for that cycle's charge q alone (at theta = 1 it would
-* otherwise add up cycle by cycle, as in the block).
-* Why not the cell bench (tg_inject): there a is an ideal source and b 1.2 pF, so the channel charge
-* splits about evenly and the half-size dummy on b cancels it. Here a is A1's output and b carries
-* C1 + C2, and the split is what the block makes of it.
-* Zero-volt sources on the switch's a and b pins and on its dummies' gates (dn from ckb_x, dp from
-* ck_x, as in the block) give the charge each one moves; a gate's current equals the charge its
-* device sends back into its channel and overlaps, so the dummies' gate charge is what they move onto
-* X. Sign: > 0 is positive charge onto the named node.
-* Windows: the edge window runs from 20 ns before an opening input edge (RST falling at 0.949 us, P2
-* falling at 1.95 us) to 5 ns after it, when the switch is off and no plate switch has moved yet
-* (phase_drv holds the plate switches back by its 0.8 ns and more of lead, doc/phase_drv.md, and each
-* then takes a few ns); the cycle window runs on to the end of the next P1, 1 ns before P1 starts to
-* fall, where benches/ratio.sp reads dV_k.
-* Prints, for the opening at the end of P2 (the one each cycle repeats) and at the end of RST (_rst):
-*   q_x_fc        charge the switch leaves on X over the cycle window (the row's figure)
-*   q_x_edge_fc   the same over the edge window
-*   q_a_fc        charge onto OUT over the edge window
-*   q_dummy_fc    charge the dummies move onto X over the edge window
-*   q_main_b_fc   q_x_edge_fc - q_dummy_fc: the main devices' charge onto X
-*   split_b       q_main_b / (q_main_b + q_a): the main devices' share that lands on X (0.5 is what
-*                 the half-size dummy cancels)
-*   dv_out_mv     V(OUT) - V(VCM) at the end of the next P1; dv_out_q_mv = -q_x / C1, with C1 from
-*                 cap_cc8's drawn units at the run's cap corner, for comparison (c1_ff printed)
+* x_switch: the switch on X (tg_12_30) as the block drives it (rows x_switch_charge and x_switch_charge_aim)
+* Architecture 1.5, design review R20; doc/x_switch.md.
 
 .param vcm = 0.65
 .param vin = {vcm + 0.3}
@@ -39,6 +11,8 @@
 Vdd vdd 0 dc {vdd}
 Vcm vcm 0 dc {vcm}
 Vvin vin 0 dc {vin}
+* A2 left out: with HOLD and s2 at VCM, OUT at the end of each P1 reads VCM - q/C1 for that
+* cycle's charge alone (at theta = 1 the block adds it up cycle by cycle)
 Vhold hold 0 dc {vcm}
 Vs2 s2 0 dc {vcm}
 Vrst rst 0 pwl(0 {vdd} {tcyc - tgap - tedge} {vdd} {tcyc - tgap} 0)
@@ -52,6 +26,8 @@ Xbias nbias vcas vdd 0 bias_gen
 Xa1 vcm x out nbias vcas vdd 0 ota_miller
 
 * the switch on X, with its probes
+* A dummy's gate current equals the charge it sends into its channel and overlaps, so the
+* dummies' gate charge is what they move onto X.
 Vqa out sxa dc 0
 Vqb sxb x dc 0
 Vqdn ckb_x dn dc 0

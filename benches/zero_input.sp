@@ -1,11 +1,5 @@
-* zero_input: the ratio deck's ten cycles at V_IN = 0.3 V and at V_IN = 0 (architecture 1.5 and 5.5,
-* stretch row err_calibrated). At V_IN = 0 the capacitors move no signal charge, so dV10 is what
-* the switches and the OTAs leave alone; an on-chip user measures it and subtracts it, and
-* err_cal_pct = 100 (dV10(V_IN) - dV10(0)) / (10 V_IN) is that calibrated reading. No binding row
-* reads this bench.
-* Two copies of the block on one clock, each with its own VIN; clock, reltol, step ceiling and the
-* read-out time (1 ns before P1 of cycle 10 starts to fall, 10.449 us) as benches/ratio.sp.
-* Prints dv10_mv, dv10_zero_mv, err_pct, err_cal_pct.
+* zero_input: the ratio deck's ten cycles at V_IN = 0.3 V and at V_IN = 0 (stretch row err_calibrated)
+* Architecture 1.5 and 5.5; doc/x_switch.md.
 
 .param vcm = 0.65
 .param vin = {vcm + 0.3}
@@ -20,10 +14,12 @@ Vvin vin 0 dc {vin}
 Vrst rst 0 pwl(0 {vdd} {tcyc - tgap - tedge} {vdd} {tcyc - tgap} 0)
 Vp1 p1 0 pulse(0 {vdd} {tcyc} {tedge} {tedge} {tph - tedge} {tcyc})
 Vp2 p2 0 pulse(0 {vdd} {tcyc + tph + tgap} {tedge} {tedge} {tph - tedge} {tcyc})
+* two copies of the block on one clock
 Xamp vin vcm rst p1 p2 out hold vdd 0 mismatch_amp
 * V_IN = 0: its VIN is VCM's own source
 Xzero vcm vcm rst p1 p2 out0 hold0 vdd 0 mismatch_amp
 
+* reltol, step ceiling and read-out time as benches/ratio.sp
 .option reltol=1e-4
 
 .control
@@ -34,6 +30,7 @@ let n = length(t)
 let d = v(out) - v(vcm)
 let d0 = v(out0) - v(vcm)
 let v_in_v = v(vin)[0] - v(vcm)[0]
+* 1 ns before P1 of cycle 10 starts to fall
 let tk = 10.449e-6
 let j = 1
 while t[j] < tk

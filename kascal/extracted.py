@@ -1,9 +1,4 @@
-"""Figures read from an R and C extracted netlist (signoff extract, build/extracted/CELL.spice).
-
-With wire resistance a net comes out in pieces (cz, cz__a_..t1, ...) joined by the extracted
-wire resistors (R lines); the pieces of one net are found by joining the two ends of every R
-line. The rppd of a cell is an X device, not an R line, so its ends stay two nets.
-"""
+"""Figures read from an R and C extracted netlist (signoff extract, build/extracted/CELL.spice)."""
 import re
 
 from kascal import kit
@@ -29,7 +24,8 @@ def _lines(text):
 
 def pieces(text):
     """{node: net} where net is the piece of each group of R-joined nodes with the shortest
-    name (the labelled one: `cz` before `cz__a_5960_2300t1`)."""
+    name (the labelled one: `cz` before `cz__a_5960_2300t1`). With wire resistance a net comes
+    out in pieces joined by the extracted wire resistors (R lines)."""
     parent = {}
 
     def find(n):
@@ -41,6 +37,7 @@ def pieces(text):
 
     for line in _lines(text):
         words = line.split()
+        # a cell's rppd is an X device, not an R line, so its ends stay two nets
         if words[0][0] in "Rr":
             if len(words) < 4:
                 raise ValueError("resistor line with no value: %r" % line)

@@ -1,5 +1,4 @@
-"""What the blocks share: rows drawn in cells of their own and placed by their bounding box,
-and the design file they read."""
+"""What the blocks share: rows in cells of their own placed by bounding box, and the design file."""
 from pathlib import Path
 
 import klayout.db as db

@@ -1,8 +1,4 @@
-"""IHP SG13G2: where the kit lies, its SG13_dev PCells, its layers and the rule values used here.
-
-Each rule value carries the rule's name in the kit's KLayout DRC documentation
-(libs.tech/klayout/tech/drc/doc/main_rules.md and extra_rules.md); the value is the kit's.
-"""
+"""IHP SG13G2: where the kit lies, its SG13_dev PCells, its layers and the rule values used here."""
 import os
 import sys
 from pathlib import Path
@@ -20,7 +16,8 @@ FEOL_NUMBERS = {"Activ": 1, "GatPoly": 5, "nSD": 7, "pSD": 14, "NWell": 31, "nBu
 MIM_NUMBER = 36
 DRAWING, PIN, TEXT = 0, 2, 25
 
-# Rule values in um, keyed by rule name.
+# Rule values in um, keyed by the rule's name in the kit's KLayout DRC documentation
+# (libs.tech/klayout/tech/drc/doc/main_rules.md and extra_rules.md); each value is the kit's.
 RULES = {
     "Act.a": 0.15, "Act.b": 0.21, "Gat.a": 0.13, "Gat.b": 0.18, "Gat.c": 0.18, "Gat.d": 0.07,
     "Cnt.a": 0.16, "Cnt.b": 0.18, "Cnt.c": 0.07, "Cnt.d": 0.07, "Cnt.e": 0.14,

@@ -1,14 +1,10 @@
-"""The iterative SC mismatch amplifier in closed form (architecture 1.1).
-
-Tiew and Geiger, *An Alternative Method for Characterizing Capacitor Matching*, section "Basic
-idea", equation (4): with C2 = theta*C1, reset, then k cycles of phase 1 and phase 2,
-
-    dV_k = (1 - theta) V_IN + theta dV_(k-1),   dV_0 = 0   =>   dV_k = (1 - theta^k) V_IN
-"""
+"""The iterative SC mismatch amplifier in closed form (architecture 1.1)."""
 
 
 def closed_form(theta, k, v_in=1.0):
-    """dV_k = (1 - theta^k) V_IN, in the unit of v_in."""
+    """dV_k = (1 - theta^k) V_IN, in the unit of v_in, after reset and k cycles of phase 1 and
+    phase 2 with C2 = theta*C1: Tiew and Geiger, *An Alternative Method for Characterizing
+    Capacitor Matching*, section "Basic idea", equation (4)."""
     if k < 0 or int(k) != k:
         raise ValueError("k counts cycles: a non-negative integer, not %r" % (k,))
     if not theta > 0:
@@ -17,7 +13,8 @@ def closed_form(theta, k, v_in=1.0):
 
 
 def recurrence(theta, k, v_in=1.0):
-    """dV_k by the cycle-by-cycle recurrence; equals closed_form up to rounding."""
+    """dV_k by the cycle-by-cycle recurrence dV_k = (1 - theta) V_IN + theta dV_(k-1), dV_0 = 0;
+    equals closed_form up to rounding."""
     dv = 0.0
     for _ in range(int(k)):
         dv = (1.0 - theta) * v_in + theta * dv

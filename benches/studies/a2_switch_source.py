@@ -1,4 +1,4 @@
-"""Second source of a2_switch's charge: HOLD less OUT a cycle in the ratio deck, times C3 (doc/a2_switch.md, run S)."""
+"""Second source of a2_switch's charge: HOLD less OUT a cycle times C3 (doc/a2_switch.md, run S)."""
 import argparse
 import os
 import subprocess
@@ -55,7 +55,8 @@ def held_charge(ratio_base):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="ff_bcs_1v32")
+    parser.add_argument("--corner", default="ff_bcs_1v32",
+                        help="corner of the ratio and a2_switch decks, on the schematic (default ff_bcs_1v32)")
     parser.add_argument("--out", default="build/studies/a2_switch/source")
     args = parser.parse_args(argv)
     out = Path(args.out)

@@ -1,10 +1,4 @@
-"""bias_startup with bias_gen's start-up device XMS3 taken out, at all 17 corners (the listed miss
-of tests/test_bias_startup_miss.py, pending kascal:case:startup_branch).
-
-    python3 benches/studies/bias_nostart.py        # after make netlist; output under build/studies/bias_nostart
-
-Prints, for each corner, the figures the bench gives without the branch, or why it gave none.
-"""
+"""bias_startup without bias_gen's start-up device XMS3, at all 17 corners."""
 import concurrent.futures
 import os
 import sys
@@ -18,6 +12,8 @@ NAMES = ["bias_live_ua", "bias_final_ua", "bias_settle_us"]
 
 
 def main():
+    """Each corner's figures without the branch, or why it gave none; after make netlist. The listed
+    miss of tests/test_bias_startup_miss.py, pending kascal:case:startup_branch."""
     os.chdir(ROOT)
     pt = ota.point_of(ota.params_of(design.load("design/ota_miller.yaml")))
     runner = ota.Runner("build/studies/bias_nostart", os.cpu_count() or 2, "build/netlist", "schematics",

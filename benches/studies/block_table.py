@@ -1,14 +1,4 @@
-"""The corner table of doc/block_schematic.md: every row of the block at every corner, from signoff's
-values.csv (outside CI).
-
-    python3 benches/studies/block_table.py [SPEC_FOLDER]
-
-SPEC_FOLDER is the spec folder of `signoff run signoff/mismatch_amp.toml -D view=schematic -D gds=`
-(default build/signoff/mismatch_amp-schematic/spec). Prints one markdown table a group of rows, a
-line a corner in the specification's order; a row measured at fewer corners (supply_current, at
-tt_1v20) leaves the others '-'. A row of the groups with no value at any corner, a corner that is
-not the specification's, or a value printed twice stops it.
-"""
+"""The corner table of doc/block_schematic.md: each row of the block at each corner (outside CI)."""
 import sys
 import tomllib
 from pathlib import Path
@@ -32,6 +22,9 @@ GROUPS = [
 
 
 def table(values_csv):
+    """One markdown table a group, a line a corner in the specification's order; a row measured at
+    fewer corners (supply_current, at tt_1v20) reads '-' at the others. A row of the groups with no
+    value at any corner, a corner not the specification's, or a value printed twice raises."""
     got = {}
     for (row, where), value in values.read(values_csv).items():
         if where not in CORNERS:
@@ -58,6 +51,8 @@ def table(values_csv):
 
 
 def main():
+    """block_table.py [SPEC_FOLDER]: the spec folder of `signoff run signoff/mismatch_amp.toml -D
+    view=schematic -D gds=`."""
     spec = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/mismatch_amp-schematic/spec")
     try:
         print(table(spec / "values.csv"))

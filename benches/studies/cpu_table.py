@@ -1,16 +1,4 @@
-"""The CPU table of doc/runtime.md from the run folders of one `.ci/run` (outside CI).
-
-    python3 benches/studies/cpu_table.py BUILD_SIGNOFF [--total SECONDS] [--step NAME=SECONDS ...]
-                                         [--before BUILD_SIGNOFF --before-total SECONDS]
-
-BUILD_SIGNOFF is build/signoff of the run. Each tool that signoff starts writes one log, created
-when the tool gets its core and last written when it ends, so a log's span (last write less birth)
-is that run's time; ngspice, Magic, Netgen and KLayout run one thread each, on no more runs than
-cores, so the span is its CPU time. A nested signoff run (a fault's or a clean check's run.log
-beside its run/ folder) is a wrapper: only the tools inside it count. --total is the whole run's
-CPU (user + system, /usr/bin/time -v), for the share; --step adds a part timed apart (pytest);
---before prints an earlier run's parts beside.
-"""
+"""The CPU table of doc/runtime.md from the run folders of one `.ci/run` (outside CI)."""
 import argparse
 import datetime
 import re
@@ -59,8 +47,10 @@ def _when(text):
 
 
 def spans(paths):
-    """{path: seconds from birth to last write}. A file whose birth the file system does not keep,
-    or that ends before it begins, raises ValueError."""
+    """{path: seconds from birth to last write}. A tool's log is made when the tool gets its core and
+    last written when it ends; with one thread a tool and no more runs than cores, its span is that
+    run's CPU time. A file whose birth the file system does not keep, or that ends before it begins,
+    raises ValueError."""
     found = {}
     paths = [str(p) for p in paths]
     for start in range(0, len(paths), 500):
@@ -80,7 +70,8 @@ def spans(paths):
 
 
 def logs(folder):
-    """The tool logs of one configuration's folder, wrappers (run.log beside run/) left out."""
+    """The tool logs of one configuration's folder. A nested signoff run (a fault's or a clean check's
+    run.log beside its run/ folder) is a wrapper, left out: only the tools inside it count."""
     return sorted(p for p in folder.rglob("*.log") if not (p.name == "run.log" and (p.parent / "run").is_dir()))
 
 
@@ -155,9 +146,10 @@ def timed_of(build_signoff, steps=()):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("build_signoff", type=Path)
-    parser.add_argument("--total", type=float, help="the whole run's CPU seconds")
-    parser.add_argument("--step", action="append", default=[], help="NAME=SECONDS, a part timed apart")
+    parser.add_argument("build_signoff", type=Path, help="build/signoff of the run")
+    parser.add_argument("--total", type=float,
+                        help="the whole run's CPU seconds (user + system, /usr/bin/time -v), for the share")
+    parser.add_argument("--step", action="append", default=[], help="NAME=SECONDS, a part timed apart (pytest)")
     parser.add_argument("--before", type=Path, help="build/signoff of an earlier run, printed beside")
     parser.add_argument("--before-total", type=float, help="the earlier run's CPU seconds")
     args = parser.parse_args(argv)

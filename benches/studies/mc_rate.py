@@ -1,23 +1,4 @@
-"""Each row's miss rate over the mc deck's samples, with its binomial 95 % interval, and the normal-tail figure beside it.
-
-    python3 benches/studies/mc_rate.py SPEC_FOLDER [--samples N] [--corner ss_wcs_1v08] [--limits signoff/mismatch_amp.limits.toml]
-
-SPEC_FOLDER is the spec/ folder of `signoff sim signoff/mismatch_amp.toml mc --samples N` (`make
-mc-rate`): it holds mc/CORNER_sample_K/run.log for K = 1 .. N. Each sample is judged as the yield
-flag judges it (kascal.checks.yield_flag: the rows ota_gain, ota_ugf, ota_pm, supply_current and
-ratio_error of the locked limits file); a sample whose run did not finish, or whose figure for a row
-is missing or garbled, misses that row and is counted as unjudged.
-
-Prints, for each row and for all_pass (a sample that misses any row):
-- ROW_misses, ROW_rate_pct and the exact (Clopper-Pearson) 95 % interval ROW_low_pct, ROW_high_pct;
-- the mean, sigma (n - 1), least, most and skewness of the row's figure over the judged samples, and ROW_tail_pct, the share
-  of a normal law of that mean and sigma outside the row's limits: the second source of the rate.
-For all_pass also the chance that a draw of mc_yield's samples (the row's count and least share in
-the limits file: 40 and 0.9) fails the row, at the counted rate and at its interval's upper end.
-Exits 2 when the folder holds fewer than two samples, when a sample number is missing between 1 and
-the last, when --samples is given and the folder holds another count, or when the limits file
-cannot be read.
-"""
+"""Each row's miss rate over the mc deck's samples, its binomial 95 % interval and normal tail."""
 import argparse
 import math
 import sys
@@ -115,8 +96,11 @@ def samples(mc_folder, corner):
 
 
 def rates(runs, limits):
-    """{row: (misses, unjudged, [figures of the judged samples], [missed sample numbers])} and all_pass's."""
+    """{row: (misses, unjudged, [figures of the judged samples], [missed sample numbers])} and all_pass's,
+    each sample judged as the yield flag judges it. A sample whose run did not finish, or whose figure
+    for a row is missing or garbled, misses that row and is counted as unjudged."""
     table = {row: [0, 0, [], []] for row, *_ in limits}
+    # a sample that misses any row
     table["all_pass"] = [0, 0, [], []]
     for number, text in runs:
         figures = yield_flag.read_figures(text) if text is not None else {}
@@ -145,10 +129,12 @@ def rates(runs, limits):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("spec_folder")
+    ap.add_argument("spec_folder", help="the spec/ folder of `signoff sim signoff/mismatch_amp.toml mc --samples N` "
+                    "(make mc-rate), holding mc/CORNER_sample_K/run.log for K = 1 .. N")
     ap.add_argument("--samples", type=int, help="the count the run was asked for")
     ap.add_argument("--corner", default="ss_wcs_1v08")
-    ap.add_argument("--limits", default=yield_flag.LIMITS)
+    ap.add_argument("--limits", default=yield_flag.LIMITS,
+                    help="the locked limits file: the yield flag's rows, and mc_yield's count and least share")
     a = ap.parse_args(argv)
     try:
         try:
@@ -175,6 +161,7 @@ def main(argv=None):
         print("%s_low_pct = %.4g" % (row, 100 * low))
         print("%s_high_pct = %.4g" % (row, 100 * high))
         print("# %s missed in samples %s" % (row, " ".join(map(str, missed)) or "none"))
+        # the chance that a draw of mc_yield's samples fails that row, at the rate and at the upper end
         if row == "all_pass":
             print("draw_fails_pct = %.4g" % (100 * draw_fails(misses / n, draws, least)))
             print("draw_fails_high_pct = %.4g" % (100 * draw_fails(high, draws, least)))
@@ -187,6 +174,7 @@ def main(argv=None):
         print("%s_most = %.6g" % (names[row], max(values)))
         if sigma > 0:
             print("%s_skew = %.4g" % (names[row], skew(values)))
+            # a normal law of that mean and sigma outside the row's limits: the rate's second source
             print("%s_tail_pct = %.4g" % (row, 100 * normal_tail(mean, sigma, *bounds[row])))
     return 0
 

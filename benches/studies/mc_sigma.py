@@ -1,27 +1,4 @@
-"""The Monte Carlo's second source (issue 10, item 4): sigma of err_pct over the mc samples against the
-hand figure from the kit's cap_cmim mismatch.
-
-    python3 benches/studies/mc_sigma.py SPEC_FOLDER [--corner ss_wcs_1v08]
-
-SPEC_FOLDER is the spec/ folder of `signoff run signoff/mismatch_amp.toml -D view=schematic -D gds=`
-(or of `signoff sim ... mc --samples N` beside a run of the sense rows): it holds mc/CORNER_sample_N/run.log
-and values.csv.
-
-Hand figure:
-- the kit draws one mismatch a cap_cmim instance, sigma(C)/C = S_rel / sqrt(w l / um2), with S_rel the
-  relative sigma of cap_carea_mm in capacitors_mod_mismatch.lib (agauss(1, 0.01, 1): 1 %);
-- C1 and C2 are N1 and N2 such instances in schematics/cap_cc8.spice, so
-  sigma(C2/C1) = sigma(C)/C x sqrt(1/N1 + 1/N2);
-- err_pct = 100 dV10 / (10 V_IN), and dV10/V_IN moves by -G per unit of theta, G read off the sense
-  rows at the same corner, G = (dv10_0995 - dv10_1005) / 0.01 (closed form: 10), so
-  sigma(err_pct) = 10 G sigma(C2/C1) (in %, with sigma(C2/C1) as a fraction).
-The switches and OTAs add their own spread on top, so the Monte Carlo may read a little over it.
-
-Prints the mean and sigma (n - 1) of each figure of the samples, the hand figure, their ratio and
-agree = 1 when the ratio lies within 1/1.4 .. 1.4 (a factor 2 either way, a swapped or lost slope, is
-outside; a sigma from 40 samples carries 11 % standard error, so the band is three of those).
-Exits 1 when they disagree, 2 when an input is missing or cannot be read.
-"""
+"""The Monte Carlo's second source (issue 10, item 4): sigma of err_pct against the hand figure."""
 import argparse
 import math
 import os
@@ -35,6 +12,7 @@ from kascal.stats import mean_sigma  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 FIGURES = ["err_pct", "a1_vos_mv", "ota_vos_mv", "dv10_v", "gain_db", "ugf_hz", "pm_deg", "idd_ua"]
+# three standard errors of a 40-sample sigma (11 % each); a factor 2, a swapped or lost slope, falls outside
 BAND = 1.4
 KIT_LIB = "ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib"
 
@@ -105,7 +83,9 @@ def samples(mc_folder, corner):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("spec_folder")
+    ap.add_argument("spec_folder", help="the spec/ folder of `signoff run signoff/mismatch_amp.toml -D view=schematic "
+                    "-D gds=` (or of `signoff sim ... mc --samples N` beside a run of the sense rows), holding "
+                    "mc/CORNER_sample_N/run.log and values.csv")
     ap.add_argument("--corner", default="ss_wcs_1v08")
     ap.add_argument("--kit-lib", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_LIB))
     ap.add_argument("--array", default=str(ROOT / "schematics" / "cap_cc8.spice"))
@@ -128,11 +108,13 @@ def main(argv=None):
         m, s = mean_sigma([r[name] for r in runs])
         print("%s_mean = %.6g" % (name, m))
         print("%s_sigma = %.6g" % (name, s))
+    # one mismatch draw a cap_cmim instance; err_pct = 100 dV10 / (10 V_IN), dV10 / V_IN moves -G a unit of theta
     sigma_unit = s_rel / math.sqrt(area)
     sigma_theta = sigma_unit * math.sqrt(1.0 / n1 + 1.0 / n2)
     hand = 10 * g * sigma_theta
     measured = mean_sigma([r["err_pct"] for r in runs])[1]
     ratio = measured / hand
+    # the switches and OTAs add their own spread: the Monte Carlo may read a little over the hand figure
     agree = 1 / BAND <= ratio <= BAND
     print("sigma_unit_pct = %.6g" % (100 * sigma_unit))
     print("sigma_theta_pct = %.6g" % (100 * sigma_theta))

@@ -1,7 +1,5 @@
-* nmos_gds: output conductance of sg13_lv_nmos against length at a fixed W/L of 4 (doc/ota_sizing.md,
-* run H2): why the OTA's second stage has a cascoded sink. Gate at 0.45 V, drain at 0.6 V, tt, 27 C.
+* nmos_gds: output conductance of sg13_lv_nmos against length at W/L 4 (doc/ota_sizing.md, run H2)
 * Run from a folder holding the kit's .spiceinit, with PDK=ihp-sg13g2 (make studies does).
-* Prints id_ua_lL, gds_per_id_lL (1/V) and intrinsic_gain_lL (gm/gds) for L = 0u5, 1u, 2u, 4u.
 .lib cornerMOSlv.lib mos_tt
 .temp 27
 Vg g 0 0.45

@@ -1,16 +1,4 @@
-"""Figures of doc/ota_layout.md (issue 11), from the project's root:
-
-    python3 benches/studies/ota_layout.py hand    # UGF = gm1 / (2 pi Cc) beside the extracted bench;
-                                                  # Cc extracted (wiring included) beside the drawn units
-    python3 benches/studies/ota_layout.py table   # every OTA row at every corner, extracted beside schematic,
-                                                  # from the spec/values.csv of the two sign-off variants
-    python3 benches/studies/ota_layout.py picture # doc/img/ota_miller.png and bias_gen.png from build/gds/
-
-`hand` runs `signoff extract` and `signoff sim` (tt_1v20, extracted and --schematic) and the
-sizing study's ota_op deck for gm1 at tt_1v20 on the schematic (extracted devices are renumbered,
-so no device probe reaches them). `table` reads build/signoff/mismatch_amp-layout/ and
-build/signoff/mismatch_amp-schematic/, which `make signoff` writes. Outputs go under build/studies/.
-"""
+"""Figures of doc/ota_layout.md (issue 11), from the root: ota_layout.py hand|table|picture."""
 import math
 import re
 import subprocess
@@ -52,6 +40,8 @@ def sim_figure(out, bench, name, corner, schematic):
 
 
 def gm1_us(corner="tt_1v20"):
+    """gm1 from the sizing study's ota_op deck on the schematic: extracted devices are renumbered, so no
+    device probe reaches them."""
     from kascal.sizing import ota
 
     pt = ota.point_of(ota.params_of(design.load(ROOT / "design" / "ota_miller.yaml")))
@@ -64,6 +54,8 @@ def gm1_us(corner="tt_1v20"):
 
 
 def hand():
+    """UGF = gm1 / (2 pi Cc) beside ota_ac at tt_1v20, extracted and on the schematic; Cc extracted
+    (wiring included) beside the drawn units."""
     run(["signoff", "extract", CONFIG, "ota_miller"])
     text = (ROOT / "build" / "extracted" / "ota_miller.spice").read_text()
     dev_f, wire_f = extracted.capacitance_between(text, "cz", "out")
@@ -103,7 +95,8 @@ def worst(row, by_corner):
 
 def table(layout="build/signoff/mismatch_amp-layout/spec/values.csv",
           schematic="build/signoff/mismatch_amp-schematic/spec/values.csv"):
-    """Two tables, a line a corner: each row extracted (ext) beside the schematic (sch)."""
+    """Two tables, a line a corner: each row extracted (ext) beside the schematic (sch), from the two
+    variants of `make signoff`."""
     lay, sch = values(ROOT / layout), values(ROOT / schematic)
     corners = [w for (r, w) in lay if r == "ota_gain"]
     for group in (ROWS[:4], ROWS[4:]):
@@ -127,7 +120,7 @@ def table(layout="build/signoff/mismatch_amp-layout/spec/values.csv",
 
 
 def picture(cells=("ota_miller", "bias_gen"), side=800):
-    """A picture of each layout with the kit's layer colours, every level of hierarchy shown."""
+    """doc/img/CELL.png from build/gds/, with the kit's layer colours, every level of hierarchy shown."""
     import os
 
     import klayout.db as db

@@ -1,11 +1,5 @@
-* ota_op: operating point of ota_miller biased from bias_gen as in ota_ac, for the sizing report
-* (design review R4): V_DS - V_DSAT of the tail and of the devices that set the gain, and the
-* bias voltages. Device probes need the schematic (signoff renumbers extracted devices), so this
-* deck is run by kascal.sizing.ota on the schematic only, never by signoff.
-* Prints, in mV: tail_headroom_mv (XM5), pair_headroom_mv (XM2), sink_headroom_mv (XM7),
-* cascode_headroom_mv (XM8), load_headroom_mv (XM4, V_SD - V_DSAT), stage2_headroom_mv (XM6),
-* and nbias_v, vcas_v, tail_v, out_v in volts; gm_pair_us (XM2) and gm_stage2_us (XM6) in uS for
-* the hand unity-gain frequency gm1 / (2 pi Cc) of doc/ota_sizing_figures.md.
+* ota_op: operating point of ota_miller biased from bias_gen as in ota_ac, for the sizing report (design review R4)
+* Schematic only, run by kascal.sizing.ota, never by signoff: signoff renumbers extracted devices.
 
 .param vcm = 0.65
 

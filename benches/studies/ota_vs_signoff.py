@@ -1,13 +1,4 @@
-"""The sizing study's predicted figures against `signoff sim` of the chosen point (architecture 5.4).
-
-    python3 benches/studies/ota_vs_signoff.py [--out build/studies/ota_vs_signoff]
-
-Runs `signoff sim signoff/mismatch_amp.toml BENCH --corner C --schematic` for ota_ac and loop at
-the study's hard corners, and the 40-sample Monte Carlo at ss_wcs_1v08, on the netlists that
-`make netlist` writes from the annotated schematics. Compares each figure with `best` in
-design/ota_miller.yaml and the yield with the study's. Prints one line a figure and exits
-non-zero when a figure differs by more than 1e-4 relative, or a run or figure is missing.
-"""
+"""The sizing study's figures against `signoff sim` of the chosen point (architecture 5.4)."""
 import argparse
 import os
 import subprocess
@@ -19,6 +10,7 @@ sys.path.insert(0, ROOT)
 from kascal import figures  # noqa: E402
 from kascal.sizing import design, ota  # noqa: E402
 
+# relative; a larger difference, or a run or figure missing, fails
 TOL = 1e-4
 
 
@@ -54,8 +46,10 @@ def compare(predicted, measured):
 
 
 def main(argv=None):
+    """ota_ac and loop at the study's hard corners and its 40 seeds at ss_wcs_1v08, on the netlists of
+    make netlist, against `best` and the yield in design/ota_miller.yaml."""
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("--out", default="build/studies/ota_vs_signoff")
+    ap.add_argument("--out", default="build/studies/ota_vs_signoff", help="folder of the signoff sim runs")
     args = ap.parse_args(argv)
     data = design.load(os.path.join(ROOT, "design", "ota_miller.yaml"))
     best = data["best"]["hard_corners"]

@@ -1,23 +1,4 @@
-"""Where the block's dV10 at theta = 1 comes from, and how far the solver's tolerances move it
-(doc/ratio.md; architecture 1.5 asks a miss of the resolve rows to be printed with its parts).
-
-    python3 benches/studies/ratio_study.py parts RUN_FOLDER [--out build/studies/ratio_study]
-    python3 benches/studies/ratio_study.py tolerance RUN_FOLDER [--out build/studies/ratio_study]
-
-RUN_FOLDER is one corner of the ratio bench as signoff ran it (it holds run.sp and cells.spice,
-e.g. build/signoff/mismatch_amp-schematic/spec/ratio/sf_bcs_1v08). Each variant is a copy of that
-deck run by its own ngspice process, one after the other.
-- parts: the deck as it is, and with the transmission gates of one group replaced by an ideal
-  switch (100 ohm on, 1e14 ohm off, closed while its clk is above VDD/2; no charge, no dummy):
-  the X switch (XSX), A2's summing-node switch (XSA2), the seven plate switches (XS1V .. XS3H).
-  A group whose ideal switch takes dV10 to near zero is where the error comes from. Prints
-  dv10_mv_as_drawn, dv10_mv_ideal_x, dv10_mv_ideal_a2, dv10_mv_ideal_plates.
-- tolerance: the deck with its .option line set to ngspice's default reltol (1e-3), to the deck's
-  own (1e-4), to 1e-5, and to 1e-4 with chgtol 1e-16 (the default is 1e-14 C, ten times the
-  charge the rows care about); and the deck's with a 1 ns step ceiling in place of its own (10 ns
-  since doc/runtime.md run P1, 2 ns at doc/ratio.md run R3). Prints dv10_mv_VARIANT for each.
-A study for a document, not a check: it exits 1 only on a run it cannot read.
-"""
+"""Where dV10 at theta = 1 comes from, and how far the tolerances move it (doc/ratio.md)."""
 import argparse
 import re
 import subprocess
@@ -37,6 +18,7 @@ Sw a b clk th swideal
 .model swideal sw vt=0 vh=0 ron=100 roff=1e14
 .ends tg_ideal
 """
+# the X switch, A2's summing-node switch, the seven plate switches XS1V .. XS3H
 GROUPS = (("as_drawn", None), ("ideal_x", r"XSX"), ("ideal_a2", r"XSA2"), ("ideal_plates", r"XS[123][A-Z]"))
 
 
@@ -50,11 +32,13 @@ def with_ideal(cells, pattern):
     return text + IDEAL
 
 
+# ngspice's default chgtol, 1e-14 C, is ten times the charge the rows care about
 TOLERANCES = (("reltol_1e-3", ".option reltol=1e-3", None), ("reltol_1e-4", None, None),
               ("reltol_1e-5", ".option reltol=1e-5", None),
               ("reltol_1e-4_chgtol_1e-16", ".option reltol=1e-4 chgtol=1e-16", None),
               ("reltol_1e-4_step_1n", None, "1n"))
 DECK_OPTION = re.compile(r"^\.option reltol=1e-4$", re.M)
+# the deck's step ceiling: 10 ns since doc/runtime.md run P1, 2 ns at doc/ratio.md run R3
 DECK_TRAN = re.compile(r"^tran 0\.5n 10\.5u 0 10n$", re.M)
 
 
@@ -71,6 +55,7 @@ def with_options(deck, option, step):
 
 
 def run(folder, deck, cells, env):
+    """dV10 of one variant, in an ngspice process of its own."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells)
     (folder / "run.sp").write_text(deck)
@@ -80,9 +65,16 @@ def run(folder, deck, cells, env):
 
 
 def main():
+    """A study for a document, not a check: it exits 1 only on a run it cannot read. Architecture 1.5
+    asks a miss of the resolve rows to be printed with its parts."""
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("study", choices=["parts", "tolerance"])
-    parser.add_argument("run_folder")
+    parser.add_argument("study", choices=["parts", "tolerance"],
+                        help="parts: the deck as drawn, and with the switches of one group ideal (100 ohm on, "
+                        "1e14 ohm off, no charge, no dummy): a group whose ideal switch takes dV10 near zero is "
+                        "where the error comes from. tolerance: reltol 1e-3 (ngspice's default), 1e-4 (the deck's), "
+                        "1e-5, 1e-4 with chgtol 1e-16, and a 1 ns step ceiling")
+    parser.add_argument("run_folder", help="one corner of the ratio bench as signoff ran it, holding run.sp and "
+                        "cells.spice, such as build/signoff/mismatch_amp-schematic/spec/ratio/sf_bcs_1v08")
     parser.add_argument("--out", default="build/studies/ratio_study")
     args = parser.parse_args()
     source = Path(args.run_folder)

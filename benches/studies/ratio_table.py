@@ -1,14 +1,4 @@
-"""The tables of doc/ratio.md from one signoff run of the block (outside CI).
-
-    python3 benches/studies/ratio_table.py [SPEC_FOLDER]
-
-SPEC_FOLDER is the spec folder of `signoff run signoff/mismatch_amp.toml -D view=schematic -D gds=`
-(default build/signoff/mismatch_amp-schematic/spec). It reads each corner's ratio/CORNER/run.log,
-theta/CORNER/command.log, resolve/CORNER/command.log and
-supply/CORNER/run.log and prints, as markdown: the rows' figures at
-every corner beside the closed form (kascal.theory), and dV_k / V_IN at tt_1v20 beside the closed
-form and the paper's simulated table. A figure missing from a log stops it.
-"""
+"""The tables of doc/ratio.md from one signoff run of the block (outside CI)."""
 import sys
 import tomllib
 from pathlib import Path
@@ -34,6 +24,9 @@ def read(path, names):
 
 
 def main():
+    """ratio_table.py [SPEC_FOLDER], the spec folder of `signoff run signoff/mismatch_amp.toml -D
+    view=schematic -D gds=`: the rows at every corner beside the closed form (kascal.theory), and
+    dV_k / V_IN at tt_1v20 beside the closed form and the paper's table. A figure missing stops it."""
     spec = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/mismatch_amp-schematic/spec")
     print("| corner | err_pct (%) | dV10 at theta = 1 (mV) | dv10_0995 (V/V) | vs closed form (%) "
           "| dv10_1005 (V/V) | vs closed form (%) | dv10_0999 (V/V) | dv10_1001 (V/V) | idd (uA) |")

@@ -1,4 +1,4 @@
-"""The supply case of architecture 1.5 (design review R25): x_switch, a2_switch and ratio with the supplies through a package."""
+"""The supply case of architecture 1.5 (design review R25): the block's decks through a package."""
 import argparse
 import os
 import subprocess

@@ -1,16 +1,11 @@
-* tg_hand_op.inc: single-device operating points for the hand calculations of doc/tgate.md (run E),
-* included by tg_hand_tt_1v20.sp and tg_hand_ss_1v08.sp, which set the MOS corner, {vdd} and {nf},
-* the fingers a side of the switch (tg_4_10: 2, tg_12_30: 6). One finger each, as the schematic's:
-* NMOS w 2 um, PMOS w 5 um, L 0.13 um; the figures for the whole switch multiply by nf in .control.
-* kp from a deep-triode point with the source on its rail, |V_GS| = 0.8 V, V_DS 1 mV:
-*   kp = g_ds / ((W/L) (|V_GS| - V_T)), W the whole switch's.
-* V_T and g_ds at the switch's own bias: gate on its rail, source and drain at VCM = 0.65 V
-* (drain 1 mV away), body on its rail.
+* tg_hand_op.inc: single-device operating points for the hand calculations of doc/tgate.md (run E)
+* Its deck sets the MOS corner, {vdd} and {nf}, the fingers a side (tg_4_10 2, tg_12_30 6).
 
 .param vcm = 0.65
+* one finger, as the schematic's; .control multiplies by nf
 .param wn = 2u wp = 5u lg = 0.13u
 
-* deep triode, |V_GS| = 0.8 V
+* deep triode for kp: |V_GS| = 0.8 V, V_DS 1 mV, source on its rail
 Vgk gk 0 dc 0.8
 Vdk dk 0 dc 1m
 XNk dk gk 0 0 sg13_lv_nmos w={wn} l={lg} ng=1 m=1
@@ -25,7 +20,7 @@ Vpwn pwn 0 dc {wn}
 Vpwp pwp 0 dc {wp}
 Vplg plg 0 dc {lg}
 
-* the switch's bias
+* the switch's bias: gate and body on their rails, drain 1 mV from VCM
 Vvdd vdd 0 dc {vdd}
 Vs s 0 dc {vcm}
 Vd d 0 dc {vcm + 1m}

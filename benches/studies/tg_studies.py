@@ -1,17 +1,4 @@
-"""Makes runs D, E, F and G of doc/tgate.md (the transmission-gate studies); prints `name = value`.
-
-    python3 benches/studies/tg_studies.py hand    run E: tg_hand_tt_1v20.sp, tg_hand_ss_1v08.sp (kit models only)
-    python3 benches/studies/tg_studies.py sens    run D: tg_inject's extracted decks at five corners, edge time
-                                                  or clkb's edge moved against clk's
-    python3 benches/studies/tg_studies.py fine    run F: tg_ron's extracted deck at ss_wcs_1v08, Vc in 0.5 mV steps
-    python3 benches/studies/tg_studies.py fault   run G: tg_inject at 17 corners on a copy of HEAD with
-                                                  tests/faults/tg_dummy_full_size.patch applied
-
-Run from the project's root after `make gds`; everything lands under build/studies/tg/. D and F take
-the decks that `signoff sim` writes and run them again with one edit each, in their own folders,
-with the start-up file signoff wrote for them; the unedited deck must give signoff's figures again.
-An edit that does not match exactly once, an ngspice error or a missing figure stops the study.
-"""
+"""Runs D to G of doc/tgate.md, from the root after make gds: tg_studies.py hand|sens|fine|fault."""
 import os
 import re
 import shutil
@@ -86,7 +73,7 @@ def signoff_sim(bench, corners, out):
 
 
 def rerun(base, name, change, names):
-    """base's run.sp with one change, in base/name/; returns its figures."""
+    """base's run.sp with one change, in base/name/ with the start-up file signoff wrote; returns its figures."""
     folder = base / name
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(base / "cells.spice", folder / "cells.spice")
@@ -98,6 +85,7 @@ def rerun(base, name, change, names):
 
 
 def sens():
+    """Run D: tg_inject's extracted decks at five corners, the edge time or clkb's edge moved against clk's."""
     out = OUT / "sens"
     signoff_sim("tg_inject", SENS_CORNERS, out)
     jobs = [(c, v) for c in SENS_CORNERS for v in SENS_VARIANTS]
@@ -113,6 +101,7 @@ def sens():
 
 
 def fine():
+    """Run F: tg_ron's extracted deck at ss_wcs_1v08, Vc in 0.5 mV steps."""
     out = OUT / "fine"
     signoff_sim("tg_ron", ["ss_wcs_1v08"], out)
     got = rerun(out / "spec/tg_ron/ss_wcs_1v08", "fine", FINE, FINE_FIGURES)
@@ -121,6 +110,7 @@ def fine():
 
 
 def hand():
+    """Run E: tg_hand_tt_1v20.sp and tg_hand_ss_1v08.sp, the kit's models only."""
     out = OUT / "hand"
     out.mkdir(parents=True, exist_ok=True)
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
@@ -135,6 +125,7 @@ def hand():
 
 
 def fault():
+    """Run G: tg_inject at 17 corners on a copy of HEAD with tests/faults/tg_dummy_full_size.patch applied."""
     out = OUT / "fault"
     if out.exists():
         shutil.rmtree(out)

@@ -1,17 +1,4 @@
-"""The second method for the theta editor (architecture 1.4 and 5.4, design review R13).
-
-    python3 benches/studies/theta_parallel.py RUN_FOLDER [--out build/studies/theta_parallel]
-
-RUN_FOLDER is the folder of one corner of `signoff sim signoff/mismatch_amp.toml theta --corner C
---schematic` (or of the extracted view): it holds header.spice and cells.spice, the header and
-the netlist signoff gave kascal.bench.theta. At theta 0.995 and 1.005 this runs, in one ngspice
-process, (a) the editor's deck (C2's units widened or narrowed) and (b) the unedited netlist with
-an ideal capacitor of the editor's printed change of C2 between x and c2b, in parallel with C2.
-Both carry the same charge per volt, so dv10 must agree within 0.5 %; a larger difference means
-the editor did not make the change it prints. Prints dv10_edit_TTTT, dv10_parallel_TTTT (V/V),
-diff_pct_TTTT and the verdict, and exits 1 where a difference is over the limit, on an ngspice
-error or on an input it cannot read.
-"""
+"""The second method for the theta editor (architecture 1.4 and 5.4, design review R13)."""
 import argparse
 import os
 import re
@@ -23,6 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from kascal.bench import theta as editor  # noqa: E402
 
 THETAS = (("0995", 0.995), ("1005", 1.005))
+# the edit and the parallel capacitor carry the same charge per volt: a larger difference means
+# the editor did not make the change it prints
 LIMIT_PCT = 0.5
 PLATES = ("x", "c2b")
 OUT = Path("build/studies/theta_parallel")
@@ -59,7 +48,8 @@ def worst_pct(diffs):
 
 
 def decks(netlist_text, header):
-    """[(tag, deck text)] for the edited and the parallel run at each theta."""
+    """[(tag, deck text)] at each theta: the editor's deck (C2's units widened or narrowed), and the
+    unedited netlist with an ideal capacitor of the editor's printed change of C2 beside C2."""
     netlist = editor.parse(netlist_text)
     leaves = editor.flatten(netlist)
     editor.check_units(editor.c2_units(leaves))
@@ -112,7 +102,9 @@ def study(run_folder, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    parser.add_argument("run_folder")
+    parser.add_argument("run_folder", help="one corner of `signoff sim signoff/mismatch_amp.toml theta --corner C "
+                        "--schematic` (or of the extracted view), holding the header.spice and cells.spice that "
+                        "signoff gave kascal.bench.theta")
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args(argv)
     try:

@@ -1,15 +1,4 @@
-"""A bench's transient at another setting against the one it ran with, on one corner's run folder (outside CI).
-
-    python3 benches/studies/tran_step.py RUN_FOLDER SPICE_FOLDER --tran "tran 0.5n 10.5u 0 2n" [--out DIR]
-
-RUN_FOLDER is spec/BENCH/CORNER of a signoff run or `signoff sim`: its run.sp, or for the command
-benches theta and resolve its deck_TAG.sp files. SPICE_FOLDER is that run's spice/ folder (its
-.spiceinit). Each deck runs as it ran and with its one tran line replaced; the figures of ROWS are
-printed for both, with the CPU seconds and time points of each run. A figure may move by a tenth
-of its row's margin (the smaller of the two runs' margins, limits from
-signoff/mismatch_amp.limits.toml and the project's own rows), and a row missed in one run must be
-missed in the other: exit 1 where one moves more or is missing, 2 on an input it can't read.
-"""
+"""A bench's transient at another tran line against the one it ran with, on one corner's run."""
 import argparse
 import os
 import re
@@ -36,6 +25,7 @@ ROWS = {
                  ("lead_a2_ps", "drv_lead_a2")],
 }
 TRAN = re.compile(r"^tran\s.*$", re.M)
+# of the smaller of the two runs' margins; a row missed in one run must be missed in the other
 SHARE = 0.1
 
 
@@ -118,9 +108,10 @@ def run(deck_text, folder, spice, run_folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("run_folder", type=Path)
-    parser.add_argument("spice", type=Path)
-    parser.add_argument("--tran", required=True, help="the other tran line")
+    parser.add_argument("run_folder", type=Path, help="spec/BENCH/CORNER of a signoff run or `signoff sim`: its "
+                        "run.sp, or the command benches' deck_TAG.sp files")
+    parser.add_argument("spice", type=Path, help="that run's spice/ folder (its .spiceinit)")
+    parser.add_argument("--tran", required=True, help='the other tran line, such as "tran 0.5n 10.5u 0 2n"')
     parser.add_argument("--out", type=Path, default=Path("build/studies/tran_step"))
     args = parser.parse_args(argv)
     bench = args.run_folder.resolve().parent.name

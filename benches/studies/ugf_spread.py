@@ -1,22 +1,4 @@
-"""Each device group's share of sigma(ugf_hz) under mismatch at ss_wcs_1v08, and the hand figure beside it; prints `name = value`.
-
-    python3 benches/studies/ugf_spread.py groups MC_RUN [--samples 200] [--out DIR] [--jobs N]
-    python3 benches/studies/ugf_spread.py hand MC_RUN [--out DIR]
-
-MC_RUN is the --out folder of a `signoff sim ... mc --samples N` run (`make mc-rate`'s schematic
-run): spice/.spiceinit is the start-up file signoff wrote, and spec/mc/ss_wcs_1v08_sample_K holds
-sample K's deck (the kit's mismatch sections, the corner, `.option seed=K`) and its cells.
-For each sample K, groups writes benches/ota_ac.sp (the bench of row ota_ugf) under sample K's
-header, once for each group with the mismatch of every other device of ota_miller and bias_gen
-switched off (mm_ok=0), once with all (group all) and once with none (group none), and prints
-x_core, the slope of ln ugf_hz on ln idd_ota_ua over the core group's samples. hand runs
-group none's operating point at sample 1 and forms sigma(ugf_hz) of the bias core and of the
-mirrors from the kit's mismatch parameters, with x = d ln ugf / d ln I from the crossing of the
-OTA's small-signal model (doc/ota_sizing.md gives the derivation), and holds x and the core's
-sigma(ugf_hz) to run G2 within 30 %.
-An edit that does not match, a device in no group or in two, an ngspice error, a missing figure
-or a hand figure outside 30 % of run G2 stops the study.
-"""
+"""Each device group's share of sigma(ugf_hz) under mismatch at ss_wcs_1v08, and the hand figure."""
 import argparse
 import math
 import os
@@ -383,8 +365,13 @@ def hand(mc_run, out):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("mode", choices=["groups", "hand"])
-    ap.add_argument("mc_run")
+    ap.add_argument("mode", choices=["groups", "hand"],
+                    help="groups: benches/ota_ac.sp under each sample's header, with the mismatch (mm_ok) of "
+                    "every device of ota_miller and bias_gen outside one group switched off, and with all and "
+                    "none; hand: sigma(ugf_hz) of the bias core and the mirrors from group none's operating "
+                    "point at sample 1 and the kit's mismatch, held to run G2 within 30 %%")
+    ap.add_argument("mc_run", help="the --out folder of a `signoff sim ... mc --samples N` run (make mc-rate's "
+                    "schematic run), holding spice/.spiceinit and spec/mc/ss_wcs_1v08_sample_K")
     ap.add_argument("--samples", type=int, default=200)
     ap.add_argument("--out", default="build/studies/ugf_spread")
     ap.add_argument("--jobs", type=int, default=os.cpu_count())

@@ -1,13 +1,4 @@
-"""Every row's figures of two signoff runs side by side, each move against a tenth of its row's margin (outside CI).
-
-    python3 benches/studies/values_moved.py BEFORE/spec/values.csv AFTER/spec/values.csv [ROW=OLD_ROW ...]
-
-The values.csv files are signoff's, one line a row and corner (or Monte Carlo statistic). For each
-row with a limit, prints the largest move over the places both runs share, at that place, against a
-tenth of the row's margin there (tran_step.judge: the smaller margin of the two; a row missed in one
-run only fails). ROW=OLD_ROW pairs a renamed row with its name in BEFORE. Exits 1 where a move is
-larger, or where a row or a place is in one file only; 2 on a file it can't read.
-"""
+"""Each row's move between two values.csv files: values_moved.py BEFORE AFTER [ROW=OLD_ROW ...]."""
 import importlib.util
 import sys
 from pathlib import Path
@@ -22,7 +13,9 @@ _spec.loader.exec_module(tran_step)
 
 
 def compare(before, after, bounds, renamed=None):
-    """[(text, within)] a row: its largest move against a tenth of its margin there."""
+    """[(text, within)] a row: its largest move over the places both runs share (a corner or Monte Carlo
+    statistic), against a tenth of its margin there (tran_step.judge); a row or a place in one run only
+    fails. RENAMED pairs a row with its name in BEFORE (ROW=OLD_ROW)."""
     renamed = renamed or {}
     out = []
     gone = {row for row, _ in before} - {row for row, _ in after} - set(renamed.values())

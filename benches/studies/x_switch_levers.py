@@ -1,20 +1,4 @@
-"""Makes runs N, L, C and T of doc/x_switch.md: the X switch's charge in the block against its levers; prints `name = value`.
-
-    python3 benches/studies/x_switch_levers.py numerics   run N: tt_1v20, schematic: reltol and step ceiling
-    python3 benches/studies/x_switch_levers.py levers     run L: every lever at tt_1v20, ss_wcs_1v08, ff_bcs_1v32, schematic
-    python3 benches/studies/x_switch_levers.py cap        run C: no CA and CA as an ideal capacitor of 0.1 to 0.3 pF,
-                                                          17 corners, schematic and layout variant
-    python3 benches/studies/x_switch_levers.py profile    run T: the cycle window ended early, 1.96 to 2.2 us, at
-                                                          tt_1v20 and ff_bcs_1v32, schematic
-    (each takes --out DIR, default build/studies/x_switch/MODE, and --jobs N)
-
-Runs `signoff sim signoff/mismatch_amp.toml x_switch` (with --schematic for the schematic), then each
-deck again with one change, in its own folder with the start-up file signoff wrote: the deck (run.sp)
-or the netlists it includes (cells.spice) edited, nothing else. Every lever is taken from the block as
-it was before CA (variant no_ca: CA's line removed), so that each shows what it alone does. The
-unedited deck must give signoff's figures again. An edit that does not match exactly once, an ngspice
-error or a missing figure stops the study. Prints FIGURE_VARIANT_CORNER[_VIEW] = value.
-"""
+"""Runs N, L, C and T of doc/x_switch.md: the X switch's charge in the block against its levers."""
 import argparse
 import importlib.util
 import os
@@ -95,6 +79,7 @@ def lead(length):
     return [("cells.spice", line, line.replace("lg=1u", "lg=%gu" % length)) for line in DELAY]
 
 
+# each lever from the block before CA (no_ca: CA's line removed), so that each shows what it alone does
 LEVERS = {
     "bench": [],
     "no_ca": NO_CA,
@@ -149,6 +134,7 @@ def figures(text):
 
 
 def rerun(base, name, edits):
+    """base's run.sp or cells.spice edited, nothing else, in base/name/ with the start-up file signoff wrote."""
     folder = base / name
     folder.mkdir(parents=True, exist_ok=True)
     files = {f: (base / f).read_text() for f in ("run.sp", "cells.spice")}
@@ -178,8 +164,12 @@ def simulate(variants, corners, view, out, jobs):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("mode", choices=sorted(MODES))
-    parser.add_argument("--out")
+    parser.add_argument("mode", choices=sorted(MODES),
+                        help="on the schematic: numerics (run N), reltol and step ceiling at tt_1v20; levers "
+                        "(run L), every lever at tt_1v20, ss_wcs_1v08 and ff_bcs_1v32; cap (run C), no CA and CA as "
+                        "an ideal capacitor of 0.1 to 0.3 pF at 17 corners, also in the layout variant; profile "
+                        "(run T), the cycle window ended early, 1.96 to 2.2 us, at tt_1v20 and ff_bcs_1v32")
+    parser.add_argument("--out", help="default build/studies/x_switch/MODE")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     args = parser.parse_args(argv)
     variants, corners, views = MODES[args.mode]

@@ -1,16 +1,4 @@
-"""The tables of doc/x_switch.md from signoff runs of the block (outside CI).
-
-    python3 benches/studies/x_switch_table.py BEFORE_SPEC SCHEMATIC_SPEC LAYOUT_SPEC NO_CA_LOG
-
-BEFORE_SPEC is the schematic variant's spec folder of a run before CA (ratio and resolve only);
-SCHEMATIC_SPEC and LAYOUT_SPEC are those of `signoff run signoff/mismatch_amp.toml -D view=schematic
--D gds=` and `signoff run signoff/mismatch_amp.toml` after it. Prints, as markdown, per corner: dV10
-at theta = 1 before and after, the charge on X in both views, the zero-input run, the resolve
-figures; then the counts of the resolve rows met, ratio_error's worst and the second source at
-tt_1v20 (the block's dV a cycle times C1 against the bench's charge), before CA from NO_CA_LOG (the
-bench's log at tt_1v20 with CA removed, run C of benches/studies/x_switch_levers.py) and after. A
-figure missing from a log stops it.
-"""
+"""Tables of doc/x_switch.md: x_switch_table.py BEFORE_SPEC SCHEMATIC_SPEC LAYOUT_SPEC NO_CA_LOG."""
 import importlib.util
 import sys
 from pathlib import Path
@@ -29,6 +17,8 @@ def resolve(spec, corner):
 
 
 def table(before, schematic, layout):
+    """A line a corner: dV10 at theta = 1 before and after, the charge on X in both views, the
+    zero-input run, the resolve figures; then the resolve rows met and ratio_error's worst."""
     print("| corner | dV10 before (mV) | dV10 after (mV) | err_pct after (%) | q_x schematic (fC) | q_x layout (fC) "
           "| dV10 at V_IN = 0 (mV) | err_cal_pct (%) | dv10_0999 (V/V) | dv10_1001 (V/V) |")
     print("|---|---|---|---|---|---|---|---|---|---|")
@@ -70,6 +60,9 @@ def second_source(when, spec, bench_log):
 
 
 def main(argv):
+    """BEFORE_SPEC: the schematic variant's spec folder of a run before CA (ratio and resolve only);
+    SCHEMATIC_SPEC and LAYOUT_SPEC: those of both variants of `signoff run signoff/mismatch_amp.toml`
+    after it; NO_CA_LOG: the x_switch bench's log at tt_1v20 without CA (x_switch_levers.py, run C)."""
     if len(argv) != 4:
         print(__doc__)
         return 2

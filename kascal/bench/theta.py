@@ -1,12 +1,4 @@
-"""theta: the mismatch amplifier with C2 set to theta x C1 by a netlist edit (architecture 1.4).
-
-C2's units (every m=1 cap_cmim on c2b and its extracted pieces c2b__*, design review R1, R9) get
-the w that makes each exactly theta times its own by the kit's area and perimeter terms at the
-run's cap corner (R13); the wiring stays as it is. `python3 -m kascal.bench.theta` runs the sense
-thetas 0.995 and 1.005 in one ngspice process; `python3 -m kascal.bench.resolve` runs 0.999 and
-1.001 in a process of its own, so that a failed stretch deck voids no binding row (R24). A figure
-it cannot make is never printed: it exits non-zero on a refused netlist or an ngspice error.
-"""
+"""theta: the mismatch amplifier with C2 set to theta x C1 by a netlist edit (architecture 1.4)."""
 import os
 import re
 import subprocess
@@ -20,8 +12,9 @@ from kascal.checks.cap_units import Undecided, logical_lines
 
 TOP = "mismatch_amp"
 MODEL = "cap_cmim"
+# C2's bottom plate and its extracted pieces (design review R1)
 C2_NET = re.compile(r"c2b(__\w+)?")
-# the binding sense rows; kascal.bench.resolve runs the stretch rows' thetas
+# the binding sense rows; kascal.bench.resolve runs the stretch rows' thetas (design review R24)
 SENSE = (("0995", 0.995), ("1005", 1.005))
 C2_COUNT = cap_cc8.COUNTS[1]
 C2_AREA_UM2 = cap_cc8.COUNTS[1] * cap_cc8.UNIT_UM ** 2
@@ -275,7 +268,8 @@ def number(text):
 
 def c2_units(leaves):
     """The cap_cmim instances with a terminal on C2's bottom plate (c2b or a piece c2b__*), as
-    [(element, w_um, l_um)]. A unit with m other than 1 or no w or l raises ThetaError."""
+    [(element, w_um, l_um)]. A unit with m other than 1 (design review R9) or no w or l raises
+    ThetaError."""
     units = []
     for element in leaves:
         if element.kind != "x" or element.model != MODEL or not any(C2_NET.fullmatch(n) for n in element.nodes):
@@ -316,7 +310,8 @@ def solve_w(w_um, l_um, theta, carea, cjsw):
 
 
 def edit(leaves, theta, carea, cjsw):
-    """LEAVES with every C2 unit's w solved for THETA, and the change of C2 (F) this makes."""
+    """LEAVES with every C2 unit's w solved for THETA by the kit's area and perimeter terms at the
+    run's cap corner (design review R13), and the change of C2 (F) this makes; the wiring stays."""
     units = {id(e): (w, l) for e, w, l in c2_units(leaves)}
     out, dc2 = [], 0.0
     for element in leaves:
@@ -467,6 +462,8 @@ def bench(thetas):
 
 
 def main(thetas=SENSE, name="theta"):
+    """Run the bench. A figure it cannot make is never printed: a refused netlist or an ngspice
+    error returns 1, with one line on stderr."""
     try:
         bench(thetas)
     except ThetaError as e:

@@ -1,16 +1,4 @@
-"""bias_gen: the constant-gm (beta multiplier) bias with its start-up branch, drawn from
-design/ota_miller.yaml.
-
-Floor plan, bottom to top inside one ptap ring (VSS):
-- NMOS rows: the vcas diode stack XMD2/XMD1 in one row (they share dm), the multiplier's XMN1
-  and XMN2 (XMN2's source is nr, so the two can't share diffusion: two rows of one W and L, one
-  over the other), then the start-up devices XMS2 and XMS3;
-- PMOS, in one NWell with an ntap ring (VDD): the mirror XMP1/XMP2/XMP3 in one row on n2 with
-  end dummies, XMP1 (the diode) in the middle; the start-up's weak pull-up XMS1 (L = 10 um);
-- right of the rows a channel of Metal3 tracks, one a net, and R1 (rppd) right of it.
-Ports on metal in the top cell: nbias and vcas on their tracks, VSS on the outer ring, VDD on
-the ntap ring.
-"""
+"""bias_gen: the constant-gm bias with its start-up branch, drawn from design/ota_miller.yaml."""
 from kascal import kit, route
 from kascal.floor import DESIGN, Placer, row_cell, shared, sizes
 from kascal.primitives import mos_row
@@ -40,6 +28,7 @@ def build(layout, path=DESIGN):
     w, l = shared(s, ["XMN1", "XMN2"])
     g, d = mos_row.device_fingers([("nbias", "nbias", s["XMN1"]["m"])], "VSS", dummy_gate="VSS")
     mn1 = row_cell(layout, "bias_gen_mn1", "nmos", w, l, g, d, ["nbias", "VSS"], ["VSS", "nbias"])
+    # XMN2's source is nr, so it shares no diffusion with XMN1: a row of its own at the same W and L
     g, d = mos_row.device_fingers([("n2", "nbias", s["XMN2"]["m"])], "nr")
     mn2 = row_cell(layout, "bias_gen_mn2", "nmos", w, l, g, d, ["nbias"], ["nr", "n2"])
     g, d = mos_row.device_fingers([("st", "nbias", s["XMS2"]["m"])], "VSS", dummy_gate="VSS")
@@ -50,6 +39,7 @@ def build(layout, path=DESIGN):
     g, d = mos_row.device_fingers([("nbias", "n2", s["XMP2"]["m"]), ("n2", "n2", s["XMP1"]["m"]),
                                    ("vcas", "n2", s["XMP3"]["m"])], "VDD", dummy_gate="VDD")
     mp = row_cell(layout, "bias_gen_mp", "pmos", w, l, g, d, ["n2", "VDD"], ["VDD", "nbias", "n2", "vcas"])
+    # XMS1, the start-up's weak pull-up (L = 10 um)
     g, d = mos_row.device_fingers([("st", "VSS", s["XMS1"]["m"])], "VDD")
     ms1 = row_cell(layout, "bias_gen_ms1", "pmos", s["XMS1"]["w"], s["XMS1"]["l"], g, d, ["VSS"], ["VDD", "st"])
 

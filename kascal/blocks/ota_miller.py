@@ -1,20 +1,4 @@
-"""ota_miller: the two-stage Miller OTA (architecture 4), drawn from design/ota_miller.yaml.
-
-Floor plan, bottom to top inside one ptap ring (VSS) around the whole OTA:
-- NMOS: the stage-2 cascode XM8, the current sources XM5 (tail) and XM7 (stage-2 sink) in one
-  row on nbias, and the input pair XM1/XM2 (mos_pair: ABBA, end dummies, its own ptap ring);
-  Rz (rppd) stands beside the two narrow rows;
-- PMOS, in one NWell with an ntap ring (VDD): the load mirror XM3/XM4 (mos_mirror) and the
-  second stage XM6;
-- right of the rows, a channel of Metal3 tracks, one a net: every bus runs on in Metal2 to its
-  net's track; right of the channel, Cc: its cap_cmim units in a square, bottom plates (out) on
-  one Metal5 sheet, top plates (cz) joined by TopMetal1 bridges; Metal4 jogs join them to the
-  tracks across the channel.
-Devices share a row only where their W and L agree (one PCell a row). The
-matched pairs are the input pair and the load mirror; XM5 and XM7 take their bias from bias_gen
-and are not matched to each other beyond sharing a row. Ports on metal in the top cell: the
-signal ports on their Metal3 tracks, VSS on the outer ring, VDD on the ntap ring.
-"""
+"""ota_miller: the two-stage Miller OTA (architecture 4), drawn from design/ota_miller.yaml."""
 import klayout.db as db
 
 from kascal import kit, route
@@ -74,6 +58,7 @@ def build(layout, path=DESIGN):
     xm8 = s["XM8"]
     g, d = mos_row.device_fingers([("out", "vcas", xm8["m"])], "d7")
     c_xm8, r_xm8 = row_cell(layout, "ota_miller_xm8", "nmos", xm8["w"], xm8["l"], g, d, ["vcas"], ["d7", "out"])
+    # XM5 and XM7 share a row and its W and L, and are matched no further: each mirrors bias_gen
     shared(s, ["XM5", "XM7"])
     g, d = mos_row.device_fingers([("tail", "nbias", s["XM5"]["m"]), ("d7", "nbias", s["XM7"]["m"])],
                                   "VSS", dummy_gate="VSS")

@@ -1,8 +1,4 @@
-"""Signed-off cells, one file each; each module has build(layout) -> klayout.db.Cell.
-
-The blocks of kascal.blocks are looked up the same way (build, rings), so that `make gds` and
-`make check-rings` treat primitives and blocks alike. The files of kascal/cells and kascal/blocks are
-the one list of cells: the Makefile, the checks and the tests take it from names()."""
+"""Signed-off cells, one file each; each module has build(layout) -> klayout.db.Cell."""
 import importlib
 from pathlib import Path
 
@@ -12,6 +8,8 @@ CELLS = sorted(p.stem for p in Path(__file__).parent.glob("*.py") if not p.name.
 
 
 def _module(name):
+    # blocks are looked up the same way (build, rings), so that make gds and make check-rings
+    # treat primitives and blocks alike
     if name in CELLS:
         return importlib.import_module("kascal.cells." + name)
     if name in BLOCKS:
@@ -21,7 +19,9 @@ def _module(name):
 
 
 def names():
-    """Every cell kascal draws: the cells, then the blocks."""
+    """Every cell kascal draws: the cells, then the blocks. The files of kascal/cells and
+    kascal/blocks are the one list of cells: the Makefile, the checks and the tests take it
+    from here."""
     return CELLS + BLOCKS
 
 

@@ -1,4 +1,4 @@
-"""tg_min: transmission gate, smallest with a same-finger half-size dummy: NMOS and PMOS 0.6 um, L 0.13 um; half-size dummies on b."""
+"""tg_min: smallest transmission gate with a same-finger half-size dummy: NMOS, PMOS 0.6/0.13 um."""
 from kascal.primitives.tgate import tgate
 
 WN_FINGER_UM, WP_FINGER_UM, L_UM, MAIN_FINGERS = 0.3, 0.3, 0.13, 2

@@ -1,6 +1,4 @@
-"""Own checks that signoff does not make; each exits non-zero on a failure or an unreadable input, except
-yield_flag, the post of the mc bench, which prints all_pass = 0 for a failed sample and exits 0 so that
-signoff takes the figure (it exits 2 only on its own configuration errors)."""
+"""Own checks that signoff does not make."""
 
 
 def report(check, found):

@@ -1,17 +1,11 @@
-"""Hand calculation of the arrays' capacitors beside the cap_ratio bench's figures.
-
-C = units x (area x 1.5 fF/um2 + perimeter x 40 aF/um), the kit's cap_cmim model at cap_typ,
-without wiring; the bench's C1 and C2 (extracted, wiring included) at tt_1v20 must lie within
-TOLERANCE_PCT of it. This catches a unit count, a unit size or a bench scale that is off.
-
-    python3 -m kascal.checks.cap_hand build/signoff/primitives/spec/cap_ratio/tt_1v20/run.log
-"""
+"""Hand calculation of the arrays' capacitors beside the cap_ratio bench's figures."""
 import sys
 
 from kascal import figures
 from kascal.cells import cap_cc4, cap_cc8
 from kascal.primitives.cap_array import unit_capacitance_f
 
+# the bench's C1 and C2 (extracted, wiring included) against the hand C without wiring
 TOLERANCE_PCT = 3.0
 
 # figure printed by the bench -> (units, unit side in um)
@@ -28,7 +22,8 @@ def read_figures(text):
 
 
 def compare(found):
-    """Rows (name, bench fF, hand fF, deviation %, ok)."""
+    """Rows (name, bench fF, hand fF, deviation %, ok). Hand C = units x (area x 1.5 fF/um2 +
+    perimeter x 40 aF/um), the kit's cap_cmim model at cap_typ, without wiring."""
     rows = []
     for name, (units, side) in FIGURES.items():
         hand_ff = units * unit_capacitance_f(side) * 1e15

@@ -1,17 +1,4 @@
-"""Every matched cap_cmim unit is its own m=1 instance (design review R9).
-
-The kit's cap_cmim (capacitors_mod_mismatch.lib) draws one mismatch an instance, scaled by
-that instance's w and l, and multiplies the capacitance by m without drawing more: an `m=8`
-line gives eight units one draw, sigma(C2/C1) 0.121 % where eight instances give 0.042 %.
-A cap_cmim whose two plates are on different nets is matched and must have m = 1; a dummy
-(both plates on one net) may stay one line with any m.
-
-    python3 -m kascal.checks.cap_units FILE.spice [FILE.spice ...]
-
-A file that can't be read, an xschem .sch (check its netlist instead), an instance that
-can't be parsed or an m that is no plain number fails: the check never passes what it did
-not decide.
-"""
+"""Every matched cap_cmim unit is its own m=1 instance (design review R9)."""
 import re
 import sys
 from pathlib import Path
@@ -91,6 +78,9 @@ def problems(path):
     for number, name, plus, minus, m in cap_instances(text):
         if plus.lower() == minus.lower():
             continue                      # a dummy: both plates on one net
+        # The kit's cap_cmim (capacitors_mod_mismatch.lib) draws one mismatch an instance and
+        # multiplies C by m without drawing more: an m=8 line gives sigma(C2/C1) 0.121 %, eight
+        # instances 0.042 %.
         if m != 1.0:
             found.append("%s:%d: %s (%s to %s) has m=%g; write each matched unit as its own m=1 instance"
                          % (path, number, name, plus, minus, m))

@@ -1,11 +1,4 @@
-"""One cell, one file, each under 50 KB (architecture 2).
-
-- every .py file under kascal/ is under MAX_BYTES;
-- every module under kascal/cells/ and kascal/blocks/ (but __init__) builds exactly one top cell,
-  named as the file.
-
-    python3 -m kascal.checks.cell_files [ROOT]
-"""
+"""One cell, one file, each under 50 KB (architecture 2)."""
 import importlib.util
 import sys
 from pathlib import Path
@@ -35,6 +28,7 @@ def cells_built(path):
 
 
 def problems(root):
+    """Oversized files, and cell files that build other than one top cell named as the file."""
     found = ["%s: %d bytes, the limit is under %d" % (p, n, MAX_BYTES) for p, n in oversized(root)]
     cell_files = [p for folder in ("cells", "blocks") for p in sorted(Path(root, "kascal", folder).glob("*.py"))
                   if p.name != "__init__.py"]

@@ -1,16 +1,4 @@
-"""One list of cells (design review R14): the signoff configurations, kascal's cells and
-signoff/pending agree.
-
-- a cell that a configuration names is drawn by kascal, or signoff/pending holds kascal:cell:NAME
-  for it (a cell listed before it is drawn, so that every row is run and printed);
-- signoff/pending holds no kascal:cell:NAME for a cell that kascal draws;
-- every cell that kascal draws is named by a configuration.
-
-The configurations are signoff/*.toml but the locked *.limits.toml; a cell is named by [library]
-cells or by a [[cell]] entry. kascal's cells are those of the imported package (kascal.cells.names).
-
-    python3 -m kascal.checks.cell_list [ROOT]
-"""
+"""One list of cells (design review R14): the configurations, kascal's cells and signoff/pending."""
 import sys
 import tomllib
 from pathlib import Path
@@ -22,7 +10,9 @@ PENDING_CELL = "kascal:cell:"
 
 
 def configured(root):
-    """{cell: [configuration file names that name it]}; no configuration, or a garbled one, raises."""
+    """{cell: [configuration file names that name it]}; no configuration, or a garbled one, raises.
+    The configurations are signoff/*.toml but the locked *.limits.toml; a cell is named by [library]
+    cells or by a [[cell]] entry."""
     files = sorted(p for p in Path(root, "signoff").glob("*.toml") if not p.name.endswith(".limits.toml"))
     if not files:
         raise ValueError("no signoff configuration in %s" % Path(root, "signoff"))

@@ -1,43 +1,4 @@
-"""Guard rings of a cell, from its GDS alone: closed, contacted all round, around every device, tied.
-
-R and C extraction cannot see a missing or broken guard ring, so signoff does not catch one.
-
-    python3 -m kascal.checks.guard_ring GDS CELL KIND:NET[:COUNT] [KIND:NET[:COUNT] ...]
-
-KIND   ring diffusion                     guards (gate = GatPoly & Activ)
-ptap   Activ & pSD, not in NWell          NMOS gates: not in NWell, not in pSD
-ntap   Activ & NWell, not in pSD          PMOS gates: in NWell and in pSD
-
-CELL is read flattened. For each KIND:NET one ring passes when all of these hold:
-
-1. loop: the ring diffusion, merged with corners that only touch kept apart, holds exactly
-   one polygon with exactly one hole (other tap pieces without a hole are ignored); and
-   Metal1 & that loop holds exactly one polygon that goes round the loop's hole. A 5 nm
-   cut anywhere in either leaves no such polygon, so it fails.
-2. contacts: ring contacts are Cont lying wholly on the loop and wholly under its Metal1.
-   Rule: loop - (ring contacts sized by MAX_CONT_GAP_UM / 2) must hold no piece that
-   touches both the loop's outer edge and its hole's edge. Such a piece is a stretch across
-   the full ring width with no contact within MAX_CONT_GAP_UM / 2 on either side, i.e. a
-   stretch longer than MAX_CONT_GAP_UM between contacts, edge to edge. Round a corner this
-   holds along the hole's edge; on the ring's centre line the stretch may reach just under
-   MAX_CONT_GAP_UM plus the ring width.
-3. devices: there is at least one gate of the kind guarded, and every one lies wholly
-   inside the loop's hole.
-4. net: the net of the loop's Metal1, traced through Metal1/Via1/Metal2/... up to
-   TopMetal2, carries a text NET on the text (25) or pin (2) datatype of one of its metals.
-   Only metals and vias are traced, not Activ or GatPoly through Cont.
-
-KIND:NET:COUNT asks for COUNT nested rings of one kind on one net; KIND:NET is COUNT 1. The
-ring diffusion must then hold exactly COUNT loops as in 1, and the hole of one of them, the
-outermost, must hold the holes of all the others, or the rings are not nested and fail. Each
-loop passes the Metal1 part of 1, and 2 and 4, on its own; the outermost passes 3; every other
-loop must hold at least one gate of the kind in its hole, since a ring round nothing guards
-nothing. Nested rings whose diffusions touch merge into one polygon with two holes: no loop.
-
-Exit 0 when every ring passes, 1 when one fails or the GDS or the cell cannot be read,
-2 on a usage error (argument count, KIND:NET[:COUNT] that does not parse, COUNT not a
-positive integer).
-"""
+"""Guard rings of a cell from its GDS: closed, contacted all round, round every device, tied."""
 import os
 import re
 import sys

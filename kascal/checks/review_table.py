@@ -1,15 +1,4 @@
-"""The design review table (design review R22): doc/design_review.rst holds one list-table of five
-columns, each row with a severity and its status, and a closed row names a test or a run that exists.
-
-- docutils reads the file without a warning or an error;
-- the file holds one table, headed by HEADER, each row of five cells, none empty, no id twice;
-- a severity cell starts with high, medium or low, a colon and its reason;
-- the last cell starts with open: or closed:; a closed row names tests/test_NAME.py or
-  doc/NAME.md run ID (or runs ID, ID and ID), and each one it names exists under ROOT (a run
-  is a line of that document that starts `| ID |`, as the runs tables do).
-
-    python3 -m kascal.checks.review_table FILE [ROOT]
-"""
+"""The design review table (design review R22): one list-table, every closed row backed."""
 import io
 import re
 import sys

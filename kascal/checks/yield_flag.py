@@ -1,19 +1,4 @@
-"""One Monte Carlo sample's verdict for mc_yield (architecture 5.2, design review R8).
-
-The post of the bench mc: it reads one sample's run.log and prints `all_pass = 1` when every row
-of ROWS holds in that sample, else `all_pass = 0`; mc_yield takes the mean over 40 samples. A
-figure that is missing, garbled (no finite number, or two different values under one name) or
-from a run that did not finish (no `mc_done = 1`, or no log) fails the sample: a sample the
-script cannot judge must not raise the yield, as a skip would. Limits and figure names come from
-the locked limits file; each row's corners are ignored, since architecture 5.2 asks every row
-(supply_current's 250 uA too) to hold in each sample at ss_wcs_1v08.
-
-    python3 -m kascal.checks.yield_flag [RUN_LOG] [--limits FILE]
-
-RUN_LOG defaults to $SIGNOFF_DIR/run.log. A failing sample is a figure and exits 0; unlike the
-other checks, only a broken configuration (limits file unreadable, a row absent, without a limit
-or with a figure that is not BENCH.NAME; no log named) exits non-zero, with no all_pass line.
-"""
+"""One Monte Carlo sample's verdict for mc_yield (architecture 5.2, design review R8)."""
 import argparse
 import math
 import os
@@ -35,7 +20,9 @@ class ConfigError(ValueError):
 
 
 def read_limits(path, rows=ROWS):
-    """[(row, name in the mc log, min or None, max or None, unit)] for ROWS, in their order."""
+    """[(row, name in the mc log, min or None, max or None, unit)] for ROWS, in their order. Each
+    row's corners are ignored: architecture 5.2 asks every row (supply_current's 250 uA too) to hold
+    in each sample at ss_wcs_1v08."""
     try:
         with open(path, "rb") as f:
             specs = tomllib.load(f).get("spec", [])
@@ -83,7 +70,8 @@ def finished(figures):
 
 
 def verdict(figures, limits, finished):
-    """(1 if the run finished and every row holds, else 0; one line of text per row)."""
+    """(1 if the run finished and every row holds, else 0; one line of text per row). A missing or
+    garbled figure fails: a sample that can't be judged must not raise the yield, as a skip would."""
     lines, passed = [], finished
     for row, name, low, high, unit in limits:
         bounds = ", ".join("%s %.10g" % (side, b) for side, b in (("min", low), ("max", high)) if b is not None)
@@ -107,9 +95,10 @@ def say(line):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m kascal.checks.yield_flag")
-    parser.add_argument("run_log", nargs="?")
-    parser.add_argument("--limits", default=LIMITS)
+    parser = argparse.ArgumentParser(prog="python3 -m kascal.checks.yield_flag",
+                                     description="The post of the bench mc: one sample's all_pass (doc/checks.md).")
+    parser.add_argument("run_log", nargs="?", help="the sample's run.log (default: $SIGNOFF_DIR/run.log)")
+    parser.add_argument("--limits", default=LIMITS, help="the locked limits file (default: %(default)s)")
     args = parser.parse_args(argv)
     try:
         limits = read_limits(args.limits)
@@ -135,6 +124,7 @@ def main(argv):
     for line in lines:
         say(line)
     print("all_pass = %d" % all_pass)
+    # a failing sample is a figure, not an error
     return 0
 
 

@@ -1,24 +1,4 @@
-"""Common-centroid arrays of unit cap_cmim (SG13_dev cmim PCell) for switched-capacitor blocks.
-
-Drawn in one cell:
-- a core of matched units, two or three capacitors, placed point-symmetrically about the core's
-  centre, so that every capacitor has the core's centre as its centroid (a linear gradient
-  cancels); two equal capacitors come out as a checkerboard;
-- a full ring of dummy units around the core, both plates on the shield net;
-- every matched top plate (TopMetal1 over MIM) joined by TopMetal1 bridges into one net, which
-  leaves the array on Metal4 from a bridge that joins units of two capacitors (its wiring
-  loads both alike);
-- the shield: the dummy ring, a Metal5 and TopMetal1 ring around it, and TopMetal2 strips over
-  the whole array (narrower than Slt.c.TM2, so no slit is needed), all on one net;
-- bottom plates (Metal5) taken down by Via4 in their 0.6 um margin to Metal4 stubs and Metal3
-  lines that run under the unit rows, shielded from the top plates by the Metal5 plates;
-  each capacitor's lines are joined by a Metal4 riser under the left dummy column;
-- ports labelled on metal in the top cell: the bottom plates and the top plate on Metal4 at the
-  lower edge, the shield on Metal5.
-
-Every unit sees the same neighbours up to the dummy ring, and every top-plate bridge end lands
-on a unit: in a checkerboard both capacitors carry the same count of bridge ends.
-"""
+"""Common-centroid arrays of unit cap_cmim (SG13_dev cmim PCell) for switched-capacitor blocks."""
 import math
 
 from kascal import kit, route
@@ -47,7 +27,8 @@ def core_shape(total):
 
 
 def core_placement(counts):
-    """Grid [row][col] of capacitor indices, point-symmetric about the core's centre.
+    """Grid [row][col] of capacitor indices, point-symmetric about the core's centre, so that
+    every capacitor's centroid is that centre and a linear gradient cancels.
 
     Units are placed in pairs (r, c) and (R-1-r, C-1-c); half of the core is walked in snake
     order and each pair goes to the capacitor furthest behind its share, so two equal
@@ -101,7 +82,8 @@ def cap_array(layout, name, counts, unit_um=12.0, pitch_um=None, bottom_names=No
     """Draw the array into a new cell of `layout` and return the cell.
 
     counts: units of each capacitor (2 or 3 entries, each even); unit_um: side of the square
-    MIM of one unit; pitch_um: unit to unit (default unit + 3 um).
+    MIM of one unit; pitch_um: unit to unit (default unit + 3 um). A full ring of dummy units,
+    both plates on the shield net, gives every matched unit the same neighbours.
     """
     if not unit_um > 0:
         raise ValueError("unit side must be positive, not %r um" % unit_um)
@@ -153,7 +135,8 @@ def cap_array(layout, name, counts, unit_um=12.0, pitch_um=None, bottom_names=No
             route.via_array(cell, "Via3", x0 + STUB_X[0] + 0.1, line_y + 0.205, x0 + STUB_X[1] - 0.1, line_y + 0.395,
                             kit.RULES["V3.a"], kit.RULES["V3.b"])
 
-    # Metal3 lines under each core row, Metal4 risers under the left dummy column.
+    # Metal3 lines under each core row, shielded from the top plates by the Metal5 bottom
+    # plates; Metal4 risers under the left dummy column.
     y_edge = -RING_UM
     risers = []
     for k in range(len(counts)):
@@ -168,7 +151,8 @@ def cap_array(layout, name, counts, unit_um=12.0, pitch_um=None, bottom_names=No
                             kit.RULES["V3.a"], kit.RULES["V3.b"])
 
     # Top-plate exit: the bridge in the lowest core row across the centre gap drops through
-    # TopVia1, a Metal5 island and Via4 to a Metal4 wire to the lower edge.
+    # TopVia1, a Metal5 island and Via4 to a Metal4 wire to the lower edge. That bridge joins
+    # units of two capacitors, so the exit's wiring loads both alike.
     xg = (cols // 2) * p + a + (p - a) / 2
     yc = p + a / 2
     route.rect(cell, "Metal5", xg - 0.5, yc - 0.5, xg + 0.5, yc + 0.5)
@@ -190,6 +174,7 @@ def cap_array(layout, name, counts, unit_um=12.0, pitch_um=None, bottom_names=No
     for xv in (-2.4, x_hi + 2.4):
         route.via_array(cell, "TopVia1", xv - 0.21, 0.0, xv + 0.21, y_hi, *tv1)
 
+    # TopMetal2 strips over every column, each under Slt.c.TM2 so that no slit is needed.
     tv2 = (kit.RULES["TV2.a"], kit.RULES["TV2.b"])
     strip_w = p - kit.RULES["Slt.a.TM2"]
     for j in range(n_cols):
@@ -219,7 +204,8 @@ def cap_array(layout, name, counts, unit_um=12.0, pitch_um=None, bottom_names=No
 
 def top_plate_bridges(cell, x0, y0, unit_um, pitch_um, rows, cols):
     """TopMetal1 bridges joining the top plates of a rows x cols grid of cmim units whose lower-left
-    MIM corner is at (x0, y0), each bridge on the units' centre line, TM1.a wide."""
+    MIM corner is at (x0, y0), each bridge on the units' centre line, TM1.a wide. Every bridge end
+    lands on a unit: in a checkerboard both capacitors carry the same count of bridge ends."""
     inset = 0.33 + 0.5          # the PCell's TopMetal1 lies 0.33 um inside the MIM; overlap 0.5 um more
     a, p, hw = unit_um, pitch_um, BRIDGE_W / 2
     for i in range(rows):

@@ -1,11 +1,4 @@
-"""Guard rings: a closed loop of tap diffusion with contacts and Metal1 all round.
-
-- ptap (substrate ring): Activ in pSD, outside any NWell, tied to the substrate net (VSS);
-- ntap (n-well ring): Activ in NWell without pSD, tied to the well net (VDD); the NWell is drawn
-  over the whole ring and everything inside it, the PMOS devices' wells merge into it.
-
-The ring is sized around any box: (x1, y1, x2, y2) is the opening, in um.
-"""
+"""Guard rings: a closed loop of tap diffusion with contacts and Metal1 all round."""
 from kascal import kit, route
 
 RING_W = 0.60           # Activ and Metal1 ring width: one Cont row, 0.22 um of Activ each side
@@ -26,7 +19,12 @@ def ring_sides(x1, y1, x2, y2, width):
 
 
 def guard_ring(cell, kind, x1, y1, x2, y2, width=RING_W):
-    """Draw the ring around the opening; return its outer box (um)."""
+    """Draw the ring around the opening (x1, y1, x2, y2), any box in um; return its outer box.
+
+    ptap (substrate ring): Activ in pSD, outside any NWell, tied to the substrate net (VSS). ntap
+    (n-well ring): Activ in NWell without pSD, tied to the well net (VDD); the NWell covers the ring
+    and everything inside it, so the PMOS devices' wells merge into it.
+    """
     if kind not in ("ptap", "ntap"):
         raise ValueError("guard ring kind is ptap or ntap, not %r" % kind)
     if width < RING_W:

@@ -1,11 +1,4 @@
-"""Interdigitated differential pairs of sg13_lv_nmos or sg13_lv_pmos, with end dummies and a guard ring.
-
-Each device is built of units of two fingers that share their drain (S D S). The units follow
-a palindrome (ABBA for two units a side; mos_row.symmetric_units), so both devices have their centroid at the row's centre. One dummy finger at each end, drains and
-source on the common source net and gate on the off rail, keeps the outer fingers' neighbours
-the same as the inner ones'. Ports: da, db (drains), ga, gb (gates), s (common source), and
-the ring's net (VSS for nmos, VDD for pmos), which is also the body.
-"""
+"""Interdigitated differential pairs of sg13_lv_nmos or sg13_lv_pmos, end dummies, guard ring."""
 from kascal.primitives import mos_row
 from kascal.primitives.guard_ring import ring_row
 
@@ -13,7 +6,13 @@ RING_CLEAR = 0.60       # from the row's buses and pads to the ring's opening
 
 
 def pair_fingers(units_per_side):
-    """Gate nets of the fingers and diffusion nets of the contact columns, dummies included."""
+    """Gate nets of the fingers and diffusion nets of the contact columns, dummies included.
+
+    Each device is built of units of two fingers that share their drain (S D S), in a palindrome
+    (ABBA for two units a side), so both devices have their centroid at the row's centre. One
+    dummy finger at each end, both sides on s and gate off, gives the outer fingers the same
+    neighbours as the inner ones.
+    """
     order = mos_row.symmetric_units([units_per_side, units_per_side])
     gates, diffs = ["off"], ["s", "s"]
     for k in order:
@@ -42,7 +41,8 @@ def draw_pair(cell, device, w_finger_um, l_um, units_per_side, ring=True):
 
 def mos_pair(layout, name, device, w_finger_um, l_um, units_per_side):
     """Draw the pair into a new cell of `layout` and return it. Each side is
-    2 x units_per_side fingers of w_finger_um, so W = 2 * units_per_side * w_finger_um."""
+    2 x units_per_side fingers of w_finger_um, so W = 2 * units_per_side * w_finger_um.
+    Ports: da, db, ga, gb, s and the ring's net (VSS for nmos, VDD for pmos), also the body."""
     cell = layout.create_cell(name)
     row = draw_pair(cell, device, w_finger_um, l_um, units_per_side)
     mos_row.bus_pins(cell, row)

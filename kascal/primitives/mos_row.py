@@ -1,19 +1,4 @@
-"""One row of MOS fingers (SG13_dev nmos or pmos, ng = 1 each) on shared diffusion, routed to buses.
-
-The pair, the mirror and the transmission gate are all rows: a list of fingers, each with its
-gate net, and the list of diffusion nets between them (one more than fingers). Neighbouring
-fingers share a contact column, so a row is one strip of Activ.
-
-Routing, the same for every finger so that matched devices see the same wiring:
-- gates: each poly finger runs down to a contact pad below the Activ; a Metal1 stub goes on
-  down to the Metal2 bus of its net (buses below the row, one a gate net);
-- diffusions: each contact column's Metal1 runs up to the Metal2 bus of its net (buses above
-  the row, one a diffusion net);
-- a net with both a gate bus and a diffusion bus (a diode, a tied dummy) gets a Metal3 strap
-  at the row's right end, Via2 on both buses.
-Buses span the whole row, so every finger's Via1 sees the same bus. Ports: a Metal2 pin of
-each net at the left end of its bus.
-"""
+"""One row of MOS fingers (SG13_dev, ng = 1 each) on shared diffusion, routed to buses."""
 from dataclasses import dataclass, field
 
 from kascal import kit, route
@@ -58,6 +43,10 @@ def _pcell_geometry(layout, device, w_um, l_um):
 def draw_row(cell, device, w_um, l_um, gates, diffusions, x0=0.0, y0=0.0, gate_order=None, diff_order=None):
     """Draw the row into `cell` with its lower-left Activ corner at (x0, y0); return a Row.
 
+    The pair, the mirror and the transmission gate are all rows. Neighbouring fingers share a
+    contact column, so a row is one strip of Activ. Every finger is routed the same way, so that
+    matched devices see the same wiring.
+
     device: "nmos" or "pmos"; w_um, l_um: one finger; gates: gate net of each finger;
     diffusions: net of each contact column (len(gates) + 1); *_order: bus order from the row
     outwards (default: first appearance).
@@ -90,7 +79,7 @@ def draw_row(cell, device, w_um, l_um, gates, diffusions, x0=0.0, y0=0.0, gate_o
     x_right = col_x(len(gates)) + END_UM
     row = Row(x_left, x_right, 0.0, 0.0, y0 + w_um)
 
-    # Gate buses below the row.
+    # Gate buses below the row. Buses span the whole row, so every finger's Via1 sees the same bus.
     y = y0 + PAD_CONT_Y[0] - 0.05 - BUS_GAP
     for net in gate_order:
         row.gate_buses[net] = (y - BUS_W, y)
@@ -105,6 +94,7 @@ def draw_row(cell, device, w_um, l_um, gates, diffusions, x0=0.0, y0=0.0, gate_o
         y += BUS_W + BUS_SPACE
     row.y_top = y - BUS_SPACE
 
+    # Gates: poly down to a contact pad below the Activ, Metal1 stub down to the net's bus.
     pad_half = max(l_um, 0.30) / 2          # poly pad: Cont + 2 x Cnt.d (0.07)
     for i, net in enumerate(gates):
         gx = gate_x(i)
@@ -115,13 +105,14 @@ def draw_row(cell, device, w_um, l_um, gates, diffusions, x0=0.0, y0=0.0, gate_o
         b1, b2 = row.gate_buses[net]
         route.rect(cell, "Metal1", gx - STUB_W / 2, b1, gx + STUB_W / 2, c2 + 0.05)
         route.via(cell, "Via1", gx, (b1 + b2) / 2, kit.RULES["V1.a"])
+    # Contact columns: Metal1 up to the net's bus.
     for j, net in enumerate(diffusions):
         cx = col_x(j)
         b1, b2 = row.diff_buses[net]
         route.rect(cell, "Metal1", cx - STUB_W / 2, y0 + w_um - 0.10, cx + STUB_W / 2, b2)
         route.via(cell, "Via1", cx, (b1 + b2) / 2, kit.RULES["V1.a"])
 
-    # Nets with a bus on both sides: a Metal3 strap at the right end.
+    # Nets with a bus on both sides (a diode, a tied dummy): a Metal3 strap at the right end.
     xs = x_right - 0.20
     for net in gate_order:
         if net in row.diff_buses:

@@ -1,11 +1,4 @@
-"""rppd: the kit's SG13_dev rppd PCell (unsalicided p+ poly, 260 ohm/sq), straight, with its two
-heads taken up to Metal2 pads.
-
-The PCell draws the body, its contacts, SalBlock and EXTBlock (the layer the trap of `signoff
-help drawn` names for Magic-written rppd; KLayout's PCell has it). Head `a` is below the body,
-head `b` above it. The body sits on the substrate (the model's bulk node): a block places it
-inside its ptap ring.
-"""
+"""rppd: the kit's SG13_dev rppd PCell (unsalicided p+ poly, 260 ohm/sq), heads on Metal2 pads."""
 import klayout.db as db
 
 from kascal import kit, route
@@ -14,10 +7,11 @@ PAD = (0.50, 0.40)      # Metal2 pad over each head's Via1 (Via1 0.19 with M2 en
 
 
 def rppd(cell, x0, y0, w_um, l_um, bends=0):
-    """Draw a straight rppd with its body's lower-left corner at (x0, y0).
+    """Draw a straight rppd with its body's lower-left corner at (x0, y0). The body sits on the
+    substrate (the model's bulk node): a block places it inside its ptap ring.
 
-    Returns {"a": box, "b": box, "outline": box}: the Metal2 pads of the lower and upper heads
-    and the PCell's outline, each (x1, y1, x2, y2) in um in the cell's frame.
+    Returns {"a": box, "b": box, "outline": box}: the Metal2 pads of head a (below the body) and
+    head b (above it) and the PCell's outline, each (x1, y1, x2, y2) in um in the cell's frame.
     """
     if bends:
         raise ValueError("rppd with %r bends: only straight resistors are drawn (signoff help drawn: a bent "
@@ -26,6 +20,8 @@ def rppd(cell, x0, y0, w_um, l_um, bends=0):
         raise ValueError("rppd of %.2f x %.2f um is under the PCell's 0.5 um minimum" % (w_um, l_um))
     layout = cell.layout()
     kit.load_pcells()
+    # The PCell draws the body, its contacts, SalBlock and EXTBlock (the layer the trap of
+    # `signoff help drawn` names for Magic-written rppd; KLayout's PCell has it).
     unit = layout.create_cell("rppd", "SG13_dev", {"w": "%gu" % w_um, "l": "%gu" % l_um, "b": "0"})
     if unit is None:
         raise kit.KitError("the SG13_dev rppd PCell did not build")

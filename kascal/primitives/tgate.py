@@ -1,15 +1,4 @@
-"""Transmission-gate switch: an NMOS and a PMOS half between a and b, with half-size dummies on b.
-
-b is the side that faces a summing node. Each half has `main_fingers` (even) fingers between a
-and b, b on both ends of the main part, and main_fingers / 2 dummy fingers with both sides on
-b: the dummy is half the switch, so it takes up about the channel charge that the switch's b
-side throws when it opens. The dummies' gates are ports of their own (dn, dp), driven by the
-opposite phase in the block (dn from clkb, dp from clk), so that a bench can also hold them off.
-
-Layout: the NMOS row at the bottom in a ptap ring (VSS), the PMOS row above it, mirrored so
-that both rows' a and b buses face each other, in an NWell with an ntap ring (VDD). a and b of
-the two rows are joined by Metal3 straps at the left. Ports: a, b, clk, clkb, dn, dp, VDD, VSS.
-"""
+"""Transmission-gate switch: an NMOS and a PMOS half between a and b, half-size dummies on b."""
 import klayout.db as db
 
 from kascal import kit, route
@@ -32,7 +21,15 @@ def tg_fingers(main_fingers, gate, dummy_gate):
 
 
 def tgate(layout, name, wn_finger_um, wp_finger_um, l_um, main_fingers):
-    """Draw the switch into a new cell of `layout` and return it."""
+    """Draw the switch into a new cell of `layout` and return it.
+
+    b faces a summing node. Each half has `main_fingers` (even) fingers between a and b, b on both
+    ends, and main_fingers / 2 dummy fingers with both sides on b: half the switch, the dummy
+    takes up about the channel charge that the switch's b side throws when it opens. The
+    dummies' gates are ports of their own (dn, dp), driven by the opposite phase in the block
+    (dn from clkb, dp from clk), so that a bench can also hold them off.
+    Ports: a, b, clk, clkb, dn, dp, VDD, VSS.
+    """
     top = layout.create_cell(name)
     ncell = layout.create_cell(name + "_nrow")
     pcell = layout.create_cell(name + "_prow")
@@ -48,7 +45,7 @@ def tgate(layout, name, wn_finger_um, wp_finger_um, l_um, main_fingers):
     guard_ring(top, "ptap", *n_open)
     n_ring_top = n_open[3] + RING_W
 
-    # PMOS row mirrored about the x axis (y -> y_p - y), its diffusion buses facing down.
+    # PMOS row above, mirrored about the x axis (y -> y_p - y), its a and b buses facing down.
     p_open_bottom = n_ring_top + WELL_GAP + 0.24 + RING_W
     y_p = p_open_bottom + RING_CLEAR + prow.y_top
     top.insert(db.CellInstArray(pcell.cell_index(), db.Trans(db.Trans.M0, 0, kit.um(y_p))))

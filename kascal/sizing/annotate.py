@@ -1,13 +1,4 @@
-"""Back-annotation: the sizes of the design file written into the xschem schematics.
-
-    python3 -m kascal.sizing.annotate design/ota_miller.yaml schematics/
-
-For each cell of the design file, DIR/CELL.sch gets the w=, l=, m= (and b= of an rppd) values of
-every instance the file names; the instance is found by its netlist name, spiceprefix + name
-(XM1 is name=M1 with spiceprefix=X). Only those values change: the rest of each file stays byte
-for byte. An instance missing from its .sch or in it twice, an attribute missing, written twice
-or holding no plain number fails the run, and then no file is written.
-"""
+"""Back-annotation: the sizes of the design file written into the xschem schematics."""
 import re
 import sys
 from pathlib import Path
@@ -111,8 +102,10 @@ def _bad_sizes(sizes):
 
 
 def annotated(text, where, sizes):
-    """The .sch text with the instances of `sizes` ({netlist name: {key: value}}) set to them.
-    Raises ValueError naming every problem, each line starting with `where`."""
+    """The .sch text with the instances of `sizes` ({netlist name: {key: value}}) set to them: the
+    w=, l=, m= (and an rppd's b=) values change, the rest stays byte for byte. An instance is found
+    by its netlist name, spiceprefix + name (XM1 is name=M1 with spiceprefix=X). Raises ValueError
+    naming every problem, each line starting with `where`."""
     edits, problems, seen = [], [], {}
     for symbol, offset, attrs in instances(text):
         tokens = attributes(attrs)
@@ -168,6 +161,7 @@ def main(argv):
             problems.append(str(err))
             continue
         results.append((path, old, new, len(sizes)))
+    # a problem in any cell: no schematic is written
     if problems:
         for line in problems:
             print("annotate: %s" % line, file=sys.stderr)

@@ -1,16 +1,11 @@
-"""design/ota_miller.yaml: the sizes that the schematics, the benches and the study share.
-
-Each sized instance is written by its netlist name (XM1, XR1, XCC1) with its finger width `w`
-and length `l` in um and its finger count `m`; an rppd also has `b` (bends, 0). The schematics
-carry the same numbers (kascal.sizing.annotate writes them), and a test reads them back from
-the netlist that xschem writes (`sizes_of`), so the three can't drift apart.
-"""
+"""design/ota_miller.yaml: the sizes that the schematics, the benches and the study share."""
 import re
 
 import yaml
 
 from kascal.checks.cap_units import logical_lines
 
+# by netlist name (XM1, XR1, XCC1): finger width and length in um, finger count, an rppd's bends (0)
 KEYS = ("w", "l", "m", "b")
 _LINE = re.compile(r"^\s*(X\w+)\s+(.*)$", re.IGNORECASE)
 _PARAM = re.compile(r"\b(w|l|m|b|ng)\s*=\s*([^\s]+)", re.IGNORECASE)
@@ -55,7 +50,9 @@ def cell_of(text, cell):
 
 
 def sizes_of(text, cell):
-    """{instance: {w, l, m[, b]}} of every X instance with sizes in `.subckt CELL`."""
+    """{instance: {w, l, m[, b]}} of every X instance with sizes in `.subckt CELL`. A test reads the
+    design file's sizes back through this from the netlist that xschem writes of the annotated
+    schematics, so the three can't drift apart."""
     sizes = {}
     for line in cell_of(text, cell):
         m = _LINE.match(line)

@@ -1,21 +1,4 @@
-"""Optuna sizing of ota_miller and bias_gen (architecture section 4, issue 4).
-
-    python3 -m kascal.sizing.ota --trials 150 --out build/sizing      # make sizing
-    python3 -m kascal.sizing.ota --trials 3 --out build/sizing_smoke --no-write   # CI's smoke run
-
-TPE with a fixed seed proposes the sizes, the bias core's finger length, Cc, the bias current
-(rppd length), VCM and the switch on X. Each trial runs the project's own decks
-(benches/ota_ac.sp, benches/loop.sp) in batch ngspice 45 with PDK=ihp-sg13g2 and the kit's
-.spiceinit copied beside each deck, one thread a run, one run folder a worker, at the hardest
-corners (HARD_CORNERS). A trial that meets every binding row there with the design margin runs
-the 40-seed Monte Carlo at ss_wcs_1v08 (seeds 1 to 40, the kit's mismatch libraries, as signoff
-runs it). Objective: total current at tt_1v20 (two OTAs and
-the bias) plus a yield term; constraints: the rows at the hard corners, the yield and ota_ugf's
-normal tail over the 40 samples.
-
-A run that fails, prints an ngspice error, or prints a figure missing or garbled makes the trial
-infeasible; it is never read as a pass or a zero.
-"""
+"""Optuna sizing of ota_miller and bias_gen (architecture section 4, issue 4)."""
 import argparse
 import concurrent.futures
 import datetime
@@ -259,7 +242,7 @@ def run_deck(folder, deck_text, names, init_text, timeout=600):
 
 def parse_run(returncode, log, names):
     """Figures of a finished run. Non-zero exit, an error line, or a missing or garbled figure
-    raises ValueError."""
+    raises ValueError, which makes the trial infeasible: never read as a pass or a zero."""
     if returncode != 0:
         raise ValueError("ngspice exited %d" % returncode)
     for line in log.splitlines():
@@ -432,6 +415,7 @@ def objective_factory(runner, log):
         current = total_current_ua(tt) if tt else None
         yld = 0.0
         tail = 1.0
+        # the Monte Carlo only where every other constraint holds
         if current is not None and max(cons.values()) <= 0:
             mjobs = [("s%02d" % s, b, MC_CORNER, s) for s in MC_SEEDS for b in ROW_BENCHES]
             mres, merrors = runner.evaluate(tag + "_mc", pt, mjobs)
@@ -490,10 +474,13 @@ def write_design(path, pt, meta, figs):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("--trials", type=int, default=150)
-    ap.add_argument("--seed", type=int, default=1)
-    ap.add_argument("--workers", type=int, default=os.cpu_count() or 2)
-    ap.add_argument("--out", default="build/sizing")
+    ap.add_argument("--trials", type=int, default=150,
+                    help="150 in make sizing, 3 in CI's smoke run (make sizing-smoke)")
+    ap.add_argument("--seed", type=int, default=1, help="TPE's seed")
+    ap.add_argument("--workers", type=int, default=os.cpu_count() or 2,
+                    help="ngspice runs at a time, one thread each")
+    ap.add_argument("--out", default="build/sizing",
+                    help="emptied first; build/sizing in make sizing, build/sizing_smoke in the smoke run")
     ap.add_argument("--netlists", default="build/netlist")
     ap.add_argument("--schematics", default="schematics")
     ap.add_argument("--limits", default="signoff/mismatch_amp.limits.toml")

@@ -1,13 +1,4 @@
-"""Figures of the design file's point, written to doc/ota_sizing_figures.md (a generated file).
-
-    python3 -m kascal.sizing.report --out build/sizing_report     # make sizing-report
-
-Runs, on the schematic netlists with the design file's sizes: ota_ac and loop at all 17 corners,
-the 40-seed Monte Carlo at ss_wcs_1v08, the operating point of benches/studies/ota_op.sp (the
-tail's V_DS - V_DSAT, design review R4) and the switches' R_on at VCM (benches/tg_ron.sp with its
-level moved to the design file's VCM) at ss_wcs_1v08 and ss_bcs_1v08, and the total current at
-tt_1v20. Any run that fails stops the report (no table is written with a hole in it).
-"""
+"""Figures of the design file's point, written to doc/ota_sizing_figures.md (a generated file)."""
 import argparse
 import datetime
 import math
@@ -45,7 +36,7 @@ def fmt(v, nd=3):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--design", default="design/ota_miller.yaml")
-    ap.add_argument("--out", default="build/sizing_report")
+    ap.add_argument("--out", default="build/sizing_report", help="the runs' folder (make sizing-report)")
     ap.add_argument("--workers", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--netlists", default="build/netlist")
     ap.add_argument("--doc", default="doc/ota_sizing_figures.md")
@@ -58,10 +49,12 @@ def main(argv=None):
     res, errors = runner.evaluate("corners", pt, [(c, b, c, None) for c in names for b in ota.ROW_BENCHES])
     mres, merrors = runner.evaluate("mc", pt, [("s%02d" % s, b, ota.MC_CORNER, s)
                                                for s in ota.MC_SEEDS for b in ota.ROW_BENCHES])
+    # any run that fails stops the report: no table is written with a hole in it
     if errors or merrors:
         print("\n".join(errors + merrors), file=sys.stderr)
         return 1
     samples = [mres["s%02d" % s] for s in ota.MC_SEEDS]
+    # headroom (design review R4) and the switches' R_on at VCM
     extra, xerrors = runner.evaluate("extra", pt, [(c, "ota_op", c, None) for c in SS_1V08 + ["tt_1v20"]] +
                                      [("ron_" + c, "tg_ron", c, None) for c in SS_1V08])
     if xerrors:

@@ -28,10 +28,38 @@ New benches (architecture 5.2):
   its own supply (as benches/ota_ac.sp). The flag prints all_pass = 1 only when ota_gain, ota_ugf,
   ota_pm, supply_current and ratio_error all hold in the sample, with the limits read from
   `signoff/mismatch_amp.limits.toml`; a missing, garbled or unfinished figure gives 0
-  (`tests/test_yield_flag.py`, 82 cases). The deck also prints A1's offset (a1_vos_mv = V(X) - V(VCM)
-  at the reset operating point) and the separate OTA's (ota_vos_mv).
+  (`tests/test_yield_flag.py`, 82 cases).
 - `benches/loop.sp` (issue 4) gives pm_az_deg (the smaller of RST and P2) and pm_p1_deg: rows az_pm
   and loop_pm below.
+
+## What the startup and mc benches print
+
+The startup bench takes the operating point, then the transient with steps of at most 200 ns. The
+dead copy's final current is taken as the ramp copy's is, and its band is +-5 % of the live current.
+
+| figure | what it is |
+|---|---|
+| `live_ua` | the live copy's VDD current at the operating point, uA: the reference |
+| `live_nbias_v` | the live copy's bias line at the operating point, V; below 0.2 V it is not live, and no settle_us follows |
+| `final_ua` | the ramp copy's final current, uA |
+| `dead_final_ua` | the dead copy's final current, uA |
+| `exit_us` | the ramp copy's last exit from its band, us |
+| `dead_exit_us` | the dead copy's last exit from its band, us |
+| `settle_us` | exit_us less 9 us, floored at 0 (row startup); printed only when valid |
+
+The mc bench takes the operating point in reset, then sweeps the separate OTA from 1 Hz to 1 GHz at
+50 points a decade, then runs the block for ten cycles to 10.5 us with steps of at most 10 ns, as
+benches/ratio.sp does. The post reads the figures from the sample's run.log.
+
+| figure | what it is |
+|---|---|
+| `a1_vos_mv` | A1's offset in the sample: V(X) - V(VCM) at the reset operating point (X switch closed, A1 in unity gain), mV |
+| `ota_vos_mv` | the separate OTA's offset, v(inp) - v(inn) at its operating point, mV |
+| `gain_db`, `ugf_hz`, `pm_deg` | the separate OTA open loop into 2 pF, as benches/ota_ac.sp prints them (rows ota_gain, ota_ugf, ota_pm) |
+| `dv10_v` | dV_10, as benches/ratio.sp reads it, V |
+| `err_pct` | 100 dV_10 / (10 V_IN), V_IN = V(VIN) - V(VCM) (row ratio_error) |
+| `idd_ua` | the block's VDD current averaged over the second full cycle, 2 to 3 us, as benches/supply.sp (row supply_current), uA |
+| `mc_done` | 1, the deck's last line; the flag fails every row of a run without it |
 
 ## Runs
 
@@ -153,7 +181,8 @@ clock driver:
   the live band at 1.05 us (S1's `spec/startup/ss_wcs_1v08/run.log`).
 - Step (S0, ss_wcs_1v08): settle_us 0.4096 us with steps of up to 50 ns, 0.4050 us with 20 ns, in
   18.3 s against 34.1 s on one core; the deck keeps 50 ns (the band's exit is interpolated between
-  steps; `tests/test_bench_decks.py` holds it to 5 ns of the hand figure on a stand-in).
+  steps; `tests/test_bench_decks.py` holds it to 5 ns of the hand figure on a stand-in); 200 ns
+  since doc/runtime.md run P1.
 
 Planted cases (tests/faults/, each a patch on a copy whose first lines say it is a deliberate test
 bug; signoff's faults check, S1):

@@ -33,6 +33,21 @@ written apart from the layout. Bench `benches/cap_ratio.sp`.
 | Slt.c.TM2 | 30 um | widest TopMetal2 strip without a slit |
 | Slt.a.TM2 | 2.8 um | gap between TopMetal2 strips |
 
+## The bench
+
+`benches/cap_ratio.sp` measures each capacitor of the extracted arrays from its bottom plate to
+`top`, with every other net at AC ground, at one AC point, 1 MHz. Each array is placed twice,
+one copy for C1 and one for C2, so that one point measures all four: the measured bottom plate
+carries 1 V of AC, and the top plate sits on a source with no AC part, whose current is j w C.
+Every net sits at VDD/2 in DC, as the block's plates sit near VCM.
+
+| figure | what it is |
+|---|---|
+| `c1_ff`, `c2_ff` | C1 and C2 of cap_cc8, fF |
+| `c1_cc4_ff`, `c2_cc4_ff` | C1 and C2 of cap_cc4, fF |
+| `err_pct` | 100 (C2/C1 - 1) of cap_cc8, % (row cc8_ratio) |
+| `err_pct_cc4` | 100 (C2/C1 - 1) of cap_cc4, % (row cc4_ratio) |
+
 ## Hand calculation against the bench
 
 The kit's cap_cmim at cap_typ: 1.5 fF/um2 of area and 40 aF/um of perimeter (`kascal/kit.py`).

@@ -25,9 +25,9 @@ Runs named here, on this machine (8 cores, signoff 1.6c, ngspice 45, KLayout Pyt
 The S6 areas are signoff's figures of doc/ota_sizing.md run Z1 (4efbdfb).
 
 - Both are rows of fingers (`mos_row`) placed bottom up, one cell a row, with a channel of Metal3 tracks (one a net) on their right (`kascal.route.Channel`): each Metal2 bus runs on to its net's track and lands with one Via2.
-- ota_miller: input pair from `mos_pair` (ABBA, end dummies, its own ptap ring), load from `mos_mirror`, XM5 and XM7 in one row on nbias, XM8 and XM6 in rows of their own; Rz through the new primitive `kascal/primitives/resistor.py` on the kit's rppd PCell; Cc as four 14 x 14 um cap_cmim units, bottom plates (out) on one Metal5 sheet, top plates (cz) by TopMetal1 bridges.
+- ota_miller, bottom up: XM8 (the second stage's cascode), XM5 and XM7 in one row on nbias, the input pair from `mos_pair` (ABBA, end dummies, its own ptap ring), then in the PMOS well the load from `mos_mirror` and XM6. Devices share a row only where their W and L agree (one PCell a row); XM5 and XM7 are matched no further than sharing it. Right of the channel: Rz through the new primitive `kascal/primitives/resistor.py` on the kit's rppd PCell, and Cc as four 14 x 14 um cap_cmim units, bottom plates (out) on one Metal5 sheet, top plates (cz) by TopMetal1 bridges, joined to their tracks by Metal4 jogs across the channel.
 - Rings: one ptap ring (VSS) round the whole OTA and one round the pair; one NWell with an ntap ring (VDD) round the PMOS rows. `make check-rings` checks `ptap:VSS:2` (nested rings, `kascal/checks/guard_ring.py`) and `ntap:VDD`.
-- bias_gen: ptap ring round it all, ntap ring round the PMOS rows; the XMP mirror in one row with end dummies, XMP1 (the diode) in the middle.
+- bias_gen: ptap ring round it all, ntap ring round the PMOS rows. Bottom up: the vcas diodes XMD2 and XMD1 in one row (they share dm), XMN1 and XMN2 in a row each, the start-up devices XMS2 and XMS3; in the well, the XMP mirror in one row with end dummies, XMP1 (the diode) in the middle, then the start-up's weak pull-up XMS1. R1 stands right of the channel.
 - Ports are labelled on metal in the top cell only: signals on their Metal3 tracks, VSS on the outer ring, VDD on the ntap ring (`tests/test_blocks.py`).
 - The design file is the one place both views read: `make netlist` netlists copies of the schematics annotated from it, and the generators read it (`tests/test_blocks.py::test_ota_cc_follows_the_design_file`, `tests/test_ota_schematics.py::test_design_file_alone_reaches_the_netlist`).
 

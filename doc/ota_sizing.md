@@ -41,6 +41,9 @@ resistance at any length (`benches/studies/nmos_gds.sp`,
 - OUT stays within tens of mV of VCM in the block (architecture 1.3), so the sink can give up swing for a cascode.
 - With the cascode, the second stage's gain is set by the PMOS XM6.
 
+The deck prints id_ua_lL, gds_per_id_lL (1/V) and intrinsic_gain_lL (g_m / g_ds) for L = 0u5, 1u, 2u
+and 4u, the table's three columns. Its widths are 2, 4, 8 and 16 um.
+
 ## Benches
 
 | bench | set-up | figures |
@@ -49,6 +52,7 @@ resistance at any length (`benches/studies/nmos_gds.sp`,
 | loop | three copies of A1 with tg_12_30 on X, cap_cc8, tg_4_10 plate switches, C3 of eight 12 x 12 um units and A2, switches set by DC gate levels for RST, P2 and P1; series probe at A1's inverting gate | pm_rst_deg, pm_p2_deg, pm_az_deg (the smaller), pm_p1_deg, fc_*_hz |
 | psrr | A1 in unity gain, bias and OTA on the supply with 1 V AC | psrr_db at 1 kHz |
 | bias_startup | bias_gen on a 0 to VDD ramp in 10 us beside a copy held live by a nodeset | bias_live_ua, bias_final_ua, bias_settle_us (none when dead or late) |
+| ota_op | bias_gen feeds the OTA as in ota_ac, inputs at VCM, 1 MH from out to inn holds the DC point; operating point only; run by the study and the report on the schematic alone, since signoff renumbers extracted devices and the device probes would find nothing | the headroom of six devices, the bias voltages, gm of XM2 and XM6 (below) |
 
 The decks' measuring code is tested on stand-ins with known answers (`tests/test_bench_decks.py`):
 - a two-pole loop, with the RST/P2 pick in both orders;
@@ -61,6 +65,84 @@ The series probe was also checked against a second kind of break: the gate fed f
 generated report. At the chosen point (S6; S4's figures in brackets):
 - RST and P2 agree within 1.11 deg (0.54 deg).
 - P1 agrees within 2.50 deg (1.82 deg); there X carries only C1, so the gate's own load counts more.
+
+### ota_ac
+
+The OTA and its bias_gen each have a supply source, so that their currents are read apart. Both
+inputs sit at VCM = 0.65 V (architecture 1.2). The deck takes the operating point, then sweeps from
+1 Hz to 1 GHz at 50 points a decade.
+
+| figure | what it is |
+|---|---|
+| `gain_db` | open-loop gain v(out)/v(inp) at 1 Hz, dB (row ota_gain) |
+| `ugf_hz` | the first fall of the gain through 0 dB, interpolated in log f; -1 when there is none (row ota_ugf) |
+| `pm_deg` | 180 deg plus the phase of v(out)/v(inp) at `ugf_hz`; -1 when there is no crossing (row ota_pm) |
+| `idd_ota_ua` | the OTA's supply current at the operating point, uA |
+| `idd_bias_ua` | bias_gen's supply current at the operating point, uA |
+| `vos_mv` | v(inp) - v(inn) at the operating point, mV: the systematic offset, and in a Monte Carlo sample the random one with it |
+
+### loop
+
+Each of the three copies is A1 with its switches, capacitors and A2, wired for one phase; one
+bias_gen biases all six OTAs. CA, 0.2 pF from OUT to VSS, is on A1's output in every phase, and
+C3 = C1 (architecture 1.5). A2's summing-node switch is tg_4_10, as the plate switches are. Each
+switch's dummies are driven from the opposite phase, as in the block.
+
+| phase | switch on X | C1's bottom plate | C2's bottom plate | C3 and A2 | load on A1's OUT |
+|---|---|---|---|---|---|
+| RST | closed (auto-zero) | VIN | VCM | OUT drives C3 through its plate switch into A2's summing node; A2 in unity gain | about 5.2 pF |
+| P2 | closed | VIN | HOLD | C3 closes A2's loop, off OUT | about 3.5 pF |
+| P1 | open, its dummies on | OUT: A1 in feedback through C1 onto X | VIN | C3 samples OUT; A2 in unity gain | |
+
+The series probe runs from X to the gate, and the loop gain is T = -v(x)/v(g). RST and P2 are
+simulated apart, and the smaller of their margins is `pm_az_deg` (case az_pm_rst_p2). The sweep
+runs from 10 kHz to 1 GHz at 100 points a decade.
+
+| figure | what it is |
+|---|---|
+| `pm_rst_deg`, `pm_p2_deg`, `pm_p1_deg` | each phase's margin: 180 deg plus the phase of T where T's magnitude first falls through 1, interpolated in log f; -1 when it never does. `pm_p1_deg` is row loop_pm |
+| `fc_rst_hz`, `fc_p2_hz`, `fc_p1_hz` | that crossing's frequency, Hz; -1 when there is none |
+| `pm_az_deg` | the smaller of `pm_rst_deg` and `pm_p2_deg` (row az_pm) |
+
+### psrr
+
+A1's input sits at VCM = 0.65 V, with 2 pF on OUT. The deck reads one AC point, at 1 kHz.
+
+| figure | what it is |
+|---|---|
+| `psrr_db` | -20 log10 of the magnitude of v(out)/v(vdd) at 1 kHz, dB (stretch row psrr) |
+
+### bias_startup
+
+A constant-gm reference has a second, dead operating point at zero current, and its start-up branch
+must leave it at every corner. Of the two copies of bias_gen, the live one's operating point is the
+current the ramped copy must reach. The transient runs to 50 us with steps of at most 20 ns. The
+ramped copy's final current is the mean of its supply current over the last 2 us, and
+`bias_settle_us` is the last time that current lies outside +-5 % of its final value, less the 9 us
+at which VDD crosses 90 %. No figure is printed, and the row then fails as missing, when the final
+current is more than 5 % off the live copy's (a dead or wrong start), or when the last exit comes
+less than 10 us before the run ends. The block's own start-up bench is `benches/startup.sp`
+(doc/block_schematic.md).
+
+| figure | what it is |
+|---|---|
+| `bias_live_ua` | the live copy's supply current at the operating point, uA |
+| `bias_final_ua` | the ramped copy's final current, uA |
+| `bias_settle_us` | the settle time above, us (row bias_settle); printed only when valid |
+
+### ota_op (study deck)
+
+ota_op is no signoff bench. The sizing study runs it at six corners in every trial, and the report
+runs it for its headroom table (design review R4). In mV, the headroom figures are V_DS - V_DSAT for the NMOS
+devices and V_SD - V_DSAT for the PMOS.
+
+| figure | what it is |
+|---|---|
+| tail_headroom_mv, pair_headroom_mv | headroom of the tail XM5 and of the input device XM2 (mV) |
+| sink_headroom_mv, cascode_headroom_mv | headroom of the sink XM7 and of its cascode XM8 (mV) |
+| load_headroom_mv, stage2_headroom_mv | headroom of the PMOS load XM4 and of the second stage XM6 (mV) |
+| nbias_v, vcas_v, tail_v, out_v | the bias lines nbias and vcas, the tail node and OUT (V) |
+| gm_pair_us, gm_stage2_us | gm of XM2 and XM6 (uS); gm_pair_us is the gm1 of the hand UGF gm1 / (2 pi Cc) |
 
 ## Study
 

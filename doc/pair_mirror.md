@@ -27,6 +27,17 @@ part (extracted wiring R; at DC the extracted C plays no part).
 | pair_offset | ideal tail (pair_n10 17 uA; pair_n4 6.8 uA, the same current a unit of W/L, so about the same gm/ID: 21.96 against 22.15 /V at tt); both drains at {vdd} - 0.3 V by sources whose currents are read; ga at VCM = 0.65 V, gb = VCM + vid; DC sweep of vid over +-20 mV in 4 uV steps, crossing of I(da) = I(db) measured | `vos_uv_n10`, `vos_uv_n4` (uV; positive: gb must sit above ga), `gm_us_n10`, `gm_us_n4` (uS, one side, slope at the crossing), `gm_id_*`, `id_ua_*` |
 | mirror_ratio | ideal reference current through a 0 V source into dref (mirror_n_1to2 10 uA; mirror_p_1to1 8.5 uA out of dref); dout held at V(dref) by a VCVS, its current read through a 0 V source in series | `ratio_n`, `ratio_p` (I(dout)/I(dref)), `ratio_err_pct_n` = 100 (ratio_n/2 - 1), `ratio_err_pct_p` = 100 (ratio_p - 1), `vdref_n`, `vdref_p` (V), `vsg_p` |
 
+The two pairs share ga and gb, since their gates draw no DC current, so one sweep serves both;
+one operating point serves both mirrors. The printed figures that the table above does not
+explain:
+
+| figure | what it is |
+|---|---|
+| `gm_id_n10`, `gm_id_n4` | gm over I(da) at the crossing, 1/V |
+| `id_ua_n10`, `id_ua_n4` | I(da) at the crossing, the current of one side, uA |
+| `iref_ua_n`, `iref_ua_p` | the reference current as it reaches the cell, uA |
+| `vsg_p` | VDD - V(dref) of mirror_p_1to1, V |
+
 A crossing outside the sweep fails its measure, and the lines that use it void the run (tried
 once on a copy with the sweep cut to +-2 uV: signoff reported "the measure vos_n10_volt, ...
 found nothing, and other figures rest on it"; the figures printed empty, never 0). Numerical

@@ -57,6 +57,25 @@ Sizes, W in um (NMOS/PMOS), L = 0.13 um unless named:
   slow; the X pair scaled as a whole from the A2 pair (first stages 0.5/1 um, last 1/2 um) read
   skew_x from -4.6 ps (fs_wcs_1v08) to +15.7 ps (sf_wcs_1v08) (prototype, not kept).
 
+## The bench
+
+`benches/drv_skew.sp` drives the block's switch loads from phase_drv, because the charge a
+transmission gate leaves on its summing node depends far more on the skew between its two gates
+than on their edge time (doc/tgate.md, run D): 20 ps of skew at the X switch gives up to 0.28 fC,
+the bound of tg_x_inject_early20, and 5 ps is the resolve rows' aim. Bottom-plate sampling also
+needs the X switch and A2's summing-node switch off before any plate switch moves at the same input
+edge. Each output pair drives the switch cells of the table above, wired as in the block; each
+switch has its a side on VCM (0.65 V) by a source and its b side on the capacitor it sees in the
+block, 3.5 pF (C1 + C2) on X and 1.74 pF elsewhere. RST, P1 and P2 are those of `benches/ratio.sp`;
+RST and two full cycles hold every opening edge of every switch, the last (P2 falling at 2.95 us)
+done within 10 ns.
+
+| figure | what it is |
+|---|---|
+| `skew_x_ps`, `skew_a2_ps`, `skew_rp2_ps`, `skew_rp1_ps`, `skew_r_ps`, `skew_p1_ps`, `skew_p2_ps` | t50(ck falling) - t50(ckb rising) at the switch's opening edge of largest magnitude, sign kept: > 0 when ck is late (rows drv_skew_x, drv_skew_a2 and their 5 ps stretch rows) |
+| `lead_x_ps`, `lead_a2_ps` | from the early switch off (ck below 10 % and ckb above 90 % of VDD) to the first late control of the same input edge that leaves its rail (ck below 90 % or ckb above 10 %), the least over the early switch's opening edges (rows drv_lead_x, drv_lead_a2) |
+| `edge_x_ps` | the 10-90 % fall of ck_x, the longest of its opening edges |
+
 ## Runs
 
 | run | commit | command | date | output |
@@ -68,10 +87,6 @@ The cells have no resistor or capacitor, and the bench's loads are ideal capacit
 corner printed exactly the figures of its bcs twin (run S).
 
 ## Results (run S, schematic, 27 C)
-
-Skew = t50(ck falling) - t50(ckb rising) at the opening edges, > 0 when ck is late, the edge of
-largest magnitude. Lead: from the early switch off (ck < 10 %, ckb > 90 %) to the first late control
-of that edge leaving its rail, the least over the edges. edge_x: 10-90 % fall of ck_x, the longest.
 
 | corner | skew_x (ps) | skew_a2 (ps) | lead_x (ps) | lead_a2 (ps) | edge_x (ps) | skew rp2 / rp1 / r / p1 / p2 (ps) |
 |---|---|---|---|---|---|---|
@@ -136,4 +151,5 @@ overlaps as load), phase_drv still on its schematic:
   kept one or two points and its 10-90 % time read 259 ps; with these options the figures agree
   within 0.2 ps with a 10 ps step ceiling (prototype at tt_1v20) at 1/40 of the run time.
 - A switch's figures are printed only if every one of its opening edges is found within 20 ns of
-  its input edge (tests/test_drv_skew.py, missing-edge case).
+  its input edge, so a row whose edges are not all found fails as missing (tests/test_drv_skew.py,
+  missing-edge case).

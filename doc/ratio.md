@@ -16,10 +16,43 @@ switch's charge (issue 27): the block's figures since, at every corner, are in d
 (dV10 at theta = 1 from -1.00 to +0.75 mV, ratio_error -0.0332 % at worst, the resolve rows met at
 17 corners).
 
-Benches (architecture 5.2):
-- `benches/ratio.sp`: theta = 1, no netlist edit; reset, then ten 1 MHz cycles; dV_k = V(OUT) - V(VCM) 1 ns before P1 of cycle k starts to fall; prints `err_pct` = 100 dV_10 / (10 V_IN), V_IN = 0.3 V; reltol 1e-4 (see the tolerance table).
-- `kascal.bench.theta` (command): C2's eight units each solved to theta times their own capacitance at the run's cap corner, `benches/ratio.sp` run at 0.995 and 1.005 in one ngspice process; prints `dv10_TTTT` = dV_10 / V_IN (V/V) and dV_k in volts as `dv_TTTT_kK_v`. The runs below ran 0.999 and 1.001 in the same process; since design review R24 they are the bench `resolve` (`kascal.bench.resolve`), a process of its own (doc/runtime.md).
-- `benches/supply.sp`: VDD current averaged over the second full cycle (2 to 3 us).
+## The benches (architecture 5.2)
+
+`benches/ratio.sp` (row ratio_error) runs the block at theta = 1 with no netlist edit, C1 = C2 = 8
+units as drawn, so a layout fault such as one C2 unit removed shows as a figure here, not as an
+error. Its clock is that of architecture 1.2: RST high for the first 1 us cycle, then 1 MHz cycles
+of P1 and P2, each 450 ns high with 1 ns edges and 50 ns between them, where architecture 1.2 asks
+for at least 25 ns of non-overlap. V_IN is 0.3 V above VCM (0.65 V). dV_k = V(OUT) - V(VCM) is read
+at the end of phase 1 of cycle k, 1 ns before P1 starts to fall (k us + 449 ns), before phase_drv
+moves any switch; A1 is auto-zeroed against VCM, so dV_k holds no offset of A1. reltol is 1e-4 (see
+the tolerance table).
+
+| figure | what it is |
+|---|---|
+| `v_in_v` | V_IN = V(VIN) - V(VCM), V |
+| `dv1_v` .. `dv10_v` | dV_1 .. dV_10, V |
+| `dv10_per_vin` | dV_10 / V_IN, V/V |
+| `err_pct` | 100 dV_10 / (10 V_IN), row ratio_error |
+
+`kascal.bench.theta` (command) solves each of C2's eight units to theta times its own capacitance
+at the run's cap corner and runs `benches/ratio.sp` at 0.995 and 1.005 in one ngspice process; it
+prints C2's unit count, drawn area and capacitance (`c2_units`, `c2_area_um2`, `c2_ff`), the change
+of C2 at each theta (`dc2_ff_TTTT`, fF), `dv10_TTTT` = dV_10 / V_IN (V/V) and dV_k in volts as
+`dv_TTTT_kK_v`. The runs below ran
+0.999 and 1.001 in the same process; since design review R24 they are the bench `resolve`
+(`kascal.bench.resolve`), a process of its own (doc/runtime.md).
+
+`benches/supply.sp` (row supply_current, judged at tt_1v20; stretch row supply_every_corner) reads
+the block's total VDD current: A1, A2, bias_gen, phase_drv and the switch gates it drives. Sources
+and clock are those of `benches/ratio.sp`; VIN, VCM and the phase inputs are the bench's sources,
+not the block's supply. The current is averaged over the second full cycle (2 to 3 us), where A1
+and A2 slew and settle as in every later cycle.
+
+| figure | what it is |
+|---|---|
+| `idd_ua` | mean current drawn from VDD over the second cycle, uA |
+| `idd_peak_ua` | the largest current drawn from VDD in that cycle, uA |
+| `idd_avg_amp`, `idd_max_amp` | the same in A, printed by the deck's meas lines |
 
 ## Runs
 

@@ -3,7 +3,7 @@
 Generator `kascal/primitives/tgate.py`; cells `kascal/cells/tg_*.py`; schematics
 `schematics/tg_*.spice` (ports `a b clk clkb dn dp VDD VSS`; b faces the summing node and
 carries the dummies; in the block dn is driven by clkb and dp by clk). Benches
-`benches/tg_ron.sp`, `benches/tg_inject.sp`.
+`benches/tg_ron.sp`, `benches/tg_inject.sp`, `benches/tg_inject_skew.sp`.
 
 tg_12_30 replaced tg_8_20 as the switch on X: tg_8_20 read 957 ohm at VCM, ss_wcs_1v08 (run A of commit 178f084), above the 758 ohm of architecture 1.3's rule.
 
@@ -22,6 +22,24 @@ output (doc/x_switch.md, row x_switch_charge); the cell and its rows are unchang
 Bounding boxes: `build/gds/*.gds` from `make gds` at 486d1bc, read with klayout.db; a fresh build of
 a `git archive` export of 486d1bc is geometrically identical (LayoutDiff). The extracted tg_12_30 of
 run A has 6 + 3 NMOS and 6 + 3 PMOS fingers.
+
+## The benches
+
+Each bench holds the cells it measures side by side. tg_ron closes every switch and reads R_on at
+VCM, then over a sweep of the common level Vc (set-up under R_on, run A). tg_inject holds each cell
+twice, each copy with its own 1.2 pF on b: once with the dummy driven as in the block, and once with
+the dummy idle, which still loads b with its junctions and overlaps but moves no charge (set-up
+under Injected charge, run B). tg_inject_skew repeats tg_inject's driven copies of tg_4_10 and
+tg_12_30 with clkb's edge 20 ps after clk's and 20 ps before it. CELL stands for 4_10, 12_30 or min.
+
+| figure | what it is |
+|---|---|
+| `ron_vcm_CELL` | R_on at Vc = VCM, ohm (tg_ron) |
+| `ron_max_CELL` | the largest R_on for Vc from 0.35 to 1.0 V, ohm (tg_ron) |
+| `vc_ronmax_CELL` | the Vc where ron_max_CELL falls, V (tg_ron) |
+| `inj_mv_CELL`, `inj_fc_CELL` | dV on b, mV, and q = 1.2 pF x dV, fC, dummy driven (tg_inject) |
+| `inj_nodummy_mv_CELL`, `inj_nodummy_fc_CELL` | the same with the dummy idle (tg_inject) |
+| `inj_fc_CELL_late20`, `inj_fc_CELL_early20` | q with clkb 20 ps late and 20 ps early, fC, for 4_10 and 12_30 (tg_inject_skew) |
 
 ## Runs
 
@@ -122,8 +140,6 @@ at 22.2 ns as in the bench (19.2 ns after a 1 ns edge). The 200 ps column repeat
 Run H: commit 07079e1 (bench benches/tg_inject_skew.sp, run on the same file before it was committed), `signoff sim signoff/primitives.toml tg_inject_skew`,
 2026-12-22, 17 corners, extracted, dummies driven, clkb 20 ps late and 20 ps early against clk.
 
-| row | bound | worst | corner |
-|---|---|---|---|
 | row | bound until 89d827f | bound from 89d827f (R12) | worst | corner |
 |---|---|---|---|---|
 | tg_x_inject_late20 (tg_12_30) | +-0.70 fC | +-0.31 fC | +0.235 fC | ff_wcs_1v32 |
@@ -141,6 +157,22 @@ Run H: commit 07079e1 (bench benches/tg_inject_skew.sp, run on the same file bef
 Single devices at the cell's finger size, 27 C. kp from a deep-triode point with the
 source on its rail and |V_GS| = 0.8 V (kp = g_ds / ((W/L) (V_GS - V_T))); V_T at the switch's
 own bias (source at VCM, body on its rail), as the model reports it (`vth`).
+
+The two decks set the MOS corner, VDD and nf, the fingers a side (2 for tg_4_10, 6 for tg_12_30), and
+include `tg_hand_op.inc`. It holds one finger of each device as the schematic draws it (NMOS 2 um,
+PMOS 5 um, L 0.13 um) at two biases. The kp point has V_DS 1 mV. At the switch's own bias the gate
+and body sit on their rails, the source at VCM = 0.65 V and the drain 1 mV from it. A figure of the
+whole switch is nf times one finger's. `tg_studies.py hand` prints each figure with the deck's corner
+appended (kp_n_ua_tt_1v20).
+
+| figure | what it is |
+|---|---|
+| kp_n_ua, kp_p_ua | kp of each device from the deep-triode point (uA/V2) |
+| vth_n, vth_p | abs(V_T) at the switch's bias (V) |
+| vov_n, vov_p | V_GS - V_T at VCM, NMOS with its gate at VDD, PMOS with its gate at 0 (V) |
+| gds_n_us, gds_p_us | g_ds of the switch's NMOS and PMOS half, nf fingers each, at its bias (uS) |
+| r_gds_ohm | R_on from the two halves' g_ds, 1 / (g_ds,N + g_ds,P) |
+| r_hand_n_ohm, r_hand_p_ohm | 1 / (kp W/L V_OV) of each half, W the whole half's |
 
 tg_4_10, mos_tt, VDD 1.2 V:
 

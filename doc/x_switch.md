@@ -11,15 +11,50 @@ The figures on this page are of study S4's sizes of ota_miller and bias_gen (des
 bd2fc91). Since 4efbdfb the design file holds study S6's sizes (issue 28). Every row at the 17 corners
 in both variants with S6's sizes is in doc/ota_sizing.md, section "The chosen point (S6) and signoff".
 
-Bench `benches/x_switch.sp` (rows x_switch_charge, 0.31 fC, and x_switch_charge_aim, 0.1 fC,
-stretch): the block's A1 half as its schematic wires it (A1 with bias_gen, the switch, cap_cc8, the
-plate switches, C3, CA, phase_drv), with HOLD and A2's summing node held at VCM. Zero-volt sources
-on the switch's a and b pins and on its dummies' gates give the charge each moves. `q_x_fc` is the
-charge the switch leaves on X from 20 ns before P2 ends to the end of the next P1; `split_b` is the
-share of the main devices' charge that lands on X (0.5 is what the half-size dummy cancels).
-`tests/test_x_switch_deck.py` holds the bench's read-out to current pulses of known charge and its
-instances to the block's netlist. Bench `benches/zero_input.sp` runs the ratio deck's ten cycles at
-V_IN = 0.3 V and at 0 in one run (stretch row err_calibrated).
+## The benches
+
+`benches/x_switch.sp` (rows x_switch_charge, 0.31 fC, and x_switch_charge_aim, 0.1 fC, stretch) is
+the block's A1 half as its schematic wires it: A1 with bias_gen, the switch, cap_cc8, the plate
+switches, C3, CA, MDECAP and phase_drv, clocked as `benches/ratio.sp` clocks the block. A2 is left
+out: HOLD and A2's summing node are sources at VCM, so OUT at the end of each P1 reads VCM - q/C1
+for that cycle's charge q alone, where the block at theta = 1 would add it up cycle by cycle.
+Zero-volt sources on the switch's a and b pins and on its dummies' gates (dn from ckb_x, dp from
+ck_x, as in the block) give the charge each one moves. Sign: > 0 is positive charge onto the named
+node.
+
+The bench reads two openings of the switch: the end of P2 (P2 falling at 1.95 us), the one each
+cycle repeats, and the end of RST (0.949 us). The edge window runs from 20 ns before the input edge
+to 5 ns after it, when the switch is off and no plate switch has moved yet: phase_drv holds the
+plate switches back by 0.8 ns and more (doc/phase_drv.md), and each then takes a few ns. The cycle
+window runs on to the end of the next P1, 1 ns before P1 starts to fall, where `benches/ratio.sp`
+reads dV_k. `tests/test_x_switch_deck.py` holds the bench's read-out to current pulses of known
+charge and its instances to the block's netlist.
+
+| figure | what it is |
+|---|---|
+| `q_x_fc` | charge the switch leaves on X over the cycle window; the rows' figure |
+| `q_x_edge_fc` | the same over the edge window |
+| `q_a_fc` | charge onto OUT over the edge window |
+| `q_dummy_fc` | charge the dummies move onto X over the edge window |
+| `q_main_b_fc` | `q_x_edge_fc` less `q_dummy_fc`: the main devices' charge onto X |
+| `split_b` | the main devices' share that lands on X, `q_main_b / (q_main_b + q_a)`; 0.5 is what the half-size dummy cancels |
+| `dv_out_mv` | V(OUT) - V(VCM) at the end of the next P1 |
+| `dv_out_q_mv` | -q_x / C1, for comparison |
+| `c1_ff` | C1 from cap_cc8's drawn units at the run's cap corner |
+| `q_x_rst_fc`, `q_x_edge_rst_fc`, `q_a_rst_fc`, `q_dummy_rst_fc`, `q_main_b_rst_fc`, `split_b_rst`, `dv_out_rst_mv` | the same for the opening at the end of RST, its cycle window ending at 1.449 us |
+
+`benches/zero_input.sp` (stretch row err_calibrated; architecture 1.5 and 5.5) runs two copies of
+the block on one clock, one at V_IN = 0.3 V and one with its VIN on VCM, with the clock, reltol,
+step ceiling and read-out time of `benches/ratio.sp` (10.449 us, 1 ns before P1 of cycle 10 starts
+to fall). At V_IN = 0 the capacitors move no signal charge, so dV10 there is what the switches and
+the OTAs leave alone; a user measures it on chip and subtracts it. No binding row reads this bench.
+
+| figure | what it is |
+|---|---|
+| `dv10_mv` | dV10 = V(OUT) - V(VCM) at V_IN = 0.3 V |
+| `dv10_zero_mv` | the same at V_IN = 0 |
+| `err_pct` | 100 dV10 / (10 V_IN), as ratio prints it |
+| `err_cal_pct` | 100 (dV10(V_IN) - dV10(0)) / (10 V_IN): the calibrated reading |
 
 ## Runs
 
@@ -217,6 +252,20 @@ With CA the switch's charge comes in two parts of opposite sign:
   the overlaps carry about twice the channel's charge in this switch (wide devices at the shortest
   length, whose channel has only 0.04 to 0.14 V of overdrive at VCM). With the overlaps the hand
   figure is within a factor of 2; the channel alone, against the bench's total, is not.
+
+The hand deck of run H holds tg_12_30's halves as single devices of the cell's fingers (NMOS 6 x 2 um,
+PMOS 6 x 5 um, L 0.13 um) at mos_tt, VDD 1.2 V. Each half is on, its gate on its on rail, and again
+off, with its source at VCM, its drain 1 mV above and its body on its rail. V_T is read at that bias.
+Cox is 3.9 eps0 / TOXO as in doc/tgate.md run E (15.4 and 17.5 fF/um2). A figure is the charge a half
+sends into a and b as it opens, so the NMOS half's is negative.
+
+| figure | what it is |
+|---|---|
+| vov_n, vov_p | V_GS - V_T of each half at VCM (V) |
+| q_channel_n_fc, q_channel_p_fc | channel charge W L Cox V_OV of each half (fC) |
+| cov_n_ff, cov_p_ff | gate-drain overlap capacitance of each half, on and off averaged (fF) |
+| q_overlap_n_fc, q_overlap_p_fc | that overlap times the 1.2 V swing, on the a side and the b side (fC) |
+| q_hand_fc | the sum of the four charges (fC) |
 
 ## The bench's numerics (run N, tt_1v20, schematic, with CA)
 
