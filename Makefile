@@ -11,7 +11,8 @@ HERE := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 MACHINE_GOALS := $(filter-out clean lock fixtures,$(or $(MAKECMDGOALS),all))
 ifneq ($(MACHINE_GOALS),)
 need = $(if $(shell command -v $(1) 2>/dev/null),,$(error $(1) is not on PATH: $(2)))
-$(if $(shell $(PYTHON) -c "import sys; sys.version_info >= (3, 11) and print('yes')" 2>/dev/null),,\
+PYTHON_PREFIX := $(shell $(PYTHON) -c "import sys; sys.version_info >= (3, 11) and print(sys.prefix)" 2>/dev/null)
+$(if $(PYTHON_PREFIX),,\
   $(error PYTHON=$(PYTHON) does not run Python 3.11 or newer: kascal, its tests and studies run in it))
 $(call need,ngspice,signoff's benches and the studies run it)
 $(call need,magic,signoff's extraction and LVS run it)
@@ -26,7 +27,7 @@ endif
 # The package and its test extra in $(PYTHON), once per interpreter, again when pyproject.toml changes.
 # Every rule that runs Python has it as an order-only prerequisite. signoff runs `python3 -m kascal...`
 # outside the tree, so an interpreter whose kascal is another clone's is installed again.
-INSTALLED := $(HERE)build/installed/$(subst /,_,$(shell $(PYTHON) -c "import sys; print(sys.prefix)" 2>/dev/null))
+INSTALLED := $(HERE)build/installed/$(subst /,_,$(PYTHON_PREFIX))
 KASCAL_AT := $(shell cd / && $(PYTHON) -c "import kascal, os; print(os.path.dirname(os.path.dirname(kascal.__file__)))" 2>/dev/null)
 ifneq ($(KASCAL_AT)/,$(HERE))
 .PHONY: $(INSTALLED)

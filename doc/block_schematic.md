@@ -25,10 +25,8 @@ New benches (architecture 5.2):
   leaves its band less than 10 us before the run ends (60 us in the runs below; 40 us since doc/runtime.md run P1).
 - `benches/mc.sp` with the post `python3 -m kascal.checks.yield_flag`: one sample holds the block
   (the sources of benches/ratio.sp, theta = 1) and a separate ota_miller with its own bias_gen on
-  its own supply (as benches/ota_ac.sp). The flag prints all_pass = 1 only when ota_gain, ota_ugf,
-  ota_pm, supply_current and ratio_error all hold in the sample, with the limits read from
-  `signoff/mismatch_amp.limits.toml`; a missing, garbled or unfinished figure gives 0
-  (`tests/test_yield_flag.py`, 82 cases).
+  its own supply (as benches/ota_ac.sp). The flag's all_pass and its rules are in doc/checks.md,
+  section yield_flag (`tests/test_yield_flag.py`, 82 cases).
 - `benches/loop.sp` (issue 4) gives pm_az_deg (the smaller of RST and P2) and pm_p1_deg: rows az_pm
   and loop_pm below.
 
