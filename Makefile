@@ -46,7 +46,7 @@ endif
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find kascal -name '*.py' 2>/dev/null)
 
-.PHONY: all gds signoff checks check-rings test pytest studies ota-layout-study block-study block-mc runtime-study x-switch-study x-switch-table supply-case a2-switch-study mc-rate sizing sizing-smoke sizing-report lock fixtures clean
+.PHONY: all gds signoff checks check-rings test pytest studies ota-layout-study floorplan-study block-study block-mc runtime-study x-switch-study x-switch-table supply-case a2-switch-study mc-rate sizing sizing-smoke sizing-report lock fixtures clean
 
 all: gds netlist signoff
 
@@ -101,6 +101,11 @@ ota-layout-study: gds netlist | $(INSTALLED)
 	$(PYTHON) benches/studies/ota_layout.py hand
 	$(PYTHON) benches/studies/ota_layout.py table
 	$(PYTHON) benches/studies/ota_layout.py picture
+
+# The part areas of doc/floorplan_cells.md from the GDS, and the picture of the block's array.
+floorplan-study: gds netlist | $(INSTALLED)
+	$(PYTHON) benches/studies/floorplan_cells.py area
+	$(PYTHON) benches/studies/floorplan_cells.py picture
 
 # Figures of doc/ratio.md and doc/phase_drv.md that signoff does not print: the second method for the
 # theta editor (an ideal capacitor of the printed change of C2 beside C2, at tt_1v20 and ss_wcs_1v08),

@@ -109,3 +109,95 @@ def test_sigma_of_the_ratio_matches_the_plan():
 def test_unit_capacitance_by_hand():
     # 144 um2 x 1.5 fF/um2 + 48 um x 40 aF/um = 217.92 fF
     assert ca.unit_capacitance_f(12.0) == pytest.approx(217.92e-15, rel=1e-9)
+
+
+# the ring capacitor of cap_cc8_c3 -------------------------------------------------------------
+
+def _ring(pairs):
+    return [ij for _, a, b in pairs for ij in (a, b)]
+
+
+def test_ring_places_of_cc8_c3():
+    grid = ca.core_placement([8, 8])
+    pairs = ca.ring_places(4, 4, 8)
+    places = _ring(pairs)
+    assert len(set(places)) == 8
+    assert all(i in (0, 5) or j in (0, 5) for i, j in places)
+    # no pair spans the centre gap of the lowest ring row, where the exit of `top` runs
+    assert not {(0, 2), (0, 3)} <= set(places)
+    # each pair is two neighbours, and its image through the centre is a pair too
+    for _, (i1, j1), (i2, j2) in pairs:
+        assert abs(i1 - i2) + abs(j1 - j2) == 1
+    assert {(5 - i, 5 - j) for i, j in places} == set(places)
+    ca.check_ring(grid, pairs)
+
+
+@pytest.mark.parametrize("count", [0, 6, 7, 9, 16])
+def test_ring_counts_it_cannot_place_fail(count):
+    with pytest.raises(ca.PlacementError):
+        ca.ring_places(4, 4, count)
+
+
+def test_narrow_core_has_no_ring_pairs():
+    with pytest.raises(ca.PlacementError):
+        ca.ring_places(4, 2, 8)
+
+
+def test_ring_off_the_centroid_fails():
+    grid = ca.core_placement([8, 8])
+    pairs = ca.ring_places(4, 4, 8)
+    pairs[1] = ("top", (5, 1), (5, 2))          # the top pair no longer the bottom pair's image
+    with pytest.raises(ca.PlacementError, match="centroid"):
+        ca.check_ring(grid, pairs)
+
+
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
+def test_ring_facing_one_capacitor_more_fails(first, second):
+    # a core whose corners are all one capacitor: the corner-adjacent ring places face it alone
+    grid = [[first, second, second, first], [second, first, first, second],
+            [second, first, first, second], [first, second, second, first]]
+    pairs = [("bottom", (0, 1), (0, 4)), ("top", (5, 4), (5, 1)),
+             ("left", (1, 0), (4, 0)), ("right", (4, 5), (1, 5))]
+    with pytest.raises(ca.PlacementError, match="unequally"):
+        ca.check_ring(grid, pairs)
+
+
+def test_ring_place_in_the_core_fails():
+    grid = ca.core_placement([8, 8])
+    pairs = ca.ring_places(4, 4, 8)
+    pairs[0] = ("bottom", (1, 1), (1, 2))
+    with pytest.raises(ca.PlacementError):
+        ca.check_ring(grid, pairs)
+
+
+def test_ring_place_given_twice_fails():
+    grid = ca.core_placement([8, 8])
+    pairs = ca.ring_places(4, 4, 8)
+    pairs[0] = ("bottom", (0, 1), (0, 1))
+    with pytest.raises(ca.PlacementError, match="twice"):
+        ca.check_ring(grid, pairs)
+
+
+def test_drawn_cc8_c3():
+    layout = kit.new_layout()
+    cell = ca.cap_array(layout, "cc8c3", [8, 8], unit_um=12.0, ring_units=8)
+    mims = _mims(cell)
+    assert mims.count() == 36
+    assert _labels(cell) == {"c1b": "Metal4", "c2b": "Metal4", "top": "Metal4", "c3t": "Metal4",
+                             "c3b": "Metal4", "VSS": "Metal5"}
+    # same outline as cap_cc8: C3 costs no area
+    plain = ca.cap_array(layout, "cc8", [8, 8], unit_um=12.0)
+    assert cell.dbbox() == plain.dbbox()
+    # no TopVia2 ties a C3 top plate to the shield; twelve dummies keep theirs
+    tv2 = db.Region(cell.begin_shapes_rec(kit.layer(layout, "TopVia2")))
+    p = 15.0
+    tied = 0
+    for i in range(6):
+        for j in range(6):
+            if 1 <= i <= 4 and 1 <= j <= 4:
+                continue
+            unit = db.Region(db.Box(kit.um(j * p), kit.um(i * p), kit.um(j * p + 12), kit.um(i * p + 12)))
+            on = not (tv2 & unit).is_empty()
+            assert on == ((i, j) not in _ring(ca.ring_places(4, 4, 8))), (i, j)
+            tied += on
+    assert tied == 12

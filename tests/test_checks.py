@@ -34,7 +34,7 @@ def test_hand_values_pass(tmp_path):
     assert run(tmp_path, log_text()) == 0
 
 
-@pytest.mark.parametrize("name", ["c1_ff", "c2_cc4_ff"])
+@pytest.mark.parametrize("name", ["c1_ff", "c2_cc4_ff", "c3_cc8_c3_ff"])
 @pytest.mark.parametrize("dev_pct, code", [(2.99, 0), (3.01, 1), (-2.99, 0), (-3.01, 1)])
 def test_just_inside_and_just_past_three_percent(tmp_path, name, dev_pct, code):
     assert run(tmp_path, log_text({name: 1 + dev_pct / 100})) == code

@@ -2,7 +2,7 @@
 import sys
 
 from kascal import figures
-from kascal.cells import cap_cc4, cap_cc8
+from kascal.cells import cap_cc4, cap_cc8, cap_cc8_c3
 from kascal.primitives.cap_array import unit_capacitance_f
 
 # the bench's C1 and C2 (extracted, wiring included) against the hand C without wiring
@@ -14,10 +14,13 @@ FIGURES = {
     "c2_ff": (cap_cc8.COUNTS[1], cap_cc8.UNIT_UM),
     "c1_cc4_ff": (cap_cc4.COUNTS[0], cap_cc4.UNIT_UM),
     "c2_cc4_ff": (cap_cc4.COUNTS[1], cap_cc4.UNIT_UM),
+    "c1_cc8_c3_ff": (cap_cc8_c3.COUNTS[0], cap_cc8_c3.UNIT_UM),
+    "c2_cc8_c3_ff": (cap_cc8_c3.COUNTS[1], cap_cc8_c3.UNIT_UM),
+    "c3_cc8_c3_ff": (cap_cc8_c3.C3_UNITS, cap_cc8_c3.UNIT_UM),
 }
 
 def read_figures(text):
-    """The bench's C1 and C2 figures; one missing, unreadable, not finite or printed twice is an error."""
+    """The bench's C1, C2 and C3 figures; one missing, unreadable, not finite or printed twice is an error."""
     return figures.read(text, list(FIGURES))
 
 

@@ -11,6 +11,9 @@ RING_UM = 3.6               # from the outer dummies' MIM edge to the cell edge
 STUB_X = (0.65, 1.45)       # Metal4 stub from the bottom plate's Via4 pair to its Metal3 line
 LINE_Y0, LINE_STEP, LINE_W = 1.5, 1.5, 0.6   # Metal3 line of capacitor k under each core row
 BRIDGE_W = 1.64             # TM1.a
+RING_TOP_V = 1.7            # ring capacitor's top-plate track (Metal3), out from the outer MIM edge
+RING_BOTTOM_V = 2.9         # its bottom-plate track (Metal2)
+TRACK_W = 0.6
 
 
 class PlacementError(ValueError):
@@ -77,13 +80,55 @@ def _check_centroids(grid, counts):
             raise PlacementError("capacitor %d is off the common centroid" % cap)
 
 
+def ring_places(rows, cols, count):
+    """Places (i, j) in the dummy ring of a rows x cols core for a capacitor of `count` units that
+    is not matched: four pairs of neighbours, one a side, each pair the image of its opposite
+    one through the centre. Returns [(side, (i, j), (i, j))]; the bottom pair keeps clear of
+    the centre gap, where the top-plate exit runs."""
+    if count != 8:
+        raise PlacementError("a ring capacitor of %d units: only four pairs (8 units) are drawn" % count)
+    if rows < 2 or cols < 4:
+        raise PlacementError("a %d x %d core leaves no pair a side clear of the exit" % (rows, cols))
+    n_rows, n_cols = rows + 2, cols + 2
+    return [("bottom", (0, 1), (0, 2)),
+            ("top", (n_rows - 1, n_cols - 2), (n_rows - 1, n_cols - 3)),
+            ("left", (2, 0), (1, 0)),
+            ("right", (n_rows - 3, n_cols - 1), (n_rows - 2, n_cols - 1))]
+
+
+def check_ring(grid, pairs):
+    """The ring capacitor's centroid on the core's, and each matched capacitor facing it along
+    as many unit sides as the others."""
+    rows, cols = len(grid), len(grid[0])
+    places = [ij for _, a, b in pairs for ij in (a, b)]
+    if len(set(places)) != len(places):
+        raise PlacementError("a ring place is given twice: %r" % (places,))
+    for i, j in places:
+        if 1 <= i <= rows and 1 <= j <= cols or not (0 <= i <= rows + 1 and 0 <= j <= cols + 1):
+            raise PlacementError("(%d, %d) is not a place of the dummy ring" % (i, j))
+    n = len(places)
+    if abs(sum(i for i, _ in places) / n - (rows + 1) / 2) > 1e-9 or \
+            abs(sum(j for _, j in places) / n - (cols + 1) / 2) > 1e-9:
+        raise PlacementError("the ring capacitor is off the common centroid")
+    faced = {}
+    for i, j in places:
+        for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            r, c = i + di - 1, j + dj - 1
+            if 0 <= r < rows and 0 <= c < cols:
+                faced[grid[r][c]] = faced.get(grid[r][c], 0) + 1
+    caps = sorted({k for row in grid for k in row})
+    if len({faced.get(k, 0) for k in caps}) != 1:
+        raise PlacementError("the ring capacitor faces the matched ones unequally: %r" % faced)
+
+
 def cap_array(layout, name, counts, unit_um=12.0, pitch_um=None, bottom_names=None,
-              top_name="top", shield_name="VSS"):
+              top_name="top", shield_name="VSS", ring_units=0, ring_names=("c3t", "c3b")):
     """Draw the array into a new cell of `layout` and return the cell.
 
     counts: units of each capacitor (2 or 3 entries, each even); unit_um: side of the square
     MIM of one unit; pitch_um: unit to unit (default unit + 3 um). A full ring of dummy units,
-    both plates on the shield net, gives every matched unit the same neighbours.
+    both plates on the shield net, gives every matched unit the same neighbours. ring_units:
+    units of one more capacitor (top and bottom nets ring_names) in places of that ring.
     """
     if not unit_um > 0:
         raise ValueError("unit side must be positive, not %r um" % unit_um)
@@ -99,6 +144,10 @@ def cap_array(layout, name, counts, unit_um=12.0, pitch_um=None, bottom_names=No
     kit.um(p)
     grid = core_placement(list(counts))
     rows, cols = len(grid), len(grid[0])
+    pairs = ring_places(rows, cols, ring_units) if ring_units else []
+    if pairs:
+        check_ring(grid, pairs)
+    ring_set = {ij for _, a, b in pairs for ij in (a, b)}
     if bottom_names is None:
         bottom_names = ["c%db" % (i + 1) for i in range(len(counts))]
     if len(bottom_names) != len(counts):
@@ -166,8 +215,11 @@ def cap_array(layout, name, counts, unit_um=12.0, pitch_um=None, bottom_names=No
     x_hi = (n_cols - 1) * p + a
     y_hi = (n_rows - 1) * p + a
     e = RING_UM
-    for (x1, y1, x2, y2) in _frame(-e, -e, x_hi + e, y_hi + e, e - 0.5):
-        route.rect(cell, "Metal5", x1, y1, x2, y2)
+    if pairs:
+        _ring_frame(cell, pairs, p, a, x_hi, y_hi)
+    else:
+        for (x1, y1, x2, y2) in _frame(-e, -e, x_hi + e, y_hi + e, e - 0.5):
+            route.rect(cell, "Metal5", x1, y1, x2, y2)
     for (x1, y1, x2, y2) in _frame(-e + 0.2, -e + 0.2, x_hi + e - 0.2, y_hi + e - 0.2, 2.0):
         route.rect(cell, "TopMetal1", x1, y1, x2, y2)
     tv1 = (kit.RULES["TV1.a"], kit.RULES["TV1.b"])
@@ -190,7 +242,7 @@ def cap_array(layout, name, counts, unit_um=12.0, pitch_um=None, bottom_names=No
         for yv in (-2.4, y_hi + 2.4):
             route.via_array(cell, "TopVia2", x1 + 0.5, yv - 0.45, x2 - 0.5, yv + 0.45, *tv2)
         for i in range(n_rows):
-            if not core(i, j):
+            if not core(i, j) and (i, j) not in ring_set:
                 cx, cy = j * p + a / 2, i * p + a / 2
                 route.via_array(cell, "TopVia2", cx - 2.0, cy - 2.0, cx + 2.0, cy + 2.0, *tv2)
 
@@ -199,7 +251,99 @@ def cap_array(layout, name, counts, unit_um=12.0, pitch_um=None, bottom_names=No
         route.pin(cell, "Metal4", bottom_names[k], rx, y_edge, rx + LINE_W, y_edge + 0.6)
     route.pin(cell, "Metal4", top_name, xg - LINE_W / 2, y_edge, xg + LINE_W / 2, y_edge + 0.6)
     route.pin(cell, "Metal5", shield_name, -e, -e, -e + 1.0, -e + 1.0)
+    if pairs:
+        _ring_capacitor(cell, pairs, p, a, x_hi, y_hi, xg, ring_names)
     return cell
+
+
+def _side_box(side, x0, y0, a, u1, u2, v1, v2):
+    """A box given along a ring unit's outer side: u from the side's first corner, v out from
+    its MIM edge. Opposite sides are images through the array's centre."""
+    if side == "bottom":
+        pts = [(x0 + u, y0 - v) for u in (u1, u2) for v in (v1, v2)]
+    elif side == "top":
+        pts = [(x0 + a - u, y0 + a + v) for u in (u1, u2) for v in (v1, v2)]
+    elif side == "left":
+        pts = [(x0 - v, y0 + a - u) for u in (u1, u2) for v in (v1, v2)]
+    else:
+        pts = [(x0 + a + v, y0 + u) for u in (u1, u2) for v in (v1, v2)]
+    xs, ys = [x for x, _ in pts], [y for _, y in pts]
+    return min(xs), min(ys), max(xs), max(ys)
+
+
+def _ring_frame(cell, pairs, p, a, x_hi, y_hi):
+    """The shield's Metal5 frame, drawn back from the ring capacitor's bottom plates by 0.6 um
+    (M5.f: the space beside a Metal5 line over 5 um wide)."""
+    import klayout.db as db
+
+    e = RING_UM
+    frame = db.Region()
+    for r in _frame(-e, -e, x_hi + e, y_hi + e, e - 0.5):
+        frame.insert(route.box(*r))
+    for side, *units in pairs:
+        for i, j in units:
+            frame -= db.Region(route.box(*_side_box(side, j * p, i * p, a, -1.5, a + 1.5, 0.0, 1.2)))
+    cell.shapes(kit.layer(cell.layout(), "Metal5")).insert(frame)
+
+
+def _ring_capacitor(cell, pairs, p, a, x_hi, y_hi, x_exit, names):
+    """Wiring of the ring capacitor: its top plates by a TopMetal1 bridge in each pair and a
+    Metal3 track round the array, its bottom plates by Metal4 stubs to a Metal2 track; both
+    tracks under the shield frame, open where the matched top-plate exit leaves."""
+    top_name, bottom_name = names
+    e = RING_UM
+    for side, (i1, j1), (i2, j2) in pairs:
+        # top plates: bridge, island in the pair's gap, Metal3 out to the track
+        i0, j0 = min(i1, i2), min(j1, j2)
+        horizontal = i1 == i2
+        top_plate_bridges(cell, j0 * p, i0 * p, a, p, 1 if horizontal else 2, 2 if horizontal else 1)
+        gx = j0 * p + a + (p - a) / 2 if horizontal else j0 * p + a / 2
+        gy = i0 * p + a / 2 if horizontal else i0 * p + a + (p - a) / 2
+        route.rect(cell, "Metal5", gx - 0.5, gy - 0.5, gx + 0.5, gy + 0.5)
+        route.via(cell, "TopVia1", gx, gy, kit.RULES["TV1.a"])
+        route.via(cell, "Via4", gx, gy, kit.RULES["V4.a"])
+        route.rect(cell, "Metal4", gx - 0.5, gy - 0.5, gx + 0.5, gy + 0.5)
+        route.via(cell, "Via3", gx, gy, kit.RULES["V3.a"])
+        route.rect(cell, "Metal3", gx - 0.5, gy - 0.5, gx + 0.5, gy + 0.5)
+        h = TRACK_W / 2
+        track = {"bottom": -RING_TOP_V, "top": y_hi + RING_TOP_V, "left": -RING_TOP_V, "right": x_hi + RING_TOP_V}[side]
+        if side in ("bottom", "top"):
+            route.rect(cell, "Metal3", gx - h, gy, gx + h, track)
+        else:
+            route.rect(cell, "Metal3", gx, gy - h, track, gy + h)
+        # bottom plates: Via4 pair in the outer margin, Metal4 stub out to the Metal2 track
+        for i, j in ((i1, j1), (i2, j2)):
+            x0, y0 = j * p, i * p
+            route.rect(cell, "Metal4", *_side_box(side, x0, y0, a, STUB_X[0], STUB_X[1], 0.1, RING_BOTTOM_V + h))
+            route.via_array(cell, "Via4", *_side_box(side, x0, y0, a, STUB_X[0] + 0.1, STUB_X[1] - 0.1, 0.205, 0.395),
+                            kit.RULES["V4.a"], kit.RULES["V4.b"])
+            _down_to_metal2(cell, *_side_box(side, x0, y0, a, STUB_X[0], STUB_X[1], RING_BOTTOM_V - h, RING_BOTTOM_V + h))
+    # tracks, open across the exit
+    gap = (x_exit - 3.0, x_exit + 3.0)
+    for metal, v in (("Metal3", RING_TOP_V), ("Metal2", RING_BOTTOM_V)):
+        h = TRACK_W / 2
+        lo, hi = -v - h, v + h
+        (x1, y1, x2, y2), *rest = _frame(lo, lo, x_hi + hi, y_hi + hi, TRACK_W)
+        route.rect(cell, metal, x1, y1, gap[0], y2)
+        route.rect(cell, metal, gap[1], y1, x2, y2)
+        for r in rest:
+            route.rect(cell, metal, *r)
+    # ports at the lower edge, right of the exit
+    for net, x, v in ((top_name, x_exit + 4.0, RING_TOP_V), (bottom_name, x_exit + 6.0, RING_BOTTOM_V)):
+        route.rect(cell, "Metal4", x - 0.3, -e, x + 0.3, -v + 0.3)
+        if net == top_name:
+            route.via(cell, "Via3", x, -v, kit.RULES["V3.a"])
+        else:
+            _down_to_metal2(cell, x - 0.3, -v - 0.3, x + 0.3, -v + 0.3)
+        route.pin(cell, "Metal4", net, x - 0.3, -e, x + 0.3, -e + 0.6)
+
+
+def _down_to_metal2(cell, x1, y1, x2, y2):
+    """Via3, a Metal3 pad and Via2 from a Metal4 wire to a Metal2 track, in the box."""
+    xc, yc = (x1 + x2) / 2, (y1 + y2) / 2
+    route.via(cell, "Via3", xc, yc, kit.RULES["V3.a"])
+    route.rect(cell, "Metal3", x1, y1, x2, y2)
+    route.via(cell, "Via2", xc, yc, kit.RULES["V2.a"])
 
 
 def top_plate_bridges(cell, x0, y0, unit_um, pitch_um, rows, cols):

@@ -1,0 +1,13 @@
+* floorplan_cells: a block subcircuit with the array, C3 units, a kit device and a switch
+.subckt mismatch_amp VIN VCM OUT VDD VSS
+XA1 VCM x OUT nbias vcas VDD VSS ota_miller
+XA2 VCM s2 HOLD nbias vcas VDD VSS ota_miller
+XC12 x c1b c2b VSS cap_cc8
+XC3_1 s2 c3l cap_cmim w=12e-6 l=12e-6 m=1
+XC3_2 s2 c3l cap_cmim w=12e-6 l=12e-6 m=1
+XCA OUT VSS cap_cmim w=11.5e-6 l=11.5e-6 m=1
+XS1 a b c d e f VDD VSS tg_4_10
+.ends
+.subckt ota_miller inp inn out nbias vcas VDD VSS
+XM1 a b c d sg13_lv_nmos w=1u l=1u
+.ends

@@ -41,6 +41,7 @@ Outside CI:
                   # writes its sizes into schematics/*.sch, netlists again, writes doc/ota_sizing_figures.md
     make studies  # the transmission-gate studies of doc/tgate.md
     make ota-layout-study   # the hand figures, table and pictures of doc/ota_layout.md (after make signoff)
+    make floorplan-study    # the part areas and the array's picture of doc/floorplan_cells.md
     make block-study        # the theta editor against an ideal parallel capacitor (doc/ratio.md) and
                             # phase_drv's skew at 17 corners (doc/phase_drv.md)
     make block-mc           # the Monte Carlo against its hand figure and the corner table
@@ -67,7 +68,7 @@ Outside CI:
 | `kascal/primitives/cap_array.py` | common-centroid cap_cmim arrays |
 | `kascal/primitives/mos_row.py` | one row of MOS fingers on shared diffusion, routed to Metal2 buses |
 | `kascal/primitives/mos_pair.py`, `mos_mirror.py`, `tgate.py`, `guard_ring.py`, `resistor.py` | interdigitated pairs and mirrors, switches with half-size dummies, guard rings, the kit's rppd |
-| `kascal/cells/` | the files of `kascal/cells` and `kascal/blocks` are the one list of cells (`kascal.cells.names()`, read by the Makefile and the checks; `kascal.checks.cell_list` holds it to the signoff configurations and `signoff/pending`); signed-off cells, one file each: `cap_cc8`, `cap_cc4`, `pair_n10`, `pair_n4`, `mirror_n_1to2`, `mirror_p_1to1`, `tg_4_10`, `tg_12_30`, `tg_min` |
+| `kascal/cells/` | the files of `kascal/cells` and `kascal/blocks` are the one list of cells (`kascal.cells.names()`, read by the Makefile and the checks; `kascal.checks.cell_list` holds it to the signoff configurations and `signoff/pending`); signed-off cells, one file each: `cap_cc8`, `cap_cc8_c3` (the block's array: cap_cc8 with C3 in its ring, doc/floorplan_cells.md), `cap_cc4`, `pair_n10`, `pair_n4`, `mirror_n_1to2`, `mirror_p_1to1`, `tg_4_10`, `tg_12_30`, `tg_min` |
 | `kascal/blocks/` | blocks drawn from `design/ota_miller.yaml`, one file each: `ota_miller`, `bias_gen` (doc/ota_layout.md) |
 | `kascal/extracted.py` | figures read from an R and C extracted netlist (capacitance between two nets) |
 | `kascal/figures.py` | reads the `name = number` lines of bench logs for own checks and studies |
@@ -76,14 +77,14 @@ Outside CI:
 | `kascal/stats.py` | the normal-tail share outside a row's limits, read by the sizing study and `benches/studies/mc_rate.py` |
 | `kascal/bench/theta.py`, `resolve.py` | the theta and resolve benches (signoff commands): C2's units edited to theta x their own on a copy of the block's netlist, benches/ratio.sp run at theta 0.995 and 1.005 (theta, the sense rows) and at 0.999 and 1.001 (resolve, the stretch rows), each pair in an ngspice process of its own |
 | `kascal/checks/` | own checks signoff does not make (`cap_hand`, `cap_units`, `cell_files`, `cell_list`, `review_table`, `guard_ring`: `make check-rings`), and `yield_flag`, the post of the mc bench; each described in `doc/checks.md` |
-| `schematics/` | SPICE schematics of the primitive cells, with xschem symbols for those the block uses (`tg_12_30`, `tg_4_10`, `cap_cc8`); xschem schematics and symbols of `ota_miller`, `bias_gen`, `inverter`, `phase_drv` and `mismatch_amp`, netlisted by `make netlist` to `build/netlist/CELL.spice` from copies annotated with the design file |
+| `schematics/` | SPICE schematics of the primitive cells, with xschem symbols for those the block uses (`tg_12_30`, `tg_4_10`, `cap_cc8`, `cap_cc8_c3`); xschem schematics and symbols of `ota_miller`, `bias_gen`, `inverter`, `phase_drv` and `mismatch_amp`, netlisted by `make netlist` to `build/netlist/CELL.spice` from copies annotated with the design file |
 | `design/ota_miller.yaml` | sizes of `ota_miller` and `bias_gen`, VCM and the switch on X: written by the sizing study, read by the schematics (`kascal.sizing.annotate`), the benches and the study |
 | `kascal/sizing/` | `design.py` (the design file and netlist sizes), `ota.py` (the Optuna study), `annotate.py` (sizes into the .sch), `report.py` (figures of the design point) |
 | `benches/` | ngspice decks run by signoff: primitives (cap_ratio, pair_offset, mirror_ratio, tg_*), the OTA (ota_ac, loop, psrr), the bias (bias_startup), the block (ratio, supply, startup, mc, x_switch, a2_switch, zero_input; theta and resolve are `kascal.bench.theta` and `kascal.bench.resolve`) and its clock driver (drv_skew) |
 | `benches/studies/` | scripts and decks behind the figures of the reports (`make studies`, outside CI; output under `build/studies/`) |
 | `signoff/` | configurations, locked limits (copies), `pending`; `supply_case.toml` keeps the supply case of x_switch and a2_switch as rows, on decks that `make` writes to `build/benches/` |
 | `tests/` | pytest; `tests/cases/` the inputs the project writes for its tests (netlists, stand-in decks, logs, the ideal block of the ideal bench: VCVS op-amps and ideal switches, never in a signed-off cell), `tests/fixtures/` inputs taken from elsewhere with their source; `tests/faults/*.patch` planted by signoff on a copy |
-| `doc/` | design review table (`design_review.rst`, held by `kascal.checks.review_table`), reports (`ratio.md`: the block's ratio rows on its schematic; `block_schematic.md`: every row of the block on its schematic, start-up and Monte Carlo; `phase_drv.md`: the clock driver; `runtime.md`: CI's CPU table and run time; `checks.md`: the own checks). A bench's wiring, windows and printed figures are in the document of its rows |
+| `doc/` | design review table (`design_review.rst`, held by `kascal.checks.review_table`), reports (`ratio.md`: the block's ratio rows on its schematic; `block_schematic.md`: every row of the block on its schematic, start-up and Monte Carlo; `phase_drv.md`: the clock driver; `runtime.md`: CI's CPU table and run time; `checks.md`: the own checks; `floorplan_cells.md`: the two cells of the 0.02 mm2 floorplan). A bench's wiring, windows and printed figures are in the document of its rows |
 
 ## Sign-off
 

@@ -2,7 +2,8 @@
 
 Generator `kascal/primitives/cap_array.py`; cells `kascal/cells/cap_cc8.py` (8 + 8) and
 `kascal/cells/cap_cc4.py` (4 + 4); schematics `schematics/cap_cc8.spice`, `cap_cc4.spice`,
-written apart from the layout. Bench `benches/cap_ratio.sp`.
+written apart from the layout. Bench `benches/cap_ratio.sp`. The block's array, cap_cc8_c3 (cap_cc8 with
+C3 in its ring), is in doc/floorplan_cells.md.
 
 ## Layout
 
@@ -121,6 +122,8 @@ Faults planted by signoff on a copy (same run), both caught:
 |---|---|---|
 | cap_spacing_cut | `tests/faults/cap_spacing_cut.patch` (unit gap 0.5 um) | drc:cap_cc8, MIM.b, 60 markers |
 | c2_unit_removed | `tests/faults/c2_unit_removed.patch` (one C2 unit left out) | lvs:cap_cc8, XC2 area 1152 against 1008 um2 (at 89d827f, with the units as instances: "XC2_1 is cap_cmim area=1152 in the schematic and area=1008 in the layout") |
+
+Since issue 17 the patch of c2_unit_removed leaves a C2 unit out of cap_cc8_c3, the block's array, and lvs:cap_cc8_c3 catches it (doc/floorplan_cells.md); cap_cc8 is planted by cap_spacing_cut alone.
 
 Run time of the whole configuration (drc, lvs, pex, 17 AC corners, two faults), commit
 c649f0a, `time signoff run signoff/primitives.toml`, 2026-12-22: 13.6 s wall (31.2 s user) on

@@ -14,12 +14,13 @@ yield_flag alone prints a figure instead of a verdict.
 
     python3 -m kascal.checks.cap_hand build/signoff/primitives/spec/cap_ratio/tt_1v20/run.log
 
-It reads c1_ff, c2_ff, c1_cc4_ff and c2_cc4_ff from the cap_ratio run of `make signoff` (extracted,
+It reads c1_ff, c2_ff, c1_cc4_ff, c2_cc4_ff and the C1, C2 and C3 of cap_cc8_c3 (c1_cc8_c3_ff,
+c2_cc8_c3_ff, c3_cc8_c3_ff) from the cap_ratio run of `make signoff` (extracted,
 wiring included, tt_1v20) and holds each within 3 % (TOLERANCE_PCT) of the hand figure, units x
 (area x 1.5 fF/um2 + perimeter x 40 aF/um): the kit's cap_cmim model at cap_typ, without wiring. It
 prints each figure beside its hand figure. A figure that is missing, unreadable, not finite or
 printed twice fails. The figures and what a miss catches are in
-doc/cap_array.md, section "Hand calculation against the bench".
+doc/cap_array.md, section "Hand calculation against the bench", and doc/floorplan_cells.md.
 
 ## cap_units: each matched unit its own instance (design review R9)
 
