@@ -147,8 +147,10 @@ wrong design, medium when a figure is off but another check catches it, and low 
      - medium: the area budget is off; row area shows it
      - an 8+8 array with C3 in the dummy ring, and ota_miller redrawn smaller, before the block's
        layout (architecture 1.6)
-     - open: doc/ota_layout.md run L1; pending ``kascal:cell:cap_cc8_c3``,
-       ``kascal:study:floorplan``, ``kascal:row:area``
+     - open: both cells drawn and signed off, doc/floorplan_cells.md runs F1 and F4 (cap_cc8_c3 with
+       C3 in its ring, 8873.6 um2; the drawn parts 16393.1 um2) and doc/ota_layout.md run R1
+       (ota_miller 2377.6 um2, every OTA row met); pending ``kascal:row:area`` until the block is
+       drawn (issue 19)
    * - R19
      - the plan gave CI twice the specification's time, and its run-time table left parts of CI
        out

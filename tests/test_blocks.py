@@ -59,6 +59,20 @@ def test_rppd_heads_below_and_above_the_body():
     assert marker.area() * layout.dbu ** 2 == pytest.approx(0.5 * 10.5)
 
 
+def test_rppd_lying_has_head_a_left_and_head_b_right_of_the_body():
+    layout = kit.new_layout()
+    cell = layout.create_cell("r")
+    res = rppd(cell, 2.0, 1.0, 0.5, 17.5, horizontal=True)
+    marker = db.Region(cell.begin_shapes_rec(layout.layer(128, 0)))
+    body = marker.bbox().to_dtype(layout.dbu)
+    assert (body.left, body.bottom, body.right, body.top) == pytest.approx((2.0, 1.0, 19.5, 1.5))
+    assert res["a"][2] < 2.0 and res["b"][0] > 19.5
+    for head in ("a", "b"):
+        assert res[head][1] < 1.25 < res[head][3]
+    x1, y1, x2, y2 = res["outline"]
+    assert x1 < res["a"][0] and res["b"][2] < x2 and y1 < 1.0 and 1.5 < y2
+
+
 @pytest.mark.parametrize("w, l, bends", [(0.4, 10.0, 0), (0.5, 0.4, 0), (0.5, 10.0, 1)])
 def test_rppd_refuses(w, l, bends):
     layout = kit.new_layout()
@@ -155,6 +169,22 @@ def test_ota_cc_follows_the_design_file(design_copy):
     layout = kit.new_layout()
     quarter = mim_area_um2(layout, ota_miller.build(layout, design_copy))
     assert full == pytest.approx(4 * unit["w"] * unit["l"]) and quarter == pytest.approx(4 * 49.0)
+
+
+def test_ota_area_holds_the_redraw():
+    # issue 17: 2377.6 um2 reached (doc/ota_layout.md), against 2750 um2 in architecture 1.6
+    layout = kit.new_layout()
+    box = ota_miller.build(layout).dbbox()
+    assert box.width() * box.height() <= 2377.6 + 0.05
+
+
+def test_ota_draws_cc_of_a_quarter_too(design_copy):
+    # the cc_quarter fault's units: the top-plate tab and Rz must still find their places
+    for k in range(1, 5):
+        edit(design_copy, "ota_miller", "XCC%d" % k, w=7.37, l=7.37)
+    layout = kit.new_layout()
+    cell = ota_miller.build(layout, design_copy)
+    assert mim_area_um2(layout, cell) == pytest.approx(4 * 7.37 ** 2)
 
 
 @pytest.mark.parametrize("cell, edits", [

@@ -144,8 +144,8 @@ def picture(cells=("ota_miller", "bias_gen"), side=800):
         view.save_image(str(out), width, height)
         print("wrote %s (%.1f x %.1f um)" % (out.relative_to(ROOT), b.width(), b.height()))
         if cell == "ota_miller":
-            # the room the outer ring leaves above Cc: from Cc's Metal5 sheet (the largest Metal5
-            # piece) up to the cell's edge, over the sheet's left edge to the cell's right edge
+            # the strip above Cc, where Rz lies: from Cc's Metal5 sheet (the largest Metal5 piece)
+            # up to the cell's edge, over the sheet's left edge to the cell's right edge
             m5 = db.Region(box.top_cell().begin_shapes_rec(box.layer(67, 0))).merged()
             sheet = max(m5.each(), key=lambda p: p.area()).bbox().to_dtype(box.dbu)
             w, h = b.right - sheet.left, b.top - sheet.top

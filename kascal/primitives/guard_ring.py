@@ -60,6 +60,14 @@ def tie_left(cell, bus, x_bus_left, x_opening_left, width=RING_W):
     route.via(cell, "Via1", xr, (y1 + y2) / 2, kit.RULES["V1.a"])
 
 
+def tie_right(cell, bus, x_bus_right, x_opening_right, width=RING_W):
+    """Run a Metal2 bus (y1, y2) right onto the ring's right side and tie it down with a Via1."""
+    y1, y2 = bus
+    xr = x_opening_right + width / 2
+    route.rect(cell, "Metal2", x_bus_right, y1, xr + 0.15, y2)
+    route.via(cell, "Via1", xr, (y1 + y2) / 2, kit.RULES["V1.a"])
+
+
 def ring_row(cell, row, device, rail, clear=0.60):
     """Ring a drawn mos_row.Row `clear` um outside its buses and pads (ptap for nmos, ntap for
     pmos) and tie the rail's gate bus (the dummies' gates) to it; return the opening."""
