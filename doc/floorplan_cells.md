@@ -11,7 +11,7 @@ Runs named here, on this machine (8 cores, signoff 1.6c):
 | F1 | 5806dab | `make gds`, then `signoff run signoff/primitives.toml` | 2026-12-25 |
 | F2 | 5806dab | `signoff sim signoff/primitives.toml cap_ratio --corner tt_1v20 --samples 300 --schematic --out build/studies/cap_sigma/schematic` | 2026-12-25 |
 | F3 | 5806dab | the same without `--schematic`, `--out build/studies/cap_sigma/layout` (extracted array) | 2026-12-25 |
-| F4 | COMMIT17 | `make gds netlist`, then `python3 benches/studies/floorplan_cells.py area` (`make floorplan-study`) | 2026-12-25 |
+| F4 | f41160e | `make gds netlist`, then `python3 benches/studies/floorplan_cells.py area` (`make floorplan-study`) | 2026-12-25 |
 
 The runs of the redrawn ota_miller (R1 to R6, attempts A1 to A3) are in doc/ota_layout.md, section
 "Redrawn for the floorplan (issue 17)".
@@ -124,7 +124,7 @@ is 0.0412 % extracted.
 
 ![ota_miller](img/ota_miller.png)
 
-Picture: `python3 benches/studies/ota_layout.py picture` at COMMIT17.
+Picture: `python3 benches/studies/ota_layout.py picture` at f41160e.
 
 The same devices and sizes (design/ota_miller.yaml, study S6), pins and rings, in three bands packed to
 the outer ring: XM5/XM7 and XM8 at the bottom, the pair in its own ring above them, and the PMOS well on

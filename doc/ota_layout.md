@@ -35,7 +35,7 @@ The S6 areas are signoff's figures of doc/ota_sizing.md run Z1 (4efbdfb).
 
 ![bias_gen](img/bias_gen.png)
 
-Pictures: `python3 benches/studies/ota_layout.py picture`, S6's sizes, in the kit's layer colours; ota_miller at COMMIT17 (2026-12-25, the redrawn cell), bias_gen at 112df52 (2026-12-24).
+Pictures: `python3 benches/studies/ota_layout.py picture`, S6's sizes, in the kit's layer colours; ota_miller at f41160e (2026-12-25, the redrawn cell), bias_gen at 112df52 (2026-12-24).
 
 ## What the layout asked of the schematic
 
@@ -146,14 +146,17 @@ before (doc/ota_sizing.md run Z1). Every OTA row is met again on the extracted c
 
 | run | commit | command | date |
 |---|---|---|---|
-| R1 | COMMIT17 | `make gds netlist check-rings`, then `signoff run signoff/mismatch_amp.toml` (layout variant) | 2026-12-25 |
-| R2 | COMMIT17 | `signoff run signoff/mismatch_amp.toml -D view=schematic -D gds=` | 2026-12-25 |
-| R3 | COMMIT17 | `python3 benches/studies/ota_layout.py table` on the spec/values.csv of R1 and R2 | 2026-12-25 |
-| R4 | COMMIT17 | `python3 benches/studies/ota_layout.py hand` | 2026-12-25 |
+| R1 | f41160e | `make gds netlist check-rings`, then `signoff run signoff/mismatch_amp.toml` (layout variant) | 2026-12-25 |
+| R2 | f41160e | `signoff run signoff/mismatch_amp.toml -D view=schematic -D gds=` | 2026-12-25 |
+| R3 | f41160e | `python3 benches/studies/ota_layout.py table` on the spec/values.csv of R1 and R2 | 2026-12-25 |
+| R4 | f41160e | `python3 benches/studies/ota_layout.py hand` | 2026-12-25 |
 | R5 | 93649f4 | `signoff extract signoff/mismatch_amp.toml ota_miller` (the cell before the redraw) | 2026-12-25 |
-| R6 | COMMIT17 | `signoff extract signoff/mismatch_amp.toml ota_miller` | 2026-12-25 |
+| R6 | f41160e | `signoff extract signoff/mismatch_amp.toml ota_miller` | 2026-12-25 |
 | A1 | 93649f4 with attempt A1's generator (not committed) | `make gds netlist check-rings`, then `signoff run signoff/mismatch_amp.toml` (layout variant) | 2026-12-25 |
 | A2 | 93649f4 with attempt A2's generator (not committed) | `signoff extract signoff/mismatch_amp.toml ota_miller`; `signoff sim signoff/mismatch_amp.toml ota_ac --corner ss_wcs_1v08,ff_bcs_1v32` | 2026-12-25 |
+
+R1 and R2 ran first on 93649f4 with the generator of f41160e, then again at f41160e (727 s and 554 s on 8 cores); every
+figure of their spec/values.csv was the same in both runs, 427 of 427 in each variant.
 
 ### Floorplan
 
