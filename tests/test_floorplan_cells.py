@@ -13,7 +13,9 @@ NETLIST = (ROOT / "tests" / "cases" / "floorplan_block.spice").read_text()
 
 
 def test_instances_of_the_block_only():
-    assert fc.block_instances(NETLIST) == {"ota_miller": 2, "cap_cc8": 1, "C3 units": 2, "CA": 1, "tg_4_10": 1}
+    # phase_drv is no cell kascal draws yet, but the netlist defines it: a cell, not a device
+    assert fc.block_instances(NETLIST) == {"ota_miller": 2, "cap_cc8": 1, "C3 units": 2, "CA": 1, "tg_4_10": 1,
+                                           "phase_drv": 1}
 
 
 def test_no_block_subcircuit_fails():
@@ -33,7 +35,7 @@ def test_parts_put_the_array_in_place_of_cap_cc8_and_c3(tmp_path):
     _gds(tmp_path / "cap_cc8_c3.gds", 10, 20)
     _gds(tmp_path / "ota_miller.gds", 3, 4)
     rows = {r[0]: r for r in fc.parts(fc.block_instances(NETLIST), tmp_path)}
-    assert set(rows) == {"cap_cc8_c3", "ota_miller", "CA", "tg_4_10"}
+    assert set(rows) == {"cap_cc8_c3", "ota_miller", "CA", "tg_4_10", "phase_drv"}
     assert rows["cap_cc8_c3"][4] == pytest.approx(200)
     assert rows["ota_miller"][5] == pytest.approx(24)     # two of 12 um2
     assert rows["tg_4_10"][2] is None                     # no GDS: no figure, not a zero

@@ -13,18 +13,18 @@ ARRAY_REPLACES = ("cap_cc8", "C3 units")
 
 from kascal.cells import names  # noqa: E402
 
-CELLS = set(names()) | {"phase_drv", "inverter"}    # phase_drv and its inverter are not drawn yet
-
 
 class InputError(Exception):
     pass
 
 
 def block_instances(netlist_text):
-    """{cell, kit device's name or 'C3 units': count} of the instances in the mismatch_amp subcircuit."""
+    """{cell, kit device's name or 'C3 units': count} of the instances in the mismatch_amp subcircuit;
+    a cell is one kascal draws or one the netlist defines (phase_drv before it is drawn)."""
     m = re.search(r"^\.subckt mismatch_amp\b.*?$(.*?)^\.ends", netlist_text, re.M | re.S)
     if not m:
         raise InputError("no .subckt mismatch_amp ... .ends in the netlist")
+    cells = set(names()) | set(re.findall(r"^\.subckt\s+(\S+)", netlist_text, re.M | re.I))
     counts = {}
     for line in m.group(1).splitlines():
         f = line.split()
@@ -33,9 +33,9 @@ def block_instances(netlist_text):
         if f[0].upper().startswith("XC3_"):
             key = "C3 units"
         else:
-            cells = [t for t in f[1:] if "=" not in t]
-            key = cells[-1] if cells else "other"
-            if key not in CELLS:
+            found = [t for t in f[1:] if "=" not in t]
+            key = found[-1] if found else "other"
+            if key not in cells:
                 key = f[0][1:]          # a kit device drawn in the block itself: its name
         counts[key] = counts.get(key, 0) + 1
     if not counts:

@@ -204,10 +204,7 @@ def cap_array(layout, name, counts, unit_um=12.0, pitch_um=None, bottom_names=No
     # units of two capacitors, so the exit's wiring loads both alike.
     xg = (cols // 2) * p + a + (p - a) / 2
     yc = p + a / 2
-    route.rect(cell, "Metal5", xg - 0.5, yc - 0.5, xg + 0.5, yc + 0.5)
-    route.via(cell, "TopVia1", xg, yc, kit.RULES["TV1.a"])
-    route.via(cell, "Via4", xg, yc, kit.RULES["V4.a"])
-    route.rect(cell, "Metal4", xg - 0.5, yc - 0.5, xg + 0.5, yc + 0.5)
+    _island(cell, xg, yc, "Metal4")
     route.rect(cell, "Metal4", xg - LINE_W / 2, y_edge, xg + LINE_W / 2, yc)
 
     # Shield ring: Metal5 from the edge to the dummies' plates, TopMetal1 over it, TopVia1 on
@@ -299,12 +296,7 @@ def _ring_capacitor(cell, pairs, p, a, x_hi, y_hi, x_exit, names):
         top_plate_bridges(cell, j0 * p, i0 * p, a, p, 1 if horizontal else 2, 2 if horizontal else 1)
         gx = j0 * p + a + (p - a) / 2 if horizontal else j0 * p + a / 2
         gy = i0 * p + a / 2 if horizontal else i0 * p + a + (p - a) / 2
-        route.rect(cell, "Metal5", gx - 0.5, gy - 0.5, gx + 0.5, gy + 0.5)
-        route.via(cell, "TopVia1", gx, gy, kit.RULES["TV1.a"])
-        route.via(cell, "Via4", gx, gy, kit.RULES["V4.a"])
-        route.rect(cell, "Metal4", gx - 0.5, gy - 0.5, gx + 0.5, gy + 0.5)
-        route.via(cell, "Via3", gx, gy, kit.RULES["V3.a"])
-        route.rect(cell, "Metal3", gx - 0.5, gy - 0.5, gx + 0.5, gy + 0.5)
+        _island(cell, gx, gy, "Metal3")
         h = TRACK_W / 2
         track = {"bottom": -RING_TOP_V, "top": y_hi + RING_TOP_V, "left": -RING_TOP_V, "right": x_hi + RING_TOP_V}[side]
         if side in ("bottom", "top"):
@@ -338,8 +330,23 @@ def _ring_capacitor(cell, pairs, p, a, x_hi, y_hi, x_exit, names):
         route.pin(cell, "Metal4", net, x - 0.3, -e, x + 0.3, -e + 0.6)
 
 
+def _island(cell, x, y, lowest):
+    """A top plate's way down from a TopMetal1 bridge over (x, y): a 1 um Metal5 island with
+    TopVia1, then Via4 to a 1 um Metal4 pad, and Via3 to a Metal3 pad where `lowest` is Metal3."""
+    route.rect(cell, "Metal5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+    route.via(cell, "TopVia1", x, y, kit.RULES["TV1.a"])
+    route.via(cell, "Via4", x, y, kit.RULES["V4.a"])
+    route.rect(cell, "Metal4", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+    if lowest == "Metal3":
+        route.via(cell, "Via3", x, y, kit.RULES["V3.a"])
+        route.rect(cell, "Metal3", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+    elif lowest != "Metal4":
+        raise ValueError("an island goes down to Metal4 or Metal3, not %s" % lowest)
+
+
 def _down_to_metal2(cell, x1, y1, x2, y2):
-    """Via3, a Metal3 pad and Via2 from a Metal4 wire to a Metal2 track, in the box."""
+    """Via3, a Metal3 pad and Via2 from a Metal4 wire to a Metal2 track, in the box. Not the kit's
+    via_stack: its lone Metal3 pad (0.29 x 0.2 um) is under M3.d's 0.144 um2."""
     xc, yc = (x1 + x2) / 2, (y1 + y2) / 2
     route.via(cell, "Via3", xc, yc, kit.RULES["V3.a"])
     route.rect(cell, "Metal3", x1, y1, x2, y2)

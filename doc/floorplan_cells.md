@@ -29,7 +29,8 @@ on Metal4 at the lower edge and `VSS` on the shield's Metal5, as cap_cc8's.
 
 - The core is cap_cc8's: the same 4 x 4 checkerboard of 12 x 12 um units at 15 um pitch, the same
   bottom-plate lines and top-plate exit. With the ring option off, the generator writes cap_cc8 and
-  cap_cc4 as before (the GDS of both compared equal with `klayout.db.LayoutDiff`).
+  cap_cc4 as before: `klayout.db.LayoutDiff` found the GDS of both at 5806dab equal to those of
+  93649f4.
 - C3 takes four pairs of neighbouring ring places, one pair a side: (0,1)-(0,2) at the bottom, its
   image (5,4)-(5,3) at the top, (1,0)-(2,0) on the left and its image (4,5)-(3,5) on the right
   (row, column of the 6 x 6 grid). Each pair's image through the centre is the opposite pair, so
@@ -43,7 +44,7 @@ on Metal4 at the lower edge and `VSS` on the shield's Metal5, as cap_cc8's.
   frame, and both are open across the bottom centre, so neither crosses X's exit.
 - The ring places of C3 get no TopVia2 to the TopMetal2 shield; the twelve dummies keep theirs. The
   Metal5 frame stands 0.6 um back from C3's bottom plates (M5.f: the space beside Metal5 wider than
-  5 um over a 10 um run; 0.4 um failed it on the first DRC run).
+  5 um over a 10 um run; 0.4 um failed it in a DRC trial before 5806dab, not kept as a run).
 - Outline 94.2 x 94.2 um, 8873.6 um2: cap_cc8's. C3 costs no area.
 
 ### Sign-off (F1)
@@ -89,20 +90,22 @@ of P1; a plate coupled to X by C_p that moves by dV in that time puts C_p dV on 
 out at OUT as C_p dV / C1 (architecture 1.5). Hand bound, from the circuit of architecture 1.3:
 
 - c3b (the block's c3l) holds HOLD = V_CM + dV_(k-1) in P2 and follows OUT in RST and P1, so it
-  moves by dV_k - dV_(k-1): at most (1 - theta) V_IN = 1.5 mV at theta = 0.995, and nearly 0 at
-  theta = 1. In the first cycle it moves from A1's auto-zeroed output, V_CM + V_os1, to
+  moves by dV_k - dV_(k-1): at most (1 - theta) V_IN = 1.5 mV at theta = 0.995 (architecture 1.1,
+  closed form), and nearly 0 at theta = 1. In the first cycle it moves from A1's auto-zeroed output, V_CM + V_os1, to
   V_CM + dV_1; V_os1 is -2.83 mV mean and 1.04 mV sigma at ss_wcs_1v08 (doc/ota_sizing.md, S6),
   so 6 mV bounds it.
 - c3t (s2) is A2's summing node, in unity gain in P1 and closed through C3 in P2; between the two
-  it moves by A2's input error, (|dV| + |V_os2|) / A2 <= (15 mV + 6 mV) / 1413 (63 dB) = 15 uV.
+  it moves by A2's input error, (|dV| + |V_os2|) / A2. With |dV| <= 14.7 mV (dV_10 at theta = 0.995,
+  0.0489 x 0.3 V by the closed form), |V_os2| <= 6 mV as V_os1, and A2 at ota_gain's limit of
+  60 dB, that is at most 21 uV.
 
 | plate | C_p to X (F1) | largest move | charge a cycle | at OUT, C1 at cap bcs (1581 fF) | share of the 0.2 mV line of X's switch |
 |---|---|---|---|---|---|
 | c3b | 0.689 fF | 1.5 mV (6 mV in cycle 1) | 1.03 aC (4.1 aC) | 0.65 uV (2.6 uV) | 0.3 % (1.3 %) |
-| c3t | 3.775 fF | 15 uV | 0.057 aC | 0.036 uV | 0.02 % |
+| c3t | 3.775 fF | 21 uV | 0.079 aC | 0.050 uV | 0.03 % |
 
-Over ten cycles at theta = 0.995 that is at most 2.6 + 9 x 0.65 = 8.5 uV against the 7.5 mV of
-ratio_error: 0.11 %. The coupling to c3t is the larger capacitance, but s2 barely moves. These
+Over ten cycles at theta = 0.995 that is at most 2.6 + 9 x 0.65 + 10 x 0.05 = 9.0 uV against the
+7.5 mV of ratio_error: 0.12 %. The coupling to c3t is the larger capacitance, but s2 barely moves. These
 figures are a hand bound and were not simulated: the change they predict is well under what the
 ratio bench resolves. The block's extracted ratio bench (issue 19) carries both couplings in full.
 
