@@ -172,7 +172,7 @@ wrong design, medium when a figure is off but another check catches it, and low 
      - high: corners could count as closed without the crossings
      - the crossings and each block's shortest bench named; a miss mended and kept as a row of its
        own configuration (architecture 5.1)
-     - open: issue 29 (pending ``kascal:study:crossings``)
+     - open: ratio_error fails at ff, 125 C, 1.08 V (pending ``kascal:study:crossings``)
    * - R22
      - the specification keeps the table in doc/design_review.rst, short and with severity; the
        project had a Markdown table without it
