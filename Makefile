@@ -46,7 +46,7 @@ endif
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find kascal -name '*.py' 2>/dev/null)
 
-.PHONY: all gds signoff checks check-rings test pytest studies ota-layout-study floorplan-study block-study block-mc runtime-study x-switch-study x-switch-table supply-case a2-switch-study mc-rate sizing sizing-smoke sizing-report lock fixtures clean
+.PHONY: all gds signoff checks check-rings check-topmetal2 test pytest studies ota-layout-study floorplan-study block-study block-mc runtime-study x-switch-study x-switch-table supply-case a2-switch-study mc-rate sizing sizing-smoke sizing-report lock fixtures clean
 
 all: gds netlist signoff
 
@@ -77,6 +77,7 @@ checks: netlist | $(INSTALLED)
 	$(PYTHON) -m kascal.checks.cap_units schematics/*.spice build/netlist/*.spice
 	$(PYTHON) -m kascal.checks.review_table doc/design_review.rst
 	$(MAKE) --no-print-directory check-rings
+	$(MAKE) --no-print-directory check-topmetal2
 
 # Guard-ring continuity from the GDS, on every cell that names RINGS (signoff can't see a missing ring).
 RING_CELLS = $(shell $(PYTHON) -c "from kascal import cells; print(' '.join(cells.with_rings()))")
@@ -84,6 +85,10 @@ check-rings: gds | $(INSTALLED)
 	@set -e; for c in $(RING_CELLS); do \
 	  $(PYTHON) -m kascal.checks.guard_ring build/gds/$$c.gds $$c $$($(PYTHON) -c "from kascal import cells; print(' '.join(cells.rings('$$c')))"); \
 	done
+
+# TM2.bR from the GDS, on every cell (the kit's deck misses two wide strips side by side).
+check-topmetal2: gds | $(INSTALLED)
+	@set -e; for c in $(CELLS); do $(PYTHON) -m kascal.checks.topmetal2_space build/gds/$$c.gds $$c; done
 
 # Studies behind the figures of doc/tgate.md (runs D to G) and of doc/ota_sizing.md (run H2); outside CI,
 # output under build/studies/.

@@ -89,10 +89,25 @@ def test_drawn_cc8():
     for poly in mims.each():
         assert poly.area() == 144_000_000           # 12 x 12 um in nm2
     assert _labels(cell) == {"c1b": "Metal4", "c2b": "Metal4", "top": "Metal4", "VSS": "Metal5"}
-    # the TopMetal2 shield covers every MIM whole: its 2.8 um slits lie over the 3 um gaps
+    # the TopMetal2 shield covers every MIM whole: its 2.8 um slits and its 2 um cut lie over
+    # the 3 um gaps
     tm2 = db.Region(cell.begin_shapes_rec(kit.layer(layout, "TopMetal2")))
     assert (mims - tm2).is_empty()
     assert (tm2 & mims).area() == mims.area()
+    # six columns in two pieces of 45.9 um each (TM2.bR.cr 50 um), cut over the gap at 42..45 um
+    pieces = sorted((b.left, b.bottom, b.right, b.top) for b in (q.bbox() for q in tm2.merged().each()))
+    assert len(pieces) == 12
+    assert {(bottom, top) for _, bottom, _, top in pieces} == {(-3400, 42500), (44500, 90400)}
+
+
+@pytest.mark.parametrize("unit, fails", [(13.36, False), (13.37, True)])
+def test_topmetal2_piece_just_over_the_run_fails(unit, fails):
+    # each piece is 3 x unit + 9.9 um long: 49.98 um, then 50.01 um
+    if fails:
+        with pytest.raises(ValueError, match="TM2.bR.cr"):
+            ca.cap_array(kit.new_layout(), "x", [8, 8], unit_um=unit)
+    else:
+        ca.cap_array(kit.new_layout(), "x", [8, 8], unit_um=unit)
 
 
 def test_three_capacitors_get_three_ports():

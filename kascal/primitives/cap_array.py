@@ -223,9 +223,18 @@ def cap_array(layout, name, counts, unit_um=12.0, pitch_um=None, bottom_names=No
     for xv in (-2.4, x_hi + 2.4):
         route.via_array(cell, "TopVia1", xv - 0.21, 0.0, xv + 0.21, y_hi, *tv1)
 
-    # TopMetal2 strips over every column, each under Slt.c.TM2 so that no slit is needed.
+    # TopMetal2 strips over every column, each under Slt.c.TM2 so that no slit is needed. Each
+    # strip is cut in two over the middle gap between unit rows: strips 2.8 um apart may run
+    # side by side for no more than TM2.bR.cr, and each half keeps its TopVia2 on the ring.
     tv2 = (kit.RULES["TV2.a"], kit.RULES["TV2.b"])
     strip_w = p - kit.RULES["Slt.a.TM2"]
+    y_cut = (n_rows // 2) * p - (p - a) / 2
+    cut = kit.RULES["TM2.b"] / 2
+    pieces = [(-e + 0.2, y_cut - cut), (y_cut + cut, y_hi + e - 0.2)]
+    for y1, y2 in pieces:
+        if y2 - y1 > kit.RULES["TM2.bR.cr"]:
+            raise ValueError("TopMetal2 strip piece of %.2f um runs over TM2.bR.cr (%.0f um)"
+                             % (y2 - y1, kit.RULES["TM2.bR.cr"]))
     for j in range(n_cols):
         x1 = j * p + a / 2 - strip_w / 2
         x2 = j * p + a / 2 + strip_w / 2
@@ -235,7 +244,8 @@ def cap_array(layout, name, counts, unit_um=12.0, pitch_um=None, bottom_names=No
             x2 = x_hi + e - 0.2
         if x2 - x1 > kit.RULES["Slt.c.TM2"]:
             raise ValueError("TopMetal2 strip of %.2f um is over Slt.c.TM2" % (x2 - x1))
-        route.rect(cell, "TopMetal2", x1, -e + 0.2, x2, y_hi + e - 0.2)
+        for y1, y2 in pieces:
+            route.rect(cell, "TopMetal2", x1, y1, x2, y2)
         for yv in (-2.4, y_hi + 2.4):
             route.via_array(cell, "TopVia2", x1 + 0.5, yv - 0.45, x2 - 0.5, yv + 0.45, *tv2)
         for i in range(n_rows):

@@ -76,7 +76,7 @@ Outside CI:
 | `kascal/theory.py` | dV_k = (1 - theta^k) V_IN and its recurrence |
 | `kascal/stats.py` | the normal-tail share outside a row's limits, read by the sizing study and `benches/studies/mc_rate.py` |
 | `kascal/bench/theta.py`, `resolve.py` | the theta and resolve benches (signoff commands): C2's units edited to theta x their own on a copy of the block's netlist, benches/ratio.sp run at theta 0.995 and 1.005 (theta, the sense rows) and at 0.999 and 1.001 (resolve, the stretch rows), each pair in an ngspice process of its own |
-| `kascal/checks/` | own checks signoff does not make (`cap_hand`, `cap_units`, `cell_files`, `cell_list`, `review_table`, `guard_ring`: `make check-rings`), and `yield_flag`, the post of the mc bench; each described in `doc/checks.md` |
+| `kascal/checks/` | own checks signoff does not make (`cap_hand`, `cap_units`, `cell_files`, `cell_list`, `review_table`, `guard_ring`: `make check-rings`, `topmetal2_space`: `make check-topmetal2`), and `yield_flag`, the post of the mc bench; each described in `doc/checks.md` |
 | `schematics/` | SPICE schematics of the primitive cells, with xschem symbols for those the block uses (`tg_12_30`, `tg_4_10`, `cap_cc8`, `cap_cc8_c3`); xschem schematics and symbols of `ota_miller`, `bias_gen`, `inverter`, `phase_drv` and `mismatch_amp`, netlisted by `make netlist` to `build/netlist/CELL.spice` from copies annotated with the design file |
 | `design/ota_miller.yaml` | sizes of `ota_miller` and `bias_gen`, VCM and the switch on X: written by the sizing study, read by the schematics (`kascal.sizing.annotate`), the benches and the study |
 | `kascal/sizing/` | `design.py` (the design file and netlist sizes), `ota.py` (the Optuna study), `annotate.py` (sizes into the .sch), `report.py` (figures of the design point) |

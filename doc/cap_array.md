@@ -19,7 +19,7 @@ C3 in its ring), is in doc/floorplan_cells.md.
 - Placement: point-symmetric pairs about the core centre, so every capacitor's centroid is the core centre; an equal two-way split gives a checkerboard.
 - Top plates (net `top`, the summing-node side): TopMetal1 bridges between neighbouring core units; one exit from the bridge across the centre gap of the lowest core row, down TopVia1, a Metal5 island, Via4 to a Metal4 wire to the lower edge.
 - Bottom plates: a Via4 pair in each unit's lower Metal5 margin, a Metal4 stub and Via3 onto a Metal3 line of its capacitor under the row; Metal4 risers under the left dummy column to the ports.
-- Shield (net `VSS`): Metal5 and TopMetal1 ring around the array, TopMetal2 strips over every column (each under Slt.c.TM2), tied down by TopVia2 on the ring and on every dummy's top plate.
+- Shield (net `VSS`): Metal5 and TopMetal1 ring around the array, TopMetal2 strips over every column (each under Slt.c.TM2), tied down by TopVia2 on the ring and on every dummy's top plate. Each strip is cut in two over the middle gap between unit rows, so that no two strips run side by side for more than 50 um (TM2.bR); each half keeps its TopVia2 on the ring, and the shield still covers every MIM whole.
 - Ports on Metal4 at the lower edge (`c1b`, `c2b`, `top`), `VSS` on Metal5; pins on datatype 2, labels on 25.
 
 ## Rules that shape it (IHP SG13G2 DRC, rule deck `sg13g2_maximal.drc`)
@@ -33,6 +33,8 @@ C3 in its ring), is in doc/floorplan_cells.md.
 | TM1.a, TM1.b | 1.64 um | bridge width, shield spacing |
 | Slt.c.TM2 | 30 um | widest TopMetal2 strip without a slit |
 | Slt.a.TM2 | 2.8 um | gap between TopMetal2 strips |
+| TM2.b | 2.0 um | cut across each TopMetal2 strip |
+| TM2.bR | 5.0 um beside a line over 5.0 um wide, over a run of more than 50 um | length of each strip's two pieces (45.9 um in cap_cc8, 30.9 um in cap_cc4); `make check-topmetal2` (doc/checks.md) |
 
 ## The bench
 

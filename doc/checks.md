@@ -2,12 +2,14 @@
 
 The own checks hold the design to what signoff does not check: the capacitor arrays against their
 hand figure, matched capacitor units, one cell a file, one list of cells, the design review table
-and the guard rings drawn in the GDS; yield_flag gives signoff each Monte Carlo sample's verdict.
+the guard rings drawn in the GDS and the space between wide TopMetal2 lines (TM2.bR); yield_flag gives signoff each Monte Carlo sample's verdict.
 
 Each check is a module of `kascal/checks/`, run as `python3 -m kascal.checks.NAME`. `make checks`
-runs all but yield_flag, the guard rings through `make check-rings`; signoff runs yield_flag as the
+runs all but yield_flag, the guard rings through `make check-rings` and TM2.bR through
+`make check-topmetal2`; signoff runs yield_flag as the
 post of the bench mc. A check's last line is its verdict, `NAME: PASS` or `NAME: FAIL`; it exits 1
-on a failure or an input it can't read, and cap_hand and guard_ring exit 2 on a usage error.
+on a failure or an input it can't read, and cap_hand, guard_ring and topmetal2_space exit 2 on a
+usage error.
 yield_flag alone prints a figure instead of a verdict.
 
 ## cap_hand: the arrays against the hand figure
@@ -115,6 +117,34 @@ whose diffusions touch merge into one polygon with two holes: no loop.
 It exits 0 when every ring passes, 1 when one fails or the GDS or the cell cannot be read, and 2 on
 a usage error (argument count, a KIND:NET[:COUNT] that does not parse, a COUNT that is not a
 positive integer).
+
+## topmetal2_space: TM2.bR from the GDS
+
+The kit's rule TM2.bR (main_rules.md of its KLayout deck): two TopMetal2 lines at least 5.0 um
+apart where one is wider than 5.0 um and they run side by side for more than 50.0 um. The kit's
+deck checks TopMetal2 against its own wide part with one separation check. Run on cap_cc4 as
+drawn at e754308, whose strips lie 2.8 um apart over 63.8 um, the deck (KLayout 0.30.8) executed
+TM2.bR and reported nothing; in klayout.db the same separation check of those strips against
+their wide part gives no pair where a space check of the strips gives five. signoff runs that
+deck, so it can't catch this either.
+
+    python3 -m kascal.checks.topmetal2_space GDS CELL
+
+`make check-topmetal2` runs it on the GDS of every cell. The cell is read flattened and its
+TopMetal2 merged into pieces. For each piece, its part wider than 5.0 um (the piece sized in by
+2.5 um and out again) is checked against every other piece: a pair of edges under 5.0 um apart
+whose run, the length one edge's projection covers of the other, is over 50.0 um is a finding.
+It prints one line for each pair of pieces, the nearest of their findings with its place, space
+and run, and the count of pieces and pairs. A notch within one piece is not checked.
+
+It exits 0 with no finding, 1 on a finding or where the GDS or the cell cannot be read, and 2 on
+a usage error (argument count). `tests/test_topmetal2_space.py` draws the cases: space 5.0 and
+4.99 um, width 5.0 and 5.01 um with the wide line drawn first and last, run 50.0 and 50.01 um
+along the strips and by shifting one, a missing, a garbled and a wrong cell. The planted fault
+`tests/faults/topmetal2_strip_whole.patch` (signoff/primitives.toml) draws each strip whole
+again; the check then finds 5 pairs in each of cap_cc4, cap_cc8 and cap_cc8_c3, 2.8 um apart over
+63.8 um (cap_cc4) and 93.8 um (cap_cc8), which are the hand figures: strips 15 - 2.8 = 12.2 um
+wide on a 15 um pitch, as high as the array less 0.2 um at each end.
 
 ## yield_flag: one Monte Carlo sample's verdict (architecture 5.2, design review R8)
 
