@@ -88,7 +88,7 @@ check-rings: gds | $(INSTALLED)
 
 # TM2.bR from the GDS, on every cell (the kit's deck misses two wide strips side by side).
 check-topmetal2: gds | $(INSTALLED)
-	@set -e; for c in $(CELLS); do $(PYTHON) -m kascal.checks.topmetal2_space build/gds/$$c.gds $$c; done
+	@fail=0; for c in $(CELLS); do $(PYTHON) -m kascal.checks.topmetal2_space build/gds/$$c.gds $$c || fail=1; done; exit $$fail
 
 # Studies behind the figures of doc/tgate.md (runs D to G) and of doc/ota_sizing.md (run H2); outside CI,
 # output under build/studies/.
