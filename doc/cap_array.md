@@ -103,6 +103,9 @@ Runs, 2026-12-22, tt_1v20, 300 samples each (signoff's seeds):
 ## Results
 
 Run: commit c649f0a, `signoff run signoff/primitives.toml`, 2026-12-22, signoff 1.6c; SIGNOFF PASS.
+The pex row is from commit c46e474, with each TopMetal2 strip in two pieces (`make gds`, then
+`signoff run signoff/primitives.toml`, 2026-12-26; SIGNOFF PASS), where the ratio rows, drc and
+lvs read as below.
 
 | row | limit | worst | corner of the worst | tt_1v20 |
 |---|---|---|---|---|
@@ -113,7 +116,7 @@ Run: commit c649f0a, `signoff run signoff/primitives.toml`, 2026-12-22, signoff 
 |---|---|---|
 | drc | clean | clean |
 | lvs | match (3 devices, 4 ports; at 89d827f, with each unit its own instance: 17 devices) | match (9 devices at 89d827f) |
-| pex (`parasitics = "c"`) | wiring 259.4 fF | wiring 156.9 fF |
+| pex (`parasitics = "c"`) | wiring 257.9 fF | wiring 155.4 fF |
 
 C1 at the capacitor corners: 1580.98 fF (cap_bcs), 1753.78 fF (tt), 1926.58 fF (cap_wcs);
 the MOS corner and the supply do not move it (no MOS in the cell).

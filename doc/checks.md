@@ -124,9 +124,10 @@ The kit's rule TM2.bR (main_rules.md of its KLayout deck): two TopMetal2 lines a
 apart where one is wider than 5.0 um and they run side by side for more than 50.0 um. The kit's
 deck checks TopMetal2 against its own wide part with one separation check. Run on cap_cc4 as
 drawn at e754308, whose strips lie 2.8 um apart over 63.8 um, the deck (KLayout 0.30.8) executed
-TM2.bR and reported nothing; in klayout.db the same separation check of those strips against
-their wide part gives no pair where a space check of the strips gives five. signoff runs that
-deck, so it can't catch this either.
+TM2.bR and reported nothing (`make gds`, then `klayout -b -r
+$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc -rd input=build/gds/cap_cc4.gds -rd
+topcell=cap_cc4 -rd report=build/drc_r/cap_cc4.lyrdb -rd run_mode=flat -rd no_feol=true`,
+2026-12-26). signoff runs that deck, so it does not catch this either.
 
     python3 -m kascal.checks.topmetal2_space GDS CELL
 
@@ -142,9 +143,14 @@ a usage error (argument count). `tests/test_topmetal2_space.py` draws the cases:
 4.99 um, width 5.0 and 5.01 um with the wide line drawn first and last, run 50.0 and 50.01 um
 along the strips and by shifting one, a missing, a garbled and a wrong cell. The planted fault
 `tests/faults/topmetal2_strip_whole.patch` (signoff/primitives.toml) draws each strip whole
-again; the check then finds 5 pairs in each of cap_cc4, cap_cc8 and cap_cc8_c3, 2.8 um apart over
-63.8 um (cap_cc4) and 93.8 um (cap_cc8), which are the hand figures: strips 15 - 2.8 = 12.2 um
-wide on a 15 um pitch, as high as the array less 0.2 um at each end.
+again. In run T1 the check then found 5 pairs in each of cap_cc4, cap_cc8 and cap_cc8_c3, 2.8 um
+apart over 63.8 um (cap_cc4) and 93.8 um (cap_cc8 and cap_cc8_c3), at the places that issue 51
+lists; these are the hand figures: strips 15 - 2.8 = 12.2 um wide on a 15 um pitch, as high as
+the array less 0.2 um at each end (4 x 15 - 3 + 2 x 3.4 = 63.8 um, 6 x 15 - 3 + 2 x 3.4 = 93.8 um).
+
+| run | commit | command | date |
+|---|---|---|---|
+| T1 | c46e474 | `make gds`, then `signoff run signoff/primitives.toml` (fault topmetal2_strip_whole, its `command.log`) | 2026-12-26 |
 
 ## yield_flag: one Monte Carlo sample's verdict (architecture 5.2, design review R8)
 

@@ -12,6 +12,7 @@ Runs named here, on this machine (8 cores, signoff 1.6c):
 | F2 | 5806dab | `signoff sim signoff/primitives.toml cap_ratio --corner tt_1v20 --samples 300 --schematic --out build/studies/cap_sigma/schematic` | 2026-12-25 |
 | F3 | 5806dab | the same without `--schematic`, `--out build/studies/cap_sigma/layout` (extracted array) | 2026-12-25 |
 | F4 | f41160e | `make gds netlist`, then `python3 benches/studies/floorplan_cells.py area` (`make floorplan-study`) | 2026-12-25 |
+| F5 | c46e474 | `make gds`, then `signoff run signoff/primitives.toml`, each TopMetal2 strip in two pieces | 2026-12-26 |
 
 The runs of the redrawn ota_miller (R1 to R6, attempts A1 to A3) are in doc/ota_layout.md, section
 "Redrawn for the floorplan (issue 17)".
@@ -49,13 +50,14 @@ on Metal4 at the lower edge and `VSS` on the shield's Metal5, as cap_cc8's.
 
 ### Sign-off (F1)
 
-SIGNOFF PASS for `signoff/primitives.toml`, cap_cc8_c3 among its ten cells.
+SIGNOFF PASS for `signoff/primitives.toml`, cap_cc8_c3 among its ten cells. F5 (SIGNOFF PASS)
+gives the pex row; it reads as F1 for the other rows and figures of this section.
 
 | check | cap_cc8_c3 | cap_cc8 (same run) |
 |---|---|---|
 | drc | no violation | no violation |
 | lvs | 25 devices and 6 ports match | 17 devices and 4 ports match |
-| pex (`parasitics = "c"`) | 402 fF of wiring | 259.4 fF |
+| pex (`parasitics = "c"`, F5) | 400.2 fF of wiring | 257.9 fF |
 | area | 8873.6 um2 | 8873.6 um2 |
 
 | row | limit | worst | where | at tt_1v20 |
