@@ -36,7 +36,7 @@ RULES = {
     "TM1.a": 1.64, "TM1.b": 1.64,
     "TV2.a": 0.90, "TV2.b": 1.06, "TV2.c": 0.50, "TV2.d": 0.50,
     "TM2.a": 2.00, "TM2.b": 2.00,
-    "TM2.bR": 5.00,         # space beside a TopMetal2 line wider than TM2.bR.w over a run over TM2.bR.cr
+    "TM2.bR": 5.00,         # space beside a line wider than TM2.bR.w, run longer than TM2.bR.cr
     "TM2.bR.w": 5.00,
     "TM2.bR.cr": 50.0,
     "MIM.a": 1.14, "MIM.b": 0.60, "MIM.c": 0.60, "MIM.d": 0.36, "MIM.e": 0.60,

@@ -14,8 +14,8 @@ def findings(layout, cell):
     run of more than RUN_UM, where the part of one piece that faces the other is wider than WIDE_UM.
 
     The kit's deck checks TopMetal2 against its own wide part with one separation check, which
-    reports nothing where the two overlap, so it misses two wide strips side by side. Here each
-    piece's wide part is checked against the other pieces. A notch within one piece is not checked.
+    reported nothing on two wide strips side by side (doc/checks.md). Here each piece's wide part
+    is checked against the other pieces. A notch within one piece is not checked.
     """
     import klayout.db as db
 

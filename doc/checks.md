@@ -1,16 +1,16 @@
 # Own checks: what signoff does not make
 
 The own checks hold the design to what signoff does not check: the capacitor arrays against their
-hand figure, matched capacitor units, one cell a file, one list of cells, the design review table
-the guard rings drawn in the GDS and the space between wide TopMetal2 lines (TM2.bR); yield_flag gives signoff each Monte Carlo sample's verdict.
+hand figure, matched capacitor units, one cell a file, one list of cells, the design review table,
+the guard rings drawn in the GDS and the space beside wide TopMetal2 lines (TM2.bR); yield_flag
+gives signoff each Monte Carlo sample's verdict.
 
 Each check is a module of `kascal/checks/`, run as `python3 -m kascal.checks.NAME`. `make checks`
 runs all but yield_flag, the guard rings through `make check-rings` and TM2.bR through
-`make check-topmetal2`; signoff runs yield_flag as the
-post of the bench mc. A check's last line is its verdict, `NAME: PASS` or `NAME: FAIL`; it exits 1
-on a failure or an input it can't read, and cap_hand, guard_ring and topmetal2_space exit 2 on a
-usage error.
-yield_flag alone prints a figure instead of a verdict.
+`make check-topmetal2`; signoff runs yield_flag as the post of the bench mc. A check's last line
+is its verdict, `NAME: PASS` or `NAME: FAIL`; it exits 1 on a failure or an input it can't read,
+and cap_hand, guard_ring and topmetal2_space exit 2 on a usage error. yield_flag alone prints a
+figure instead of a verdict.
 
 ## cap_hand: the arrays against the hand figure
 
